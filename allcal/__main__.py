@@ -1,0 +1,5 @@
+"""Entry point for python -m allcal."""
+
+from allcal.cli import main
+
+raise SystemExit(main())
