@@ -46,7 +46,7 @@ This page holds the findings of the design review of the first plan, each with t
      - CI would run the sign-off two or three times (make test, .ci/run and make dac4), about 20 minutes each on 2 cores. fit-mismatch would start 40 ngspice processes, each spending 4 to 6 s on model loading.
      - serious
      - CI runs ``make check``, which runs the sign-off once. fit-mismatch holds all samples of a geometry in one process. CI prints the wall time of every stage.
-     - The stage times printed by CI, which must stay under 45 minutes on 2 cores. Not built yet (pending rows ``allcal:command:verify-dac4`` and ``allcal:command:fit-mismatch``).
+     - CI runs ``make check``, which runs ``signoff run`` once, and ``.ci/run`` prints the wall time of each stage, which must stay under 45 minutes on 2 cores. The single process per geometry of fit-mismatch is not built yet (pending row ``allcal:command:fit-mismatch``), and verify is not built yet (pending row ``allcal:command:verify-dac4``).
    * - R8
      - With N sub-devices per cell, the drain-open fault cut the via of only one sub-device. At N=4 full scale moves by 1.7 %, inside the 2 % bound, so the fault entry on spec:full_scale fails.
      - serious
@@ -61,7 +61,7 @@ This page holds the findings of the design review of the first plan, each with t
      - A W rounded to 5 nm and split in 4 leaves sub-devices off the 5 nm grid, which the kit's rule deck flags.
      - minor
      - W is rounded to a multiple of N times 10 nm, and L to 10 nm, before the split.
-     - The tests of the layout generators check that a W that does not split evenly is snapped onto the 10 nm grid (tests/test_generators.py, being written now).
+     - The generator tests ``test_uneven_width_snaps_to_grid`` and ``test_snap_width`` in tests/test_generators.py build the cells from a width that does not split evenly into 3 and require every vertex on the 5 nm grid.
    * - m3
      - Dividing cell 8 by a mean that contains cell 8 makes the sigma look 3 % better than it is.
      - minor
