@@ -48,9 +48,13 @@ Nothing under build/ is committed.
 
 ## Sign-off setup
 
-signoff/dac4.toml lists the four cells with parasitics = "rc", so wire resistance is extracted on every cell, and the rout bench (benches/rout.sp). It includes signoff/dac4.limits.toml, the specification of dac4, which is a copy of the locked limits and is never edited here.
+signoff/dac4.toml lists the four cells with parasitics = "rc", so wire resistance is extracted on every cell, and the rout bench (benches/rout.sp). Magic extracts resistance on all four cells, so none of them has to stay at "c". It includes signoff/dac4.limits.toml, the specification of dac4, which is a copy of the locked limits and is never edited here.
 
-The rout bench biases one unit from a second unit used as the reference branch (its IOUTP tied to VBP and Iref drawn out of VBP) and a diode-connected pfet_01v8 that sets the cascode gate. It sweeps IOUTP from 0.3 to 1.1 V and prints rout_min_mohm, the least output resistance over the sweep.
+The rout bench biases one unit from a second unit used as the reference branch (its IOUTP tied to VBP and Iref drawn out of VBP) and a diode-connected pfet_01v8 that sets the cascode gate. It sweeps IOUTP from 0.3 to 1.1 V and prints rout_min_mohm, the least output resistance over the sweep. To run it at another reference current while you design, for example:
+
+    signoff sim signoff/dac4.toml rout --at iref=2.5u,7.5u
+
+This is not a sign-off. It runs the extracted cells at all nine corners and prints each run's figures.
 
 ## Not built yet
 
