@@ -4,18 +4,22 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 PARAMS ?= params/dac4_cells.toml
 
-.PHONY: all dac4 install cells test check signoff fit unit build verify datasheet mc-long clean
+.PHONY: all dac4 install cells fit test check signoff unit build verify datasheet mc-long clean
 
 all: dac4
 
 # Install the Python packages that the flow imports
 install:
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy scipy jinja2 klayout pytest matplotlib
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy jinja2 klayout pytest
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check --no-deps -e .
 
 # Draw the central cells and write their schematics
 cells:
 	$(PYTHON) -m allcal build cells --params $(PARAMS) --out build/cells
+
+# Fit the kit's pfet_01v8 mismatch
+fit:
+	$(PYTHON) -m allcal fit-mismatch --device pfet_01v8 --w 2,8,20 --l 1,4,10 --runs 40 --seed 7 --out build/fit/fit.json --work build/fit/runs
 
 # Run the tests alone
 test:
@@ -26,17 +30,17 @@ signoff: cells
 	$(SIGNOFF) run signoff/dac4.toml
 
 # Whole flow of today
-dac4: install signoff
+dac4: install fit signoff
 
 # Tests, a build from source and the one sign-off run, each stage timed
 check:
-	@for stage in install test signoff; do \
+	@for stage in install test fit signoff; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$stage || { echo "stage $$stage failed after $$(( $$(date +%s) - start )) s"; exit 1; }; \
 	  echo "stage $$stage: $$(( $$(date +%s) - start )) s wall"; \
 	done
 
-fit unit build verify datasheet mc-long:
+unit build verify datasheet mc-long:
 	@echo "make $@: not built yet (see signoff/pending)" >&2
 	@exit 1
 

@@ -7,7 +7,6 @@ import time
 from allcal import AllcalError, __version__
 
 NOT_BUILT = {
-    "fit-mismatch": "fit the kit's mismatch constants",
     "size": "size a unit cell",
     "verify": "sign off dac4 with the own checks",
     "views": "write the symbol, LEF, Verilog and datasheet",
@@ -31,6 +30,17 @@ def build_cells(args):
     return 0
 
 
+def fit_mismatch(args):
+    from allcal import fit
+
+    fit.fit_mismatch(
+        device=args.device, widths=fit.parse_list(args.w, "--w"), lengths=fit.parse_list(args.l, "--l"),
+        runs=args.runs, seed=args.seed, iunit=fit.parse_current(args.iunit), unit_w=args.unit_w,
+        unit_l=args.unit_l, ratio=args.ratio, vds=args.vds, out=args.out, work=args.work, jobs=args.jobs,
+        kit=args.kit, echo=lambda line: print(line, flush=True))
+    return 0
+
+
 def build(args):
     if args.target == "cells":
         return build_cells(args)
@@ -47,6 +57,23 @@ def parser():
     builder.add_argument("--params", default="params/dac4_cells.toml", help="cell size file (TOML)")
     builder.add_argument("--out", default="build/cells", help="output folder")
     builder.set_defaults(run=build)
+
+    fitter = commands.add_parser("fit-mismatch", help="fit the kit's mismatch constants into fit.json")
+    fitter.add_argument("--device", required=True, help="device to fit (pfet_01v8 or nfet_01v8)")
+    fitter.add_argument("--w", default="2,8,20", help="gate widths in um, comma-separated")
+    fitter.add_argument("--l", default="1,4,10", help="gate lengths in um, comma-separated")
+    fitter.add_argument("--runs", type=int, default=40, help="Monte Carlo instances for each geometry")
+    fitter.add_argument("--seed", type=int, default=7, help="seed from which each geometry's seed is derived")
+    fitter.add_argument("--iunit", default="5u", help="unit current that sets the current density")
+    fitter.add_argument("--unit-w", type=float, default=24.0, help="unit source width in um")
+    fitter.add_argument("--unit-l", type=float, default=7.2, help="unit source length in um")
+    fitter.add_argument("--ratio", type=float, default=4.0, help="second current as a multiple of the first")
+    fitter.add_argument("--vds", type=float, default=0.4, help="drain-source voltage of the held copy in V")
+    fitter.add_argument("--kit", default="sky130", help="process kit")
+    fitter.add_argument("--out", default="fit.json", help="where to write the fit")
+    fitter.add_argument("--work", default="build/fit_runs", help="folder for the ngspice run folders")
+    fitter.add_argument("--jobs", type=int, default=0, help="parallel ngspice runs (default: all cores)")
+    fitter.set_defaults(run=fit_mismatch)
 
     for name, purpose in NOT_BUILT.items():
         commands.add_parser(name, help=f"{purpose} (not built yet)")

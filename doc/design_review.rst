@@ -26,7 +26,7 @@ This page holds the findings of the design review of the first plan, each with t
      - ``set rndseed=7`` in the ``.control`` block takes effect after the kit has drawn the mismatch, so the same deck gave 0.378 % on one run and 0.363 % on another. fit.json, unit.json, the GDS and the LEF would change with every run.
      - serious
      - Every deck of the project sets ``.option seed`` in the netlist itself.
-     - A test that two fit-mismatch runs with the same seed write byte-identical fit.json files and that a different seed changes the file. Not built yet (pending row ``allcal:command:fit-mismatch``).
+     - ``test_same_seed_same_file`` in tests/test_fit.py runs fit-mismatch twice with seed 7 and requires byte-identical fit.json files, and once with seed 8 and requires other constants. The sigma check of size unit, the other own Monte Carlo deck, is not built yet (pending row ``allcal:check:sigma``).
    * - R4
      - views took the sign-off report as input, but the [[rebuilt]] check of the committed views runs inside that same sign-off, which empties its build folder first. CI would fail on the first change that brings in views.
      - serious
@@ -41,12 +41,12 @@ This page holds the findings of the design review of the first plan, each with t
      - On a kit with threshold mismatch only, a two-point square-law fit reports an A_beta of up to 1.5 % um with the opposite sign. The predicted sigma is then up to 31 % low, and the 25 % sigma check fails on a clean design.
      - serious
      - The threshold shift is the gate-voltage shift at constant current, and the current-factor shift is what is left at a second current. The fit is weighted and keeps the correlation of the two shifts.
-     - A test that the fitted A_VT lies within 10 % of the kit's 5.856 mV um and that A_beta is near zero. Not built yet (pending row ``allcal:command:fit-mismatch``).
+     - ``test_fitted_a_vt_matches_kit`` requires the fitted A_VT within 10 % of the kit's constant, read from the kit's model library, and ``test_fitted_a_beta_near_zero`` requires A_beta under a tenth of the threshold term. ``test_shifts_of_a_pure_threshold_shift`` checks the split of the shifts on synthetic samples.
    * - R7
      - CI would run the sign-off two or three times (make test, .ci/run and make dac4), about 20 minutes each on 2 cores. fit-mismatch would start 40 ngspice processes, each spending 4 to 6 s on model loading.
      - serious
      - CI runs ``make check``, which runs the sign-off once. fit-mismatch holds all samples of a geometry in one process. CI prints the wall time of every stage.
-     - CI runs ``make check``, which runs ``signoff run`` once, and ``.ci/run`` prints the wall time of each stage, which must stay under 45 minutes on 2 cores. The single process per geometry of fit-mismatch is not built yet (pending row ``allcal:command:fit-mismatch``), and verify is not built yet (pending row ``allcal:command:verify-dac4``).
+     - CI runs ``make check``, which runs ``signoff run`` once, and ``.ci/run`` prints the wall time of each stage, which must stay under 45 minutes on 2 cores. fit-mismatch runs each geometry's samples as instances of one ngspice process, 12 processes in all. verify is not built yet (pending row ``allcal:command:verify-dac4``).
    * - R8
      - With N sub-devices per cell, the drain-open fault cut the via of only one sub-device. At N=4 full scale moves by 1.7 %, inside the 2 % bound, so the fault entry on spec:full_scale fails.
      - serious

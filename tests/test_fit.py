@@ -1,0 +1,327 @@
+"""fit-mismatch tests."""
+
+import json
+import math
+import os
+import re
+import stat
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from allcal import AllcalError, fit, spice
+
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases"
+KIT_GLOBAL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/continuous/models_global.spice"
+
+
+def allcal(*words, env=None):
+    run = subprocess.run([sys.executable, "-m", "allcal", *words], capture_output=True, text=True, cwd=ROOT,
+                         env=env)
+    print(f"      allcal {' '.join(words)} -> exit {run.returncode}")
+    return run
+
+
+def kit_a_vt():
+    """Read the kit's single-device threshold constant for pfet_01v8, in mV um."""
+    text = KIT_GLOBAL.read_text()
+    found = re.search(r"sw_mm_vth0_sky130_fd_pr__pfet_01v8\s*=\s*([0-9.eE+-]+)", text)
+    assert found, f"sw_mm_vth0 of pfet_01v8 not found in {KIT_GLOBAL}"
+    return float(found.group(1)) * 1e3
+
+
+# Fitting arithmetic
+
+def synthetic(areas, a_vt, runs, seed):
+    rng = np.random.default_rng(seed)
+    return [float(np.var(rng.normal(0, a_vt / math.sqrt(area), runs), ddof=1)) for area in areas]
+
+
+def test_fit_constant_recovers_known_value():
+    print("\ncheck: the weighted fit returns a known constant from synthetic samples")
+    areas = [2, 8, 20, 4, 16, 40, 10, 40, 200]
+    variances = synthetic(areas, 5.856, 4000, seed=11)
+    value, (low, high) = fit.fit_constant(areas, variances, [4000] * len(areas))
+    print(f"      fitted {value:.4f} (95 % {low:.4f} to {high:.4f}) against 5.856")
+    assert value == pytest.approx(5.856, rel=0.02)
+    assert low < 5.856 < high
+
+
+def test_fit_constant_is_not_biased_low():
+    print("\ncheck: over 200 small synthetic fits of 40 samples the mean constant stays within 2 % of the truth")
+    areas = [2, 8, 20, 4, 16, 40, 10, 40, 200]
+    found = [fit.fit_constant(areas, synthetic(areas, 5.856, 40, seed), [40] * 9)[0] for seed in range(200)]
+    print(f"      mean {np.mean(found):.4f} against 5.856")
+    assert np.mean(found) == pytest.approx(5.856, rel=0.02)
+
+
+def test_fit_constant_same_in_both_orders():
+    print("\ncheck: unequal variances give the same fit in either order of geometry")
+    areas = [2.0, 200.0, 32.0]
+    variances = [18.0, 0.2, 1.3]
+    counts = [40, 40, 30]
+    forward = fit.fit_constant(areas, variances, counts)
+    backward = fit.fit_constant(areas[::-1], variances[::-1], counts[::-1])
+    print(f"      forward {forward[0]:.6f}, backward {backward[0]:.6f}")
+    assert forward[0] == pytest.approx(backward[0], rel=1e-12)
+    assert forward[1] == pytest.approx(backward[1], rel=1e-12)
+
+
+def test_fit_constant_stays_at_or_above_zero():
+    print("\ncheck: no spread at all gives a constant of zero, never a negative one")
+    value, (low, high) = fit.fit_constant([2, 8], [0.0, 0.0], [40, 40])
+    assert (value, low, high) == (0.0, 0.0, 0.0)
+
+
+@pytest.mark.parametrize("areas, variances, counts", [
+    ([2, 8], [1.0, -0.1], [40, 40]),
+    ([2, 8], [1.0, 0.5], [40, 1]),
+    ([0, 8], [1.0, 0.5], [40, 40]),
+    ([2, 8], [1.0], [40, 40]),
+    ([2, 8], [1.0, float("nan")], [40, 40]),
+])
+def test_fit_constant_refuses_bad_input(areas, variances, counts):
+    print(f"\ncheck: the fit refuses areas {areas}, variances {variances}, counts {counts}")
+    with pytest.raises(AllcalError):
+        fit.fit_constant(areas, variances, counts)
+
+
+def square_law_vgs(vt, beta, current):
+    return vt + np.sqrt(2 * current / beta)
+
+
+def test_shifts_of_a_pure_threshold_shift():
+    print("\ncheck: a pure threshold shift gives that shift and no current-factor shift")
+    rng = np.random.default_rng(3)
+    dvt = rng.normal(0, 2e-3, 40)
+    beta = 100e-6
+    vgs0 = square_law_vgs(1.0 + dvt, beta, 1e-6)
+    vgs1 = square_law_vgs(1.0 + dvt, beta, 4e-6)
+    vov0, vov1 = math.sqrt(2e-6 / beta), math.sqrt(8e-6 / beta)
+    found_vt, found_beta = fit.shifts(vgs0, vgs1, vov0, vov1)
+    assert np.allclose(found_vt, (dvt - dvt.mean()) * 1e3, atol=1e-9)
+    assert np.max(np.abs(found_beta)) < 1e-9
+
+
+def test_shifts_of_a_pure_current_factor_shift():
+    print("\ncheck: a pure current-factor shift is recovered with its sign")
+    rng = np.random.default_rng(4)
+    relative = rng.normal(0, 0.01, 40)
+    beta = 100e-6 * (1 + relative)
+    vgs0 = square_law_vgs(1.0, beta, 1e-6)
+    vgs1 = square_law_vgs(1.0, beta, 4e-6)
+    vov0, vov1 = math.sqrt(2e-6 / 100e-6), math.sqrt(8e-6 / 100e-6)
+    _, found = fit.shifts(vgs0, vgs1, vov0, vov1)
+    expected = (relative - relative.mean()) * 100
+    print(f"      sigma found {np.std(found):.4f} %, drawn {np.std(expected):.4f} %")
+    assert np.corrcoef(found, expected)[0, 1] > 0.999
+    assert np.std(found) == pytest.approx(np.std(expected), rel=0.02)
+
+
+def test_shifts_refuse_falling_overdrive():
+    print("\ncheck: a second current with no more overdrive is refused")
+    with pytest.raises(AllcalError, match="no more overdrive"):
+        fit.shifts(np.zeros(3), np.zeros(3), 0.3, 0.2)
+
+
+def test_pooled_correlation_same_in_both_orders():
+    print("\ncheck: the pooled correlation is known and does not depend on the order of geometries")
+    rng = np.random.default_rng(5)
+    pairs = []
+    for _ in range(6):
+        first = rng.normal(size=400)
+        pairs.append((first, 0.5 * first + math.sqrt(0.75) * rng.normal(size=400)))
+    forward = fit.pooled_correlation(pairs)
+    backward = fit.pooled_correlation(pairs[::-1])
+    print(f"      rho {forward[0]:.4f} (95 % {forward[1][0]:.4f} to {forward[1][1]:.4f})")
+    assert forward[0] == pytest.approx(backward[0], rel=1e-12)
+    assert forward[1][0] < 0.5 < forward[1][1]
+
+
+# Option parsing
+
+@pytest.mark.parametrize("text, words", [
+    ("2,x,20", "'x'"), ("", "is not a number"), ("2,-1", "positive"), ("2,2", "twice"), ("2,,8", "is not a number"),
+])
+def test_parse_list_refuses(text, words):
+    print(f"\ncheck: the list '{text}' is refused")
+    with pytest.raises(AllcalError, match=re.escape(words)):
+        fit.parse_list(text, "--w")
+
+
+def test_parse_list_and_current():
+    print("\ncheck: lists and currents parse")
+    assert fit.parse_list("20, 2,8", "--w") == [2.0, 8.0, 20.0]
+    assert fit.parse_current("5u") == pytest.approx(5e-6)
+    assert fit.parse_current("2.5e-6") == pytest.approx(2.5e-6)
+    with pytest.raises(AllcalError):
+        fit.parse_current("five")
+
+
+def test_model_range_of_the_kit():
+    print("\ncheck: the kit's pfet_01v8 bins cover the fit grid and refuse a 0.1 um gate")
+    fit.check_range("pfet_01v8", [2, 8, 20], [1, 4, 10])
+    with pytest.raises(AllcalError, match="outside the kit's pfet_01v8 model"):
+        fit.check_range("pfet_01v8", [2], [0.1])
+
+
+def test_spice_values_need_the_end_marker():
+    print("\ncheck: ngspice output without its end marker is refused")
+    with pytest.raises(AllcalError, match="end marker"):
+        spice.values("phase 0\nv(g0) = 1.0\n")
+    assert spice.values("phase 0\nv(g0) = 1.0\ndone\n") == [{"v(g0)": 1.0}]
+
+
+# Command line failures
+
+@pytest.mark.parametrize("words, message", [
+    (["--device", "nokit"], "unknown device 'nokit'"),
+    (["--device", "pfet_3v3"], "unknown device 'pfet_3v3'"),
+    (["--device", "pfet_01v8", "--kit", "nokit"], "unknown kit 'nokit'"),
+    (["--device", "pfet_01v8", "--w", "2,a"], "'a' in '2,a' is not a number"),
+    (["--device", "pfet_01v8", "--runs", "1"], "--runs must be at least 2"),
+    (["--device", "pfet_01v8", "--l", "0.1,1"], "outside the kit's pfet_01v8 model"),
+])
+def test_bad_input_fails_without_fit(tmp_path, words, message):
+    print(f"\ncheck: {' '.join(words)} fails with '{message}'")
+    out = tmp_path / "fit.json"
+    run = allcal("fit-mismatch", *words, "--out", str(out), "--work", str(tmp_path / "runs"))
+    print(f"      {run.stderr.strip()}")
+    assert run.returncode == 2
+    assert message in run.stderr
+    assert not out.exists()
+
+
+def fake_tools(folder, body):
+    """Make a PATH folder whose ngspice is a shell script."""
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\n" + body)
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    return folder
+
+
+def test_missing_ngspice_fails(tmp_path):
+    print("\ncheck: fit-mismatch without ngspice on PATH fails and writes nothing")
+    out = tmp_path / "fit.json"
+    env = dict(os.environ, PATH=str(tmp_path / "empty"))
+    run = allcal("fit-mismatch", "--device", "pfet_01v8", "--out", str(out), "--work", str(tmp_path / "runs"), env=env)
+    print(f"      {run.stderr.strip()}")
+    assert run.returncode == 2
+    assert "ngspice is not on PATH" in run.stderr
+    assert not out.exists()
+
+
+def test_failing_ngspice_run_fails(tmp_path):
+    print("\ncheck: an ngspice run that fails stops fit-mismatch and writes nothing")
+    out = tmp_path / "fit.json"
+    tools = fake_tools(tmp_path / "tools", "echo 'Error: no such model'\nexit 1\n")
+    env = dict(os.environ, PATH=f"{tools}:{os.environ['PATH']}")
+    run = allcal("fit-mismatch", "--device", "pfet_01v8", "--runs", "4", "--out", str(out), "--work",
+                 str(tmp_path / "runs"), "--jobs", "2", env=env)
+    print(f"      {run.stderr.strip()}")
+    assert run.returncode == 2
+    assert "ngspice exited with 1" in run.stderr
+    assert not out.exists()
+
+
+def test_ngspice_error_with_exit_zero_fails(tmp_path):
+    print("\ncheck: an ngspice run that reports an error but exits 0 also fails")
+    tools = fake_tools(tmp_path / "tools", "echo 'Error: unknown subckt'\necho done\nexit 0\n")
+    env_path = f"{tools}:{os.environ['PATH']}"
+    old = os.environ["PATH"]
+    os.environ["PATH"] = env_path
+    try:
+        with pytest.raises(AllcalError, match="ngspice reported"):
+            spice.run("* probe\n.end\n", tmp_path / "run")
+    finally:
+        os.environ["PATH"] = old
+
+
+# Whole runs on the kit
+
+@pytest.fixture(scope="module")
+def fits(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("fit")
+    results = {}
+    for name, seed in (("first", 7), ("again", 7), ("other", 8)):
+        out = folder / f"{name}.json"
+        run = allcal("fit-mismatch", "--device", "pfet_01v8", "--w", "2,8,20", "--l", "1,4,10", "--runs", "40",
+                     "--seed", str(seed), "--out", str(out), "--work", str(folder / f"runs_{name}"))
+        print(run.stdout)
+        assert run.returncode == 0, run.stderr
+        results[name] = out
+    return results
+
+
+def test_fitted_a_vt_matches_kit(fits):
+    data = json.loads(fits["first"].read_text())
+    expected = kit_a_vt()
+    found = data["a_vt_device_mv_um"]["value"]
+    print(f"\ncheck: fitted A_VT {found:.4f} mV um against the kit's sw_mm_vth0 {expected:.4f} mV um")
+    assert abs(found / expected - 1) < 0.10
+    assert data["a_vt_pair_mv_um"]["value"] == pytest.approx(found * math.sqrt(2), rel=1e-4)
+
+
+def test_fitted_a_beta_near_zero(fits):
+    data = json.loads(fits["first"].read_text())
+    a_beta = data["a_beta_device_pct_um"]["value"]
+    gm_id = np.mean([row["gm_id_per_v"] for row in data["nominal"] if row["temp_c"] == 27])
+    threshold_term = gm_id * data["a_vt_device_mv_um"]["value"] * 0.1
+    print(f"\ncheck: A_beta {a_beta:.4f} % um is under a tenth of the threshold term {threshold_term:.3f} % um")
+    assert 0 <= a_beta < 0.1 * threshold_term
+
+
+def test_same_seed_same_file(fits):
+    print("\ncheck: two runs with seed 7 write byte-identical fit.json, seed 8 differs")
+    assert fits["first"].read_bytes() == fits["again"].read_bytes()
+    first = json.loads(fits["first"].read_text())
+    other = json.loads(fits["other"].read_text())
+    assert first["a_vt_device_mv_um"]["value"] != other["a_vt_device_mv_um"]["value"]
+
+
+def test_nominal_figures_against_second_simulation(fits, tmp_path):
+    print("\ncheck: gm/Id and gds/Id of fit.json agree with finite differences of a separate ngspice run")
+    data = json.loads(fits["first"].read_text())
+    row = next(r for r in data["nominal"] if r["temp_c"] == 27 and r["l_um"] == 4.0)
+    current = 5e-6 / (24 / 7.2) * 8 / 4
+    library = fit.library().as_posix()
+    deck = f"""second simulation of gm/Id and gds/Id
+.lib "{library}" tt
+.temp 27
+vs s 0 1.8
+xa ga ga s s sky130_fd_pr__pfet_01v8 w=8 l=4
+ia ga 0 {current * 0.95:.6e}
+xb gb gb s s sky130_fd_pr__pfet_01v8 w=8 l=4
+ib gb 0 {current * 1.05:.6e}
+xc dc gc s s sky130_fd_pr__pfet_01v8 w=8 l=4
+vgc gc 0 0.8
+vdc dc 0 1.4
+xd dd gd s s sky130_fd_pr__pfet_01v8 w=8 l=4
+vgd gd 0 0.8
+vdd dd 0 1.38
+xe gnom gnom s s sky130_fd_pr__pfet_01v8 w=8 l=4
+ie gnom 0 {current:.6e}
+.control
+op
+let vg = v(gnom)
+alter vgc dc = vg
+alter vgd dc = vg
+op
+echo "phase 0"
+print v(ga) v(gb) i(vdc) i(vdd)
+echo "done"
+.endc
+.end
+"""
+    values = spice.values(spice.run(deck, tmp_path / "second"))[0]
+    gm_id = math.log(1.05 / 0.95) / (values["v(ga)"] - values["v(gb)"])
+    gds_id = (abs(values["i(vdd)"]) - abs(values["i(vdc)"])) / 0.02 / abs(values["i(vdc)"])
+    print(f"      gm/Id {row['gm_id_per_v']:.3f} against {gm_id:.3f} /V, gds/Id {row['gds_id_per_v']:.4f} "
+          f"against {gds_id:.4f} /V")
+    assert row["gm_id_per_v"] == pytest.approx(gm_id, rel=0.10)
+    assert row["gds_id_per_v"] == pytest.approx(gds_id, rel=0.15)

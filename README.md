@@ -17,7 +17,7 @@ The unit source starts at W=24 um, L=7.2 um, split into 4 sub-devices of W=6 um.
 
 | tool | used for |
 |---|---|
-| Python 3.11 with numpy, scipy, jinja2, klayout, pytest, matplotlib | Allcal itself and its tests (`make install` fetches what is missing) |
+| Python 3.11 with numpy, jinja2, klayout and pytest | Allcal itself and its tests (`make install` fetches what is missing) |
 | ngspice 45, Magic 8.3, netgen, KLayout | simulation, extraction, DRC and LVS, called by `signoff` |
 | `signoff` | the project's sign-off, which must be on your PATH |
 | the sky130A kit under `$PDK_ROOT` | models, rule decks and layer map |
@@ -26,9 +26,32 @@ Allcal needs the `signoff` command, and it is the project's only sign-off. A des
 
 ## The two commands
 
-`make dac4` installs what is missing, draws the central cells and runs `signoff run signoff/dac4.toml` once.
+`make dac4` installs what is missing, fits the kit's mismatch (build/fit/fit.json), draws the central cells and runs `signoff run signoff/dac4.toml` once.
 
-`make check` installs what is missing, runs the tests, builds the cells from source and runs the same sign-off once. This is what CI runs, through `.ci/run`, which also installs the Debian packages that it needs, prints the wall time of each stage and prints the pending list.
+`make check` installs what is missing, runs the tests, runs the fit and builds the cells from source, and runs the same sign-off once. This is what CI runs, through `.ci/run`, which also installs the Debian packages that it needs, prints the wall time of each stage and prints the pending list.
+
+## Fitting the kit's mismatch
+
+Every sizing step takes its mismatch constants from a fit on the kit's own Monte Carlo models, never from a typed number. To make the fit, run:
+
+    allcal fit-mismatch --device pfet_01v8 --w 2,8,20 --l 1,4,10 --runs 40 --seed 7
+
+It writes fit.json in the current folder (or where `--out` says). Each of the nine geometries runs as one ngspice process that holds its 40 samples as 40 instances, with `.option seed` set in the netlist from `--seed` and the geometry, so two runs with the same seed write byte-identical files. The processes run in their own folders under `--work` (build/fit_runs), one thread each, spread over the cores. Three more runs without mismatch, at -40, 27 and 125 C, give the nominal constants. Progress is printed as each run finishes, and the wall time at the end.
+
+Each instance is diode-connected at the unit's current density, 5 uA for W=24 um, L=7.2 um scaled by W/L (`--iunit`, `--unit-w`, `--unit-l`). Its threshold shift is its gate-voltage shift at that current. Its current-factor shift is what remains of the gate shift at a second current (`--ratio`, 4 times the first) in strong inversion. The variances of both are fitted against 1/(W L) through the origin, and the correlation of the two shifts is pooled over the geometries.
+
+| key of fit.json | meaning |
+|---|---|
+| a_vt_device_mv_um, a_vt_pair_mv_um | threshold constant of one device and of a pair (times the square root of 2), with a 95 % interval |
+| a_beta_device_pct_um, a_beta_pair_pct_um | current-factor constant, kept at zero or above |
+| rho | correlation of the threshold and current-factor shifts |
+| geometries | per geometry: its seed, currents and the sample sigmas |
+| nominal | per temperature and L: the square-law current factor (kp_ua_per_v2), threshold (vt_v), gm/Id and gds/Id at the unit's current density, with the drain held 0.4 V from the source |
+| device, kit, corner, grid, runs, seed, temperatures_c | what was run |
+
+The kit models pfet_01v8 mismatch as a threshold shift alone (5.856 mV um for one device), so the fitted A_VT must lie within 10 % of that figure and A_beta comes out near zero. An unknown device, a list that does not parse, fewer than 2 runs, a geometry outside the kit's model bins, a missing ngspice or a failed ngspice run stops the command with a message, and fit.json is left as it was.
+
+## Drawing the cells
 
 To draw the cells alone, run:
 
@@ -40,6 +63,7 @@ It prints each cell with its GDS, its schematic and its outline area. A missing 
 
 | path | contents |
 |---|---|
+| build/fit/ | fit.json from `make fit`, and the ngspice run folders under runs/ |
 | build/cells/ | CELL.gds and CELL.spice of every central cell |
 | build/signoff/dac4/ | the sign-off report (report.json), the extracted netlists and each tool's log |
 | spec/ | table.md and values.csv, written by `signoff` after each run |
@@ -62,7 +86,6 @@ The following commands and parts of the plan are not built yet. Each stands as a
 
 | command or part | state |
 |---|---|
-| `allcal fit-mismatch` | not built yet |
 | `allcal size unit` | not built yet |
 | `allcal build dac4` | not built yet (array, both placement schemes, router, guard ring around the array, MIM capacitor) |
 | `allcal verify dac4` and `allcal check` | not built yet |
@@ -70,8 +93,8 @@ The following commands and parts of the plan are not built yet. Each stands as a
 | benches unit, static, fstrack, settle, supply, substrate and mc-long | not built yet |
 | faults of the specification | not built yet |
 
-These commands exit with a message that says so, and so do the make targets fit, unit, build, verify, datasheet and mc-long.
+These commands exit with a message that says so, and so do the make targets unit, build, verify, datasheet and mc-long.
 
 ## Tests
 
-`make test` runs the pytest tests in tests/. They check that a drawn device reads back from the GDS with the asked W, L and gate area, that an uneven width is snapped onto the grid, that the kit module's rule values equal the kit's KLayout deck, and that bad parameter files and unknown kits are refused. Inputs written for the tests are in tests/cases/.
+`make test` runs the pytest tests in tests/. The generator tests check that a drawn device reads back from the GDS with the asked W, L and gate area, that an uneven width is snapped onto the grid, that the kit module's rule values equal the kit's KLayout deck, and that bad parameter files and unknown kits are refused. The fit tests run fit-mismatch three times on the kit (twice with seed 7, once with seed 8) and check the fitted A_VT against the kit's own constant, the repeatability of fit.json, the fit arithmetic on synthetic samples, and every refused input. Inputs written for the tests are in tests/cases/.
