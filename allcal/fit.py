@@ -13,13 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from allcal import AllcalError, netlist, spice
-from allcal.kit import PDK_VARIANT, check_kit, pdk_root
-
-# Devices that the fit knows, with the side their source sits on
-FIT_DEVICES = {
-    "pfet_01v8": {"model": "sky130_fd_pr__pfet_01v8", "source": "vsupply", "polarity": -1},
-    "nfet_01v8": {"model": "sky130_fd_pr__nfet_01v8", "source": "0", "polarity": 1},
-}
+from allcal.kit import PDK_VARIANT, device as kit_device, pdk_root
 
 VDD = 1.8
 CORNER = "tt"
@@ -38,10 +32,6 @@ class Geometry:
     @property
     def name(self):
         return f"w{self.w:g}_l{self.l:g}"
-
-    @property
-    def area(self):
-        return self.w * self.l
 
 
 def parse_list(text, option):
@@ -73,11 +63,10 @@ def parse_current(text):
 
 
 def fit_device(device, kit="sky130"):
-    check_kit(kit)
-    try:
-        return FIT_DEVICES[device]
-    except KeyError:
-        raise AllcalError(f"unknown device '{device}': fit-mismatch knows {', '.join(sorted(FIT_DEVICES))}") from None
+    """Return the model name, polarity (-1 for p-type) and source node of a device."""
+    spec = kit_device(device, kit)
+    p_type = spec["well"] == "nwell"
+    return {"model": spec["model"], "polarity": -1 if p_type else 1, "source": "vsupply" if p_type else "0"}
 
 
 def library():
@@ -114,7 +103,7 @@ def model_bins(model):
 
 def check_range(device, widths, lengths):
     """Refuse a geometry that lies in no bin of the kit's model."""
-    bins = model_bins(FIT_DEVICES[device]["model"])
+    bins = model_bins(fit_device(device)["model"])
     for w in widths:
         for l in lengths:
             if not any(lmin - 1e-9 <= l <= lmax + 1e-9 and wmin - 1e-9 <= w <= wmax + 1e-9
@@ -133,29 +122,29 @@ def geometry_seed(seed, device, geometry):
 
 def sink(device):
     """Return the template helper that places a bias current source on a gate node."""
-    if FIT_DEVICES[device]["polarity"] < 0:
+    if fit_device(device)["polarity"] < 0:
         return lambda node: f"{node} 0"
     return lambda node: f"vsupply {node}"
 
 
 def gate_source(device, voltage):
-    return VDD - voltage if FIT_DEVICES[device]["polarity"] < 0 else voltage
+    return VDD - voltage if fit_device(device)["polarity"] < 0 else voltage
 
 
 def mismatch_deck(device, geometry, runs, seed):
     return netlist.render(
         "fit_mismatch.sp.j2", title=f"fit-mismatch {device} W={geometry.w:g} L={geometry.l:g} seed {seed}",
         lib=library().as_posix(), corner=CORNER, seed=seed, temp=MISMATCH_TEMP, vdd=VDD, runs=runs,
-        source=FIT_DEVICES[device]["source"], model=FIT_DEVICES[device]["model"], w=geometry.w, l=geometry.l,
+        source=fit_device(device)["source"], model=fit_device(device)["model"], w=geometry.w, l=geometry.l,
         sink=sink(device), i0=f"{geometry.i0:.6e}", i1=f"{geometry.i1:.6e}")
 
 
 def nominal_deck(device, geometries, temp, vds):
-    drain = VDD - vds if FIT_DEVICES[device]["polarity"] < 0 else vds
+    drain = VDD - vds if fit_device(device)["polarity"] < 0 else vds
     return netlist.render(
         "fit_nominal.sp.j2", title=f"fit-mismatch {device} nominal at {temp} C", lib=library().as_posix(),
-        corner=CORNER, temp=temp, vdd=VDD, vds=vds, drain=drain, source=FIT_DEVICES[device]["source"],
-        model=FIT_DEVICES[device]["model"], geometries=geometries, sink=sink(device))
+        corner=CORNER, temp=temp, vdd=VDD, vds=vds, drain=drain, source=fit_device(device)["source"],
+        model=fit_device(device)["model"], geometries=geometries, sink=sink(device))
 
 
 def read_mismatch(text, device, runs, log):
@@ -178,7 +167,7 @@ def read_nominal(text, device, geometries, log):
     if len(phases) != 1:
         raise AllcalError(f"{log}: expected 1 phase of results, found {len(phases)}")
     phase = phases[0]
-    model = FIT_DEVICES[device]["model"]
+    model = fit_device(device)["model"]
     rows = []
     for k, _ in enumerate(geometries):
         def get(name):
@@ -305,6 +294,10 @@ def fit_mismatch(device, widths, lengths, runs, seed, iunit, unit_w, unit_l, rat
         raise AllcalError(f"--runs must be at least 2, not {runs}")
     if ratio <= 1:
         raise AllcalError(f"the second current must be larger than the first (ratio {ratio})")
+    if unit_w <= 0 or unit_l <= 0:
+        raise AllcalError(f"the unit size must be positive, not W={unit_w} L={unit_l}")
+    if not 0 < vds < VDD:
+        raise AllcalError(f"--vds must lie between 0 and {VDD} V, not {vds}")
     check_range(device, widths, lengths)
     spice.ngspice()
     density = iunit / (unit_w / unit_l)

@@ -185,6 +185,9 @@ def test_spice_values_need_the_end_marker():
     (["--device", "pfet_01v8", "--w", "2,a"], "'a' in '2,a' is not a number"),
     (["--device", "pfet_01v8", "--runs", "1"], "--runs must be at least 2"),
     (["--device", "pfet_01v8", "--l", "0.1,1"], "outside the kit's pfet_01v8 model"),
+    (["--device", "pfet_01v8", "--ratio", "1"], "second current must be larger"),
+    (["--device", "pfet_01v8", "--vds", "1.8"], "--vds must lie between"),
+    (["--device", "pfet_01v8", "--iunit", "5x"], "is not a current"),
 ])
 def test_bad_input_fails_without_fit(tmp_path, words, message):
     print(f"\ncheck: {' '.join(words)} fails with '{message}'")
@@ -205,28 +208,25 @@ def fake_tools(folder, body):
     return folder
 
 
-def test_missing_ngspice_fails(tmp_path):
-    print("\ncheck: fit-mismatch without ngspice on PATH fails and writes nothing")
+def fails_without_fit(tmp_path, path, message):
     out = tmp_path / "fit.json"
-    env = dict(os.environ, PATH=str(tmp_path / "empty"))
-    run = allcal("fit-mismatch", "--device", "pfet_01v8", "--out", str(out), "--work", str(tmp_path / "runs"), env=env)
+    run = allcal("fit-mismatch", "--device", "pfet_01v8", "--runs", "4", "--out", str(out), "--work",
+                 str(tmp_path / "runs"), "--jobs", "2", env=dict(os.environ, PATH=path))
     print(f"      {run.stderr.strip()}")
     assert run.returncode == 2
-    assert "ngspice is not on PATH" in run.stderr
+    assert message in run.stderr
     assert not out.exists()
+
+
+def test_missing_ngspice_fails(tmp_path):
+    print("\ncheck: fit-mismatch without ngspice on PATH fails and writes nothing")
+    fails_without_fit(tmp_path, str(tmp_path / "empty"), "ngspice is not on PATH")
 
 
 def test_failing_ngspice_run_fails(tmp_path):
     print("\ncheck: an ngspice run that fails stops fit-mismatch and writes nothing")
-    out = tmp_path / "fit.json"
     tools = fake_tools(tmp_path / "tools", "echo 'Error: no such model'\nexit 1\n")
-    env = dict(os.environ, PATH=f"{tools}:{os.environ['PATH']}")
-    run = allcal("fit-mismatch", "--device", "pfet_01v8", "--runs", "4", "--out", str(out), "--work",
-                 str(tmp_path / "runs"), "--jobs", "2", env=env)
-    print(f"      {run.stderr.strip()}")
-    assert run.returncode == 2
-    assert "ngspice exited with 1" in run.stderr
-    assert not out.exists()
+    fails_without_fit(tmp_path, f"{tools}:{os.environ['PATH']}", "ngspice exited with 1")
 
 
 def test_ngspice_error_with_exit_zero_fails(tmp_path):
