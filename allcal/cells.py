@@ -206,9 +206,4 @@ def build(params, folder):
         canvas.write(drawn.cell, path)
         written[drawn.cell.name] = path
     schematics = netlist.write_cells(params, folder)
-    return {name: (written[name], schematics[name], outline_area(drawn))
-            for name, drawn in zip(CELLS, (source, dummy, switch, unit))}
-
-
-def outline_area(drawn):
-    return round(drawn.outline.width * drawn.outline.height, 3)
+    return {name: (written[name], schematics[name]) for name in CELLS}

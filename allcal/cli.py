@@ -24,8 +24,8 @@ def build_cells(args):
           flush=True)
     print(f"allcal: drawing {', '.join(cells.CELLS)} into {args.out}", flush=True)
     written = cells.build(sizes, args.out)
-    for name, (gds, spice, area) in written.items():
-        print(f"allcal: {name:<11} {gds}  {spice}  outline {area:.1f} um2", flush=True)
+    for name, (gds, spice) in written.items():
+        print(f"allcal: {name:<11} {gds}  {spice}", flush=True)
     print(f"allcal: cells built in {time.monotonic() - start:.1f} s", flush=True)
     return 0
 

@@ -163,10 +163,12 @@ def test_parse_list_and_current():
 
 
 def test_model_range_of_the_kit():
-    print("\ncheck: the kit's pfet_01v8 bins cover the fit grid and refuse a 0.1 um gate")
+    print("\ncheck: the kit's pfet_01v8 bins cover the fit grid and its edges, and nothing just past them")
     fit.check_range("pfet_01v8", [2, 8, 20], [1, 4, 10])
-    with pytest.raises(AllcalError, match="outside the kit's pfet_01v8 model"):
-        fit.check_range("pfet_01v8", [2], [0.1])
+    fit.check_range("pfet_01v8", [0.42, 1010], [0.15, 20.2])
+    for widths, lengths in (([2], [0.145]), ([2], [20.25]), ([0.415], [1]), ([1010.5], [1])):
+        with pytest.raises(AllcalError, match="outside the kit's pfet_01v8 model"):
+            fit.check_range("pfet_01v8", widths, lengths)
 
 
 def test_spice_values_need_the_end_marker():
@@ -306,6 +308,8 @@ vgd gd 0 0.8
 vdd dd 0 1.38
 xe gnom gnom s s sky130_fd_pr__pfet_01v8 w=8 l=4
 ie gnom 0 {current:.6e}
+xf gtwo gtwo s s sky130_fd_pr__pfet_01v8 w=8 l=4
+if gtwo 0 {2 * current:.6e}
 .control
 op
 let vg = v(gnom)
@@ -313,7 +317,7 @@ alter vgc dc = vg
 alter vgd dc = vg
 op
 echo "phase 0"
-print v(ga) v(gb) i(vdc) i(vdd)
+print v(ga) v(gb) v(gtwo) i(vdc) i(vdd)
 echo "done"
 .endc
 .end
@@ -325,3 +329,9 @@ echo "done"
           f"against {gds_id:.4f} /V")
     assert row["gm_id_per_v"] == pytest.approx(gm_id, rel=0.10)
     assert row["gds_id_per_v"] == pytest.approx(gds_id, rel=0.15)
+
+    # Square law from kp and vt at twice the current, inside the fitted span
+    predicted = row["vt_v"] + math.sqrt(2 * 2 * current / (row["kp_ua_per_v2"] * 1e-6 * 8 / 4))
+    simulated = 1.8 - values["v(gtwo)"]
+    print(f"      Vsg at twice the current: square law {predicted:.4f} V, ngspice {simulated:.4f} V")
+    assert predicted == pytest.approx(simulated, abs=0.02)

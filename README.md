@@ -57,7 +57,7 @@ To draw the cells alone, run:
 
     allcal build cells --params params/dac4_cells.toml --out build/cells
 
-It prints each cell with its GDS, its schematic and its outline area. A missing or unreadable parameter file, an unknown key, a size out of the kit's range or a kit other than sky130 stops the command with a message that names the file and the problem, and a non-zero exit.
+It prints each cell with its GDS and its schematic. A missing or unreadable parameter file, an unknown key, a size out of the kit's range or a kit other than sky130 stops the command with a message that names the file and the problem, and a non-zero exit.
 
 ## Where results land
 
