@@ -82,7 +82,9 @@ def switch_tile(canvas, name, cas, sw, drv):
     first = inverter(canvas, f"{name}_inv1", drv.wp, drv.wn, drv.l)
     second = inverter(canvas, f"{name}_inv2", drv.wp, drv.wn, drv.l)
     x_driver = snap(well_x1 + R["nwell_space"] - first.outline.x0 + 0.05)
-    y_driver = 2.0
+
+    # Set the driver height so its outputs reach down to the switch gate contacts
+    y_driver = snap(minus.pin("g")[0].rect.cy - first.pin("Y")[0].rect.y0 - 0.30)
     inv1 = canvas.place(cell, first, x_driver, y_driver)
     pitch = snap(first.outline.width - 2 * R["nwell_ntap_enclosure"])
     inv2 = canvas.place(cell, second, snap(x_driver + pitch), y_driver)
