@@ -229,19 +229,20 @@ def fit_constant(areas, variances, counts):
 
 
 def pooled_correlation(pairs):
-    """Pool per-geometry correlations by Fisher's z, weighted by n - 3; return rho and its 95 % interval."""
+    """Pool per-geometry correlations by Fisher's z, weighted by n - 3; return rho and its 95 % interval.
+
+    Geometries with fewer than 4 samples or no spread add nothing; with none left, rho is None.
+    """
     total, weight = 0.0, 0.0
     for first, second in pairs:
         n = len(first)
-        if n < 4:
-            raise AllcalError("a correlation needs at least 4 samples a geometry")
-        if np.std(first) == 0 or np.std(second) == 0:
+        if n < 4 or np.std(first) == 0 or np.std(second) == 0:
             continue
         r = float(np.clip(np.corrcoef(first, second)[0, 1], -0.999999, 0.999999))
         total += (n - 3) * math.atanh(r)
         weight += n - 3
     if weight == 0:
-        return 0.0, (0.0, 0.0)
+        return None, (None, None)
     mean = total / weight
     spread = Z95 / math.sqrt(weight)
     return math.tanh(mean), (math.tanh(mean - spread), math.tanh(mean + spread))
@@ -345,7 +346,7 @@ def fit_mismatch(device, widths, lengths, runs, seed, iunit, unit_w, unit_l, rat
             "w_um": geometry.w, "l_um": geometry.l, "seed": seeds[geometry.name],
             "i0_ua": geometry.i0 * 1e6, "i1_ua": geometry.i1 * 1e6,
             "sigma_vt_mv": float(np.std(dvt, ddof=1)), "sigma_beta_pct": float(np.std(dbeta, ddof=1)),
-            "rho": float(np.corrcoef(dvt, dbeta)[0, 1]) if np.std(dbeta) > 0 else 0.0,
+            "rho": float(np.corrcoef(dvt, dbeta)[0, 1]) if np.std(dbeta) > 0 and runs >= 4 else None,
         })
 
     # Constants through the origin
@@ -395,7 +396,8 @@ def fit_mismatch(device, widths, lengths, runs, seed, iunit, unit_w, unit_l, rat
 
     echo(f"fit-mismatch: A_VT = {a_vt:.4f} mV um per device (95 % {a_vt_ci[0]:.4f} to {a_vt_ci[1]:.4f}), "
          f"pair {a_vt * root2:.4f}")
+    correlation = "not estimated (fewer than 4 samples or no spread)" if rho is None else f"{rho:.3f}"
     echo(f"fit-mismatch: A_beta = {a_beta:.4f} % um per device (95 % {a_beta_ci[0]:.4f} to {a_beta_ci[1]:.4f}), "
-         f"rho = {rho:.3f}")
+         f"rho = {correlation}")
     echo(f"fit-mismatch: wrote {out} in {time.monotonic() - start:.1f} s wall")
     return result

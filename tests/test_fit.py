@@ -142,6 +142,13 @@ def test_pooled_correlation_same_in_both_orders():
     assert forward[1][0] < 0.5 < forward[1][1]
 
 
+def test_pooled_correlation_undecided_without_samples():
+    print("\ncheck: three samples a geometry leave rho undecided, never zero")
+    rng = np.random.default_rng(6)
+    pairs = [(rng.normal(size=3), rng.normal(size=3)) for _ in range(4)]
+    assert fit.pooled_correlation(pairs) == (None, (None, None))
+
+
 # Option parsing
 
 @pytest.mark.parametrize("text, words", [

@@ -44,7 +44,7 @@ Each instance is diode-connected at the unit's current density, 5 uA for W=24 um
 |---|---|
 | a_vt_device_mv_um, a_vt_pair_mv_um | threshold constant of one device and of a pair (times the square root of 2), with a 95 % interval |
 | a_beta_device_pct_um, a_beta_pair_pct_um | current-factor constant, kept at zero or above |
-| rho | correlation of the threshold and current-factor shifts |
+| rho | correlation of the threshold and current-factor shifts, null when no geometry has 4 samples |
 | geometries | per geometry: its seed, currents and the sample sigmas |
 | nominal | per temperature and L: the square-law current factor (kp_ua_per_v2), threshold (vt_v), gm/Id and gds/Id at the unit's current density, with the drain held 0.4 V from the source |
 | device, kit, corner, grid, runs, seed, temperatures_c | what was run |
