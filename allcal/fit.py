@@ -132,19 +132,21 @@ def gate_source(device, voltage):
 
 
 def mismatch_deck(device, geometry, runs, seed):
+    spec = fit_device(device)
     return netlist.render(
         "fit_mismatch.sp.j2", title=f"fit-mismatch {device} W={geometry.w:g} L={geometry.l:g} seed {seed}",
         lib=library().as_posix(), corner=CORNER, seed=seed, temp=MISMATCH_TEMP, vdd=VDD, runs=runs,
-        source=fit_device(device)["source"], model=fit_device(device)["model"], w=geometry.w, l=geometry.l,
+        source=spec["source"], model=spec["model"], w=geometry.w, l=geometry.l,
         sink=sink(device), i0=f"{geometry.i0:.6e}", i1=f"{geometry.i1:.6e}")
 
 
 def nominal_deck(device, geometries, temp, vds):
-    drain = VDD - vds if fit_device(device)["polarity"] < 0 else vds
+    spec = fit_device(device)
+    drain = VDD - vds if spec["polarity"] < 0 else vds
     return netlist.render(
         "fit_nominal.sp.j2", title=f"fit-mismatch {device} nominal at {temp} C", lib=library().as_posix(),
-        corner=CORNER, temp=temp, vdd=VDD, vds=vds, drain=drain, source=fit_device(device)["source"],
-        model=fit_device(device)["model"], geometries=geometries, sink=sink(device))
+        corner=CORNER, temp=temp, vdd=VDD, vds=vds, drain=drain, source=spec["source"],
+        model=spec["model"], geometries=geometries, sink=sink(device))
 
 
 def read_mismatch(text, device, runs, log):

@@ -238,17 +238,12 @@ def test_failing_ngspice_run_fails(tmp_path):
     fails_without_fit(tmp_path, f"{tools}:{os.environ['PATH']}", "ngspice exited with 1")
 
 
-def test_ngspice_error_with_exit_zero_fails(tmp_path):
+def test_ngspice_error_with_exit_zero_fails(tmp_path, monkeypatch):
     print("\ncheck: an ngspice run that reports an error but exits 0 also fails")
     tools = fake_tools(tmp_path / "tools", "echo 'Error: unknown subckt'\necho done\nexit 0\n")
-    env_path = f"{tools}:{os.environ['PATH']}"
-    old = os.environ["PATH"]
-    os.environ["PATH"] = env_path
-    try:
-        with pytest.raises(AllcalError, match="ngspice reported"):
-            spice.run("* probe\n.end\n", tmp_path / "run")
-    finally:
-        os.environ["PATH"] = old
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    with pytest.raises(AllcalError, match="ngspice reported"):
+        spice.run("* probe\n.end\n", tmp_path / "run")
 
 
 # Whole runs on the kit
