@@ -1,6 +1,7 @@
 """Allcal command line."""
 
 import argparse
+import re
 import sys
 import time
 
@@ -18,14 +19,16 @@ def build_cells(args):
     from allcal import cells, params
 
     start = time.monotonic()
+    if not re.fullmatch(r"[A-Za-z][A-Za-z0-9]*", args.prefix):
+        raise AllcalError(f"--prefix '{args.prefix}' must be a letter followed by letters and digits")
     print(f"allcal: reading {args.params}", flush=True)
     sizes = params.load(args.params)
     print(f"allcal: source W={sizes.src.w} L={sizes.src.l} in {sizes.src.n_sub} sub-devices of W={sizes.src.w_sub}",
           flush=True)
-    print(f"allcal: drawing {', '.join(cells.CELLS)} into {args.out}", flush=True)
-    written = cells.build(sizes, args.out)
+    print(f"allcal: drawing the {args.prefix} cells into {args.out}", flush=True)
+    written = cells.build(sizes, args.out, args.prefix)
     for name, (gds, spice) in written.items():
-        print(f"allcal: {name:<11} {gds}  {spice}", flush=True)
+        print(f"allcal: {name:<16} {gds}  {spice}", flush=True)
     print(f"allcal: cells built in {time.monotonic() - start:.1f} s", flush=True)
     return 0
 
@@ -56,6 +59,7 @@ def parser():
     builder.add_argument("target", choices=["cells", "dac4"], help="what to build")
     builder.add_argument("--params", default="params/dac4_cells.toml", help="cell size file (TOML)")
     builder.add_argument("--out", default="build/cells", help="output folder")
+    builder.add_argument("--prefix", default="dac4", help="first part of every cell name")
     builder.set_defaults(run=build)
 
     fitter = commands.add_parser("fit-mismatch", help="fit the kit's mismatch constants into fit.json")

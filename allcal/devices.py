@@ -1,7 +1,7 @@
 """Device generators."""
 
 from allcal import AllcalError
-from allcal.geometry import Drawn, Pin, Rect, cuts, snap, with_area
+from allcal.geometry import Device, Rect, cuts, snap, with_area
 from allcal.kit import RULES as R
 from allcal.kit import device as device_kind
 
@@ -79,45 +79,53 @@ def poly_contact_row(canvas, cell, x0, x1, y):
 def mos(canvas, name, kind, w, l, fingers=1, gate="top", kit="sky130"):
     """Draw a MOSFET with vertical gate fingers joined by one contacted poly bar.
 
-    The diffusion runs from (0, 0) to the right. Pins: g (met1 over the gate contacts),
-    sd0 to sdN (met1 over each source or drain column, left to right).
+    The diffusion runs from (0, 0) to the right. The pins come in column order, left to
+    right (nets s, d, s, ...), and the gate pin (net g) comes last. The device record has
+    the nets d, g, s and b, which the placing cell maps onto its own.
     """
     spec = _check_size(kind, w, l, fingers, kit)
-    cell = canvas.cell(name)
-    drawn = Drawn(cell, Rect(0, 0, 0, 0))
+    drawn = canvas.cell(name)
 
     # Diffusion and implant
     length = snap(fingers * l + (fingers + 1) * SD_LENGTH)
-    diff = canvas.box(cell, "diff", Rect(0, 0, length, w))
-    implant = canvas.box(cell, spec["implant"], diff.grown(R["implant_enclosure"]))
-    outline = implant
+    diff = canvas.box(drawn, "diff", Rect(0, 0, length, w))
+    outline = canvas.box(drawn, spec["implant"], diff.grown(R["implant_enclosure"]))
     if spec["well"]:
-        outline = canvas.box(cell, "nwell", diff.grown(R["nwell_pdiff_enclosure"]))
+        outline = canvas.box(drawn, "nwell", diff.grown(R["nwell_pdiff_enclosure"]))
 
     # Source and drain columns
     for k in range(fingers + 1):
         x = snap(k * (l + SD_LENGTH) + SD_LENGTH / 2)
-        metal = licon_column(canvas, cell, x, R["licon_diff_enclosure_one"], w - R["licon_diff_enclosure_one"])
-        drawn.pins[f"sd{k}"] = [Pin("met1", metal)]
+        metal = licon_column(canvas, drawn, x, R["licon_diff_enclosure_one"], w - R["licon_diff_enclosure_one"])
+        drawn.add_pin("s" if k % 2 == 0 else "d", "met1", metal)
 
     # Gate fingers and contact bar
     gates = [snap(SD_LENGTH + k * (l + SD_LENGTH)) for k in range(fingers)]
     widen = max(0.0, snap((R["licon_size"] + 2 * R["licon_poly_enclosure"] - l) / 2 + 0.005))
     if gate == "top":
         y_contact = snap(w + PCON_OFFSET)
-        head, metal = poly_contact_row(canvas, cell, gates[0] - widen, gates[-1] + l + widen, y_contact)
+        head, metal = poly_contact_row(canvas, drawn, gates[0] - widen, gates[-1] + l + widen, y_contact)
         for x in gates:
-            canvas.box(cell, "poly", Rect(x, -R["poly_past_diff"], x + l, head.y0 + 0.01))
+            canvas.box(drawn, "poly", Rect(x, -R["poly_past_diff"], x + l, head.y0 + 0.01))
     elif gate == "bottom":
         y_contact = snap(-PCON_OFFSET - R["licon_size"])
-        head, metal = poly_contact_row(canvas, cell, gates[0] - widen, gates[-1] + l + widen, y_contact)
+        head, metal = poly_contact_row(canvas, drawn, gates[0] - widen, gates[-1] + l + widen, y_contact)
         for x in gates:
-            canvas.box(cell, "poly", Rect(x, head.y1 - 0.01, x + l, w + R["poly_past_diff"]))
+            canvas.box(drawn, "poly", Rect(x, head.y1 - 0.01, x + l, w + R["poly_past_diff"]))
     else:
         raise AllcalError(f"{name}: gate contact must be top or bottom, not {gate!r}")
-    drawn.pins["g"] = [Pin("met1", metal)]
-    drawn.outline = outline.union(head)
-    return drawn
+    drawn.add_pin("g", "met1", metal)
+    drawn.devices.append(Device("M", spec["model"], w, l, fingers, (("d", "d"), ("g", "g"), ("s", "s"), ("b", "b"))))
+    return drawn.finish(outline.union(head))
+
+
+def columns(placed):
+    """Return the source and drain column pins of a placed MOSFET, left to right."""
+    return placed.pins[:-1]
+
+
+def gate_pin(placed):
+    return placed.pins[-1]
 
 
 def tap_row(canvas, cell, kind, x0, x1, y_centre, well=True):
@@ -152,8 +160,13 @@ def tap_contacts(canvas, cell, tap, vertical):
     return li_to_met1(canvas, cell, span, vertical)
 
 
-def guard_ring(canvas, cell, inner, kind="n"):
-    """Draw a closed tap ring around the inner rectangle and return its outer edge."""
+def guard_ring(canvas, name, inner, kind="n"):
+    """Draw a closed tap ring around the inner rectangle as a cell of its own.
+
+    The ring's met1 is one continuous loop over the whole tap, and its pin has the net
+    ring, which the placing cell maps (VDD for an n-tap ring).
+    """
+    drawn = canvas.cell(name)
     width = R["licon_size"] + 2 * R["licon_tap_enclosure_one"]
     outer = inner.grown(width)
     sides = [
@@ -164,35 +177,65 @@ def guard_ring(canvas, cell, inner, kind="n"):
     ]
     implant = "nsdm" if kind == "n" else "psdm"
     for number, side in enumerate(sides):
-        canvas.box(cell, "tap", side)
-        canvas.box(cell, implant, side.grown(R["implant_enclosure"]))
+        canvas.box(drawn, "tap", side)
+        canvas.box(drawn, implant, side.grown(R["implant_enclosure"]))
         if number < 2:
-            tap_contacts(canvas, cell, side, vertical=False)
+            tap_contacts(canvas, drawn, side, vertical=False)
         else:
-            tap_contacts(canvas, cell, side.grown(0, -width), vertical=True)
+            tap_contacts(canvas, drawn, side.grown(0, -width), vertical=True)
+
+    # Metal loop over the whole tap, so the ring is one net without help from the well
+    for side in sides:
+        canvas.box(drawn, "met1", side)
+    outline = outer
     if kind == "n":
-        canvas.box(cell, "nwell", outer.grown(R["nwell_ntap_enclosure"]))
-    return outer
+        outline = canvas.box(drawn, "nwell", outer.grown(R["nwell_ntap_enclosure"]))
+    drawn.add_pin("ring", "met1", sides[0])
+    return drawn.finish(outline)
 
 
-def via1(canvas, cell, x, y):
-    """Draw a via between met1 and met2 centred at (x, y); return the met2 pad."""
+def via_pads(x, y, size, side, end, along):
+    """Return a via's landing pad: end enclosure along the wire, side enclosure across it."""
+    half = size / 2
+    if along == "x":
+        return Rect(x - half - end, y - half - side, x + half + end, y + half + side)
+    if along == "y":
+        return Rect(x - half - side, y - half - end, x + half + side, y + half + end)
+    return Rect(x - half - end, y - half - end, x + half + end, y + half + end)
+
+
+def via1(canvas, cell, x, y, along=None):
+    """Draw a via between met1 and met2 centred at (x, y); return the met2 pad.
+
+    along names the direction of the met2 wire that the via sits on ("x" or "y"), so the
+    pad can be narrow across it; without it the pads are square.
+    """
     half = R["via_size"] / 2
     canvas.box(cell, "via", Rect(x - half, y - half, x + half, y + half))
-    pad1 = half + R["m1_via_enclosure_one"]
-    pad2 = half + R["m2_via_enclosure_one"]
-    canvas.box(cell, "met1", Rect(x - pad1, y - pad1, x + pad1, y + pad1))
-    return canvas.box(cell, "met2", Rect(x - pad2, y - pad2, x + pad2, y + pad2))
+    canvas.box(cell, "met1", via_pads(x, y, R["via_size"], R["m1_via_enclosure"], R["m1_via_enclosure_one"], along))
+    return canvas.box(cell, "met2", via_pads(x, y, R["via_size"], R["m2_via_enclosure"],
+                                             R["m2_via_enclosure_one"], along))
 
 
-def via2(canvas, cell, x, y):
-    """Draw a via between met2 and met3 centred at (x, y); return the met3 pad."""
+def via2(canvas, cell, x, y, on_wire=False):
+    """Draw a via between met2 and met3 centred at (x, y); return the met3 pad.
+
+    A via on a met3 wire needs no pad of the full met3 area.
+    """
     half = R["via2_size"] / 2
     canvas.box(cell, "via2", Rect(x - half, y - half, x + half, y + half))
     pad2 = half + R["m2_via_enclosure_one"]
     canvas.box(cell, "met2", Rect(x - pad2, y - pad2, x + pad2, y + pad2))
-    pad3 = snap(max(half + R["m3_via2_enclosure_one"], (R["m3_area"] ** 0.5) / 2 + 0.005))
+    pad3 = half + R["m3_via2_enclosure_one"]
+    if not on_wire:
+        pad3 = snap(max(pad3, (R["m3_area"] ** 0.5) / 2 + 0.005))
     return canvas.box(cell, "met3", Rect(x - pad3, y - pad3, x + pad3, y + pad3))
+
+
+def via_stack(canvas, cell, x, y):
+    """Draw via1 and via2 on one spot, from met1 up to met3; return the met3 pad."""
+    via1(canvas, cell, x, y)
+    return via2(canvas, cell, x, y, on_wire=True)
 
 
 def inverter(canvas, name, wp, wn, l, kit="sky130"):
@@ -204,6 +247,8 @@ def inverter(canvas, name, wp, wn, l, kit="sky130"):
     _check_size("nfet_01v8", wn, l, 1, kit)
     _check_size("pfet_01v8", wp, l, 1, kit)
     cell = canvas.cell(name)
+    nfet = device_kind("nfet_01v8", kit)
+    pfet = device_kind("pfet_01v8", kit)
     length = snap(l + 2 * SD_LENGTH)
     inset = R["licon_diff_enclosure_one"]
 
@@ -258,5 +303,8 @@ def inverter(canvas, name, wp, wn, l, kit="sky130"):
                 rail_x1 + R["nwell_ntap_enclosure"], snap(supply.cy + tap_height / 2 + R["nwell_ntap_enclosure"]))
     canvas.box(cell, "nwell", well)
     outline = Rect(well.x0, snap(ground.cy - tap_height / 2 - R["implant_enclosure"]), well.x1, well.y1)
-    return Drawn(cell, outline, {"A": [Pin("met1", pad)], "Y": [Pin("met1", output)],
-                                 "VPWR": [Pin("met1", supply)], "VGND": [Pin("met1", ground)]})
+    for net, rect in (("A", pad), ("Y", output), ("VPWR", supply), ("VGND", ground)):
+        cell.add_pin(net, "met1", rect)
+    cell.devices.append(Device("N", nfet["model"], wn, l, 1, (("d", "Y"), ("g", "A"), ("s", "VGND"), ("b", "VGND"))))
+    cell.devices.append(Device("P", pfet["model"], wp, l, 1, (("d", "Y"), ("g", "A"), ("s", "VPWR"), ("b", "VPWR"))))
+    return cell.finish(outline)

@@ -1,11 +1,12 @@
 """Drawing on klayout.db cells in um."""
 
-from dataclasses import dataclass, field
+import math
+from dataclasses import dataclass, field, replace
 
 import klayout.db as kdb
 
 from allcal import AllcalError
-from allcal.kit import DBU, GRID, LABELS, LAYERS, RULES
+from allcal.kit import DBU, GRID, LABELS, LAYERS
 
 
 @dataclass(frozen=True)
@@ -42,24 +43,94 @@ class Rect:
         return Rect(min(self.x0, other.x0), min(self.y0, other.y0), max(self.x1, other.x1), max(self.y1, other.y1))
 
 
-@dataclass
+@dataclass(frozen=True)
 class Pin:
+    """A piece of metal that belongs to a net, with the outline edges that it touches."""
+    net: str
     layer: str
     rect: Rect
+    side: tuple = ()
+
+
+@dataclass(frozen=True)
+class Device:
+    """One transistor as the netlist states it: W per finger, and nets d, g, s and b."""
+    name: str
+    model: str
+    w: float
+    l: float
+    fingers: int
+    nets: tuple
+
+    def net(self, terminal):
+        return dict(self.nets)[terminal]
+
+
+@dataclass(frozen=True)
+class Instance:
+    """A subcircuit placed in a cell, with the parent net on each of its ports."""
+    name: str
+    cell: str
+    nets: tuple
 
 
 @dataclass
 class Drawn:
-    """A cell with its named pins and outline, in um."""
+    """A cell with its outline, pins and device records, in um.
+
+    A cell with ports is a subcircuit of its own. A cell without ports is a primitive,
+    whose devices are copied into the cell that places it.
+    """
     cell: kdb.Cell
     outline: Rect
-    pins: dict = field(default_factory=dict)
+    pins: list = field(default_factory=list)
+    devices: list = field(default_factory=list)
+    instances: list = field(default_factory=list)
+    ports: tuple = ()
+    children: dict = field(default_factory=dict)
 
-    def pin(self, name):
-        try:
-            return self.pins[name]
-        except KeyError:
-            raise AllcalError(f"cell {self.cell.name} has no pin {name}") from None
+    @property
+    def name(self):
+        return self.cell.name
+
+    def pins_of(self, net):
+        found = [pin for pin in self.pins if pin.net == net]
+        if not found:
+            raise AllcalError(f"cell {self.name} has no pin on net {net}")
+        return found
+
+    def pin(self, net):
+        return self.pins_of(net)[0]
+
+    def add_pin(self, net, layer, rect):
+        pin = Pin(net, layer, rect)
+        self.pins.append(pin)
+        return pin
+
+    def finish(self, outline=None):
+        """Set the outline and mark the edges that each pin touches."""
+        if outline is not None:
+            self.outline = outline
+        self.pins = [replace(pin, side=sides(pin.rect, self.outline)) for pin in self.pins]
+        return self
+
+    def flat_devices(self):
+        """Every device of the cell and its subcircuits, with W, L and fingers."""
+        found = list(self.devices)
+        for instance in self.instances:
+            found += self.children[instance.cell].flat_devices()
+        return found
+
+
+def sides(rect, outline):
+    """Name the outline edges that a rectangle reaches."""
+    touched = []
+    for name, inner, edge in (("left", rect.x0, outline.x0), ("right", rect.x1, outline.x1),
+                              ("bottom", rect.y0, outline.y0), ("top", rect.y1, outline.y1)):
+        if abs(inner - edge) < 1e-6 or (name in ("left", "bottom") and inner < edge) or \
+                (name in ("right", "top") and inner > edge):
+            touched.append(name)
+    return tuple(touched)
 
 
 def dbu(value_um):
@@ -87,37 +158,78 @@ class Canvas:
         self.index = {name: self.layout.layer(*pair) for name, pair in LAYERS.items()}
         self.text = {name: self.layout.layer(*pair) for name, pair in LABELS.items()}
 
-    def cell(self, name):
+    def cell(self, name, ports=()):
+        """Start an empty cell; give ports for a cell that is a subcircuit."""
         if self.layout.has_cell(name):
             raise AllcalError(f"cell {name} is drawn twice")
-        return self.layout.create_cell(name)
+        return Drawn(self.layout.create_cell(name), Rect(0, 0, 0, 0), ports=tuple(ports))
 
-    def box(self, cell, layer, rect):
+    def box(self, drawn, layer, rect):
         if rect.x1 <= rect.x0 or rect.y1 <= rect.y0:
-            raise AllcalError(f"empty {layer} shape in {cell.name}: {rect}")
-        cell.shapes(self.index[layer]).insert(kdb.Box(dbu(rect.x0), dbu(rect.y0), dbu(rect.x1), dbu(rect.y1)))
+            raise AllcalError(f"empty {layer} shape in {drawn.name}: {rect}")
+        box = kdb.Box(dbu(rect.x0), dbu(rect.y0), dbu(rect.x1), dbu(rect.y1))
+        drawn.cell.shapes(self.index[layer]).insert(box)
         return rect
 
-    def label(self, cell, layer, name, x, y):
-        cell.shapes(self.text[layer]).insert(kdb.Text(name, kdb.Trans(dbu(snap(x)), dbu(snap(y)))))
+    def label(self, drawn, pin, text=None):
+        """Label a pin with its net name on its own metal, at the centre of its rectangle."""
+        position = kdb.Trans(dbu(snap(pin.rect.cx)), dbu(snap(pin.rect.cy)))
+        drawn.cell.shapes(self.text[pin.layer]).insert(kdb.Text(text or pin.net, position))
 
-    def place(self, parent, child, x, y, mirror_x=False):
-        """Place child with its origin at (x, y); mirror_x flips it about the x axis."""
-        trans = kdb.Trans(kdb.Trans.M0 if mirror_x else kdb.Trans.R0, dbu(x), dbu(y))
-        parent.insert(kdb.CellInstArray(child.cell.cell_index(), trans))
+    def place(self, parent, child, x, y, nets=None, name=None):
+        """Place child with its origin at (x, y), by translation only, and record what it adds.
 
-        def move(rect):
-            if mirror_x:
-                return Rect(rect.x0 + x, -rect.y1 + y, rect.x1 + x, -rect.y0 + y)
-            return rect.moved(x, y)
+        nets maps the child's nets to the parent's. A subcircuit becomes an instance of the
+        parent and needs every port mapped; a primitive's devices are copied into the parent
+        and need every device net mapped. The child's pins come back moved and renamed.
+        """
+        nets = dict(nets or {})
+        parent.cell.insert(kdb.CellInstArray(child.cell.cell_index(), kdb.Trans(dbu(x), dbu(y))))
+        label = name or f"X{len(parent.instances) + len(parent.devices)}"
+        if child.ports:
+            missing = [port for port in child.ports if port not in nets]
+            if missing:
+                raise AllcalError(f"{parent.name}: instance {label} of {child.name} leaves {', '.join(missing)} open")
+            parent.instances.append(Instance(label, child.name, tuple((port, nets[port]) for port in child.ports)))
+            parent.children[child.name] = child
+            parent.children.update(child.children)
+        else:
+            for device in child.devices:
+                unmapped = [net for _, net in device.nets if net not in nets]
+                if unmapped:
+                    raise AllcalError(f"{parent.name}: {child.name} net {unmapped[0]} is not connected")
+                device_name = label if len(child.devices) == 1 else f"{label}{device.name}"
+                parent.devices.append(replace(device, name=device_name,
+                                              nets=tuple((terminal, nets[net]) for terminal, net in device.nets)))
+        pins = [Pin(nets.get(pin.net, pin.net), pin.layer, pin.rect.moved(x, y)) for pin in child.pins]
+        return Drawn(child.cell, child.outline.moved(x, y), pins)
 
-        pins = {name: [Pin(p.layer, move(p.rect)) for p in group] for name, group in child.pins.items()}
-        return Drawn(child.cell, move(child.outline), pins)
+    def extent(self, drawn, layer):
+        """Return the bounding box of one layer in a cell and its subcells, or None."""
+        box = drawn.cell.dbbox_per_layer(self.index[layer])
+        if box.empty():
+            return None
+        return Rect(snap(box.left), snap(box.bottom), snap(box.right), snap(box.top))
 
-    def write(self, cell, path):
+    def fit_outline(self, drawn, margins):
+        """Return the outline that keeps every listed layer at least its margin inside."""
+        outline = None
+        for layer, margin in margins.items():
+            box = self.extent(drawn, layer)
+            if box is None:
+                continue
+            grown = box.grown(margin)
+            outline = grown if outline is None else outline.union(grown)
+        if outline is None:
+            raise AllcalError(f"cell {drawn.name} is empty")
+        down = lambda value: round(math.floor(round(value / GRID, 6)) * GRID, 3)
+        up = lambda value: round(math.ceil(round(value / GRID, 6)) * GRID, 3)
+        return Rect(down(outline.x0), down(outline.y0), up(outline.x1), up(outline.y1))
+
+    def write(self, drawn, path):
         options = kdb.SaveLayoutOptions()
         options.format = "GDS2"
-        options.select_cell(cell.cell_index())
+        options.select_cell(drawn.cell.cell_index())
         self.layout.write(str(path), options)
 
 
@@ -143,7 +255,3 @@ def with_area(rect, area, vertical=True):
     need = area / rect.height
     extra = snap((need - rect.width) / 2 + GRID)
     return Rect(rect.x0 - extra, rect.y0, rect.x1 + extra, rect.y1)
-
-
-def rule(name):
-    return RULES[name]

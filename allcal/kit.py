@@ -62,6 +62,7 @@ RULES = {
     "pcon_pdiff_space": 0.235,     # licon.9 with psdm.5a
     "npc_licon_enclosure": 0.10,   # Magic's own npc around poly contacts
     "npc_width": 0.27,             # npc.1
+    "npc_space": 0.27,             # npc.2
     "li_width": 0.17,              # li.1
     "li_space": 0.17,              # li.3
     "li_licon_enclosure_one": 0.08,  # li.5
