@@ -13,9 +13,14 @@ install:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy jinja2 klayout pytest
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check --no-deps -e .
 
-# Draw the central cells and write their schematics
+SWEEPS = 1 2 3
+
+# Draw the central cells and write their schematics, with the size sweep beside them
 cells:
 	$(PYTHON) -m allcal build cells --params $(PARAMS) --out build/cells
+	@for n in $(SWEEPS); do \
+	  $(PYTHON) -m allcal build cells --params tests/cases/sweep$${n}_params.toml --prefix sweep$$n --out build/cells || exit 1; \
+	done
 
 # Fit the kit's pfet_01v8 mismatch
 fit:

@@ -89,6 +89,9 @@ class Drawn:
     ports: tuple = ()
     children: dict = field(default_factory=dict)
 
+    # Hold the layout, which destroys its cells when it is collected
+    layout: kdb.Layout = field(default=None, repr=False, compare=False)
+
     @property
     def name(self):
         return self.cell.name
@@ -162,7 +165,7 @@ class Canvas:
         """Start an empty cell; give ports for a cell that is a subcircuit."""
         if self.layout.has_cell(name):
             raise AllcalError(f"cell {name} is drawn twice")
-        return Drawn(self.layout.create_cell(name), Rect(0, 0, 0, 0), ports=tuple(ports))
+        return Drawn(self.layout.create_cell(name), Rect(0, 0, 0, 0), ports=tuple(ports), layout=self.layout)
 
     def box(self, drawn, layer, rect):
         if rect.x1 <= rect.x0 or rect.y1 <= rect.y0:
@@ -202,7 +205,7 @@ class Canvas:
                 parent.devices.append(replace(device, name=device_name,
                                               nets=tuple((terminal, nets[net]) for terminal, net in device.nets)))
         pins = [Pin(nets.get(pin.net, pin.net), pin.layer, pin.rect.moved(x, y)) for pin in child.pins]
-        return Drawn(child.cell, child.outline.moved(x, y), pins)
+        return Drawn(child.cell, child.outline.moved(x, y), pins, layout=self.layout)
 
     def extent(self, drawn, layer):
         """Return the bounding box of one layer in a cell and its subcells, or None."""

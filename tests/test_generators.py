@@ -40,7 +40,7 @@ def test_pfet_gate_reads_back(tmp_path, w, l, fingers):
     canvas = Canvas()
     drawn = mos(canvas, "probe", "pfet_01v8", w, l, fingers)
     path = tmp_path / "probe.gds"
-    canvas.write(drawn.cell, path)
+    canvas.write(drawn, path)
 
     unit, found = gates(path)
     assert len(found) == fingers
@@ -59,7 +59,7 @@ def test_inverter_gates_read_back(tmp_path):
     canvas = Canvas()
     drawn = inverter(canvas, "probe_inv", 0.84, 0.42, 0.15)
     path = tmp_path / "inv.gds"
-    canvas.write(drawn.cell, path)
+    canvas.write(drawn, path)
     unit, found = gates(path)
     heights = sorted(round(gate.bbox().height() * unit, 3) for gate in found)
     assert heights == [0.42, 0.84]
@@ -139,16 +139,19 @@ def test_bad_device_refused(kind, w, l, words):
 
 
 def test_guard_ring_is_closed(tmp_path):
-    print("\ncheck: the guard ring's tap is one closed ring with a hole")
+    print("\ncheck: the guard ring's tap and its met1 are each one closed ring, with a pin on the ring's net")
     canvas = Canvas()
-    cell = canvas.cell("ring")
-    guard_ring(canvas, cell, Rect(0, 0, 10, 6))
+    ring = guard_ring(canvas, "ring", Rect(0, 0, 10, 6))
     path = tmp_path / "ring.gds"
-    canvas.write(cell, path)
-    _, tap = read_layer(path, "tap")
-    polygons = list(tap.each())
-    assert len(polygons) == 1
-    assert polygons[0].holes() == 1
+    canvas.write(ring, path)
+    for layer in ("tap", "met1"):
+        _, region = read_layer(path, layer)
+        polygons = list(region.each())
+        print(f"      {layer}: {len(polygons)} polygon with {polygons[0].holes()} hole")
+        assert len(polygons) == 1
+        assert polygons[0].holes() == 1
+    assert [(pin.net, pin.layer) for pin in ring.pins] == [("ring", "met1")]
+    assert ring.pins[0].side == ()
 
 
 @pytest.mark.parametrize("case, words", [
@@ -211,9 +214,9 @@ def test_build_cells_writes_every_view(tmp_path):
                          capture_output=True, text=True, cwd=ROOT)
     print(run.stdout)
     assert run.returncode == 0, run.stderr
-    for name in cells.CELLS:
-        assert (tmp_path / f"{name}.gds").is_file()
-        assert f".subckt {name} " in (tmp_path / f"{name}.spice").read_text()
+    for kind in cells.KINDS:
+        assert (tmp_path / f"dac4_{kind}.gds").is_file()
+        assert f".subckt dac4_{kind} " in (tmp_path / f"dac4_{kind}.spice").read_text()
 
     layout = kdb.Layout()
     layout.read(str(tmp_path / "dac4_unit.gds"))
