@@ -2,6 +2,7 @@
 
 import math
 import os
+from dataclasses import dataclass
 from pathlib import Path
 
 from allcal import AllcalError
@@ -40,67 +41,230 @@ LABELS = {
     "met4": (71, 5),
 }
 
-# Rule values in um, from the kit's rule decks (the KLayout deck sky130A_mr.drc
-# and Magic's sky130A.tech); the rule name is the deck's
+# Rule values in um, areas in um2
 RULES = {
-    "diff_width": 0.15,            # difftap.1
-    "diff_space": 0.27,            # difftap.3
-    "poly_width": 0.15,            # poly.1a
-    "poly_space": 0.21,            # poly.2
-    "poly_diff_space": 0.075,      # poly.4
-    "diff_past_gate": 0.25,        # poly.7
-    "poly_past_diff": 0.13,        # poly.8
-    "licon_size": 0.17,            # licon.3
-    "licon_space": 0.17,           # licon.2
-    "licon_diff_enclosure": 0.04,  # licon.5a
-    "licon_diff_enclosure_one": 0.06,  # licon.5c
-    "licon_tap_enclosure_one": 0.12,   # licon.7
-    "licon_gate_space": 0.055,     # licon.11
-    "licon_poly_enclosure": 0.05,  # licon.8
-    "licon_poly_enclosure_one": 0.08,  # licon.8a
-    "pcon_diff_space": 0.19,       # licon.14
-    "pcon_pdiff_space": 0.235,     # licon.9 with psdm.5a
-    "npc_licon_enclosure": 0.10,   # Magic's own npc around poly contacts
-    "npc_width": 0.27,             # npc.1
-    "li_width": 0.17,              # li.1
-    "li_space": 0.17,              # li.3
-    "li_licon_enclosure_one": 0.08,  # li.5
-    "li_area": 0.0561,             # li.6
-    "mcon_size": 0.17,             # ct.1
-    "mcon_space": 0.19,            # ct.2
-    "m1_mcon_enclosure": 0.03,     # m1.4
-    "m1_mcon_enclosure_one": 0.06,  # m1.5
-    "m1_width": 0.14,              # m1.1
-    "m1_space": 0.14,              # m1.2
-    "m1_area": 0.083,              # m1.6
-    "via_size": 0.15,              # via.1a
-    "via_space": 0.17,             # via.2
-    "m1_via_enclosure": 0.055,     # via.4a
-    "m1_via_enclosure_one": 0.085,  # via.5a
-    "m2_via_enclosure": 0.055,     # m2.4
-    "m2_via_enclosure_one": 0.085,  # m2.5
-    "m2_width": 0.14,              # m2.1
-    "m2_space": 0.14,              # m2.2
-    "m2_area": 0.0676,             # m2.6
-    "via2_size": 0.2,              # via2.1a
-    "via2_space": 0.2,             # via2.2
-    "m2_via2_enclosure": 0.04,     # via2.4
-    "m3_via2_enclosure": 0.065,    # m3.4
-    "m3_via2_enclosure_one": 0.085,  # via2.5
-    "m3_width": 0.3,               # m3.1
-    "m3_space": 0.3,               # m3.2
-    "m3_area": 0.24,               # m3.6
-    "nwell_width": 0.84,           # nwell.1
-    "nwell_space": 1.27,           # nwell.2a
-    "nwell_pdiff_enclosure": 0.18,  # diff/tap.8
-    "nwell_ntap_enclosure": 0.18,  # diff/tap.10
-    "ndiff_nwell_space": 0.34,     # diff/tap.9
-    "ptap_nwell_space": 0.13,      # diff/tap.11
-    "implant_enclosure": 0.125,    # nsd.5a and psd.5a
-    "implant_width": 0.38,         # nsdm.2 and psdm.2
-    "implant_space": 0.38,         # nsdm.1 and psdm.1
-    "tap_area": 0.07011,           # nsd.10b
-    "latchup_distance": 15.0,      # LU.2 and LU.3
+    # Diffusion and poly
+    "diff_width": 0.15,
+    "diff_space": 0.27,
+    "poly_width": 0.15,
+    "poly_space": 0.21,
+    "poly_diff_space": 0.075,
+    "diff_past_gate": 0.25,
+    "poly_past_diff": 0.13,
+
+    # Local interconnect contact
+    "licon_size": 0.17,
+    "licon_space": 0.17,
+    "licon_diff_enclosure": 0.04,
+    "licon_diff_enclosure_one": 0.06,
+    "licon_tap_enclosure_one": 0.12,
+    "licon_gate_space": 0.055,
+    "licon_poly_enclosure": 0.05,
+    "licon_poly_enclosure_one": 0.08,
+    "pcon_diff_space": 0.19,
+    "pcon_pdiff_space": 0.235,
+    "npc_licon_enclosure": 0.10,
+    "npc_width": 0.27,
+
+    # Local interconnect
+    "li_width": 0.17,
+    "li_space": 0.17,
+    "li_licon_enclosure_one": 0.08,
+    "li_area": 0.0561,
+
+    # Met1 and mcon
+    "mcon_size": 0.17,
+    "mcon_space": 0.19,
+    "m1_mcon_enclosure": 0.03,
+    "m1_mcon_enclosure_one": 0.06,
+    "m1_width": 0.14,
+    "m1_space": 0.14,
+    "m1_area": 0.083,
+
+    # Via and met2
+    "via_size": 0.15,
+    "via_space": 0.17,
+    "m1_via_enclosure": 0.055,
+    "m1_via_enclosure_one": 0.085,
+    "m2_via_enclosure": 0.055,
+    "m2_via_enclosure_one": 0.085,
+    "m2_width": 0.14,
+    "m2_space": 0.14,
+    "m2_area": 0.0676,
+
+    # Via2 and met3
+    "via2_size": 0.2,
+    "via2_space": 0.2,
+    "m2_via2_enclosure": 0.04,
+    "m2_via2_enclosure_one": 0.085,
+    "m3_via2_enclosure": 0.065,
+    "m3_width": 0.3,
+    "m3_space": 0.3,
+    "m3_area": 0.24,
+
+    # Via3
+    "via3_size": 0.2,
+    "m3_via3_enclosure": 0.06,
+    "m3_via3_enclosure_one": 0.09,
+
+    # Wells, implants and taps
+    "nwell_width": 0.84,
+    "nwell_space": 1.27,
+    "nwell_pdiff_enclosure": 0.18,
+    "nwell_ntap_enclosure": 0.18,
+    "ndiff_nwell_space": 0.34,
+    "ptap_nwell_space": 0.13,
+    "implant_enclosure": 0.125,
+    "implant_width": 0.38,
+    "implant_space": 0.38,
+    "tap_area": 0.07011,
+    "latchup_distance": 15.0,
+}
+
+# Derive met3 over via2 from m3.4
+# Met3 has no two-edge enclosure rule over via2. The KLayout deck's via2.5 names met3 in its
+# message but measures met2, so met3 takes the m3.4 enclosure on every edge.
+RULES["m3_via2_enclosure_one"] = RULES["m3_via2_enclosure"]
+
+# Source of every rule value, checked by tests/test_kit.py:
+#   ("klayout", NAME, ...)  outputs of the KLayout deck sky130A_mr.drc
+#   ("magic", TEXT, ...)    rule texts of Magic's sky130A.tech, the value at {nm}, {nm2} or {um}
+#   ("derived", KEY, ...)   computed above from the keys named
+SOURCES = {
+    "diff_width": ("klayout", "difftap.1_a"),
+    "diff_space": ("klayout", "difftap.3"),
+    "poly_width": ("klayout", "poly.1a"),
+    "poly_space": ("klayout", "poly.2"),
+    "poly_diff_space": ("magic", '{nm} corner_ok allfets "poly spacing to Diffusion < %d (poly.4)"'),
+    "diff_past_gate": (
+        "magic",
+        'overhang *pdiff,rpdiff pfet,scpfet,ppu {nm} "P-Diffusion overhang of pmos < %d (poly.7)"',
+        'overhang *ndiff,rndiff nfet,scnfet,npd,npass,nsonos {nm} "N-Diffusion overhang of nFET < %d (poly.7)"',
+    ),
+    "poly_past_diff": (
+        "magic",
+        'overhang *poly allfetsstd,allfetsspecial {nm} "poly overhang of transistor < %d (poly.8)"',
+    ),
+
+    "licon_size": ("klayout", "licon.3"),
+    "licon_space": ("klayout", "licon.2"),
+    "licon_diff_enclosure": (
+        "magic",
+        'pfetlvt,rpd {nm} absence_illegal "P-diffusion overlap of P-diffusion contact < %d (licon.5a)"',
+        'nfetlvt,rnd {nm} absence_illegal "N-diffusion overlap of N-diffusion contact < %d (licon.5a)"',
+    ),
+    "licon_diff_enclosure_one": (
+        "magic",
+        'pfetlvt,rpd {nm} directional "P-diffusion overlap of P-diffusion contact < %d in one direction (licon.5c)"',
+        'nfetlvt,rnd {nm} directional "N-diffusion overlap of N-diffusion contact < %d in one direction (licon.5c)"',
+    ),
+    "licon_tap_enclosure_one": (
+        "magic",
+        'surround nsc/a *nsd,pdiff,corenvar {nm} directional '
+        '"N-tap overlap of N-tap contact < %d in one direction (licon.7)"',
+        'surround psc/a *psd,ndiff,corepvar {nm} directional '
+        '"P-tap overlap of P-tap contact < %d in one direction (licon.7)"',
+    ),
+    "licon_gate_space": (
+        "magic",
+        'spacing ndc,pdc nfet,nfetlvt,pfet,pfethvt,pfetlvt,pfetmvt {nm} touching_illegal '
+        '"Diffusion contact to gate < %d (licon.11)"',
+    ),
+    "licon_poly_enclosure": (
+        "magic",
+        'surround pc/a *poly,mrp1,xhrpoly,uhrpoly {nm} absence_illegal "poly overlap of poly contact < %d (licon.8)"',
+    ),
+    "licon_poly_enclosure_one": (
+        "magic",
+        'surround pc/a *poly,mrp1,xhrpoly,uhrpoly {nm} directional '
+        '"poly overlap of poly contact < %d in one direction (licon.8a)"',
+    ),
+    "pcon_diff_space": (
+        "magic",
+        'spacing pc alldiff {nm} touching_illegal "poly contact spacing to diffusion < %d (licon.14)"',
+    ),
+    "pcon_pdiff_space": (
+        "magic",
+        'spacing pc allpdifflv,allpdiffmv {nm} touching_illegal '
+        '"poly contact spacing to P-diffusion < %d (licon.9 + psdm.5a)"',
+    ),
+    # Magic draws NPC itself, growing it around every poly contact (licon.15)
+    "npc_licon_enclosure": ("magic", "layer NPC pc squares-grid 0 170 170 grow {nm}"),
+    "npc_width": ("klayout", "npc.1"),
+
+    "li_width": ("klayout", "li.1"),
+    "li_space": ("klayout", "li.3"),
+    "li_licon_enclosure_one": ("klayout", "li.5"),
+    "li_area": ("klayout", "li.6"),
+
+    "mcon_size": ("klayout", "ct.1_a", "ct.1_b"),
+    "mcon_space": ("klayout", "ct.2"),
+    # The deck's output m1.4 only flags an mcon with no met1; the 0.03 um check is 791_m1.4
+    "m1_mcon_enclosure": ("klayout", "791_m1.4"),
+    "m1_mcon_enclosure_one": ("klayout", "m1.5"),
+    "m1_width": ("klayout", "m1.1"),
+    "m1_space": ("klayout", "m1.2"),
+    "m1_area": ("klayout", "m1.6"),
+
+    "via_size": ("klayout", "via.1a_a", "via.1a_b"),
+    "via_space": ("klayout", "via.2"),
+    "m1_via_enclosure": ("klayout", "via.4a"),
+    "m1_via_enclosure_one": ("klayout", "via.5a"),
+    "m2_via_enclosure": ("klayout", "m2.4"),
+    "m2_via_enclosure_one": ("klayout", "m2.5"),
+    "m2_width": ("klayout", "m2.1"),
+    "m2_space": ("klayout", "m2.2"),
+    "m2_area": ("klayout", "m2.6"),
+
+    "via2_size": ("klayout", "via2.1a_a", "via2.1a_b"),
+    "via2_space": ("klayout", "via2.2"),
+    "m2_via2_enclosure": ("klayout", "via2.4"),
+    "m2_via2_enclosure_one": ("klayout", "via2.5"),
+    "m3_via2_enclosure": ("klayout", "m3.4"),
+    "m3_via2_enclosure_one": ("derived", "m3_via2_enclosure"),
+    "m3_width": ("klayout", "m3.1"),
+    "m3_space": ("klayout", "m3.2"),
+    "m3_area": ("klayout", "m3.6"),
+
+    "via3_size": ("klayout", "via3.1_a", "via3.1_b"),
+    "m3_via3_enclosure": ("klayout", "via3.4"),
+    "m3_via3_enclosure_one": ("klayout", "via3.5"),
+
+    "nwell_width": ("klayout", "nwell.1"),
+    "nwell_space": ("klayout", "nwell.2a"),
+    "nwell_pdiff_enclosure": (
+        "magic",
+        'surround *pdiff,*pdiode,pfet,scpfet,ppu allnwell {nm} absence_illegal '
+        '"N-well overlap of P-Diffusion < %d (diff/tap.8)"',
+    ),
+    "nwell_ntap_enclosure": (
+        "magic",
+        'surround *nsd allnwell {nm} absence_illegal "N-well overlap of N-tap < %d (diff/tap.10)"',
+    ),
+    "ndiff_nwell_space": (
+        "magic",
+        'spacing *ndiff,*ndiode,nfet allnwell {nm} touching_illegal "N-Diffusion spacing to N-well < %d (diff/tap.9)"',
+    ),
+    "ptap_nwell_space": (
+        "magic",
+        'spacing *psd allnwell {nm} touching_illegal "P-tap spacing to N-well < %d (diff/tap.11)"',
+    ),
+    # Magic checks the implant enclosure of diffusion as a spacing across a butted junction
+    "implant_enclosure": (
+        "magic",
+        'edge4way (*pdiff)/a ~(*pdiff,*nsd)/a {nm} ~(*nsd)/a (*nsd)/a {nm} '
+        '"P-Diffusion to N-tap spacing < %d across butted junction (nsd.5a)"',
+        'edge4way (*ndiff)/a ~(*ndiff,*psd)/a {nm} ~(*psd)/a (*psd)/a {nm} '
+        '"N-Diffusion to P-tap spacing < %d across butted junction (psd.5a)"',
+    ),
+    "implant_width": ("klayout", "nsdm.2", "psdm.2"),
+    "implant_space": ("klayout", "nsdm.1", "psdm.1"),
+    "tap_area": ("magic", 'area *nsd,*mvnsd {nm2} 150 "N-tap minimum area < 0.07011um^2 (nsd.10b)"'),
+    "latchup_distance": (
+        "magic",
+        '"N-diff distance to P-tap must be < {um}um (LU.2)"',
+        '"P-diff distance to N-tap must be < {um}um (LU.3)"',
+    ),
 }
 
 # Device limits that the generators accept
@@ -164,3 +328,46 @@ def snap_width(w_um, parts):
 def grid_up(value_um):
     """Round a distance up to the 5 nm grid."""
     return round(math.ceil(round(value_um / GRID, 6)) * GRID, 3)
+
+
+@dataclass(frozen=True)
+class RoutingLayer:
+    name: str
+    gds: tuple
+    direction: str
+    width: float
+    space: float
+    pad: float
+    pitch: float
+
+
+def via_pad(cut, enclosure):
+    """Width of a square via pad with the same enclosure on every side."""
+    return round(cut + 2 * enclosure, 3)
+
+
+def routing_layer(name, direction, width, space, pads):
+    # Take the wider of wire and widest via pad, add the space and round up to the grid, so a
+    # pad on one track clears a wire or a pad on the next
+    widest = max(width, *pads)
+    return RoutingLayer(name, LAYERS[name], direction, width, space, widest, grid_up(widest + space))
+
+
+# Routing layers and their track pitch
+# The pads are square with the two-edge enclosure on every side, as devices.via1 and via2 draw
+# them. A met3 pad squared up to the m3.6 area (0.5 um) does not fit at the met3 pitch, so a
+# pad on a met3 track must be stretched along the track instead.
+ROUTING = {
+    "met1": routing_layer("met1", "horizontal", RULES["m1_width"], RULES["m1_space"], [
+        via_pad(RULES["mcon_size"], RULES["m1_mcon_enclosure_one"]),
+        via_pad(RULES["via_size"], RULES["m1_via_enclosure_one"]),
+    ]),
+    "met2": routing_layer("met2", "vertical", RULES["m2_width"], RULES["m2_space"], [
+        via_pad(RULES["via_size"], RULES["m2_via_enclosure_one"]),
+        via_pad(RULES["via2_size"], RULES["m2_via2_enclosure_one"]),
+    ]),
+    "met3": routing_layer("met3", "horizontal", RULES["m3_width"], RULES["m3_space"], [
+        via_pad(RULES["via2_size"], RULES["m3_via2_enclosure_one"]),
+        via_pad(RULES["via3_size"], RULES["m3_via3_enclosure_one"]),
+    ]),
+}

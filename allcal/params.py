@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from allcal import AllcalError
-from allcal.kit import snap_length, snap_width
+from allcal.kit import device, snap_length, snap_width
 
 
 @dataclass(frozen=True)
@@ -53,6 +53,9 @@ class CellParams:
     drv: DriverSize
 
 
+# Most sub-devices or fingers that one device is drawn with
+MAX_PARTS = 64
+
 SCHEMA = {
     "source": {"w_um": float, "l_um": float, "n_sub": int},
     "cascode": {"w_um": float, "l_um": float, "fingers": int},
@@ -60,26 +63,61 @@ SCHEMA = {
     "driver": {"wp_um": float, "wn_um": float, "l_um": float},
 }
 
+# Device of each size, and the count that a width is split over
+SIZES = [
+    ("source", "w_um", "pfet_01v8", "n_sub"),
+    ("source", "l_um", "pfet_01v8", None),
+    ("cascode", "w_um", "pfet_01v8", "fingers"),
+    ("cascode", "l_um", "pfet_01v8", None),
+    ("switch", "w_um", "pfet_01v8", None),
+    ("switch", "l_um", "pfet_01v8", None),
+    ("driver", "wp_um", "pfet_01v8", None),
+    ("driver", "wn_um", "nfet_01v8", None),
+    ("driver", "l_um", "pfet_01v8", None),
+    ("driver", "l_um", "nfet_01v8", None),
+]
+PARTS = {"n_sub": "sub-devices", "fingers": "fingers"}
+
 
 def _number(path, table, key, value, kind):
     if kind is int:
-        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-            raise AllcalError(f"{path}: [{table}] {key} must be a whole number of at least 1, not {value!r}")
+        if isinstance(value, bool) or not isinstance(value, int) or not 1 <= value <= MAX_PARTS:
+            raise AllcalError(f"{path}: [{table}] {key} must be a whole number from 1 to {MAX_PARTS}, not {value!r}")
         return value
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
         raise AllcalError(f"{path}: [{table}] {key} must be a positive number in um, not {value!r}")
     return float(value)
 
 
+def _check_size(path, table, key, typed, kind, parts, count):
+    spec = device(kind)
+    limit = "w" if key.startswith("w") else "l"
+    low, high = spec[f"{limit}_min"], spec[f"{limit}_max"]
+    each = typed / parts
+
+    # Allow for the rounding of the division at the limits
+    if low - 1e-9 <= each <= high + 1e-9:
+        return
+    if parts == 1:
+        said = "is outside"
+    else:
+        said = f"gives {round(each, 6)!r} um for each of {parts} {PARTS[count]}, outside"
+    raise AllcalError(f"{path}: [{table}] {key} = {typed!r} {said} {low:g} to {high:g} um of {kind}")
+
+
 def load(path):
     """Read a cell parameter file and snap every size onto the layout grid."""
     path = Path(path)
     try:
-        text = path.read_text()
+        raw = path.read_bytes()
     except FileNotFoundError:
         raise AllcalError(f"{path}: parameter file not found") from None
     except OSError as error:
         raise AllcalError(f"{path}: cannot read parameter file ({error.strerror})") from None
+    try:
+        text = raw.decode("utf-8")
+    except UnicodeDecodeError as error:
+        raise AllcalError(f"{path}: not UTF-8 text (byte 0x{raw[error.start]:02x} at offset {error.start})") from None
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
@@ -100,6 +138,11 @@ def load(path):
     unknown = sorted(set(data) - set(SCHEMA))
     if unknown:
         raise AllcalError(f"{path}: unknown table [{unknown[0]}]")
+
+    # Check each size against the kit's device limits, as typed
+    for table, key, kind, count in SIZES:
+        parts = values[table, count] if count else 1
+        _check_size(path, table, key, data[table][key], kind, parts, count)
 
     n_sub = values["source", "n_sub"]
     fingers = values["cascode", "fingers"]

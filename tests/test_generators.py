@@ -185,26 +185,6 @@ def test_bad_parameter_value(tmp_path, text, words):
         params.load(path)
 
 
-def test_rule_values_match_kit_deck():
-    print("\ncheck: rule values of the kit module equal the kit's KLayout deck")
-    deck = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/drc/sky130A_mr.drc"
-    assert deck.is_file(), f"{deck} is missing"
-    text = deck.read_text()
-    pairs = {
-        "poly.1a": "poly_width", "poly.2": "poly_space", "difftap.3": "diff_space", "licon.2": "licon_space",
-        "li.1": "li_width", "li.3": "li_space", "li.5": "li_licon_enclosure_one", "ct.2": "mcon_space",
-        "m1.1": "m1_width", "m1.2": "m1_space", "m1.5": "m1_mcon_enclosure_one", "via.2": "via_space",
-        "via.4a": "m1_via_enclosure", "via.5a": "m1_via_enclosure_one", "m2.4": "m2_via_enclosure",
-        "m2.5": "m2_via_enclosure_one", "via2.2": "via2_space", "m3.1": "m3_width", "m3.2": "m3_space",
-        "m3.4": "m3_via2_enclosure", "nwell.1": "nwell_width", "nwell.2a": "nwell_space", "npc.1": "npc_width",
-    }
-    for name, key in pairs.items():
-        found = re.search(rf'"{re.escape(name)}\s*:[^"]*?:\s*([0-9.]+)\s*um', text)
-        assert found, f"rule {name} not found in {deck}"
-        print(f"      {name:<9} deck {found.group(1)} um, kit module {RULES[key]} um")
-        assert float(found.group(1)) == pytest.approx(RULES[key])
-
-
 def test_build_cells_writes_every_view(tmp_path):
     print("\ncheck: allcal build cells writes a GDS and a schematic for each cell, ports labelled in the unit")
     run = subprocess.run([sys.executable, "-m", "allcal", "build", "cells", "--out", str(tmp_path)],

@@ -59,6 +59,8 @@ To draw the cells alone, run:
 
 It prints each cell with its GDS and its schematic. A missing or unreadable parameter file, an unknown key, a size out of the kit's range or a kit other than sky130 stops the command with a message that names the file and the problem, and a non-zero exit.
 
+The parameter file must be UTF-8 text. Each width is checked against the kit's device range for one sub-device or finger (w_um / n_sub for the source, w_um / fingers for the cascode), and n_sub and fingers run from 1 to 64.
+
 ## Where results land
 
 | path | contents |
