@@ -19,7 +19,7 @@ cells:
 
 # Fit the kit's pfet_01v8 mismatch
 fit:
-	$(PYTHON) -m allcal fit-mismatch --device pfet_01v8 --w 2,8,20 --l 1,4,10 --runs 40 --seed 7 --out build/fit/fit.json --work build/fit/runs
+	$(PYTHON) -m allcal fit-mismatch --device pfet_01v8 --unit $(PARAMS) --w 2,8,20 --l 1,4,10 --runs 40 --seed 7 --out build/fit/fit.json --work build/fit/runs
 
 # Run the tests alone
 test:

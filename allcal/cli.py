@@ -33,11 +33,18 @@ def build_cells(args):
 def fit_mismatch(args):
     from allcal import fit
 
-    fit.fit_mismatch(
-        device=args.device, widths=fit.parse_list(args.w, "--w"), lengths=fit.parse_list(args.l, "--l"),
-        runs=args.runs, seed=args.seed, iunit=fit.parse_current(args.iunit), unit_w=args.unit_w,
-        unit_l=args.unit_l, ratio=args.ratio, vds=args.vds, out=args.out, work=args.work, jobs=args.jobs,
-        kit=args.kit, echo=lambda line: print(line, flush=True))
+    # End the ngspice children on SIGTERM or SIGINT and exit with 128 plus the signal number
+    try:
+        with fit.stop_on_signals():
+            fit.fit_mismatch(
+                device=args.device, widths=fit.parse_list(args.w, "--w"), lengths=fit.parse_list(args.l, "--l"),
+                runs=args.runs, seed=args.seed, iunit=fit.parse_current(args.iunit), unit=args.unit,
+                ratio=fit.parse_number(args.ratio, "--ratio"), vds=fit.parse_number(args.vds, "--vds"),
+                out=args.out, work=args.work, jobs=args.jobs, kit=args.kit,
+                echo=lambda line: print(line, flush=True))
+    except fit.Stopped as stop:
+        print(f"allcal: {stop}", file=sys.stderr, flush=True)
+        return 128 + stop.number
     return 0
 
 
@@ -62,17 +69,17 @@ def parser():
     fitter.add_argument("--device", required=True, help="device to fit (pfet_01v8 or nfet_01v8)")
     fitter.add_argument("--w", default="2,8,20", help="gate widths in um, comma-separated")
     fitter.add_argument("--l", default="1,4,10", help="gate lengths in um, comma-separated")
-    fitter.add_argument("--runs", type=int, default=40, help="Monte Carlo instances for each geometry")
+    fitter.add_argument("--runs", type=int, default=40, help="Monte Carlo instances for each geometry (2 to 1000)")
     fitter.add_argument("--seed", type=int, default=7, help="seed from which each geometry's seed is derived")
     fitter.add_argument("--iunit", default="5u", help="unit current that sets the current density")
-    fitter.add_argument("--unit-w", type=float, default=24.0, help="unit source width in um")
-    fitter.add_argument("--unit-l", type=float, default=7.2, help="unit source length in um")
-    fitter.add_argument("--ratio", type=float, default=4.0, help="second current as a multiple of the first")
-    fitter.add_argument("--vds", type=float, default=0.4, help="drain-source voltage of the held copy in V")
+    fitter.add_argument("--unit", default="params/dac4_cells.toml",
+                        help="cell parameter file (TOML) whose [source] W and L, with --iunit, set the current density")
+    fitter.add_argument("--ratio", default="4", help="second current as a multiple of the first")
+    fitter.add_argument("--vds", default="0.4", help="drain-source voltage of the held copy in V")
     fitter.add_argument("--kit", default="sky130", help="process kit")
     fitter.add_argument("--out", default="fit.json", help="where to write the fit")
     fitter.add_argument("--work", default="build/fit_runs", help="folder for the ngspice run folders")
-    fitter.add_argument("--jobs", type=int, default=0, help="parallel ngspice runs (default: all cores)")
+    fitter.add_argument("--jobs", type=int, default=0, help="parallel ngspice runs (default 0: all cores)")
     fitter.set_defaults(run=fit_mismatch)
 
     for name, purpose in NOT_BUILT.items():

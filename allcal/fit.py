@@ -1,10 +1,14 @@
 """Mismatch fit on the kit's Monte Carlo models."""
 
+import contextlib
+import fcntl
 import hashlib
 import json
 import math
 import os
 import re
+import signal
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
@@ -12,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from allcal import AllcalError, netlist, spice
+from allcal import AllcalError, netlist, params, spice
 from allcal.kit import PDK_VARIANT, device as kit_device, pdk_root
 
 VDD = 1.8
@@ -20,6 +24,9 @@ CORNER = "tt"
 MISMATCH_TEMP = 27
 TEMPERATURES = (-40, 27, 125)
 Z95 = 1.959964
+
+# Every instance of a geometry lives in one ngspice process, whose memory grows with the count
+MAX_RUNS = 1000
 
 
 @dataclass(frozen=True)
@@ -51,15 +58,110 @@ def parse_list(text, option):
     return sorted(sizes)
 
 
+def parse_number(text, option):
+    """Read a finite number typed for an option."""
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise AllcalError(f"{option}: '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise AllcalError(f"{option}: '{text}' is not a finite number")
+    return value
+
+
 def parse_current(text):
     """Read a current such as 5u or 5e-6, in amperes."""
     found = re.fullmatch(r"\s*([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)\s*([munp]?)A?\s*", str(text))
     if not found:
         raise AllcalError(f"--iunit: '{text}' is not a current (for example 5u)")
     value = float(found.group(1)) * {"": 1, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}[found.group(2)]
+    if not math.isfinite(value):
+        raise AllcalError(f"--iunit: '{text}' is not a finite current")
     if value <= 0:
         raise AllcalError(f"--iunit: '{text}' must be positive")
     return value
+
+
+def unit_size(path):
+    """Read the total W and L of the unit source, in um, from a cell parameter file."""
+    sizes = params.load(path)
+    w, l = sizes.src.w, sizes.src.l
+    if not (math.isfinite(w) and math.isfinite(l) and w > 0 and l > 0):
+        raise AllcalError(f"{path}: the unit source size must be positive, not W={w} L={l}")
+    return w, l
+
+
+def check_folder(folder, option, typed):
+    """Refuse a folder that is a file, lies below a file or cannot be written."""
+    for place in (folder, *folder.parents):
+        if not place.exists():
+            continue
+        if not place.is_dir():
+            raise AllcalError(f"{option} {typed}: {place} is a file, not a folder")
+        if not os.access(place, os.W_OK | os.X_OK):
+            raise AllcalError(f"{option} {typed}: cannot write in {place}")
+        return
+
+
+def check_output(text):
+    """Refuse an --out that cannot take the fit, before anything is run."""
+    out = Path(text)
+    if str(text).endswith("/") or out.is_dir():
+        raise AllcalError(f"--out: {text} is a folder; give the file to write, such as {out / 'fit.json'}")
+    if out.exists() and not out.is_file():
+        raise AllcalError(f"--out: {text} is not a regular file")
+    check_folder(out.parent, "--out", text)
+    return out
+
+
+@contextlib.contextmanager
+def work_lock(work):
+    """Hold the work folder for this fit alone until the block ends."""
+    path = work / "fit.lock"
+    try:
+        work.mkdir(parents=True, exist_ok=True)
+        stream = path.open("a")
+    except OSError as error:
+        raise AllcalError(f"--work: cannot use {work} ({error.strerror})") from None
+    with stream:
+        try:
+            fcntl.flock(stream, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            raise AllcalError(f"--work: {work} is in use by another fit-mismatch; "
+                              "wait for it to end or give another folder") from None
+        yield
+
+
+class Stopped(Exception):
+    """SIGTERM or SIGINT ended the fit."""
+
+    def __init__(self, number, ended):
+        self.number = number
+        self.ended = ended
+        runs = "run" if ended == 1 else "runs"
+        super().__init__(f"stopped by {signal.Signals(number).name}; ended {ended} ngspice {runs}")
+
+
+@contextlib.contextmanager
+def stop_on_signals():
+    """End the ngspice children and raise Stopped when SIGTERM or SIGINT arrives."""
+    # Handlers can only be set from the main thread
+    if threading.current_thread() is not threading.main_thread():
+        yield
+        return
+
+    def stop(number, frame):
+        # Ignore a second signal while the children are being ended
+        for each in (signal.SIGTERM, signal.SIGINT):
+            signal.signal(each, signal.SIG_IGN)
+        raise Stopped(number, spice.end_all())
+
+    previous = {number: signal.signal(number, stop) for number in (signal.SIGTERM, signal.SIGINT)}
+    try:
+        yield
+    finally:
+        for number, handler in previous.items():
+            signal.signal(number, handler)
 
 
 def fit_device(device, kit="sky130"):
@@ -288,118 +390,133 @@ def run_all(jobs, tasks, report):
     return results
 
 
-def fit_mismatch(device, widths, lengths, runs, seed, iunit, unit_w, unit_l, ratio, vds, out, work, jobs,
+def fit_mismatch(device, widths, lengths, runs, seed, iunit, unit, ratio, vds, out, work, jobs,
                  kit="sky130", echo=print):
     """Run the Monte Carlo and nominal decks, fit the constants and write fit.json."""
     start = time.monotonic()
     spec = fit_device(device, kit)
-    if runs < 2:
-        raise AllcalError(f"--runs must be at least 2, not {runs}")
-    if ratio <= 1:
-        raise AllcalError(f"the second current must be larger than the first (ratio {ratio})")
-    if unit_w <= 0 or unit_l <= 0:
-        raise AllcalError(f"the unit size must be positive, not W={unit_w} L={unit_l}")
+
+    # Options and the unit size
+    if not 2 <= runs <= MAX_RUNS:
+        raise AllcalError(f"--runs must be at least 2 and at most {MAX_RUNS}, not {runs}")
+    if not math.isfinite(ratio) or ratio <= 1:
+        raise AllcalError(f"--ratio {ratio:g}: the second current must be larger than the first")
     if not 0 < vds < VDD:
-        raise AllcalError(f"--vds must lie between 0 and {VDD} V, not {vds}")
+        raise AllcalError(f"--vds must lie between 0 and {VDD} V, not {vds:g}")
+    if not math.isfinite(iunit) or iunit <= 0:
+        raise AllcalError(f"--iunit must be a positive current, not {iunit:g} A")
+    if jobs < 0:
+        raise AllcalError(f"--jobs must be 0 (all cores) or more, not {jobs}")
+    unit_w, unit_l = unit_size(unit)
     check_range(device, widths, lengths)
-    spice.ngspice()
-    density = iunit / (unit_w / unit_l)
-    geometries = [Geometry(w, l, density * w / l, density * w / l * ratio) for l in lengths for w in widths]
+
+    # Output paths and ngspice before any run
     work = Path(work)
-    jobs = max(1, jobs or os.cpu_count() or 1)
+    out = check_output(out)
+    check_folder(work, "--work", work)
+    spice.ngspice()
 
-    # Decks for every geometry and temperature
-    tasks = []
-    seeds = {}
-    for geometry in geometries:
-        seeds[geometry.name] = geometry_seed(seed, device, geometry)
-        tasks.append((geometry.name, mismatch_deck(device, geometry, runs, seeds[geometry.name]),
-                      work / f"mismatch_{geometry.name}"))
-    for temp in TEMPERATURES:
-        tasks.append((f"nominal_{temp}", nominal_deck(device, geometries, temp, vds), work / f"nominal_t{temp}"))
+    with work_lock(work):
+        density = iunit / (unit_w / unit_l)
+        geometries = [Geometry(w, l, density * w / l, density * w / l * ratio) for l in lengths for w in widths]
+        jobs = jobs or os.cpu_count() or 1
 
-    echo(f"fit-mismatch: {device}, {len(geometries)} geometries x {runs} instances, seed {seed}, "
-         f"{len(tasks)} ngspice runs on {jobs} workers in {work}")
-    finished = []
+        # Decks for every geometry and temperature
+        tasks = []
+        seeds = {}
+        for geometry in geometries:
+            seeds[geometry.name] = geometry_seed(seed, device, geometry)
+            tasks.append((geometry.name, mismatch_deck(device, geometry, runs, seeds[geometry.name]),
+                          work / f"mismatch_{geometry.name}"))
+        for temp in TEMPERATURES:
+            tasks.append((f"nominal_{temp}", nominal_deck(device, geometries, temp, vds), work / f"nominal_t{temp}"))
 
-    def report(name):
-        finished.append(name)
-        echo(f"fit-mismatch: [{len(finished)}/{len(tasks)}] {name} done after {time.monotonic() - start:.1f} s")
+        echo(f"fit-mismatch: {device}, {len(geometries)} geometries x {runs} instances, seed {seed}, "
+             f"{len(tasks)} ngspice runs on {jobs} workers in {work}")
+        finished = []
 
-    texts = run_all(jobs, tasks, report)
+        def report(name):
+            finished.append(name)
+            echo(f"fit-mismatch: [{len(finished)}/{len(tasks)}] {name} done after {time.monotonic() - start:.1f} s")
 
-    # Nominal constants at every temperature
-    nominal = {}
-    for temp in TEMPERATURES:
-        text, log = texts[f"nominal_{temp}"]
-        nominal[temp] = dict(zip((g.name for g in geometries), read_nominal(text, device, geometries, log)))
+        texts = run_all(jobs, tasks, report)
 
-    # Per-geometry shifts at the mismatch temperature
-    rows, pairs = [], []
-    for geometry in geometries:
-        text, log = texts[geometry.name]
-        vgs0, vgs1 = read_mismatch(text, device, runs, log)
-        point = nominal[MISMATCH_TEMP][geometry.name]
-        dvt, dbeta = shifts(vgs0, vgs1, 2.0 / point["gm_id0"], 2.0 / point["gm_id1"])
-        if np.std(dvt) == 0:
-            raise AllcalError(f"{log}: the {runs} instances show no threshold spread; is mismatch switched on?")
-        pairs.append((dvt, dbeta))
-        rows.append({
-            "w_um": geometry.w, "l_um": geometry.l, "seed": seeds[geometry.name],
-            "i0_ua": geometry.i0 * 1e6, "i1_ua": geometry.i1 * 1e6,
-            "sigma_vt_mv": float(np.std(dvt, ddof=1)), "sigma_beta_pct": float(np.std(dbeta, ddof=1)),
-            "rho": float(np.corrcoef(dvt, dbeta)[0, 1]) if np.std(dbeta) > 0 and runs >= 4 else None,
-        })
+        # Nominal constants at every temperature
+        nominal = {}
+        for temp in TEMPERATURES:
+            text, log = texts[f"nominal_{temp}"]
+            nominal[temp] = dict(zip((g.name for g in geometries), read_nominal(text, device, geometries, log)))
 
-    # Constants through the origin
-    areas = [row["w_um"] * row["l_um"] for row in rows]
-    a_vt, a_vt_ci = fit_constant(areas, [row["sigma_vt_mv"] ** 2 for row in rows], [runs] * len(rows))
-    a_beta, a_beta_ci = fit_constant(areas, [row["sigma_beta_pct"] ** 2 for row in rows], [runs] * len(rows))
-    rho, rho_ci = pooled_correlation(pairs)
-
-    # Square-law constants for each L
-    per_length = []
-    for temp in TEMPERATURES:
-        for l in lengths:
-            chosen = [g for g in geometries if g.l == l]
-            laws = [square_law(g, nominal[temp][g.name]) for g in chosen]
-            per_length.append({
-                "temp_c": temp, "l_um": l,
-                "kp_ua_per_v2": float(np.mean([law[0] for law in laws])),
-                "vt_v": float(np.mean([law[1] for law in laws])),
-                "gm_id_per_v": float(np.mean([nominal[temp][g.name]["gm_id"] for g in chosen])),
-                "gds_id_per_v": float(np.mean([nominal[temp][g.name]["gds_id"] for g in chosen])),
+        # Per-geometry shifts at the mismatch temperature
+        rows, pairs = [], []
+        for geometry in geometries:
+            text, log = texts[geometry.name]
+            vgs0, vgs1 = read_mismatch(text, device, runs, log)
+            point = nominal[MISMATCH_TEMP][geometry.name]
+            dvt, dbeta = shifts(vgs0, vgs1, 2.0 / point["gm_id0"], 2.0 / point["gm_id1"])
+            if np.std(dvt) == 0:
+                raise AllcalError(f"{log}: the {runs} instances show no threshold spread; is mismatch switched on?")
+            pairs.append((dvt, dbeta))
+            rows.append({
+                "w_um": geometry.w, "l_um": geometry.l, "seed": seeds[geometry.name],
+                "i0_ua": geometry.i0 * 1e6, "i1_ua": geometry.i1 * 1e6,
+                "sigma_vt_mv": float(np.std(dvt, ddof=1)), "sigma_beta_pct": float(np.std(dbeta, ddof=1)),
+                "rho": float(np.corrcoef(dvt, dbeta)[0, 1]) if np.std(dbeta) > 0 and runs >= 4 else None,
             })
 
-    root2 = math.sqrt(2.0)
-    result = {
-        "generator": "allcal fit-mismatch",
-        "device": device, "model": spec["model"], "kit": PDK_VARIANT, "corner": CORNER,
-        "mismatch_temp_c": MISMATCH_TEMP, "temperatures_c": list(TEMPERATURES), "vdd_v": VDD,
-        "grid": {"w_um": widths, "l_um": lengths}, "runs": runs, "seed": seed,
-        "unit": {"i_ua": iunit * 1e6, "w_um": unit_w, "l_um": unit_l},
-        "second_current_ratio": ratio, "held_vds_v": vds,
-        "a_vt_device_mv_um": {"value": a_vt, "ci95": list(a_vt_ci)},
-        "a_vt_pair_mv_um": {"value": a_vt * root2, "ci95": [a_vt_ci[0] * root2, a_vt_ci[1] * root2]},
-        "a_beta_device_pct_um": {"value": a_beta, "ci95": list(a_beta_ci)},
-        "a_beta_pair_pct_um": {"value": a_beta * root2, "ci95": [a_beta_ci[0] * root2, a_beta_ci[1] * root2]},
-        "rho": {"value": rho, "ci95": list(rho_ci)},
-        "geometries": rows,
-        "nominal": per_length,
-    }
-    text = json.dumps(rounded(result), indent=2) + "\n"
+        # Constants through the origin
+        areas = [row["w_um"] * row["l_um"] for row in rows]
+        a_vt, a_vt_ci = fit_constant(areas, [row["sigma_vt_mv"] ** 2 for row in rows], [runs] * len(rows))
+        a_beta, a_beta_ci = fit_constant(areas, [row["sigma_beta_pct"] ** 2 for row in rows], [runs] * len(rows))
+        rho, rho_ci = pooled_correlation(pairs)
 
-    # Write through a temporary file so a failed run never leaves half a fit.json
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    partial = out.with_name(out.name + ".partial")
-    partial.write_text(text)
-    os.replace(partial, out)
+        # Square-law constants for each L
+        per_length = []
+        for temp in TEMPERATURES:
+            for l in lengths:
+                chosen = [g for g in geometries if g.l == l]
+                laws = [square_law(g, nominal[temp][g.name]) for g in chosen]
+                per_length.append({
+                    "temp_c": temp, "l_um": l,
+                    "kp_ua_per_v2": float(np.mean([law[0] for law in laws])),
+                    "vt_v": float(np.mean([law[1] for law in laws])),
+                    "gm_id_per_v": float(np.mean([nominal[temp][g.name]["gm_id"] for g in chosen])),
+                    "gds_id_per_v": float(np.mean([nominal[temp][g.name]["gds_id"] for g in chosen])),
+                })
 
-    echo(f"fit-mismatch: A_VT = {a_vt:.4f} mV um per device (95 % {a_vt_ci[0]:.4f} to {a_vt_ci[1]:.4f}), "
-         f"pair {a_vt * root2:.4f}")
-    correlation = "not estimated (fewer than 4 samples or no spread)" if rho is None else f"{rho:.3f}"
-    echo(f"fit-mismatch: A_beta = {a_beta:.4f} % um per device (95 % {a_beta_ci[0]:.4f} to {a_beta_ci[1]:.4f}), "
-         f"rho = {correlation}")
-    echo(f"fit-mismatch: wrote {out} in {time.monotonic() - start:.1f} s wall")
-    return result
+        root2 = math.sqrt(2.0)
+        result = {
+            "generator": "allcal fit-mismatch",
+            "device": device, "model": spec["model"], "kit": PDK_VARIANT, "corner": CORNER,
+            "mismatch_temp_c": MISMATCH_TEMP, "temperatures_c": list(TEMPERATURES), "vdd_v": VDD,
+            "grid": {"w_um": widths, "l_um": lengths}, "runs": runs, "seed": seed,
+            "unit": {"file": Path(unit).as_posix(), "i_ua": iunit * 1e6, "w_um": unit_w, "l_um": unit_l},
+            "second_current_ratio": ratio, "held_vds_v": vds,
+            "a_vt_device_mv_um": {"value": a_vt, "ci95": list(a_vt_ci)},
+            "a_vt_pair_mv_um": {"value": a_vt * root2, "ci95": [a_vt_ci[0] * root2, a_vt_ci[1] * root2]},
+            "a_beta_device_pct_um": {"value": a_beta, "ci95": list(a_beta_ci)},
+            "a_beta_pair_pct_um": {"value": a_beta * root2, "ci95": [a_beta_ci[0] * root2, a_beta_ci[1] * root2]},
+            "rho": {"value": rho, "ci95": list(rho_ci)},
+            "geometries": rows,
+            "nominal": per_length,
+        }
+        text = json.dumps(rounded(result), indent=2) + "\n"
+
+        # Write through a temporary file so a failed or stopped run never leaves half a fit.json
+        partial = out.with_name(out.name + ".partial")
+        try:
+            out.parent.mkdir(parents=True, exist_ok=True)
+            partial.write_text(text)
+            os.replace(partial, out)
+        except OSError as error:
+            raise AllcalError(f"--out: cannot write {out} ({error.strerror})") from None
+        finally:
+            partial.unlink(missing_ok=True)
+
+        echo(f"fit-mismatch: A_VT = {a_vt:.4f} mV um per device (95 % {a_vt_ci[0]:.4f} to {a_vt_ci[1]:.4f}), "
+             f"pair {a_vt * root2:.4f}")
+        correlation = "not estimated (fewer than 4 samples or no spread)" if rho is None else f"{rho:.3f}"
+        echo(f"fit-mismatch: A_beta = {a_beta:.4f} % um per device (95 % {a_beta_ci[0]:.4f} to {a_beta_ci[1]:.4f}), "
+             f"rho = {correlation}")
+        echo(f"fit-mismatch: wrote {out} in {time.monotonic() - start:.1f} s wall")
+        return result

@@ -4,18 +4,21 @@ import json
 import math
 import os
 import re
+import signal
 import stat
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from allcal import AllcalError, fit, spice
+from allcal import AllcalError, fit, params, spice
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
+UNIT_FILE = "params/dac4_cells.toml"
 KIT_GLOBAL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/continuous/models_global.spice"
 
 
@@ -246,6 +249,192 @@ def test_ngspice_error_with_exit_zero_fails(tmp_path, monkeypatch):
         spice.run("* probe\n.end\n", tmp_path / "run")
 
 
+# Refusals before any run
+
+def refused_before_run(tmp_path, words, messages):
+    """Run fit-mismatch with an ngspice that leaves a mark, and require one error line and no run."""
+    mark = tmp_path / "ngspice_started"
+    tools = tmp_path / "tools"
+    if not tools.exists():
+        fake_tools(tools, f"touch {mark}\nexit 1\n")
+    work = tmp_path / "runs"
+    run = allcal("fit-mismatch", "--device", "pfet_01v8", "--w", "2", "--l", "1", "--runs", "4",
+                 "--out", str(tmp_path / "fit.json"), "--work", str(work), *words,
+                 env=dict(os.environ, PATH=f"{tools}:{os.environ['PATH']}"))
+    lines = run.stderr.strip().splitlines()
+    print(f"      {run.stderr.strip()}")
+    assert run.returncode == 2
+    assert "Traceback" not in run.stderr
+    assert len(lines) == 1 and lines[0].startswith("allcal: error: ")
+    for message in messages:
+        assert message in lines[0]
+    assert not mark.exists(), "ngspice was started"
+    assert not work.exists(), "the work folder was created"
+    assert not list(tmp_path.rglob("*.partial"))
+    return lines[0]
+
+
+@pytest.mark.parametrize("case", ["out names a folder", "out is the current folder", "out below a file",
+                                  "work names a file"])
+def test_bad_output_path_refused_before_run(tmp_path, case):
+    print(f"\ncheck: fit-mismatch with {case} fails at once, naming the path")
+    plain = tmp_path / "plain"
+    plain.write_text("a file, not a folder\n")
+    taken = tmp_path / "taken"
+    taken.mkdir()
+    words, messages = {
+        "out names a folder": (["--out", str(taken)], [f"--out: {taken} is a folder"]),
+        "out is the current folder": (["--out", "."], ["--out: . is a folder"]),
+        "out below a file": (["--out", str(plain / "fit.json")], [f"--out {plain / 'fit.json'}", f"{plain} is a file"]),
+        "work names a file": (["--work", str(plain)], [f"--work {plain}", f"{plain} is a file"]),
+    }[case]
+    refused_before_run(tmp_path, words, messages)
+    assert list(taken.iterdir()) == []
+
+
+def test_runs_bound(tmp_path):
+    print("\ncheck: --runs 1001 is refused with the bound of 1000, and 1000 passes that check")
+    refused_before_run(tmp_path, ["--runs", "1001"], ["--runs", "at most 1000", "1001"])
+    taken = tmp_path / "taken"
+    taken.mkdir()
+    line = refused_before_run(tmp_path, ["--runs", "1000", "--out", str(taken)], [f"--out: {taken} is a folder"])
+    assert "--runs" not in line
+
+
+BAD_NUMBERS = [
+    (["--ratio", "nan"], ["--ratio", "'nan'"]),
+    (["--ratio", "inf"], ["--ratio", "'inf'"]),
+    (["--iunit", "1e999u"], ["--iunit", "'1e999u'"]),
+    (["--vds", "nan"], ["--vds", "nan"]),
+    (["--vds", "1e999"], ["--vds", "'1e999'"]),
+    (["--vds", "-0.1"], ["--vds", "-0.1"]),
+    (["--jobs", "-3"], ["--jobs", "-3"]),
+    (["--unit", "tests/cases/nan_width_params.toml"], ["tests/cases/nan_width_params.toml", "w_um", "nan"]),
+    (["--unit", "tests/cases/absent_params.toml"], ["tests/cases/absent_params.toml", "not found"]),
+]
+
+
+@pytest.mark.parametrize("words, messages", BAD_NUMBERS, ids=[" ".join(words) for words, _ in BAD_NUMBERS])
+def test_bad_number_refused_before_run(tmp_path, words, messages):
+    print(f"\ncheck: {' '.join(words)} is refused at once, naming the option or file and the value")
+    refused_before_run(tmp_path, words, messages)
+
+
+# Signals and the work folder lock
+
+def ngspice_children(pid):
+    """Return the ids of the ngspice processes whose parent is pid, read from /proc."""
+    found = []
+    for entry in Path("/proc").iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            text = (entry / "stat").read_text()
+        except OSError:
+            continue
+        name = text[text.index("(") + 1:text.rindex(")")]
+        parent = int(text[text.rindex(")") + 2:].split()[1])
+        if name == "ngspice" and parent == pid:
+            found.append(int(entry.name))
+    return found
+
+
+def ngspice_alive(pid):
+    """Tell whether an ngspice process still runs; a zombie or a reused id counts as ended."""
+    try:
+        text = Path(f"/proc/{pid}/stat").read_text()
+    except OSError:
+        return False
+    state = text[text.rindex(")") + 2:].split()[0]
+    return text[text.index("(") + 1:text.rindex(")")] == "ngspice" and state != "Z"
+
+
+def start_fit(tmp_path, name, words):
+    command = [sys.executable, "-m", "allcal", "fit-mismatch", "--device", "pfet_01v8", "--jobs", "3",
+               "--out", str(tmp_path / f"{name}.json"), "--work", str(tmp_path / "runs"), *words]
+    print(f"      started allcal {' '.join(command[3:])}")
+    return subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+
+
+def wait_for_children(process, count):
+    """Poll for up to 30 s until the fit has count ngspice children, and return those found."""
+    children = []
+    for _ in range(300):
+        children = ngspice_children(process.pid)
+        if len(children) >= count or process.poll() is not None:
+            break
+        time.sleep(0.1)
+    return children
+
+
+@pytest.mark.parametrize("number", [signal.SIGTERM, signal.SIGINT], ids=["SIGTERM", "SIGINT"])
+def test_signal_ends_ngspice_runs(tmp_path, number):
+    name = signal.Signals(number).name
+    print(f"\ncheck: {name} to a running fit ends every ngspice run, prints one line and leaves fit.json alone")
+    out = tmp_path / "fit.json"
+    out.write_text("earlier fit\n")
+    process = start_fit(tmp_path, "fit", ["--runs", "40"])
+    children, left = [], []
+    try:
+        children = wait_for_children(process, 3)
+        print(f"      ngspice children {children}")
+        assert children, "no ngspice run started within 30 s"
+        process.send_signal(number)
+        _, stderr = process.communicate(timeout=60)
+        left = [pid for pid in children if ngspice_alive(pid)]
+    finally:
+        # Clean up whatever a failing run left behind
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+        for pid in children:
+            if ngspice_alive(pid):
+                os.kill(pid, signal.SIGKILL)
+    print(f"      exit {process.returncode}, stderr {stderr.strip()!r}, still running {left}")
+    assert process.returncode == 128 + number
+    assert "Traceback" not in stderr
+    assert re.fullmatch(rf"allcal: stopped by {name}; ended \d+ ngspice runs?", stderr.strip())
+    assert left == []
+    assert out.read_text() == "earlier fit\n"
+    assert not list(tmp_path.glob("*.partial"))
+
+
+def test_second_fit_on_same_work_folder_refused(tmp_path):
+    print("\ncheck: a second fit on a work folder in use is refused, and the first completes")
+    work = tmp_path / "runs"
+    first = start_fit(tmp_path, "first", ["--w", "2", "--l", "1", "--runs", "10"])
+    try:
+        # The first fit takes the lock before it starts ngspice
+        assert wait_for_children(first, 1), "the first fit started no ngspice run within 30 s"
+        second = allcal("fit-mismatch", "--device", "pfet_01v8", "--w", "2", "--l", "1", "--runs", "10", "--jobs", "3",
+                        "--out", str(tmp_path / "second.json"), "--work", str(work))
+        print(f"      {second.stderr.strip()}")
+        _, stderr = first.communicate(timeout=120)
+    finally:
+        if first.poll() is None:
+            first.kill()
+            first.wait()
+    print(f"      first fit exit {first.returncode}")
+    assert second.returncode == 2
+    assert re.fullmatch(rf"allcal: error: .*{re.escape(str(work))} is in use.*", second.stderr.strip())
+    assert not (tmp_path / "second.json").exists()
+    assert first.returncode == 0, stderr
+    assert json.loads((tmp_path / "first.json").read_text())["runs"] == 10
+
+
+def test_unit_file_sets_current_density(tmp_path):
+    print("\ncheck: the unit source size comes from --unit and sets the current of each geometry")
+    unit = "tests/cases/half_width_params.toml"
+    out = tmp_path / "fit.json"
+    run = allcal("fit-mismatch", "--device", "pfet_01v8", "--w", "2", "--l", "1", "--runs", "4", "--jobs", "3",
+                 "--unit", unit, "--out", str(out), "--work", str(tmp_path / "runs"))
+    assert run.returncode == 0, run.stderr
+    data = json.loads(out.read_text())
+    print(f"      unit {data['unit']}, first current {data['geometries'][0]['i0_ua']} uA")
+    assert data["unit"] == {"file": unit, "i_ua": 5.0, "w_um": 12.0, "l_um": 7.2}
+    assert data["geometries"][0]["i0_ua"] == pytest.approx(5.0 / (12.0 / 7.2) * 2 / 1)
+
+
 # Whole runs on the kit
 
 @pytest.fixture(scope="module")
@@ -255,7 +444,7 @@ def fits(tmp_path_factory):
     for name, seed in (("first", 7), ("again", 7), ("other", 8)):
         out = folder / f"{name}.json"
         run = allcal("fit-mismatch", "--device", "pfet_01v8", "--w", "2,8,20", "--l", "1,4,10", "--runs", "40",
-                     "--seed", str(seed), "--out", str(out), "--work", str(folder / f"runs_{name}"))
+                     "--seed", str(seed), "--jobs", "3", "--out", str(out), "--work", str(folder / f"runs_{name}"))
         print(run.stdout)
         assert run.returncode == 0, run.stderr
         results[name] = out
@@ -280,6 +469,16 @@ def test_fitted_a_beta_near_zero(fits):
     assert 0 <= a_beta < 0.1 * threshold_term
 
 
+def test_unit_size_from_cell_parameter_file(fits):
+    print(f"\ncheck: fit.json records {UNIT_FILE} and the unit source size read from it")
+    data = json.loads(fits["first"].read_text())
+    source = params.load(ROOT / UNIT_FILE).src
+    print(f"      unit {data['unit']}, file W={source.w} L={source.l}")
+    assert data["unit"] == {"file": UNIT_FILE, "i_ua": 5.0, "w_um": source.w, "l_um": source.l}
+    for row in data["geometries"]:
+        assert row["i0_ua"] == pytest.approx(5.0 / (source.w / source.l) * row["w_um"] / row["l_um"], rel=1e-5)
+
+
 def test_same_seed_same_file(fits):
     print("\ncheck: two runs with seed 7 write byte-identical fit.json, seed 8 differs")
     assert fits["first"].read_bytes() == fits["again"].read_bytes()
@@ -292,7 +491,8 @@ def test_nominal_figures_against_second_simulation(fits, tmp_path):
     print("\ncheck: gm/Id and gds/Id of fit.json agree with finite differences of a separate ngspice run")
     data = json.loads(fits["first"].read_text())
     row = next(r for r in data["nominal"] if r["temp_c"] == 27 and r["l_um"] == 4.0)
-    current = 5e-6 / (24 / 7.2) * 8 / 4
+    unit = data["unit"]
+    current = unit["i_ua"] * 1e-6 / (unit["w_um"] / unit["l_um"]) * 8 / 4
     library = fit.library().as_posix()
     deck = f"""second simulation of gm/Id and gds/Id
 .lib "{library}" tt

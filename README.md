@@ -36,9 +36,9 @@ Every sizing step takes its mismatch constants from a fit on the kit's own Monte
 
     allcal fit-mismatch --device pfet_01v8 --w 2,8,20 --l 1,4,10 --runs 40 --seed 7
 
-It writes fit.json in the current folder (or where `--out` says). Each of the nine geometries runs as one ngspice process that holds its 40 samples as 40 instances, with `.option seed` set in the netlist from `--seed` and the geometry, so two runs with the same seed write byte-identical files. The processes run in their own folders under `--work` (build/fit_runs), one thread each, spread over the cores. Three more runs without mismatch, at -40, 27 and 125 C, give the nominal constants. Progress is printed as each run finishes, and the wall time at the end.
+It writes fit.json in the current folder (or where `--out` says). Each of the nine geometries runs as one ngspice process that holds its 40 samples as 40 instances, with `.option seed` set in the netlist from `--seed` and the geometry, so two runs with the same seed write byte-identical files. The processes run in their own folders under `--work` (build/fit_runs), one thread each, on `--jobs` workers (all cores when it is 0). Three more runs without mismatch, at -40, 27 and 125 C, give the nominal constants. Progress is printed as each run finishes, and the wall time at the end.
 
-Each instance is diode-connected at the unit's current density, 5 uA for W=24 um, L=7.2 um scaled by W/L (`--iunit`, `--unit-w`, `--unit-l`). Its threshold shift is its gate-voltage shift at that current. Its current-factor shift is what remains of the gate shift at a second current (`--ratio`, 4 times the first) in strong inversion. The variances of both are fitted against 1/(W L) through the origin, and the correlation of the two shifts is pooled over the geometries.
+Each instance is diode-connected at the unit's current density, which is `--iunit` (5 uA) through the unit source scaled by W/L. The unit source size is not typed on the command line. It is the total W and L of the [source] table of the cell parameter file given by `--unit` (params/dac4_cells.toml), read and snapped to the grid as `allcal build cells` does, so the fit and the drawn cells always use the same size (W=24 um, L=7.2 um today). Its threshold shift is its gate-voltage shift at that current. Its current-factor shift is what remains of the gate shift at a second current (`--ratio`, 4 times the first) in strong inversion. The variances of both are fitted against 1/(W L) through the origin, and the correlation of the two shifts is pooled over the geometries.
 
 | key of fit.json | meaning |
 |---|---|
@@ -47,9 +47,22 @@ Each instance is diode-connected at the unit's current density, 5 uA for W=24 um
 | rho | correlation of the threshold and current-factor shifts, null when no geometry has 4 samples |
 | geometries | per geometry: its seed, currents and the sample sigmas |
 | nominal | per temperature and L: the square-law current factor (kp_ua_per_v2), threshold (vt_v), gm/Id and gds/Id at the unit's current density, with the drain held 0.4 V from the source |
+| unit | the cell parameter file, the unit current (i_ua) and the unit source size (w_um, l_um) read from that file |
 | device, kit, corner, grid, runs, seed, temperatures_c | what was run |
 
-The kit models pfet_01v8 mismatch as a threshold shift alone (5.856 mV um for one device), so the fitted A_VT must lie within 10 % of that figure and A_beta comes out near zero. An unknown device, a list that does not parse, fewer than 2 runs, a geometry outside the kit's model bins, a missing ngspice or a failed ngspice run stops the command with a message, and fit.json is left as it was.
+The kit models pfet_01v8 mismatch as a threshold shift alone (5.856 mV um for one device), so the fitted A_VT must lie within 10 % of that figure and A_beta comes out near zero.
+
+The command stops with one line (`allcal: error: ...`) and exit 2, and leaves fit.json as it was, on any of the following. All but a failed ngspice run are found before ngspice is started.
+
+- an unknown device, a list that does not parse, or a geometry outside the kit's model bins
+- `--runs` below 2 or above 1000 (each geometry's instances share one ngspice process, whose memory grows with the count)
+- a `--ratio`, `--iunit` or `--vds` that is not a finite number, a `--ratio` of 1 or less, a `--vds` outside 0 to 1.8 V, or a negative `--jobs`
+- a unit file that is missing or that `allcal build cells` would refuse (the message names the file)
+- an `--out` that names a folder or lies below a file, or a `--work` that is a file or lies below one
+- a `--work` folder that another fit-mismatch is using (each fit holds a lock on fit.lock in that folder until it ends, so give each concurrent fit its own folder)
+- a missing ngspice, or an ngspice run that fails
+
+On SIGTERM or SIGINT (Ctrl-C, or a CI time-out) the command ends every ngspice run it started, prints one line such as `allcal: stopped by SIGTERM; ended 3 ngspice runs`, leaves fit.json as it was and exits with 128 plus the signal number (143 for SIGTERM, 130 for SIGINT).
 
 ## Drawing the cells
 
@@ -97,4 +110,4 @@ These commands exit with a message that says so, and so do the make targets unit
 
 ## Tests
 
-`make test` runs the pytest tests in tests/. The generator tests check that a drawn device reads back from the GDS with the asked W, L and gate area, that an uneven width is snapped onto the grid, that the kit module's rule values equal the kit's KLayout deck, and that bad parameter files and unknown kits are refused. The fit tests run fit-mismatch three times on the kit (twice with seed 7, once with seed 8) and check the fitted A_VT against the kit's own constant, the repeatability of fit.json, the fit arithmetic on synthetic samples, and every refused input. Inputs written for the tests are in tests/cases/.
+`make test` runs the pytest tests in tests/. The generator tests check that a drawn device reads back from the GDS with the asked W, L and gate area, that an uneven width is snapped onto the grid, that the kit module's rule values equal the kit's KLayout deck, and that bad parameter files and unknown kits are refused. The fit tests run fit-mismatch three times on the kit (twice with seed 7, once with seed 8) and check the fitted A_VT against the kit's own constant, the repeatability of fit.json, the unit size taken from the parameter file, the fit arithmetic on synthetic samples, and every refused input. They also stop a running fit with SIGTERM and with SIGINT and require that no ngspice run is left, and start two fits on one work folder and require that the second is refused. Inputs written for the tests are in tests/cases/.
