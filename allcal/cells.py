@@ -28,10 +28,11 @@ EDGE = {
     "met3": R["m3_space"] / 2,
 }
 
-# Room kept under the latch-up distance, because Magic measures it from the tap's far edge
+# Room kept under the latch-up distance, so that a size near the bound does not rest on how
+# the checker measures the distance
 LATCHUP_MARGIN = 0.5
 
-# Plain wires between vias, as wide as the via pads across them
+# Plain wires, met2 and met3 as wide as the via pads across them
 WIRE1 = 0.23
 WIRE2 = R["via_size"] + 2 * R["m2_via_enclosure"]
 WIRE3 = R["via2_size"] + 2 * R["m3_via2_enclosure_one"]
@@ -295,7 +296,7 @@ def unit_cell(canvas, name, source, switch, n_sub):
     unit.add_pin("VDD", "met1", spine)
     unit.add_pin("VBP", "met3", gate_line)
     for port in ("VDDD", "VSS", "VBC", "T", "IOUTP", "IOUTN"):
-        unit.add_pin(port, *pin_parts(sw.pin(port)))
+        unit.pins.append(sw.pin(port))
     label_ports(canvas, unit)
     return unit.finish(block.union(sw.outline))
 
@@ -306,10 +307,6 @@ def with_length(canvas, drawn, wire):
         return wire
     need = snap(R["m3_area"] / wire.height / 2 + 0.005)
     return canvas.box(drawn, "met3", Rect(snap(wire.cx - need), wire.y0, snap(wire.cx + need), wire.y1))
-
-
-def pin_parts(pin):
-    return pin.layer, pin.rect
 
 
 def label_ports(canvas, drawn):

@@ -232,12 +232,6 @@ def via2(canvas, cell, x, y, on_wire=False):
     return canvas.box(cell, "met3", Rect(x - pad3, y - pad3, x + pad3, y + pad3))
 
 
-def via_stack(canvas, cell, x, y):
-    """Draw via1 and via2 on one spot, from met1 up to met3; return the met3 pad."""
-    via1(canvas, cell, x, y)
-    return via2(canvas, cell, x, y, on_wire=True)
-
-
 def inverter(canvas, name, wp, wn, l, kit="sky130"):
     """Draw a static inverter: nfet at the bottom, pfet above, one poly gate, input on the left.
 

@@ -82,3 +82,98 @@ This page holds the findings of the design review of the first plan, each with t
      - minor
      - Iref reaches the pin on a wire of its own, and the gate line carries no DC current.
      - The full-scale figure of the static bench on the extracted dac4. Not built yet (pending rows ``allcal:bench:static`` and ``dac4:spec:full_scale*``).
+
+Review of the central cells
+===========================
+
+The landed cells, the fit and the commands were reviewed once more, from the circuit designer's side, against other layout generators, and with bad inputs. Each finding below was seen in a run. Rows C2 to C4 belong to later steps and name their pending rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 27 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - The tiles did not abut. The kit's DRC deck found nwell.2a errors in a 3x3 array of dac4_src (the well stopped 0.36 um short of the edge), poly.2 errors in a 2x2 array of dac4_unit and a psdm.1 error between two dac4_sw side by side. Every channel also sat 0.18 um from a well edge, so its threshold depended on its neighbour.
+     - serious
+     - Each tile carries its n-well to every edge and keeps poly, diffusion, implants and unjoined metal half a spacing inside, from an outline fitted to the drawn layers. The switch tile stacks the driver under the switch pair and the cascode, so that the VDD and VDDD wells both run to the side edges. Tiles are placed by translation only. dac4_unit is redrawn as a block of source tiles beside the switch tile, 352.65 um2 against 483.17 um2.
+     - dac4_src_2x2, dac4_dummy_2x2, dac4_mix_2x2 and dac4_sw_2x2, and the same arrays at the three sweep sizes, are drawn by the generators and judged by drc and lvs in ``signoff run``, with each signal port of each tile on its own net. ``test_arrays_keep_the_tile_pitch`` in tests/test_cells.py checks that each array is exactly twice its tile.
+   * - C2
+     - The bench's plain bias diode left the source 58 to 106 mV above saturation over nine corners and 2.5 to 7.5 uA, and a smaller diode pulled VBC to 0.05 V at ss and -40 C.
+     - serious
+     - VBC comes from a replica of source and cascode (wide-swing bias) that holds the source at its saturation voltage plus 0.1 V.
+     - Not built yet (pending rows ``allcal:command:size-unit`` and ``allcal:command:build-dac4``).
+   * - C3
+     - Unit sigma was close to its limit: 0.578 % for a pair of extracted units at tt and -40 C, about 0.41 % for one, against 0.45 % from the equation.
+     - serious
+     - The source is sized by ``allcal size unit`` for 0.4 % at tt and -40 C.
+     - Not built yet (pending rows ``allcal:command:size-unit``, ``allcal:check:sigma`` and ``dac4:spec:unit_sigma*``).
+   * - C4
+     - The drain and supply wiring would not carry into a common-centroid array: no channel for drain buses, and VDD reached the sources through one thin strap fed from one end.
+     - serious
+     - Reserved tracks over every tile for the drain buses, VBP and a VDD strap of the mesh, with one fixed drain exit per tile.
+     - Not built yet (pending row ``allcal:command:build-dac4``). The tiles of this change keep met2 and met3 free over the source device for those tracks.
+   * - S1
+     - The switch tile placed its vias at fixed offsets, so a cascode under 4 um of width put via1 cuts on met1 with nothing below, while ``allcal build cells`` exited 0 and the tests passed.
+     - serious
+     - Every via is placed from the pin that it lands on. A size that cannot be drawn within the latch-up distance of its well tie is refused before any file is written, with the file and key in the message.
+     - The size sweep (source L 0.15, 0.3, 1 and 7.2 um, cascode W 0.84, 2, 4 and 10 um, N of 1, 2, 4 and 6, in tests/cases/sweep1_params.toml to sweep3_params.toml and params/dac4_cells.toml) is drawn and judged by lvs and drc in ``signoff run``. ``test_sweep_sizes_draw`` builds each set, and ``test_too_wide_sub_device_is_refused`` checks the refusal of a 24 um sub-device.
+   * - S2
+     - The devices were typed twice, in the template and in the generators. Dropping one source sub-device from the template left every generator test passing.
+     - serious
+     - Layout functions return device records (model, W, L, fingers and nets) with their geometry. Placing a cell records an instance or copies its devices, and the netlist of every cell is written from those records. The template keeps only the frame.
+     - ``test_records_are_the_drawing`` in tests/test_cells.py reads every gate of every cell of the four size sets back from the GDS and compares kind, W, L and count with the records. ``test_records_test_catches_a_dropped_device`` applies tests/faults/drop_unit_tile.patch and drop_gate_finger.patch to a copy and requires that test to fail there. lvs in ``signoff run`` compares the written netlists with the layouts.
+   * - S3
+     - A pin had no net or side, ``Canvas.place`` knew only R0 and M0, and the guard ring was a bare rectangle whose met1 was four islands with no pin.
+     - serious
+     - A pin carries its net, layer, rectangle and the outline edges that it touches. Placement is by translation only. The guard ring is a cell with one continuous met1 loop and a pin on its net. The kit module has a routing-layer table for met1 to met3.
+     - ``test_guard_ring_is_closed`` in tests/test_generators.py, ``test_tile_pins_carry_nets_and_sides`` in tests/test_cells.py, and ``test_routing_layer`` in tests/test_kit.py against a hand calculation for each layer.
+   * - S4
+     - ``split_subckts`` dropped a ``.param`` or ``.include`` line between two subcircuits without a word, and dac4_unit.spice was written without its child cells.
+     - serious
+     - ``split_subckts`` refuses any top-level line that is not a comment or a whole subcircuit, a nested or unterminated subcircuit and a name defined twice. Every written file holds each subcircuit that it places, and a subcircuit that is neither in the deck nor a kit device is refused.
+     - ``test_split_subckts_refuses`` and ``test_cell_file_refuses_unknown_subcircuit`` must fail, ``test_files_hold_what_they_use`` checks each written file, and ``test_files_simulate_alone`` runs each written .spice file alone in ngspice with the kit's models.
+   * - S5
+     - Numbers were typed twice: fit-mismatch had its own unit size, the rout bench typed its diode, and the rule test checked 23 of 58 rule values.
+     - minor
+     - fit-mismatch reads the unit size from the cell parameter file named by ``--unit``. Every rule value of the kit module names its source in the kit's KLayout deck or Magic tech file, or is derived from other values in code. The rout bench's diode stays until the bias cell replaces it.
+     - ``test_unit_size_from_cell_parameter_file`` and ``test_unit_file_sets_current_density`` in tests/test_fit.py, and ``test_rule_value_matches_kit_deck`` in tests/test_kit.py over every key, with ``test_source_without_deck_rule_fails`` and the garbled-lookup cases.
+   * - P1
+     - A bad output path ended in a traceback, and fit-mismatch found it only after simulating (``--out`` naming a folder left fit.json.partial, ``--out .``, ``--work`` naming a file, ``build cells --out`` naming a file).
+     - serious
+     - Every output path is checked before any run or drawing and fails with one line.
+     - ``test_bad_output_path_refused_before_run`` in tests/test_fit.py for the four fit cases, and ``test_out_naming_a_file_fails_at_once`` and ``test_folder_where_a_file_goes_fails_at_once`` in tests/test_cells.py.
+   * - P2
+     - ``build cells`` was not atomic: with one old .spice read-only, a new size set left new GDS beside old schematics.
+     - serious
+     - Every file of the set is written into a staging folder and then moved into place. If a move fails, every old file is put back.
+     - ``test_failure_while_writing_keeps_old_set`` and ``test_failed_move_puts_old_set_back`` require the old set byte for byte after a failure, and ``test_read_only_old_file_gives_whole_new_set`` requires the whole new set when one old file is read-only. CI runs as root, which may write a read-only file, so the read-only case alone cannot show the old fault there. The write-failure test shows it.
+   * - P3
+     - SIGTERM to a running fit-mismatch left 8 ngspice processes running, as a CI time-out would.
+     - serious
+     - fit-mismatch ends every ngspice run that it started on SIGTERM and SIGINT, prints one line and exits with 128 plus the signal number. SIGKILL cannot be caught and still leaves the runs.
+     - ``test_signal_ends_ngspice_runs`` in tests/test_fit.py, for SIGTERM and SIGINT.
+   * - P4
+     - A legal source length of 0.15 to 0.3 um failed with ``empty met2 shape in dac4_unit``.
+     - serious
+     - The unit's gate and drain lines are placed from the pins of each tile, so every length that the kit allows is drawn.
+     - The sweep cells at L of 0.15 and 0.3 um in ``signoff run`` and ``test_sweep_sizes_draw``.
+   * - P5
+     - Two fits sharing ``--work`` made one fail with ``the run did not reach its end marker``, and one could read the other's results.
+     - serious
+     - Each fit holds a lock on fit.lock in its work folder, and a second fit on that folder is refused with a message.
+     - ``test_second_fit_on_same_work_folder_refused`` in tests/test_fit.py.
+   * - P6
+     - ``--runs`` had no upper bound: ``--runs 100000`` grew ngspice past 1.7 GB in 75 s.
+     - minor
+     - ``--runs`` is at most 1000, and the message states the bound.
+     - ``test_runs_bound`` in tests/test_fit.py, at 1001.
+   * - P7
+     - Size errors did not name the file or key, and a non-UTF-8 parameter file, a non-finite ``--ratio``, ``--unit-w`` or ``--iunit`` and ``--jobs -3`` gave a traceback, a late ngspice failure or a silent change.
+     - minor
+     - Each size is checked against the kit's range in the parameter file, with the file, key and typed value in the message. The file must be UTF-8. Non-finite numbers and a negative ``--jobs`` are refused before any run. ``--unit-w`` is gone, because the unit size comes from the parameter file.
+     - tests/test_params.py (each limit just inside and just past, and ``test_file_not_utf8``) and ``test_bad_number_refused_before_run`` in tests/test_fit.py.

@@ -1,6 +1,5 @@
 """Device generator and cell tests."""
 
-import os
 import re
 import subprocess
 import sys
@@ -12,7 +11,7 @@ import pytest
 from allcal import AllcalError, cells, params
 from allcal.devices import guard_ring, inverter, mos
 from allcal.geometry import Canvas, Rect, dbu
-from allcal.kit import LAYERS, RULES, snap_length, snap_width
+from allcal.kit import LAYERS, snap_length, snap_width
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent

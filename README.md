@@ -1,15 +1,16 @@
 # Allcal
 
-Allcal sizes and lays out matched unit current sources on SKY130. Its first block is dac4, a 4-bit unary PMOS current-steering DAC core with 15 unit cells and a spare. Every cell is drawn by Allcal's own device generators in klayout.db, gets a SPICE schematic from a template, and is signed off after DRC, LVS and parasitic extraction.
+Allcal sizes and lays out matched unit current sources on SKY130. Its first block is dac4, a 4-bit unary PMOS current-steering DAC core with 15 unit cells and a spare. Every cell is drawn by Allcal's own device generators in klayout.db. Each layout function returns its device records (model, W, L, fingers and nets) with its geometry, and the SPICE schematic of every cell is written from those records, so the drawing and the netlist cannot drift apart. Every cell is signed off after DRC, LVS and parasitic extraction.
 
 Today Allcal draws the central cells of dac4 and signs them off:
 
 | cell | contents |
 |---|---|
-| dac4_src | one source sub-device (pfet_01v8) with its own n-tap well tie |
+| dac4_src | one source sub-device (pfet_01v8) over its own n-tap well tie, as a tile that abuts on every side |
 | dac4_dummy | the same tile with gate, drain and source on VDD |
-| dac4_sw | the cascode, the pfet switch pair and the two-inverter switch driver on VDDD, in its own n-well |
-| dac4_unit | the source tiles of one unit and one switch tile, wired into a complete unit cell |
+| dac4_sw | the switch tile: the switch driver (two inverters on VDDD, in their own n-well) at the bottom, then the pfet switch pair, the cascode and the VDD tie in the VDD well |
+| dac4_unit | a block of the unit's source tiles beside one switch tile, wired into a complete unit cell |
+| dac4_src_2x2, dac4_dummy_2x2, dac4_mix_2x2, dac4_sw_2x2 | each tile placed 2 by 2 at its outline pitch (mix puts sources and dummies side by side), so that sign-off judges abutment |
 
 The unit source starts at W=24 um, L=7.2 um, split into 4 sub-devices of W=6 um. The sizes are read from params/dac4_cells.toml. Widths are rounded to a multiple of N times 10 nm and lengths to 10 nm before a device is split, so every edge stays on the 5 nm grid.
 
@@ -70,16 +71,20 @@ To draw the cells alone, run:
 
     allcal build cells --params params/dac4_cells.toml --out build/cells
 
-It prints each cell with its GDS and its schematic. A missing or unreadable parameter file, an unknown key, a size out of the kit's range or a kit other than sky130 stops the command with a message that names the file and the problem, and a non-zero exit.
+It prints each cell with its GDS and its schematic. `--prefix` (dac4) sets the first part of every cell name, so that other size sets can be drawn beside the central cells. The whole set of files is written into a staging folder and then moved into place, so a failure leaves the old set as it was. A missing or unreadable parameter file, an unknown key, a size out of the kit's range, a kit other than sky130, or an `--out` that is a file or lies below one stops the command with one line that names the file and the problem, and exit 2.
 
-The parameter file must be UTF-8 text. Each width is checked against the kit's device range for one sub-device or finger (w_um / n_sub for the source, w_um / fingers for the cascode), and n_sub and fingers run from 1 to 64.
+The parameter file must be UTF-8 text. Each width is checked against the kit's device range for one sub-device or finger (w_um / n_sub for the source, w_um / fingers for the cascode), and n_sub and fingers run from 1 to 64. A source sub-device may be at most 13.96 um wide, because its well tie lies along one edge and every point of the p diffusion must lie within 15 um of a tie (LU.3). The cascode above the switches is held to the same distance.
+
+The tiles abut by translation only. Each carries its n-well to every edge and keeps poly, diffusion, implants and unjoined metal half a spacing inside. The source tile's VDD strap and the switch tile's VDD, VDDD and VSS straps run to both side edges, so that they join along a row. The rows are joined by the level above, which the 2x2 cells state to sign-off with `joined`. Every pin carries its net, layer, rectangle and the outline edges that it touches.
+
+The unit cell places its N source tiles in the block of columns and rows that gives the smallest unit beside the switch tile, one n-well spacing (1.27 um) away from it, because the switch tile's VDDD well reaches its side edge. Gate and drain lines run down each column on met2 and join on met3, and a met1 spine in the well gap joins the VDD straps. At the starting sizes the unit is 352.65 um2 (signoff run of this change), against 483.17 um2 for the first unit cell, whose switch tile sat below a row of four source tiles with empty space beside it.
 
 ## Where results land
 
 | path | contents |
 |---|---|
 | build/fit/ | fit.json from `make fit`, and the ngspice run folders under runs/ |
-| build/cells/ | CELL.gds and CELL.spice of every central cell |
+| build/cells/ | CELL.gds and CELL.spice of every central cell, and of the size-sweep cells |
 | build/signoff/dac4/ | the sign-off report (report.json), the extracted netlists and each tool's log |
 | spec/ | table.md and values.csv, written by `signoff` after each run |
 
@@ -87,7 +92,16 @@ Nothing under build/ is committed.
 
 ## Sign-off setup
 
-signoff/dac4.toml lists the four cells with parasitics = "rc", so wire resistance is extracted on every cell, and the rout bench (benches/rout.sp). Magic extracts resistance on all four cells, so none of them has to stay at "c". It includes signoff/dac4.limits.toml, the specification of dac4, which is a copy of the locked limits and is never edited here.
+signoff/dac4.toml lists the central cells and the 2x2 arrays with parasitics = "rc", so wire resistance is extracted on every cell, and the rout bench (benches/rout.sp). It also lists the unit and the src, mix and sw arrays of three more size sets, drawn by `make cells` from tests/cases/sweep1_params.toml to sweep3_params.toml with the prefixes sweep1 to sweep3:
+
+| size set | source | cascode |
+|---|---|---|
+| dac4 | W=24 um, L=7.2 um in 4 | W=10 um in 2 fingers |
+| sweep1 | W=12 um, L=0.15 um in 1 | W=0.84 um in 2 fingers |
+| sweep2 | W=24 um, L=0.3 um in 2 | W=2 um in 1 finger |
+| sweep3 | W=24 um, L=1 um in 6 | W=4 um in 2 fingers |
+
+Together they draw every source length of 0.15, 0.3, 1 and 7.2 um, every cascode width of 0.84, 2, 4 and 10 um and every N of 1, 2, 4 and 6, so that an open via or a spacing error at any of these sizes shows in lvs or drc. The configuration includes signoff/dac4.limits.toml, the specification of dac4, which is a copy of the locked limits and is never edited here.
 
 The rout bench biases one unit from a second unit used as the reference branch (its IOUTP tied to VBP and Iref drawn out of VBP) and a diode-connected pfet_01v8 that sets the cascode gate. It sweeps IOUTP from 0.3 to 1.1 V and prints rout_min_mohm, the least output resistance over the sweep. To run it at another reference current while you design, for example:
 
@@ -112,4 +126,11 @@ These commands exit with a message that says so, and so do the make targets unit
 
 ## Tests
 
-`make test` runs the pytest tests in tests/. The generator tests check that a drawn device reads back from the GDS with the asked W, L and gate area, that an uneven width is snapped onto the grid, that the kit module's rule values equal the kit's KLayout deck, and that bad parameter files and unknown kits are refused. The fit tests run fit-mismatch three times on the kit (twice with seed 7, once with seed 8) and check the fitted A_VT against the kit's own constant, the repeatability of fit.json, the unit size taken from the parameter file, the fit arithmetic on synthetic samples, and every refused input. They also stop a running fit with SIGTERM and with SIGINT and require that no ngspice run is left, and start two fits on one work folder and require that the second is refused. Inputs written for the tests are in tests/cases/.
+`make test` runs the pytest tests in tests/.
+
+- The generator tests check that a drawn device reads back from the GDS with the asked W, L and gate area, that an uneven width is snapped onto the grid, that the guard ring's tap and met1 are each one closed loop, and that unknown kits are refused.
+- The cell tests read every gate of every cell of the four size sets back from the GDS and require the same count, kind, W and L as the device records from which the netlists are written. Two deliberate test bugs in tests/faults/ (a unit that draws one source tile fewer, a MOSFET that draws one finger fewer) are applied to a copy, and the same test must fail there. They also check pins and pitches, that each written .spice file holds every subcircuit that it uses and simulates alone in ngspice, that a deck with a stray top-level line is refused, that a too-wide sub-device is refused, and that a failure while writing or moving the set leaves the old set whole.
+- The kit tests check every rule value of the kit module against the kit's KLayout deck or Magic tech file, and the routing-layer table against a hand calculation. The parameter tests check each size limit just inside and just past it, and a file that is not UTF-8.
+- The fit tests run fit-mismatch three times on the kit (twice with seed 7, once with seed 8) and check the fitted A_VT against the kit's own constant, the repeatability of fit.json, the unit size taken from the parameter file, the fit arithmetic on synthetic samples, and every refused input. They also stop a running fit with SIGTERM and with SIGINT and require that no ngspice run is left, and start two fits on one work folder and require that the second is refused.
+
+Inputs written for the tests are in tests/cases/.
