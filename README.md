@@ -77,7 +77,7 @@ The parameter file must be UTF-8 text. Each width is checked against the kit's d
 
 The tiles abut by translation only. Each carries its n-well to every edge and keeps poly, diffusion, implants and unjoined metal half a spacing inside. The source tile's VDD strap and the switch tile's VDD, VDDD and VSS straps run to both side edges, so that they join along a row. The rows are joined by the level above, which the 2x2 cells state to sign-off with `joined`. Every pin carries its net, layer, rectangle and the outline edges that it touches.
 
-The unit cell places its N source tiles in the block of columns and rows that gives the smallest unit beside the switch tile, one n-well spacing (1.27 um) away from it, because the switch tile's VDDD well reaches its side edge. Gate and drain lines run down each column on met2 and join on met3, and a met1 spine in the well gap joins the VDD straps. At the starting sizes the unit is 352.65 um2 (signoff run of this change), against 483.17 um2 for the first unit cell, whose switch tile sat below a row of four source tiles with empty space beside it.
+The unit cell places its N source tiles in the block of columns and rows that gives the smallest unit beside the switch tile, one n-well spacing (1.27 um) away from it, because the switch tile's VDDD well reaches its side edge. Gate and drain lines run down each column on met2 and join on met3, and a met1 spine in the well gap joins the VDD straps. At the starting sizes the unit is 352.65 um2 (dac4_unit.area_um2 in `signoff run signoff/dac4.toml`), against 483.17 um2 for the first unit cell, whose switch tile sat below a row of four source tiles with empty space beside it.
 
 ## Where results land
 
