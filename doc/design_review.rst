@@ -100,7 +100,7 @@ The landed cells, the fit and the commands were reviewed once more, from the cir
    * - C1
      - The tiles did not abut. The kit's DRC deck found nwell.2a errors in a 3x3 array of dac4_src (the well stopped 0.36 um short of the edge), poly.2 errors in a 2x2 array of dac4_unit and a psdm.1 error between two dac4_sw side by side. Every channel also sat 0.18 um from a well edge, so its threshold depended on its neighbour.
      - serious
-     - Each tile carries its n-well to every edge and keeps poly, diffusion, implants and unjoined metal half a spacing inside, from an outline fitted to the drawn layers. The switch tile stacks the driver under the switch pair and the cascode, so that the VDD and VDDD wells both run to the side edges. Tiles are placed by translation only. dac4_unit is redrawn as a block of source tiles beside the switch tile, 352.65 um2 against 483.17 um2 (dac4_unit.area_um2 in `signoff run signoff/dac4.toml`).
+     - Each tile carries its n-well to every edge and keeps poly, diffusion, implants and unjoined metal half a spacing inside, from an outline fitted to the drawn layers. The switch tile stacks the driver under the switch pair and the cascode, so that the VDD and VDDD wells both run to the side edges. Tiles are placed by translation only. dac4_unit is redrawn as a block of source tiles beside the switch tile, 352.65 um2 against 483.17 um2 (dac4_unit.area_um2 in ``signoff run signoff/dac4.toml``).
      - dac4_src_2x2, dac4_dummy_2x2, dac4_mix_2x2 and dac4_sw_2x2, and the same arrays at the three sweep sizes, are drawn by the generators and judged by drc and lvs in ``signoff run``, with each signal port of each tile on its own net. ``test_arrays_keep_the_tile_pitch`` in tests/test_cells.py checks that each array is exactly twice its tile.
    * - C2
      - The bench's plain bias diode left the source 58 to 106 mV above saturation over nine corners and 2.5 to 7.5 uA, and a smaller diode pulled VBC to 0.05 V at ss and -40 C.
