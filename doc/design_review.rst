@@ -86,7 +86,7 @@ This page holds the findings of the design review of the first plan, each with t
 Review of the central cells
 ===========================
 
-The landed cells, the fit and the commands were reviewed once more, from the circuit designer's side, against other layout generators, and with bad inputs. Each finding below was seen in a run. Rows C2 to C4 belong to later steps and name their pending rows.
+This section holds the findings of the second design review, which took the landed cells, the fit and the commands from the circuit designer's side, against other layout generators, and with bad inputs. Each finding below was seen in a run. Rows C2 to C4 belong to later steps and name their pending rows.
 
 .. list-table::
    :header-rows: 1
