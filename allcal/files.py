@@ -8,14 +8,22 @@ from pathlib import Path
 from allcal import AllcalError
 
 
+def writable_folder(folder, label):
+    """Refuse a folder that is a file, lies below a file or cannot be written; label names the option."""
+    for place in (Path(folder), *Path(folder).parents):
+        if not place.exists():
+            continue
+        if not place.is_dir():
+            raise AllcalError(f"{label}: {place} is a file, not a folder")
+        if not os.access(place, os.W_OK | os.X_OK):
+            raise AllcalError(f"{label}: cannot write in {place}")
+        return
+
+
 def check_folder(folder, names):
     """Refuse an output folder, or a file in it, that cannot take the set, before any work."""
     folder = Path(folder)
-    for parent in [folder, *folder.parents]:
-        if parent.exists():
-            if not parent.is_dir():
-                raise AllcalError(f"{parent}: the output folder {folder} cannot be made, because this is a file")
-            break
+    writable_folder(folder, f"--out {folder}")
     for name in names:
         target = folder / name
         if target.is_dir():

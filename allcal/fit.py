@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from allcal import AllcalError, netlist, params, spice
+from allcal import AllcalError, files, netlist, params, spice
 from allcal.kit import PDK_VARIANT, device as kit_device, pdk_root
 
 VDD = 1.8
@@ -85,22 +85,7 @@ def parse_current(text):
 def unit_size(path):
     """Read the total W and L of the unit source, in um, from a cell parameter file."""
     sizes = params.load(path)
-    w, l = sizes.src.w, sizes.src.l
-    if not (math.isfinite(w) and math.isfinite(l) and w > 0 and l > 0):
-        raise AllcalError(f"{path}: the unit source size must be positive, not W={w} L={l}")
-    return w, l
-
-
-def check_folder(folder, option, typed):
-    """Refuse a folder that is a file, lies below a file or cannot be written."""
-    for place in (folder, *folder.parents):
-        if not place.exists():
-            continue
-        if not place.is_dir():
-            raise AllcalError(f"{option} {typed}: {place} is a file, not a folder")
-        if not os.access(place, os.W_OK | os.X_OK):
-            raise AllcalError(f"{option} {typed}: cannot write in {place}")
-        return
+    return sizes.src.w, sizes.src.l
 
 
 def check_output(text):
@@ -110,7 +95,7 @@ def check_output(text):
         raise AllcalError(f"--out: {text} is a folder; give the file to write, such as {out / 'fit.json'}")
     if out.exists() and not out.is_file():
         raise AllcalError(f"--out: {text} is not a regular file")
-    check_folder(out.parent, "--out", text)
+    files.writable_folder(out.parent, f"--out {text}")
     return out
 
 
@@ -413,7 +398,7 @@ def fit_mismatch(device, widths, lengths, runs, seed, iunit, unit, ratio, vds, o
     # Output paths and ngspice before any run
     work = Path(work)
     out = check_output(out)
-    check_folder(work, "--work", work)
+    files.writable_folder(work, f"--work {work}")
     spice.ngspice()
 
     with work_lock(work):

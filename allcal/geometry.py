@@ -174,10 +174,10 @@ class Canvas:
         drawn.cell.shapes(self.index[layer]).insert(box)
         return rect
 
-    def label(self, drawn, pin, text=None):
+    def label(self, drawn, pin):
         """Label a pin with its net name on its own metal, at the centre of its rectangle."""
         position = kdb.Trans(dbu(snap(pin.rect.cx)), dbu(snap(pin.rect.cy)))
-        drawn.cell.shapes(self.text[pin.layer]).insert(kdb.Text(text or pin.net, position))
+        drawn.cell.shapes(self.text[pin.layer]).insert(kdb.Text(pin.net, position))
 
     def place(self, parent, child, x, y, nets=None, name=None):
         """Place child with its origin at (x, y), by translation only, and record what it adds.
