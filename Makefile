@@ -3,8 +3,10 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 PARAMS ?= params/dac4_cells.toml
+FIT = build/fit/fit.json
+UNIT = build/unit/unit.json
 
-.PHONY: all dac4 install cells fit test check signoff unit build verify datasheet mc-long clean
+.PHONY: all dac4 install cells fit unit sigma test check signoff build verify datasheet mc-long clean
 
 all: dac4
 
@@ -15,16 +17,24 @@ install:
 
 SWEEPS = 1 2 3
 
-# Draw the central cells and write their schematics, with the size sweep beside them
+# Draw the central cells at the sized unit and write their schematics, with the size sweep beside them
 cells:
-	$(PYTHON) -m allcal build cells --params $(PARAMS) --out build/cells
+	$(PYTHON) -m allcal build cells --params $(PARAMS) --unit $(UNIT) --out build/cells
 	@for n in $(SWEEPS); do \
 	  $(PYTHON) -m allcal build cells --params tests/cases/sweep$${n}_params.toml --prefix sweep$$n --out build/cells || exit 1; \
 	done
 
 # Fit the kit's pfet_01v8 mismatch
 fit:
-	$(PYTHON) -m allcal fit-mismatch --device pfet_01v8 --unit $(PARAMS) --w 2,8,20 --l 1,4,10 --runs 40 --seed 7 --out build/fit/fit.json --work build/fit/runs
+	$(PYTHON) -m allcal fit-mismatch --device pfet_01v8 --unit $(PARAMS) --w 2,8,20 --l 1,4,10 --runs 40 --seed 7 --out $(FIT) --work build/fit/runs
+
+# Size the unit source and cascode from the fit
+unit:
+	$(PYTHON) -m allcal size unit --iunit 5u --sigma-rel 0.4% --vov 0.25 --cascode --fit $(FIT) --out $(UNIT) --work build/unit/runs
+
+# Check the sized sigma against a fresh Monte Carlo
+sigma:
+	$(PYTHON) -m allcal check sigma --unit $(UNIT) --work build/sigma
 
 # Run the tests alone
 test:
@@ -35,17 +45,17 @@ signoff: cells
 	$(SIGNOFF) run signoff/dac4.toml
 
 # Whole flow of today
-dac4: install fit signoff
+dac4: install fit unit sigma signoff
 
 # Tests, a build from source and the one sign-off run, each stage timed
 check:
-	@for stage in install test fit signoff; do \
+	@for stage in install test fit unit sigma signoff; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$stage || { echo "stage $$stage failed after $$(( $$(date +%s) - start )) s"; exit 1; }; \
 	  echo "stage $$stage: $$(( $$(date +%s) - start )) s wall"; \
 	done
 
-unit build verify datasheet mc-long:
+build verify datasheet mc-long:
 	@echo "make $@: not built yet (see signoff/pending)" >&2
 	@exit 1
 

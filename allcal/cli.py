@@ -8,10 +8,8 @@ import time
 from allcal import AllcalError, __version__
 
 NOT_BUILT = {
-    "size": "size a unit cell",
     "verify": "sign off dac4 with the own checks",
     "views": "write the symbol, LEF, Verilog and datasheet",
-    "check": "run one of the own checks",
 }
 
 
@@ -23,6 +21,11 @@ def build_cells(args):
         raise AllcalError(f"--prefix '{args.prefix}' must be a letter followed by letters and digits")
     print(f"allcal: reading {args.params}", flush=True)
     sizes = params.load(args.params)
+    if args.unit:
+        from allcal import size
+
+        print(f"allcal: source and cascode from {args.unit}", flush=True)
+        sizes = params.with_unit(sizes, size.load_unit(args.unit))
     print(f"allcal: source W={sizes.src.w} L={sizes.src.l} in {sizes.src.n_sub} sub-devices of W={sizes.src.w_sub}",
           flush=True)
     print(f"allcal: drawing the {args.prefix} cells into {args.out}", flush=True)
@@ -51,6 +54,39 @@ def fit_mismatch(args):
     return 0
 
 
+def size_unit(args):
+    from allcal import fit, size
+
+    if not args.cascode:
+        raise AllcalError("size unit: only a cascoded unit is built; add --cascode")
+    vov = size.parse_volts(args.vov, "--vov", 0.05, 0.8)
+    cascode_vov = vov / 2 if args.cascode_vov is None else size.parse_volts(args.cascode_vov, "--cascode-vov", 0.03, 0.8)
+    typed = {"iunit": args.iunit, "sigma_rel": args.sigma_rel, "vov": args.vov, "cascode": True,
+             "cascode_vov": args.cascode_vov, "cascode_l": args.cascode_l, "n_sub": args.n_sub}
+    with fit.stop_on_signals():
+        size.size_unit(
+            fit_path=args.fit, iunit=fit.parse_current(args.iunit), sigma_rel=size.parse_percent(args.sigma_rel, "--sigma-rel"),
+            vov=vov, cascode_vov=cascode_vov, cascode_l=size.parse_volts(args.cascode_l, "--cascode-l", 0.15, 100),
+            n_sub=args.n_sub, out=args.out, work=args.work, jobs=args.jobs, options=typed,
+            echo=lambda line: print(line, flush=True))
+    return 0
+
+
+def check_sigma(args):
+    from allcal import fit, sigma
+
+    with fit.stop_on_signals():
+        passed, _ = sigma.check_sigma(args.unit, args.runs, args.seed, args.work,
+                                      echo=lambda line: print(line, flush=True))
+    return 0 if passed else 1
+
+
+def check(args):
+    if args.target == "sigma":
+        return check_sigma(args)
+    raise AllcalError(f"check {args.target} is not built yet")
+
+
 def build(args):
     if args.target == "cells":
         return build_cells(args)
@@ -65,6 +101,7 @@ def parser():
     builder = commands.add_parser("build", help="draw cells and write their netlists")
     builder.add_argument("target", choices=["cells", "dac4"], help="what to build")
     builder.add_argument("--params", default="params/dac4_cells.toml", help="cell size file (TOML)")
+    builder.add_argument("--unit", default=None, help="unit file from allcal size unit, for the source and cascode")
     builder.add_argument("--out", default="build/cells", help="output folder")
     builder.add_argument("--prefix", default="dac4", help="first part of every cell name")
     builder.set_defaults(run=build)
@@ -85,6 +122,29 @@ def parser():
     fitter.add_argument("--work", default="build/fit_runs", help="folder for the ngspice run folders")
     fitter.add_argument("--jobs", type=int, default=0, help="parallel ngspice runs (default 0: all cores)")
     fitter.set_defaults(run=fit_mismatch)
+
+    sizer = commands.add_parser("size", help="size a unit cell from fit.json")
+    sizer.add_argument("target", choices=["unit"], help="what to size")
+    sizer.add_argument("--iunit", default="5u", help="unit current (for example 5u)")
+    sizer.add_argument("--sigma-rel", default="0.4%", help="target sigma(dI/I) of one unit at tt -40 C")
+    sizer.add_argument("--vov", default="0.25", help="source overdrive at tt 27 C in V")
+    sizer.add_argument("--cascode", action="store_true", help="size a cascode over the source")
+    sizer.add_argument("--cascode-vov", default=None, help="cascode overdrive in V (default half of --vov)")
+    sizer.add_argument("--cascode-l", default="1", help="cascode length in um")
+    sizer.add_argument("--n-sub", type=int, default=4, help="even number of sub-devices of the source")
+    sizer.add_argument("--fit", default="fit.json", help="fit file from allcal fit-mismatch")
+    sizer.add_argument("--out", default="unit.json", help="where to write the sizes")
+    sizer.add_argument("--work", default="build/size_runs", help="folder for the corner runs")
+    sizer.add_argument("--jobs", type=int, default=0, help="parallel ngspice runs (default 0: all cores)")
+    sizer.set_defaults(run=size_unit)
+
+    checker = commands.add_parser("check", help="run one of the own checks, which never call signoff")
+    checker.add_argument("target", choices=["sigma"], help="which check")
+    checker.add_argument("--unit", default="unit.json", help="unit file from allcal size unit")
+    checker.add_argument("--runs", type=int, default=200, help="Monte Carlo units (200 to 1000)")
+    checker.add_argument("--seed", type=int, default=11, help="seed, which must differ from the fit's")
+    checker.add_argument("--work", default="build/sigma_runs", help="folder for the ngspice run")
+    checker.set_defaults(run=check)
 
     for name, purpose in NOT_BUILT.items():
         commands.add_parser(name, help=f"{purpose} (not built yet)")

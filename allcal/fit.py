@@ -28,6 +28,10 @@ Z95 = 1.959964
 # Every instance of a geometry lives in one ngspice process, whose memory grows with the count
 MAX_RUNS = 1000
 
+# Current densities of the gm/Id table, as multiples of the unit's, and drain voltages of the gds/Id table
+DENSITY_STEPS = (0.25, 0.5, 1.0, 2.0, 4.0)
+VDS_STEPS = (0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.5, 0.6, 0.8, 1.0)
+
 
 @dataclass(frozen=True)
 class Geometry:
@@ -39,6 +43,10 @@ class Geometry:
     @property
     def name(self):
         return f"w{self.w:g}_l{self.l:g}"
+
+    @property
+    def steps(self):
+        return [f"{self.i0 * step:.6e}" for step in DENSITY_STEPS]
 
 
 def parse_list(text, option):
@@ -229,10 +237,10 @@ def mismatch_deck(device, geometry, runs, seed):
 
 def nominal_deck(device, geometries, temp, vds):
     spec = fit_device(device)
-    drain = VDD - vds if spec["polarity"] < 0 else vds
+    held = [round(VDD - step, 6) if spec["polarity"] < 0 else step for step in (vds, *VDS_STEPS)]
     return netlist.render(
         "fit_nominal.sp.j2", title=f"fit-mismatch {device} nominal at {temp} C", lib=library().as_posix(),
-        corner=CORNER, temp=temp, vdd=VDD, vds=vds, drain=drain, source=spec["source"],
+        corner=CORNER, temp=temp, vdd=VDD, vds=vds, drain=held[0], drains=held[1:], source=spec["source"],
         model=spec["model"], geometries=geometries, sink=sink(device))
 
 
@@ -251,30 +259,42 @@ def read_mismatch(text, device, runs, log):
 
 
 def read_nominal(text, device, geometries, log):
-    """Return, per geometry, the gate-source voltages, gm/Id at both currents, and gds/Id and gm/Id of the held copy."""
+    """Return, per geometry, the gate-source voltages, gm/Id at both currents, gds/Id and gm/Id of the
+    held copy, and the tables of gm/Id and vdsat over current density and of gds/Id over drain voltage."""
     phases = spice.values(text, log)
-    if len(phases) != 1:
-        raise AllcalError(f"{log}: expected 1 phase of results, found {len(phases)}")
-    phase = phases[0]
+    if len(phases) != 1 + len(VDS_STEPS):
+        raise AllcalError(f"{log}: expected {1 + len(VDS_STEPS)} phases of results, found {len(phases)}")
     model = fit_device(device)["model"]
     rows = []
     for k, _ in enumerate(geometries):
-        def get(name):
+        def get(name, phase=0):
             try:
-                return phase[name]
+                return phases[phase][name]
             except KeyError:
-                raise AllcalError(f"{log}: no value printed for {name}") from None
+                raise AllcalError(f"{log}: no value printed for {name} in phase {phase}") from None
 
-        def op(instance, quantity):
-            return get(f"@m.{instance}{k}.m{model}[{quantity}]")
+        def op(instance, quantity, phase=0):
+            return get(f"@m.{instance}.m{model}[{quantity}]", phase)
 
+        def per_amp(instance, quantity, phase=0):
+            current = abs(op(instance, "id", phase))
+            if current == 0:
+                raise AllcalError(f"{log}: {instance} carries no current in phase {phase}")
+            return op(instance, quantity, phase) / current
+
+        steps = [f"xd{k}_{j}" for j in range(len(DENSITY_STEPS))]
         rows.append({
             "vgs0": gate_source(device, get(f"v(ga{k})")),
             "vgs1": gate_source(device, get(f"v(gb{k})")),
-            "gm_id0": op("xa", "gm") / abs(op("xa", "id")),
-            "gm_id1": op("xb", "gm") / abs(op("xb", "id")),
-            "gm_id": op("xc", "gm") / abs(op("xc", "id")),
-            "gds_id": op("xc", "gds") / abs(op("xc", "id")),
+            "gm_id0": per_amp(f"xa{k}", "gm"),
+            "gm_id1": per_amp(f"xb{k}", "gm"),
+            "gm_id": per_amp(f"xc{k}", "gm"),
+            "gds_id": per_amp(f"xc{k}", "gds"),
+            "gmb_gm": op(f"xc{k}", "gmbs") / op(f"xc{k}", "gm"),
+            "step_gm_id": [per_amp(name, "gm") for name in steps],
+            "step_vdsat": [abs(op(name, "vdsat")) for name in steps],
+            "held_gds_id": [per_amp(f"xc{k}", "gds", phase) for phase in range(1, 1 + len(VDS_STEPS))],
+            "held_vdsat": abs(op(f"xc{k}", "vdsat", 1)),
         })
     return rows
 
@@ -461,12 +481,24 @@ def fit_mismatch(device, widths, lengths, runs, seed, iunit, unit, ratio, vds, o
             for l in lengths:
                 chosen = [g for g in geometries if g.l == l]
                 laws = [square_law(g, nominal[temp][g.name]) for g in chosen]
+                rows_l = [nominal[temp][g.name] for g in chosen]
+
+                def mean(key):
+                    return np.mean([row[key] for row in rows_l], axis=0)
+
                 per_length.append({
                     "temp_c": temp, "l_um": l,
                     "kp_ua_per_v2": float(np.mean([law[0] for law in laws])),
                     "vt_v": float(np.mean([law[1] for law in laws])),
-                    "gm_id_per_v": float(np.mean([nominal[temp][g.name]["gm_id"] for g in chosen])),
-                    "gds_id_per_v": float(np.mean([nominal[temp][g.name]["gds_id"] for g in chosen])),
+                    "gm_id_per_v": float(mean("gm_id")),
+                    "gds_id_per_v": float(mean("gds_id")),
+                    "gmb_gm": float(mean("gmb_gm")),
+                    "density_ua_per_square": [float(density * 1e6 * step) for step in DENSITY_STEPS],
+                    "gm_id_by_density_per_v": [float(value) for value in mean("step_gm_id")],
+                    "vdsat_by_density_v": [float(value) for value in mean("step_vdsat")],
+                    "vds_v": list(VDS_STEPS),
+                    "gds_id_by_vds_per_v": [float(value) for value in mean("held_gds_id")],
+                    "vdsat_held_v": float(mean("held_vdsat")),
                 })
 
         root2 = math.sqrt(2.0)

@@ -154,3 +154,22 @@ def load(path):
         drv=DriverSize(snap_width(values["driver", "wp_um"], 1), snap_width(values["driver", "wn_um"], 1),
                        snap_length(values["driver", "l_um"])),
     )
+
+
+def with_unit(sizes, unit):
+    """Take the source and cascode of a cell parameter set from a unit sized by allcal size unit."""
+    path = unit["path"]
+    for table, key, kind, parts, typed in (
+            ("source", "w_um", "pfet_01v8", unit["source"].n_sub, unit["source"].w),
+            ("source", "l_um", "pfet_01v8", 1, unit["source"].l),
+            ("cascode", "w_um", "pfet_01v8", unit["cascode"].fingers, unit["cascode"].w),
+            ("cascode", "l_um", "pfet_01v8", 1, unit["cascode"].l)):
+        count = {"source": "n_sub", "cascode": "fingers"}[table] if parts > 1 else None
+        _check_size(path, table, key, typed, kind, parts, count)
+        if key == "w_um" and abs(snap_width(typed, parts) - typed) > 1e-9:
+            raise AllcalError(f"{path}: {table}.{key} = {typed!r} is not a multiple of {parts} times 10 nm")
+        if key == "l_um" and abs(snap_length(typed) - typed) > 1e-9:
+            raise AllcalError(f"{path}: {table}.{key} = {typed!r} is not a multiple of 10 nm")
+    if unit["source"].n_sub > MAX_PARTS or unit["cascode"].fingers > MAX_PARTS:
+        raise AllcalError(f"{path}: more than {MAX_PARTS} sub-devices or fingers")
+    return CellParams(path=path, src=unit["source"], cas=unit["cascode"], sw=sizes.sw, drv=sizes.drv)

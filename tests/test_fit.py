@@ -512,14 +512,26 @@ xe gnom gnom s s sky130_fd_pr__pfet_01v8 w=8 l=4
 ie gnom 0 {current:.6e}
 xf gtwo gtwo s s sky130_fd_pr__pfet_01v8 w=8 l=4
 if gtwo 0 {2 * current:.6e}
+xg gg gg s s sky130_fd_pr__pfet_01v8 w=8 l=4
+ig gg 0 {2 * current * 0.95:.6e}
+xh gh gh s s sky130_fd_pr__pfet_01v8 w=8 l=4
+ih gh 0 {2 * current * 1.05:.6e}
+xi di gi s s sky130_fd_pr__pfet_01v8 w=8 l=4
+vgi gi 0 0.8
+vdi di 0 1.5
+xj dj gj s s sky130_fd_pr__pfet_01v8 w=8 l=4
+vgj gj 0 0.8
+vdj dj 0 1.49
 .control
 op
 let vg = v(gnom)
 alter vgc dc = vg
 alter vgd dc = vg
+alter vgi dc = vg
+alter vgj dc = vg
 op
 echo "phase 0"
-print v(ga) v(gb) v(gtwo) i(vdc) i(vdd)
+print v(ga) v(gb) v(gtwo) v(gg) v(gh) i(vdc) i(vdd) i(vdi) i(vdj)
 echo "done"
 .endc
 .end
@@ -531,6 +543,17 @@ echo "done"
           f"against {gds_id:.4f} /V")
     assert row["gm_id_per_v"] == pytest.approx(gm_id, rel=0.10)
     assert row["gds_id_per_v"] == pytest.approx(gds_id, rel=0.15)
+
+    # Tables: gm/Id at twice the density, and gds/Id with the drain 0.305 V from the source
+    step = row["density_ua_per_square"].index(pytest.approx(2 * row["density_ua_per_square"][2]))
+    gm_id_twice = math.log(1.05 / 0.95) / (values["v(gg)"] - values["v(gh)"])
+    table = math.exp(np.interp(0.305, row["vds_v"], np.log(row["gds_id_by_vds_per_v"])))
+    gds_id_low = (abs(values["i(vdj)"]) - abs(values["i(vdi)"])) / 0.01 / abs(values["i(vdi)"])
+    print(f"      gm/Id at twice the density {row['gm_id_by_density_per_v'][step]:.3f} against {gm_id_twice:.3f} /V, "
+          f"gds/Id at 0.305 V {table:.4f} against {gds_id_low:.4f} /V")
+    assert row["gm_id_by_density_per_v"][step] == pytest.approx(gm_id_twice, rel=0.10)
+    assert table == pytest.approx(gds_id_low, rel=0.25)
+    assert row["gds_id_by_vds_per_v"][row["vds_v"].index(0.4)] == pytest.approx(row["gds_id_per_v"], rel=0.02)
 
     # Square law from kp and vt at twice the current, inside the fitted span
     predicted = row["vt_v"] + math.sqrt(2 * 2 * current / (row["kp_ua_per_v2"] * 1e-6 * 8 / 4))
