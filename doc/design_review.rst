@@ -15,8 +15,8 @@ This page holds the findings of the design review of the first plan, each with t
    * - R1
      - Rows with samples are judged at tt and -40 C, the first typical corner of the locked list, where gm/Id is 8.9 /V. A source sized for 0.4 % with 2/Vov = 8 /V has 137 um2 and a real sigma of 0.45 % there, so about 1 seed set in 11 gives a 40-sample estimate above 0.5 %.
      - serious
-     - size unit takes gm/Id at -40 C from fit.json for the Pelgrom term, which gives about 172 um2. The sigma check runs at the same corner.
-     - A sizing test against a hand calculation at -40 C, and ``allcal check sigma`` at tt and -40 C. Not built yet (pending rows ``allcal:command:size-unit`` and ``allcal:check:sigma``).
+     - size unit takes gm/Id at -40 C from fit.json for the Pelgrom term, at the sized current density. In ``make fit unit`` it gave 9.19 /V and 182.3 um2 of gate (W=21.76 um, L=8.38 um). The sigma check runs at the same corner.
+     - ``test_source_against_hand_calculation`` in tests/test_size.py checks the size of a stub fit against a hand calculation at -40 C, in which A_VT of a pair or gm/Id at 27 C would give another L. ``allcal check sigma`` (``make sigma``) measured 0.4030 % against 0.3997 % predicted, ratio 1.008, over 200 units at tt and -40 C.
    * - R2
      - The unit bench read every cell at code 15 at one operating point. The extracted netlist has no ammeter inside a cell, so the current of cell 8 reaches no port and unit.irel cannot be printed.
      - serious
@@ -26,7 +26,7 @@ This page holds the findings of the design review of the first plan, each with t
      - ``set rndseed=7`` in the ``.control`` block takes effect after the kit has drawn the mismatch, so the same deck gave 0.378 % on one run and 0.363 % on another. fit.json, unit.json, the GDS and the LEF would change with every run.
      - serious
      - Every deck of the project sets ``.option seed`` in the netlist itself.
-     - ``test_same_seed_same_file`` in tests/test_fit.py runs fit-mismatch twice with seed 7 and requires byte-identical fit.json files, and once with seed 8 and requires other constants. The sigma check of size unit, the other own Monte Carlo deck, is not built yet (pending row ``allcal:check:sigma``).
+     - ``test_same_seed_same_file`` in tests/test_fit.py runs fit-mismatch twice with seed 7 and requires byte-identical fit.json files, and once with seed 8 and requires other constants. ``allcal check sigma``, the other own Monte Carlo deck, also sets ``.option seed`` from its own seed, which must differ from the fit's.
    * - R4
      - views took the sign-off report as input, but the [[rebuilt]] check of the committed views runs inside that same sign-off, which empties its build folder first. CI would fail on the first change that brings in views.
      - serious
@@ -110,8 +110,8 @@ This section holds the findings of the second design review, which took the land
    * - C3
      - Unit sigma was close to its limit: 0.578 % for a pair of extracted units at tt and -40 C, about 0.41 % for one, against 0.45 % from the equation.
      - serious
-     - The source is sized by ``allcal size unit`` for 0.4 % at tt and -40 C.
-     - Not built yet (pending rows ``allcal:command:size-unit``, ``allcal:check:sigma`` and ``dac4:spec:unit_sigma*``).
+     - The source is sized by ``allcal size unit`` for 0.4 % at tt and -40 C, with gm/Id at the sized current density (9.19 /V, against 10.0 /V for W=24 um, L=7.2 um). The cells of dac4 are drawn at the sized values, and ``make check`` runs fit, size and build in that order.
+     - ``allcal check sigma`` in ``make sigma``: 0.4030 % measured against 0.3997 % predicted over 200 units at tt and -40 C (ratio 1.008). The fault fit_halved in ``signoff run`` halves the fitted constants and requires the check to fail there, which it does. The unit_sigma row on the extracted dac4 is not built yet (pending row ``dac4:spec:unit_sigma*``).
    * - C4
      - The drain and supply wiring would not carry into a common-centroid array: no channel for drain buses, and VDD reached the sources through one thin strap fed from one end.
      - serious

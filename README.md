@@ -2,7 +2,7 @@
 
 Allcal sizes and lays out matched unit current sources on SKY130. Its first block is dac4, a 4-bit unary PMOS current-steering DAC core with 15 unit cells and a spare. Every cell is drawn by Allcal's own device generators in klayout.db. Each layout function returns its device records (model, W, L, fingers and nets) with its geometry, and the SPICE schematic of every cell is written from those records, so the drawing and the netlist cannot drift apart. Every cell is signed off after DRC, LVS and parasitic extraction.
 
-Today Allcal draws the central cells of dac4 and signs them off:
+Today Allcal fits the kit's mismatch, sizes the unit cell from that fit, checks the sized sigma with a fresh Monte Carlo, and draws the central cells of dac4 at the sized values and signs them off:
 
 | cell | contents |
 |---|---|
@@ -12,7 +12,7 @@ Today Allcal draws the central cells of dac4 and signs them off:
 | dac4_unit | a block of the unit's source tiles beside one switch tile, wired into a complete unit cell |
 | dac4_src_2x2, dac4_dummy_2x2, dac4_mix_2x2, dac4_sw_2x2 | each tile placed 2 by 2 at its outline pitch (mix puts sources and dummies side by side), so that sign-off judges abutment |
 
-The unit source starts at W=24 um, L=7.2 um, split into 4 sub-devices of W=6 um. The sizes are read from params/dac4_cells.toml. Widths are rounded to a multiple of N times 10 nm and lengths to 10 nm before a device is split, so every edge stays on the 5 nm grid.
+The source and cascode sizes come from `allcal size unit` (build/unit/unit.json), and the switch and driver sizes from params/dac4_cells.toml. Widths are rounded to a multiple of N times 10 nm and lengths to 10 nm before a device is split, so every edge stays on the 5 nm grid.
 
 ## What you need
 
@@ -27,9 +27,9 @@ Allcal needs the `signoff` command, and it is the project's only sign-off. A des
 
 ## The two commands
 
-`make dac4` installs what is missing, fits the kit's mismatch (build/fit/fit.json), draws the central cells and runs `signoff run signoff/dac4.toml` once.
+`make dac4` installs what is missing, fits the kit's mismatch (build/fit/fit.json), sizes the unit (build/unit/unit.json), checks its sigma, draws the central cells at those sizes and runs `signoff run signoff/dac4.toml` once. No size is typed on the way.
 
-`make check` installs what is missing, runs the tests, runs the fit and builds the cells from source, and runs the same sign-off once. This is what CI runs, through `.ci/run`, which also installs the Debian packages that it needs, prints the wall time of each stage and prints the pending list.
+`make check` installs what is missing, runs the tests, then runs the fit, the sizing and the sigma check and builds the cells from source, and runs the same sign-off once. This is what CI runs, through `.ci/run`, which also installs the Debian packages that it needs, prints the wall time of each stage and prints the pending list.
 
 ## Fitting the kit's mismatch
 
@@ -47,7 +47,7 @@ Each instance is diode-connected at the unit's current density, which is `--iuni
 | a_beta_device_pct_um, a_beta_pair_pct_um | current-factor constant, kept at zero or above |
 | rho | correlation of the threshold and current-factor shifts, null when no geometry has 4 samples |
 | geometries | per geometry: its seed, currents and the sample sigmas |
-| nominal | per temperature and L: the square-law current factor (kp_ua_per_v2), threshold (vt_v), gm/Id and gds/Id at the unit's current density, with the drain held 0.4 V from the source |
+| nominal | per temperature and L: the square-law current factor (kp_ua_per_v2), threshold (vt_v), gm/Id, gds/Id and gmb/gm at the unit's current density, with the drain held 0.4 V from the source, and two tables: gm/Id and vdsat of a diode at 0.25 to 4 times that density (density_ua_per_square), and gds/Id with the drain held 0.1 to 1.0 V from the source (vds_v) |
 | unit | the cell parameter file, the unit current (i_ua) and the unit source size (w_um, l_um) read from that file |
 | device, kit, corner, grid, runs, seed, temperatures_c | what was run |
 
@@ -65,11 +65,52 @@ The command stops with one line (`allcal: error: ...`) and exit 2, and leaves fi
 
 On SIGTERM or SIGINT (Ctrl-C, or a CI time-out) the command ends every ngspice run it started, prints one line such as `allcal: stopped by SIGTERM; ended 3 ngspice runs`, leaves fit.json as it was and exits with 128 plus the signal number (143 for SIGTERM, 130 for SIGINT).
 
+## Sizing the unit
+
+To size the unit cell from a fit, run in the folder that holds fit.json:
+
+    allcal size unit --iunit 5u --sigma-rel 0.4% --vov 0.25 --cascode
+
+It writes unit.json beside it (`--fit` and `--out` name other files). The sizing takes these steps:
+
+1. The source W/L follows from the square law, W/L = 2 Iunit / (kp Vov^2), with kp at tt and 27 C at the source's L, interpolated between the fitted lengths.
+2. The gate area follows from the Pelgrom equation, sigma(dI/I) = sqrt((gm/Id A_VT)^2 + A_beta^2 - 2 rho (gm/Id) A_VT A_beta) / sqrt(W L), with the single-device constants and with gm/Id at tt and -40 C, taken from the fit's table at the sized current density (interpolated in log density). L and W/L are iterated together, because kp changes with L.
+3. L is rounded up to 10 nm and W up to a multiple of N times 10 nm, with N (`--n-sub`, 4) even so that the sub-devices of a cell form point-symmetric pairs. Rounding only ever adds area.
+4. The cascode has W/L from the square law at a smaller overdrive (`--cascode-vov`, half of `--vov`) and L = `--cascode-l` (1 um), in fingers of at most 5 um.
+5. Nine corner runs of the sized source and cascode (tt, ss and ff at -40, 27 and 125 C, one ngspice each under `--work`, build/size_runs) hold the source at its saturation voltage plus 0.1 V and give the compliance, the highest output at which the cascode stays saturated, VDD - (vdsat_source + 0.1 V) - vdsat_cascode, and the cascode gate voltage that this needs. A compliance below 1.1 V at any corner stops the command.
+6. Rout at 1.1 V is predicted from the fit alone: ro of each device from the gds/Id table at the same margin above its saturation voltage, and Rout = ro_s + ro_c + (gm + gmb)_c ro_c ro_s.
+
+| key of unit.json | meaning |
+|---|---|
+| source.w_um, source.l_um, source.n_sub | total W, L and the even number of sub-devices of the unit source |
+| cascode.w_um, cascode.l_um, cascode.fingers | the cascode |
+| sigma_pct.tt_m40, sigma_pct.tt_27 | predicted sigma(dI/I) of one unit, in % |
+| gm_id_per_v.tt_m40, gm_id_per_v.tt_27 | the gm/Id used at each |
+| compliance_v.tt_27, compliance_v.worst | the compliance at tt 27 C and the least over the nine corners (with worst_corner) |
+| rout_mohm.tt_27 | predicted Rout at 1.1 V, with its parts under rout_parts |
+| corners | each corner run's saturation voltages, VBP, VBC and compliance |
+| fit | the fit file, its sha256 and seed |
+| options | the options as typed |
+
+A fit file that is missing, is not JSON, was not written by fit-mismatch, is of another device, kit or corner, or lacks a constant or table that the sizing reads, stops the command with one line that names the file and the key, and unit.json is left as it was. So do a sized L outside the fitted lengths, a current density outside the fitted table, an odd `--n-sub`, a sub-device wider than 13.96 um, and `--sigma-rel`, `--vov` or `--cascode-vov` out of range. Without `--cascode` the command refuses, because dac4 needs the cascode for its output resistance.
+
+## Checking the sigma
+
+To check the sized sigma against a fresh Monte Carlo, run:
+
+    allcal check sigma --unit unit.json
+
+It runs 200 units (`--runs`, 200 to 1000) of the sized source at tt and -40 C in one ngspice process, each unit being N sub-devices in parallel with their own mismatch, on one gate line set by a reference unit at the unit current, with every drain held 0.4 V below VDD through its own ammeter. The seed (`--seed`, 11) must differ from the fit's, and the deck sets it with `.option seed`. The command prints the predicted and measured sigma(dI/I), the 95 % interval of the measured figure and their ratio, and exits 1 when the ratio lies outside 0.75 to 1.25. It never calls `signoff`.
+
+The fault fit_halved in signoff/dac4.toml applies tests/faults/fit_halved.patch to a copy, in which fit-mismatch halves the mismatch constants that it writes, refits and resizes there (`make fit unit`), and requires that `allcal check sigma` fails. The resized source has a quarter of the gate area that it needs, so the measured sigma is about twice the predicted one.
+
 ## Drawing the cells
 
-To draw the cells alone, run:
+To draw the cells alone at the sized unit, run:
 
-    allcal build cells --params params/dac4_cells.toml --out build/cells
+    allcal build cells --unit build/unit/unit.json --out build/cells
+
+The source and cascode come from the unit file, and the switch and driver from `--params` (params/dac4_cells.toml). Without `--unit`, every size comes from the parameter file, as the size sets of the sweep are drawn.
 
 It prints each cell with its GDS and its schematic. `--prefix` (dac4) sets the first part of every cell name, so that other size sets can be drawn beside the central cells. The whole set of files is written into a staging folder and then moved into place, so a failure leaves the old set as it was. A missing or unreadable parameter file, an unknown key, a size out of the kit's range, a kit other than sky130, or an `--out` that is a file or lies below one stops the command with one line that names the file and the problem, and exit 2.
 
@@ -84,6 +125,8 @@ The unit cell places its N source tiles in the block of columns and rows that gi
 | path | contents |
 |---|---|
 | build/fit/ | fit.json from `make fit`, and the ngspice run folders under runs/ |
+| build/unit/ | unit.json from `make unit`, and the corner runs under runs/ |
+| build/sigma/ | the Monte Carlo run of `make sigma` |
 | build/cells/ | CELL.gds and CELL.spice of every central cell, and of the size-sweep cells |
 | build/signoff/dac4/ | the sign-off report (report.json), the extracted netlists and each tool's log |
 | spec/ | table.md and values.csv, written by `signoff` after each run |
@@ -96,7 +139,7 @@ signoff/dac4.toml lists the central cells and the 2x2 arrays with parasitics = "
 
 | size set | source | cascode |
 |---|---|---|
-| dac4 | W=24 um, L=7.2 um in 4 | W=10 um in 2 fingers |
+| dac4 | from build/unit/unit.json | from build/unit/unit.json |
 | sweep1 | W=12 um, L=0.15 um in 1 | W=0.84 um in 2 fingers |
 | sweep2 | W=24 um, L=0.3 um in 2 | W=2 um in 1 finger |
 | sweep3 | W=24 um, L=1 um in 6 | W=4 um in 2 fingers |
@@ -115,14 +158,13 @@ The following commands and parts of the plan are not built yet. Each stands as a
 
 | command or part | state |
 |---|---|
-| `allcal size unit` | not built yet |
 | `allcal build dac4` | not built yet (array, both placement schemes, router, guard ring around the array, MIM capacitor) |
-| `allcal verify dac4` and `allcal check` | not built yet |
+| `allcal verify dac4`, `allcal check placement` and `allcal check guard-ring` | not built yet |
 | `allcal views dac4` | not built yet |
 | benches unit, static, fstrack, settle, supply, substrate and mc-long | not built yet |
-| faults of the specification | not built yet |
+| faults of the specification other than fit_halved | not built yet |
 
-These commands exit with a message that says so, and so do the make targets unit, build, verify, datasheet and mc-long.
+These commands exit with a message that says so, and so do the make targets build, verify, datasheet and mc-long.
 
 ## Tests
 
@@ -132,5 +174,7 @@ These commands exit with a message that says so, and so do the make targets unit
 - The cell tests read every gate of every cell of the four size sets back from the GDS and require the same count, kind, W and L as the device records from which the netlists are written. Two deliberate test bugs in tests/faults/ (a unit that draws one source tile fewer, a MOSFET that draws one finger fewer) are applied to a copy, and the same test must fail there. They also check pins and pitches, that each written .spice file holds every subcircuit that it uses and simulates alone in ngspice, that a deck with a stray top-level line is refused, that a too-wide sub-device is refused, and that a failure while writing or moving the set leaves the old set whole.
 - The kit tests check every rule value of the kit module against the kit's KLayout deck or Magic tech file, and the routing-layer table against a hand calculation. The parameter tests check each size limit just inside and just past it, and a file that is not UTF-8.
 - The fit tests run fit-mismatch three times on the kit (twice with seed 7, once with seed 8) and check the fitted A_VT against the kit's own constant, the repeatability of fit.json, the unit size taken from the parameter file, the fit arithmetic on synthetic samples, and every refused input. They also stop a running fit with SIGTERM and with SIGINT and require that no ngspice run is left, and start two fits on one work folder and require that the second is refused.
+
+- The sizing tests check the source size of a stub fit (tests/cases/stub_fit.json) against a hand calculation written out in the test, the rounding at N of 2 to 8, the Pelgrom equation with a current-factor term, every refused fit file and option, and that a refused run leaves unit.json as it was. They run a small fit, the sizing and `allcal check sigma` on the kit, and compare the predicted Rout and compliance with one ngspice run of the drawn dac4_unit at tt and 27 C (within 20 % and 30 mV). The sigma verdict is checked just inside and just outside 25 % in both directions.
 
 Inputs written for the tests are in tests/cases/.
