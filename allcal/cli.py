@@ -57,27 +57,40 @@ def fit_mismatch(args):
 def size_unit(args):
     from allcal import fit, size
 
+    # Options, each refused with one line before any run
     if not args.cascode:
         raise AllcalError("size unit: only a cascoded unit is built; add --cascode")
+    iunit = fit.parse_current(args.iunit)
+    sigma_rel = size.parse_percent(args.sigma_rel, "--sigma-rel")
     vov = size.parse_volts(args.vov, "--vov", 0.05, 0.8)
     cascode_vov = vov / 2 if args.cascode_vov is None else size.parse_volts(args.cascode_vov, "--cascode-vov", 0.03, 0.8)
+    cascode_l = fit.parse_number(args.cascode_l, "--cascode-l")
+    if not 0.15 <= cascode_l <= 100:
+        raise AllcalError(f"--cascode-l: {cascode_l:g} um must lie between 0.15 and 100 um")
     typed = {"iunit": args.iunit, "sigma_rel": args.sigma_rel, "vov": args.vov, "cascode": True,
              "cascode_vov": args.cascode_vov, "cascode_l": args.cascode_l, "n_sub": args.n_sub}
-    with fit.stop_on_signals():
-        size.size_unit(
-            fit_path=args.fit, iunit=fit.parse_current(args.iunit), sigma_rel=size.parse_percent(args.sigma_rel, "--sigma-rel"),
-            vov=vov, cascode_vov=cascode_vov, cascode_l=size.parse_volts(args.cascode_l, "--cascode-l", 0.15, 100),
-            n_sub=args.n_sub, out=args.out, work=args.work, jobs=args.jobs, options=typed,
-            echo=lambda line: print(line, flush=True))
+
+    try:
+        with fit.stop_on_signals():
+            size.size_unit(fit_path=args.fit, iunit=iunit, sigma_rel=sigma_rel, vov=vov, cascode_vov=cascode_vov,
+                           cascode_l=cascode_l, n_sub=args.n_sub, out=args.out, work=args.work, jobs=args.jobs,
+                           options=typed, echo=lambda line: print(line, flush=True))
+    except fit.Stopped as stop:
+        print(f"allcal: {stop}", file=sys.stderr, flush=True)
+        return 128 + stop.number
     return 0
 
 
 def check_sigma(args):
     from allcal import fit, sigma
 
-    with fit.stop_on_signals():
-        passed, _ = sigma.check_sigma(args.unit, args.runs, args.seed, args.work,
-                                      echo=lambda line: print(line, flush=True))
+    try:
+        with fit.stop_on_signals():
+            passed, _ = sigma.check_sigma(args.unit, args.runs, args.seed, args.work,
+                                          echo=lambda line: print(line, flush=True))
+    except fit.Stopped as stop:
+        print(f"allcal: {stop}", file=sys.stderr, flush=True)
+        return 128 + stop.number
     return 0 if passed else 1
 
 

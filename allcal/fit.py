@@ -108,9 +108,10 @@ def check_output(text):
 
 
 @contextlib.contextmanager
-def work_lock(work):
-    """Hold the work folder for this fit alone until the block ends."""
-    path = work / "fit.lock"
+def work_lock(work, command="fit-mismatch", name="fit.lock"):
+    """Hold the work folder for this command alone until the block ends."""
+    work = Path(work)
+    path = work / name
     try:
         work.mkdir(parents=True, exist_ok=True)
         stream = path.open("a")
@@ -120,7 +121,7 @@ def work_lock(work):
         try:
             fcntl.flock(stream, fcntl.LOCK_EX | fcntl.LOCK_NB)
         except BlockingIOError:
-            raise AllcalError(f"--work: {work} is in use by another fit-mismatch; "
+            raise AllcalError(f"--work: {work} is in use by another {command}; "
                               "wait for it to end or give another folder") from None
         yield
 

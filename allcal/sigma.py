@@ -74,7 +74,8 @@ def check_sigma(unit_path, runs, seed, work, echo=print):
          f"{unit['iunit'] * 1e6:g} uA")
     echo(f"check sigma: {runs} units at tt {TEMP} C in one ngspice run, seed {seed} (.option seed={ngspice_seed})")
     folder = Path(work) / "mc"
-    currents = read_currents(spice.run(mc_deck(unit, runs, ngspice_seed), folder), runs, folder / "run.log")
+    with fit.work_lock(work, "check sigma", "sigma.lock"):
+        currents = read_currents(spice.run(mc_deck(unit, runs, ngspice_seed), folder), runs, folder / "run.log")
 
     # Sigma with its 95 % interval
     measured = float(np.std(currents, ddof=1) / np.mean(currents) * 100)

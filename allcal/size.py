@@ -352,7 +352,8 @@ def size_unit(fit_path, iunit, sigma_rel, vov, cascode_vov, cascode_l, n_sub, ou
     # Compliance over the nine corners
     jobs = min(jobs or os.cpu_count() or 1, len(CORNERS))
     echo(f"size unit: {len(CORNERS)} corner runs on {jobs} workers in {work}")
-    corners = corner_runs(source, cascode, iunit, work, jobs, echo)
+    with fit.work_lock(work, "size unit", "size.lock"):
+        corners = corner_runs(source, cascode, iunit, work, jobs, echo)
     worst = min(corners, key=lambda name: corners[name]["compliance_v"])
     if corners[worst]["compliance_v"] < VOUT_TOP:
         raise AllcalError(f"the compliance is {corners[worst]['compliance_v']:.3f} V at {worst}, below the "

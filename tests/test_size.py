@@ -354,3 +354,14 @@ def test_prediction_against_the_sized_unit(sized):
     predicted, simulated = data["compliance_v"]["tt_27"], found["top"]
     print(f"      compliance: predicted {predicted:.3f} V, ngspice {simulated:.3f} V")
     assert predicted == pytest.approx(simulated, abs=0.03)
+
+
+def test_fault_commands_never_call_signoff():
+    print("\ncheck: no [[fault]] command in signoff/dac4.toml starts signoff or allcal verify")
+    import tomllib
+    config = tomllib.loads((ROOT / "signoff/dac4.toml").read_text())
+    commands = [fault["command"] for fault in config.get("fault", []) if "command" in fault]
+    print(f"      {len(commands)} fault commands")
+    assert commands
+    for command in commands:
+        assert "signoff" not in command and "verify" not in command, command
