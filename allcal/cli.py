@@ -36,22 +36,34 @@ def build_cells(args):
     return 0
 
 
-def fit_mismatch(args):
+def stoppable(run):
+    """Call run with SIGTERM and SIGINT ending its ngspice children; return its exit code or 128 plus the signal."""
     from allcal import fit
 
-    # End the ngspice children on SIGTERM or SIGINT and exit with 128 plus the signal number
     try:
         with fit.stop_on_signals():
-            fit.fit_mismatch(
-                device=args.device, widths=fit.parse_list(args.w, "--w"), lengths=fit.parse_list(args.l, "--l"),
-                runs=args.runs, seed=args.seed, iunit=fit.parse_current(args.iunit), unit=args.unit,
-                ratio=fit.parse_number(args.ratio, "--ratio"), vds=fit.parse_number(args.vds, "--vds"),
-                out=args.out, work=args.work, jobs=args.jobs, kit=args.kit,
-                echo=lambda line: print(line, flush=True))
+            return run()
     except fit.Stopped as stop:
         print(f"allcal: {stop}", file=sys.stderr, flush=True)
         return 128 + stop.number
-    return 0
+
+
+def echo(line):
+    print(line, flush=True)
+
+
+def fit_mismatch(args):
+    from allcal import fit
+
+    def run():
+        fit.fit_mismatch(
+            device=args.device, widths=fit.parse_list(args.w, "--w"), lengths=fit.parse_list(args.l, "--l"),
+            runs=args.runs, seed=args.seed, iunit=fit.parse_current(args.iunit), unit=args.unit,
+            ratio=fit.parse_number(args.ratio, "--ratio"), vds=fit.parse_number(args.vds, "--vds"),
+            out=args.out, work=args.work, jobs=args.jobs, kit=args.kit, echo=echo)
+        return 0
+
+    return stoppable(run)
 
 
 def size_unit(args):
@@ -70,28 +82,23 @@ def size_unit(args):
     typed = {"iunit": args.iunit, "sigma_rel": args.sigma_rel, "vov": args.vov, "cascode": True,
              "cascode_vov": args.cascode_vov, "cascode_l": args.cascode_l, "n_sub": args.n_sub}
 
-    try:
-        with fit.stop_on_signals():
-            size.size_unit(fit_path=args.fit, iunit=iunit, sigma_rel=sigma_rel, vov=vov, cascode_vov=cascode_vov,
-                           cascode_l=cascode_l, n_sub=args.n_sub, out=args.out, work=args.work, jobs=args.jobs,
-                           options=typed, echo=lambda line: print(line, flush=True))
-    except fit.Stopped as stop:
-        print(f"allcal: {stop}", file=sys.stderr, flush=True)
-        return 128 + stop.number
-    return 0
+    def run():
+        size.size_unit(fit_path=args.fit, iunit=iunit, sigma_rel=sigma_rel, vov=vov, cascode_vov=cascode_vov,
+                       cascode_l=cascode_l, n_sub=args.n_sub, out=args.out, work=args.work, jobs=args.jobs,
+                       options=typed, echo=echo)
+        return 0
+
+    return stoppable(run)
 
 
 def check_sigma(args):
-    from allcal import fit, sigma
+    from allcal import sigma
 
-    try:
-        with fit.stop_on_signals():
-            passed, _ = sigma.check_sigma(args.unit, args.runs, args.seed, args.work,
-                                          echo=lambda line: print(line, flush=True))
-    except fit.Stopped as stop:
-        print(f"allcal: {stop}", file=sys.stderr, flush=True)
-        return 128 + stop.number
-    return 0 if passed else 1
+    def run():
+        passed, _ = sigma.check_sigma(args.unit, args.runs, args.seed, args.work, echo=echo)
+        return 0 if passed else 1
+
+    return stoppable(run)
 
 
 def check(args):

@@ -74,3 +74,39 @@ def install(folder, staging, names):
         for name in saved:
             os.replace(backup / name, folder / name)
         raise
+
+
+def output_file(text, example):
+    """Refuse an --out that cannot take a file, before any run."""
+    out = Path(text)
+    if str(text).endswith("/") or out.is_dir():
+        raise AllcalError(f"--out: {text} is a folder; give the file to write, such as {out / example}")
+    if out.exists() and not out.is_file():
+        raise AllcalError(f"--out: {text} is not a regular file")
+    writable_folder(out.parent, f"--out {text}")
+    return out
+
+
+def write_file(out, text):
+    """Write through a temporary file, so that a failed or stopped run leaves the old file as it was."""
+    out = Path(out)
+    partial = out.with_name(out.name + ".partial")
+    try:
+        out.parent.mkdir(parents=True, exist_ok=True)
+        partial.write_text(text)
+        os.replace(partial, out)
+    except OSError as error:
+        raise AllcalError(f"--out: cannot write {out} ({error.strerror})") from None
+    finally:
+        partial.unlink(missing_ok=True)
+
+
+def read_input(path, what, hint=""):
+    """Return the bytes of an input file, or stop with one line that names it."""
+    path = Path(path)
+    try:
+        return path.read_bytes()
+    except FileNotFoundError:
+        raise AllcalError(f"{path}: {what} not found{hint}") from None
+    except OSError as error:
+        raise AllcalError(f"{path}: cannot read {what} ({error.strerror})") from None

@@ -96,17 +96,6 @@ def unit_size(path):
     return sizes.src.w, sizes.src.l
 
 
-def check_output(text):
-    """Refuse an --out that cannot take the fit, before anything is run."""
-    out = Path(text)
-    if str(text).endswith("/") or out.is_dir():
-        raise AllcalError(f"--out: {text} is a folder; give the file to write, such as {out / 'fit.json'}")
-    if out.exists() and not out.is_file():
-        raise AllcalError(f"--out: {text} is not a regular file")
-    files.writable_folder(out.parent, f"--out {text}")
-    return out
-
-
 @contextlib.contextmanager
 def work_lock(work, command="fit-mismatch", name="fit.lock"):
     """Hold the work folder for this command alone until the block ends."""
@@ -418,7 +407,7 @@ def fit_mismatch(device, widths, lengths, runs, seed, iunit, unit, ratio, vds, o
 
     # Output paths and ngspice before any run
     work = Path(work)
-    out = check_output(out)
+    out = files.output_file(out, "fit.json")
     files.writable_folder(work, f"--work {work}")
     spice.ngspice()
 
@@ -520,16 +509,7 @@ def fit_mismatch(device, widths, lengths, runs, seed, iunit, unit, ratio, vds, o
         }
         text = json.dumps(rounded(result), indent=2) + "\n"
 
-        # Write through a temporary file so a failed or stopped run never leaves half a fit.json
-        partial = out.with_name(out.name + ".partial")
-        try:
-            out.parent.mkdir(parents=True, exist_ok=True)
-            partial.write_text(text)
-            os.replace(partial, out)
-        except OSError as error:
-            raise AllcalError(f"--out: cannot write {out} ({error.strerror})") from None
-        finally:
-            partial.unlink(missing_ok=True)
+        files.write_file(out, text)
 
         echo(f"fit-mismatch: A_VT = {a_vt:.4f} mV um per device (95 % {a_vt_ci[0]:.4f} to {a_vt_ci[1]:.4f}), "
              f"pair {a_vt * root2:.4f}")

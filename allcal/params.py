@@ -5,7 +5,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from allcal import AllcalError
+from allcal import AllcalError, files
 from allcal.kit import device, snap_length, snap_width
 
 
@@ -108,12 +108,7 @@ def _check_size(path, table, key, typed, kind, parts, count):
 def load(path):
     """Read a cell parameter file and snap every size onto the layout grid."""
     path = Path(path)
-    try:
-        raw = path.read_bytes()
-    except FileNotFoundError:
-        raise AllcalError(f"{path}: parameter file not found") from None
-    except OSError as error:
-        raise AllcalError(f"{path}: cannot read parameter file ({error.strerror})") from None
+    raw = files.read_input(path, "parameter file")
     try:
         text = raw.decode("utf-8")
     except UnicodeDecodeError as error:

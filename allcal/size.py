@@ -59,12 +59,7 @@ class Fit:
 
     def __init__(self, path):
         self.path = Path(path)
-        try:
-            raw = self.path.read_bytes()
-        except FileNotFoundError:
-            raise AllcalError(f"{self.path}: fit file not found; run allcal fit-mismatch first or give --fit") from None
-        except OSError as error:
-            raise AllcalError(f"{self.path}: cannot read the fit file ({error.strerror})") from None
+        raw = files.read_input(self.path, "fit file", "; run allcal fit-mismatch first or give --fit")
         self.sha256 = hashlib.sha256(raw).hexdigest()
         try:
             self.data = json.loads(raw.decode("utf-8"))
@@ -306,16 +301,6 @@ def corner_runs(source, cascode, iunit, work, jobs, echo):
     return {name: rows[name] for name in tasks}
 
 
-def check_output(text):
-    out = Path(text)
-    if str(text).endswith("/") or out.is_dir():
-        raise AllcalError(f"--out: {text} is a folder; give the file to write, such as {out / 'unit.json'}")
-    if out.exists() and not out.is_file():
-        raise AllcalError(f"--out: {text} is not a regular file")
-    files.writable_folder(out.parent, f"--out {text}")
-    return out
-
-
 def size_unit(fit_path, iunit, sigma_rel, vov, cascode_vov, cascode_l, n_sub, out, work, jobs, options,
               echo=print):
     """Size the unit source and cascode from fit.json, check the corners and write unit.json."""
@@ -328,7 +313,7 @@ def size_unit(fit_path, iunit, sigma_rel, vov, cascode_vov, cascode_l, n_sub, ou
         raise AllcalError(f"--cascode-vov {cascode_vov:g} V must be below the source's --vov {vov:g} V")
     if jobs < 0:
         raise AllcalError(f"--jobs must be 0 (all cores) or more, not {jobs}")
-    out = check_output(out)
+    out = files.output_file(out, "unit.json")
     files.writable_folder(work, f"--work {work}")
     model = Fit(fit_path)
     spice.ngspice()
@@ -378,16 +363,7 @@ def size_unit(fit_path, iunit, sigma_rel, vov, cascode_vov, cascode_l, n_sub, ou
     }
     text = json.dumps(fit.rounded(result), indent=2) + "\n"
 
-    # Write through a temporary file so a failed run leaves the old unit.json as it was
-    partial = out.with_name(out.name + ".partial")
-    try:
-        out.parent.mkdir(parents=True, exist_ok=True)
-        partial.write_text(text)
-        os.replace(partial, out)
-    except OSError as error:
-        raise AllcalError(f"--out: cannot write {out} ({error.strerror})") from None
-    finally:
-        partial.unlink(missing_ok=True)
+    files.write_file(out, text)
 
     echo(f"size unit: compliance {result['compliance_v']['tt_27']:.3f} V at tt 27 C, "
          f"{result['compliance_v']['worst']:.3f} V at {worst}")
@@ -399,12 +375,7 @@ def size_unit(fit_path, iunit, sigma_rel, vov, cascode_vov, cascode_l, n_sub, ou
 def load_unit(path):
     """Read unit.json and check every key that the next steps read."""
     path = Path(path)
-    try:
-        raw = path.read_bytes()
-    except FileNotFoundError:
-        raise AllcalError(f"{path}: unit file not found; run allcal size unit first or give --unit") from None
-    except OSError as error:
-        raise AllcalError(f"{path}: cannot read the unit file ({error.strerror})") from None
+    raw = files.read_input(path, "unit file", "; run allcal size unit first or give --unit")
     try:
         data = json.loads(raw.decode("utf-8"))
     except (UnicodeDecodeError, json.JSONDecodeError) as error:

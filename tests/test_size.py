@@ -2,6 +2,7 @@
 
 import json
 import math
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -16,7 +17,9 @@ STUB_FIT = CASES / "stub_fit.json"
 
 
 def allcal(*words, cwd=ROOT):
-    run = subprocess.run([sys.executable, "-m", "allcal", *words], capture_output=True, text=True, cwd=cwd)
+    # Find the package from any folder, as an installed allcal would be found
+    env = dict(os.environ, PYTHONPATH=os.pathsep.join([str(ROOT), os.environ.get("PYTHONPATH", "")]))
+    run = subprocess.run([sys.executable, "-m", "allcal", *words], capture_output=True, text=True, cwd=cwd, env=env)
     print(f"      allcal {' '.join(words)} -> exit {run.returncode}")
     return run
 
@@ -250,11 +253,13 @@ def sized(tmp_path_factory):
     run = allcal("fit-mismatch", "--device", "pfet_01v8", "--w", "8,20", "--l", "1,4,10", "--runs", "40",
                  "--out", str(fit_path), "--work", str(folder / "fit_runs"), "--jobs", "4")
     assert run.returncode == 0, run.stderr
+
+    # The command as typed, in the folder that holds fit.json
     unit = folder / "unit.json"
-    run = allcal("size", "unit", "--iunit", "5u", "--sigma-rel", "0.4%", "--vov", "0.25", "--cascode",
-                 "--fit", str(fit_path), "--out", str(unit), "--work", str(folder / "size_runs"), "--jobs", "4")
+    run = allcal("size", "unit", "--iunit", "5u", "--sigma-rel", "0.4%", "--vov", "0.25", "--cascode", cwd=folder)
     print(run.stdout)
     assert run.returncode == 0, run.stderr
+    assert unit.is_file()
     return folder, fit_path, unit
 
 
@@ -279,7 +284,7 @@ def test_unit_file_keys(sized):
 def test_sigma_check_passes_and_refuses_the_fit_seed(sized):
     print("\ncheck: allcal check sigma passes on the sized unit, and refuses the fit's own seed")
     folder, _, unit = sized
-    run = allcal("check", "sigma", "--unit", str(unit), "--work", str(folder / "sigma"))
+    run = allcal("check", "sigma", "--unit", "unit.json", cwd=folder)
     print(run.stdout)
     assert run.returncode == 0, run.stderr
     assert "check sigma: PASS" in run.stdout
