@@ -74,8 +74,10 @@ def check_sigma(unit_path, runs, seed, work, echo=print):
          f"{unit['iunit'] * 1e6:g} uA")
     echo(f"check sigma: {runs} units at tt {TEMP} C in one ngspice run, seed {seed} (.option seed={ngspice_seed})")
     folder = Path(work) / "mc"
+    # Run in a worker thread, so that a signal handler in the main thread can end the child
     with fit.work_lock(work, "check sigma", "sigma.lock"):
-        currents = read_currents(spice.run(mc_deck(unit, runs, ngspice_seed), folder), runs, folder / "run.log")
+        texts = fit.run_all(1, [("mc", mc_deck(unit, runs, ngspice_seed), folder)], lambda name: None)
+    currents = read_currents(texts["mc"][0], runs, folder / "run.log")
 
     # Sigma with its 95 % interval
     measured = float(np.std(currents, ddof=1) / np.mean(currents) * 100)

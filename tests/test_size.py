@@ -3,6 +3,7 @@
 import json
 import math
 import os
+import signal
 import subprocess
 import sys
 from pathlib import Path
@@ -370,3 +371,29 @@ def test_fault_commands_never_call_signoff():
     assert commands
     for command in commands:
         assert "signoff" not in command and "verify" not in command, command
+
+
+def test_sigterm_ends_the_monte_carlo(sized):
+    print("\ncheck: SIGTERM to a running check sigma ends its ngspice run and exits 143 with one line")
+    from test_fit import ngspice_alive, wait_for_children
+
+    folder, _, unit = sized
+    env = dict(os.environ, PYTHONPATH=os.pathsep.join([str(ROOT), os.environ.get("PYTHONPATH", "")]))
+    process = subprocess.Popen([sys.executable, "-m", "allcal", "check", "sigma", "--unit", str(unit), "--work",
+                                str(folder / "sigma_stopped")], cwd=ROOT, env=env, stdout=subprocess.PIPE,
+                               stderr=subprocess.PIPE, text=True)
+    children = []
+    try:
+        children = wait_for_children(process, 1)
+        print(f"      ngspice children {children}")
+        assert children, "no ngspice run started within 30 s"
+        process.send_signal(signal.SIGTERM)
+        _, stderr = process.communicate(timeout=60)
+    finally:
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+    print(f"      exit {process.returncode}: {stderr.strip()}")
+    assert process.returncode == 128 + signal.SIGTERM
+    assert "stopped by SIGTERM; ended 1 ngspice run" in stderr
+    assert not [pid for pid in children if ngspice_alive(pid)]
