@@ -40,7 +40,7 @@ WIRE3 = R["via2_size"] + 2 * R["m3_via2_enclosure_one"]
 # Least distance between the centres of two met3 wires with via pads
 WIRE3_PITCH = 0.7
 
-KINDS = ("src", "dummy", "sw", "unit", "src_2x2", "dummy_2x2", "mix_2x2", "sw_2x2")
+KINDS = ("src", "dummy", "sw", "unit", "src_2x2", "dummy_2x2", "mix_2x2", "sw_2x2", "bias")
 
 # Supply nets whose straps join along a row when tiles abut; the rows are joined above
 JOINED = {
@@ -361,6 +361,8 @@ def draw(canvas, params, prefix="dac4"):
              "dummy_2x2": tiled(canvas, f"{prefix}_dummy_2x2", [[dummy, dummy], [dummy, dummy]]),
              "mix_2x2": tiled(canvas, f"{prefix}_mix_2x2", [[src, dummy], [dummy, src]]),
              "sw_2x2": tiled(canvas, f"{prefix}_sw_2x2", [[switch, switch], [switch, switch]])}
+    from allcal.bias import bias_cell
+    drawn["bias"] = bias_cell(canvas, f"{prefix}_bias", params)
     return drawn
 
 
