@@ -11,7 +11,6 @@ NOT_BUILT = {
     "size": "size a unit cell",
     "verify": "sign off dac4 with the own checks",
     "views": "write the symbol, LEF, Verilog and datasheet",
-    "check": "run one of the own checks",
 }
 
 
@@ -51,6 +50,12 @@ def fit_mismatch(args):
     return 0
 
 
+def check_bias(args):
+    from allcal import bias
+
+    return bias.check_command(args.cells, args.prefix, args.work, args.jobs, echo=lambda line: print(line, flush=True))
+
+
 def build(args):
     if args.target == "cells":
         return build_cells(args)
@@ -85,6 +90,15 @@ def parser():
     fitter.add_argument("--work", default="build/fit_runs", help="folder for the ngspice run folders")
     fitter.add_argument("--jobs", type=int, default=0, help="parallel ngspice runs (default 0: all cores)")
     fitter.set_defaults(run=fit_mismatch)
+
+    checker = commands.add_parser("check", help="run one of the own checks")
+    checks = checker.add_subparsers(dest="check", required=True)
+    bias_check = checks.add_parser("bias", help="operating point of the bias cell over the corners, schematic")
+    bias_check.add_argument("--cells", default="build/cells", help="folder of the built cells")
+    bias_check.add_argument("--prefix", default="dac4", help="first part of the cell names")
+    bias_check.add_argument("--work", default="build/check_bias", help="folder for the ngspice run folders")
+    bias_check.add_argument("--jobs", type=int, default=4, help="parallel ngspice runs (1 to 4)")
+    bias_check.set_defaults(run=check_bias)
 
     for name, purpose in NOT_BUILT.items():
         commands.add_parser(name, help=f"{purpose} (not built yet)")
