@@ -1,10 +1,6 @@
 dac4 rout bench
-* The bias diode of W=7.5 L=8 fed with Iref keeps VBC at 0.213 V at ss_m40 and 7.5 uA, the least of
-* 27 schematic runs (signoff sim rout --schematic --at iref=2.5u,5u,7.5u). W=3 L=8 would need VBC
-* below VSS there.
 
 .param iref=5u
-.param kbc=1
 
 * supplies
 vdd vdd 0 {vdd}
@@ -14,9 +10,8 @@ vddd vddd 0 {vdd}
 xref vdd vddd 0 vbp vbc vddd vbp vbp dac4_unit
 iref vbp 0 {iref}
 
-* cascode gate bias
-xmbc vbc vbc vdd vdd sky130_fd_pr__pfet_01v8 W=7.5 L=8
-ibc vbc 0 {kbc*iref}
+* cascode gate from the wide-swing bias
+xbias vdd 0 vbp vbc dac4_bias
 
 * unit under test, T high
 xdut vdd vddd 0 vbp vbc vddd outp outn dac4_unit
