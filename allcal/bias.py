@@ -389,6 +389,7 @@ def judge(results):
         own = [row for row in rows if row["corner"] == corner]
         corners.append({"corner": corner,
                         "margin": min(own, key=lambda row: row["margin"]),
+                        "most": max(row["margin"] for row in own),
                         "sink": min(own, key=lambda row: row["sink"]),
                         "cascode": min(own, key=lambda row: row["cascode"]),
                         "vbc": (min(row["vbc"] for row in own), max(row["vbc"] for row in own)),
@@ -426,12 +427,12 @@ def report(verdict):
                      f"{row['margin']:7.4f} {row['sink']:7.4f} {row['cascode']:7.4f} {row['vbc']:7.4f} "
                      f"{row['vbp']:7.4f}")
     lines.append("")
-    lines.append(f"{'corner':<8} {'least margin':>12} {'at':>13} {'nfet':>7} {'cascode':>8} {'VBC from':>9} "
+    lines.append(f"{'corner':<8} {'margin from':>11} {'at':>13} {'to':>7} {'nfet':>7} {'cascode':>8} {'VBC from':>9} "
                  f"{'to':>6} {'VBP from':>9} {'to':>6} {'starts mV':>10}")
     for entry in verdict.corners:
         margin = entry["margin"]
-        lines.append(f"{entry['corner']:<8} {margin['margin']:12.4f} {margin['iref']:>7} {margin['vout']:>4g} V "
-                     f"{entry['sink']['sink']:7.4f} {entry['cascode']['cascode']:8.4f} {entry['vbc'][0]:9.4f} "
+        lines.append(f"{entry['corner']:<8} {margin['margin']:11.4f} {margin['iref']:>7} {margin['vout']:>4g} V "
+                     f"{entry['most']:7.4f} {entry['sink']['sink']:7.4f} {entry['cascode']['cascode']:8.4f} {entry['vbc'][0]:9.4f} "
                      f"{entry['vbc'][1]:6.4f} {entry['vbp'][0]:9.4f} {entry['vbp'][1]:6.4f} "
                      f"{entry['start'][0] * 1e3:10.4f}")
     lines.append("")
