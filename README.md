@@ -10,6 +10,7 @@ Today Allcal draws the central cells of dac4 and signs them off:
 | dac4_dummy | the same tile with gate, drain and source on VDD |
 | dac4_sw | the switch tile: the switch driver (two inverters on VDDD, in their own n-well) at the bottom, then the pfet switch pair, the cascode and the VDD tie in the VDD well |
 | dac4_unit | a block of the unit's source tiles beside one switch tile, wired into a complete unit cell |
+| dac4_bias | the wide-swing bias that sets the cascode gate line VBC from VBP, sized from the unit (doc/bias.rst) |
 | dac4_src_2x2, dac4_dummy_2x2, dac4_mix_2x2, dac4_sw_2x2 | each tile placed 2 by 2 at its outline pitch (mix puts sources and dummies side by side), so that sign-off judges abutment |
 
 The unit source starts at W=24 um, L=7.2 um, split into 4 sub-devices of W=6 um. The sizes are read from params/dac4_cells.toml. Widths are rounded to a multiple of N times 10 nm and lengths to 10 nm before a device is split, so every edge stays on the 5 nm grid.
@@ -79,12 +80,21 @@ The tiles abut by translation only. Each carries its n-well to every edge and ke
 
 The unit cell places its N source tiles in the block of columns and rows that gives the smallest unit beside the switch tile, one n-well spacing (1.27 um) away from it, because the switch tile's VDDD well reaches its side edge. Gate and drain lines run down each column on met2 and join on met3, and a met1 spine in the well gap joins the VDD straps. At the starting sizes the unit is 352.65 um2 (dac4_unit.area_um2 in `signoff run signoff/dac4.toml`), against 483.17 um2 for the first unit cell, whose switch tile sat below a row of four source tiles with empty space beside it.
 
+## Checking the bias
+
+To check the operating point of dac4_bias on the schematic at the nine corners, run:
+
+    allcal check bias --cells build/cells --prefix dac4
+
+It steps Iref over 2.5, 5 and 7.5 uA, holds IOUTP at 0.7 and 1.1 V, and fails unless the unit source stays at least 0.1 V above its saturation voltage, the mirror nfet and the cascode stay saturated, and starts from VBC at VDD and at VSS reach the same point within 1 mV. doc/bias.rst describes the circuit, the check and its figures.
+
 ## Where results land
 
 | path | contents |
 |---|---|
 | build/fit/ | fit.json from `make fit`, and the ngspice run folders under runs/ |
 | build/cells/ | CELL.gds and CELL.spice of every central cell, and of the size-sweep cells |
+| build/check_bias/ | one ngspice run folder for each corner of `allcal check bias` |
 | build/signoff/dac4/ | the sign-off report (report.json), the extracted netlists and each tool's log |
 | spec/ | table.md and values.csv, written by `signoff` after each run |
 
@@ -92,7 +102,7 @@ Nothing under build/ is committed.
 
 ## Sign-off setup
 
-signoff/dac4.toml lists the central cells and the 2x2 arrays with parasitics = "rc", so wire resistance is extracted on every cell, and the rout bench (benches/rout.sp). It also lists the unit and the src, mix and sw arrays of three more size sets, drawn by `make cells` from tests/cases/sweep1_params.toml to sweep3_params.toml with the prefixes sweep1 to sweep3:
+signoff/dac4.toml lists the central cells, the bias cell and the 2x2 arrays with parasitics = "rc", so wire resistance is extracted on every cell, and the rout bench (benches/rout.sp). It also lists the unit and the src, mix and sw arrays of three more size sets, drawn by `make cells` from tests/cases/sweep1_params.toml to sweep3_params.toml with the prefixes sweep1 to sweep3:
 
 | size set | source | cascode |
 |---|---|---|
@@ -103,7 +113,7 @@ signoff/dac4.toml lists the central cells and the 2x2 arrays with parasitics = "
 
 Together they draw every source length of 0.15, 0.3, 1 and 7.2 um, every cascode width of 0.84, 2, 4 and 10 um and every N of 1, 2, 4 and 6, so that an open via or a spacing error at any of these sizes shows in lvs or drc. The configuration includes signoff/dac4.limits.toml, the specification of dac4, which is a copy of the locked limits and is never edited here.
 
-The rout bench biases one unit from a second unit used as the reference branch (its IOUTP tied to VBP and Iref drawn out of VBP) and a diode-connected pfet_01v8 that sets the cascode gate. It sweeps IOUTP from 0.3 to 1.1 V and prints rout_min_mohm, the least output resistance over the sweep. To run it at another reference current while you design, for example:
+The rout bench biases one unit from a second unit used as the reference branch (its IOUTP tied to VBP and Iref drawn out of VBP) and from dac4_bias, which sets the cascode gate. It sweeps IOUTP from 0.3 to 1.1 V and prints rout_min_mohm, the least output resistance over the sweep. To run it at another reference current while you design, for example:
 
     signoff sim signoff/dac4.toml rout --at iref=2.5u,7.5u
 
@@ -117,7 +127,7 @@ The following commands and parts of the plan are not built yet. Each stands as a
 |---|---|
 | `allcal size unit` | not built yet |
 | `allcal build dac4` | not built yet (array, both placement schemes, router, guard ring around the array, MIM capacitor) |
-| `allcal verify dac4` and `allcal check` | not built yet |
+| `allcal verify dac4`, and `allcal check` placement, guard-ring and sigma | not built yet |
 | `allcal views dac4` | not built yet |
 | benches unit, static, fstrack, settle, supply, substrate and mc-long | not built yet |
 | faults of the specification | not built yet |
@@ -130,6 +140,7 @@ These commands exit with a message that says so, and so do the make targets unit
 
 - The generator tests check that a drawn device reads back from the GDS with the asked W, L and gate area, that an uneven width is snapped onto the grid, that the guard ring's tap and met1 are each one closed loop, and that unknown kits are refused.
 - The cell tests read every gate of every cell of the four size sets back from the GDS and require the same count, kind, W and L as the device records from which the netlists are written. Two deliberate test bugs in tests/faults/ (a unit that draws one source tile fewer, a MOSFET that draws one finger fewer) are applied to a copy, and the same test must fail there. They also check pins and pitches, that each written .spice file holds every subcircuit that it uses and simulates alone in ngspice, that a deck with a stray top-level line is refused, that a too-wide sub-device is refused, and that a failure while writing or moving the set leaves the old set whole.
+- The bias tests read the gates of dac4_bias back from the GDS against its records, check its ports, nets and the sizes that follow the unit, feed the reader of `allcal check bias` with runs just past each limit, with missing and garbled values and with a failing ngspice, and run the check once on the cells of tests/cases/sized_params.toml.
 - The kit tests check every rule value of the kit module against the kit's KLayout deck or Magic tech file, and the routing-layer table against a hand calculation. The parameter tests check each size limit just inside and just past it, and a file that is not UTF-8.
 - The fit tests run fit-mismatch three times on the kit (twice with seed 7, once with seed 8) and check the fitted A_VT against the kit's own constant, the repeatability of fit.json, the unit size taken from the parameter file, the fit arithmetic on synthetic samples, and every refused input. They also stop a running fit with SIGTERM and with SIGINT and require that no ngspice run is left, and start two fits on one work folder and require that the second is refused.
 
