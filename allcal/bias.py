@@ -136,7 +136,7 @@ def bias_cell(canvas, name, params):
     copy, replica, diode = placed["copy"], placed["replica"], placed["diode"]
     tallest = max(sizes[key].w for key in ("copy", "replica", "diode"))
     pfet_diff = Rect(0, bottom, snap(x - DEVICE_GAP), snap(bottom + tallest))
-    canvas.box(cell, "psdm", Rect(pfet_diff.x0, bottom, pfet_diff.x1, snap(bottom + tallest)).grown(R["implant_enclosure"]))
+    canvas.box(cell, "psdm", pfet_diff.grown(R["implant_enclosure"]))
 
     # Substrate tie under the nfets, sources down to its strap
     tap_y = snap(nfet_diff.y0 - R["poly_past_diff"] - TAP_GAP - TAP_HEIGHT / 2)
