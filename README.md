@@ -10,7 +10,7 @@ Today Allcal draws the central cells of dac4 and signs them off:
 | dac4_dummy | the same tile with gate, drain and source on VDD |
 | dac4_sw | the switch tile: the switch driver (two inverters on VDDD, in their own n-well) at the bottom, then the pfet switch pair, the cascode and the VDD tie in the VDD well |
 | dac4_unit | a block of the unit's source tiles beside one switch tile, wired into a complete unit cell |
-| dac4_bias | the wide-swing bias that sets the cascode gate line VBC from VBP, sized from the unit (doc/bias.rst) |
+| dac4_bias | the wide-swing bias that sets the cascode gate line VBC from VBP, sized from the unit |
 | dac4_src_2x2, dac4_dummy_2x2, dac4_mix_2x2, dac4_sw_2x2 | each tile placed 2 by 2 at its outline pitch (mix puts sources and dummies side by side), so that sign-off judges abutment |
 
 The unit source starts at W=24 um, L=7.2 um, split into 4 sub-devices of W=6 um. The sizes are read from params/dac4_cells.toml. Widths are rounded to a multiple of N times 10 nm and lengths to 10 nm before a device is split, so every edge stays on the 5 nm grid.
@@ -86,7 +86,7 @@ To check the operating point of dac4_bias on the schematic at the nine corners, 
 
     allcal check bias --cells build/cells --prefix dac4
 
-It steps Iref over 2.5, 5 and 7.5 uA, holds IOUTP at 0.7 and 1.1 V, and fails unless the unit source stays at least 0.1 V above its saturation voltage, the mirror nfet and the cascode stay saturated, and starts from VBC at VDD and at VSS reach the same point within 1 mV. doc/bias.rst describes the circuit, the check and its figures.
+It steps Iref over 2.5, 5 and 7.5 uA, holds IOUTP at 0.7 and 1.1 V, and fails unless the unit source stays at least 0.1 V above its saturation voltage, the mirror nfet and the cascode stay saturated, and starts from VBC at VDD and at VSS reach the same point within 1 mV. The Bias cell page of the user guide describes the circuit, the check and its figures.
 
 ## Where results land
 
