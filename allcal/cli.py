@@ -101,10 +101,10 @@ def check_sigma(args):
     return stoppable(run)
 
 
-def check(args):
-    if args.target == "sigma":
-        return check_sigma(args)
-    raise AllcalError(f"check {args.target} is not built yet")
+def check_bias(args):
+    from allcal import bias
+
+    return stoppable(lambda: bias.check(args.cells, args.prefix, args.work, args.jobs, echo=echo))
 
 
 def build(args):
@@ -159,12 +159,19 @@ def parser():
     sizer.set_defaults(run=size_unit)
 
     checker = commands.add_parser("check", help="run one of the own checks, which never call signoff")
-    checker.add_argument("target", choices=["sigma"], help="which check")
-    checker.add_argument("--unit", default="unit.json", help="unit file from allcal size unit")
-    checker.add_argument("--runs", type=int, default=200, help="Monte Carlo units (200 to 1000)")
-    checker.add_argument("--seed", type=int, default=11, help="seed, which must differ from the fit's")
-    checker.add_argument("--work", default="build/sigma_runs", help="folder for the ngspice run")
-    checker.set_defaults(run=check)
+    checks = checker.add_subparsers(dest="check", required=True)
+    sigma_check = checks.add_parser("sigma", help="predicted sigma against a fresh Monte Carlo at tt -40 C")
+    sigma_check.add_argument("--unit", default="unit.json", help="unit file from allcal size unit")
+    sigma_check.add_argument("--runs", type=int, default=200, help="Monte Carlo units (200 to 1000)")
+    sigma_check.add_argument("--seed", type=int, default=11, help="seed, which must differ from the fit's")
+    sigma_check.add_argument("--work", default="build/sigma_runs", help="folder for the ngspice run")
+    sigma_check.set_defaults(run=check_sigma)
+    bias_check = checks.add_parser("bias", help="operating point of the bias cell over the corners, schematic")
+    bias_check.add_argument("--cells", default="build/cells", help="folder of the built cells")
+    bias_check.add_argument("--prefix", default="dac4", help="first part of the cell names")
+    bias_check.add_argument("--work", default="build/check_bias", help="folder for the ngspice run folders")
+    bias_check.add_argument("--jobs", type=int, default=4, help="parallel ngspice runs (1 to 4)")
+    bias_check.set_defaults(run=check_bias)
 
     for name, purpose in NOT_BUILT.items():
         commands.add_parser(name, help=f"{purpose} (not built yet)")
