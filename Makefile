@@ -6,7 +6,7 @@ PARAMS ?= params/dac4_cells.toml
 FIT = build/fit/fit.json
 UNIT = build/unit/unit.json
 
-.PHONY: all dac4 install cells fit unit sigma test check signoff build verify datasheet mc-long clean
+.PHONY: all dac4 install cells fit unit sigma bias test check signoff build verify datasheet mc-long clean
 
 all: dac4
 
@@ -36,6 +36,10 @@ unit:
 sigma:
 	$(PYTHON) -m allcal check sigma --unit $(UNIT) --work build/sigma
 
+# Check the bias cell's operating point over the corners and Iref range
+bias: cells
+	$(PYTHON) -m allcal check bias --cells build/cells --work build/check_bias
+
 # Run the tests alone
 test:
 	$(PYTHON) -m pytest -v -s tests
@@ -45,11 +49,11 @@ signoff: cells
 	$(SIGNOFF) run signoff/dac4.toml
 
 # Whole flow of today
-dac4: install fit unit sigma signoff
+dac4: install fit unit sigma bias signoff
 
 # Tests, a build from source and the one sign-off run, each stage timed
 check:
-	@for stage in install test fit unit sigma signoff; do \
+	@for stage in install test fit unit sigma bias signoff; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$stage || { echo "stage $$stage failed after $$(( $$(date +%s) - start )) s"; exit 1; }; \
 	  echo "stage $$stage: $$(( $$(date +%s) - start )) s wall"; \
