@@ -44,7 +44,7 @@ Ports
 Devices
 -------
 
-Every size except the nfet mirror follows the unit by a fixed ratio, so the cell is redrawn with the unit whenever the cell parameter file changes. The table gives the devices at the expected unit sizes of tests/cases/sized_params.toml (source W = 21.72 um, L = 8.36 um in 4 sub-devices, cascode W = 10 um, L = 1 um in 2 fingers). W is the width of one finger.
+Every size except the nfet mirror follows the unit by a fixed ratio, so the cell is redrawn with the unit whenever the cell parameter file changes. The table gives the devices at the unit that ``make fit unit`` sizes (source W = 21.76 um, L = 8.38 um in 4 sub-devices, cascode W = 10 um, L = 1 um in 2 fingers), as written to build/cells/dac4_bias.spice. W is the width of one finger.
 
 .. list-table::
    :header-rows: 1
@@ -59,8 +59,8 @@ Every size except the nfet mirror follows the unit by a fixed ratio, so the cell
      - Size rule
    * - XCOPY
      - pfet_01v8
-     - 5.43
-     - 8.36
+     - 5.44
+     - 8.38
      - 1
      - MIRROR, VBP, VDD, VDD
      - source W / 4, source L
@@ -80,8 +80,8 @@ Every size except the nfet mirror follows the unit by a fixed ratio, so the cell
      - fixed
    * - XREPLICA
      - pfet_01v8
-     - 10.14
-     - 8.36
+     - 10.15
+     - 8.38
      - 3
      - REPLICA, VBP, VDD, VDD
      - 1.4 x source W, source L
@@ -95,15 +95,18 @@ Every size except the nfet mirror follows the unit by a fixed ratio, so the cell
 
 The replica is split into as many fingers as keep each within the latch-up distance of the well tie. Where a quarter of the cascode width falls under the kit's least width of 0.42 um, the diode is drawn at 0.42 um with its W/L kept. At the sizes of params/dac4_cells.toml the same rules give a copy of 6 um by 7.2 um, a replica of 3 fingers of 11.2 um by 7.2 um and the same diode.
 
-The nfets are placed in a row over a p-tap strap on VSS, and the pfets in a row under an n-tap strap on VDD, in one n-well tied to VDD. The two rows face each other across a channel that carries the gate bars. The VDD and VSS straps run to both side edges, and each port is labelled on met1. The cell is 952.93 um2 at the expected unit sizes and 879.22 um2 at params/dac4_cells.toml (dac4_bias.area_um2 in ``signoff run``). It contains no ideal element, so LVS compares every device.
+The nfets are placed in a row over a p-tap strap on VSS, and the pfets in a row under an n-tap strap on VDD, in one n-well tied to VDD. The two rows face each other across a channel that carries the gate bars. The VDD and VSS straps run to both side edges, and each port is labelled on met1. The cell is 955.25 um2 at the sized unit (dac4_bias.area_um2 in ``signoff run`` at commit f00d576). The same generator draws the bias of each sweep size set, and sign-off judges those too. It contains no ideal element, so LVS compares every device.
 
 Checking the bias
 -----------------
 
-To check the bias at the expected unit sizes, run::
+To check the bias at the sized unit, run::
 
-    allcal build cells --params tests/cases/sized_params.toml --out build/sized
-    allcal check bias --cells build/sized --prefix dac4
+    make bias
+
+which draws the cells from build/unit/unit.json and runs::
+
+    allcal check bias --cells build/cells --work build/check_bias
 
 The check reads the schematic netlists dac4_unit.spice and dac4_bias.spice from the cells folder and writes one deck for each of the nine corners (tt, ss and ff at -40, 27 and 125 C, 1.8 V) into its own folder under ``--work`` (build/check_bias). The decks run as ngspice processes of one thread each, on at most 4 workers (``--jobs``), with the kit's combined model library. Each deck holds three equal copies of the reference branch, dac4_bias and one dac4_unit with T high, and steps Iref over 2.5, 5 and 7.5 uA. At each current it takes the operating point with IOUTP at 0.7 V and at 1.1 V, and then runs a 400 us transient in which the second copy starts with VBC held at VDD and the third with VBC held at VSS.
 
@@ -127,7 +130,7 @@ The check also fails when a start did not hold VBC at VDD or VSS, when VBC still
 Results
 -------
 
-The figures below were made by ``allcal check bias`` at commit 0964fee, on the cells drawn from tests/cases/sized_params.toml. Margins are in mV, and the least cascode margin occurs with IOUTP at 1.1 V.
+The figures below were made by ``make bias`` on the tree of commit f00d576, on the cells drawn from build/unit/unit.json of ``make fit unit``. Margins are in mV, and the least cascode margin occurs with IOUTP at 1.1 V and 7.5 uA.
 
 .. list-table::
    :header-rows: 1
@@ -142,83 +145,103 @@ The figures below were made by ``allcal check bias`` at commit 0964fee, on the c
      - VBC (V)
      - IREF pin (V)
    * - tt, -40 C
-     - 120.7
-     - 130.5
-     - 89.0
-     - 145.5
+     - 120.9
+     - 130.6
+     - 88.8
+     - 145.3
      - 0.006
      - 0.135 to 0.321
      - 0.406 to 0.521
    * - tt, 27 C
-     - 118.8
-     - 139.6
-     - 118.9
-     - 107.9
+     - 119.0
+     - 139.8
+     - 118.6
+     - 107.7
      - 0.003
      - 0.177 to 0.405
-     - 0.475 to 0.607
+     - 0.474 to 0.607
    * - tt, 125 C
-     - 123.7
-     - 151.4
-     - 174.8
-     - 40.3
+     - 123.9
+     - 151.6
+     - 174.4
+     - 40.1
      - 0.014
      - 0.250 to 0.522
      - 0.583 to 0.738
    * - ss, -40 C
-     - 118.7
-     - 128.6
-     - 75.8
-     - 120.5
+     - 118.8
+     - 128.7
+     - 75.6
+     - 120.3
      - 0.005
-     - 0.122 to 0.310
-     - 0.395 to 0.511
+     - 0.121 to 0.309
+     - 0.395 to 0.510
    * - ss, 27 C
-     - 117.0
-     - 138.2
-     - 104.5
-     - 93.3
+     - 117.2
+     - 138.4
+     - 104.2
+     - 93.1
      - 0.003
-     - 0.163 to 0.393
+     - 0.162 to 0.393
      - 0.463 to 0.596
    * - ss, 125 C
-     - 121.8
-     - 150.1
-     - 159.4
-     - 30.9
+     - 122.0
+     - 150.3
+     - 159.1
+     - 30.7
      - 0.013
-     - 0.235 to 0.510
+     - 0.234 to 0.509
      - 0.571 to 0.727
    * - ff, -40 C
-     - 123.0
-     - 132.0
-     - 102.4
-     - 165.3
+     - 123.2
+     - 132.2
+     - 102.2
+     - 165.1
      - 0.006
      - 0.148 to 0.332
-     - 0.418 to 0.532
+     - 0.417 to 0.532
    * - ff, 27 C
-     - 120.7
-     - 140.9
-     - 133.3
-     - 119.5
-     - 0.002
+     - 120.9
+     - 141.1
+     - 133.0
+     - 119.3
+     - 0.003
      - 0.191 to 0.417
      - 0.486 to 0.618
    * - ff, 125 C
-     - 125.8
-     - 152.7
-     - 190.0
-     - 48.1
+     - 126.0
+     - 152.9
+     - 189.7
+     - 47.8
      - 0.015
      - 0.265 to 0.535
-     - 0.596 to 0.749
+     - 0.595 to 0.749
 
-The least source margin is 117.0 mV (ss, 27 C, 2.5 uA, IOUTP 1.1 V), and every least value of a corner occurs at 2.5 uA. The mirror nfet has its least margin of 75.8 mV at ss, -40 C and 7.5 uA, where VBC is lowest. The cascode has least room at 125 C and 7.5 uA with IOUTP at 1.1 V, which is why the source is held no higher than needed. At params/dac4_cells.toml the same check gives 122.7 mV for the source, 88.9 mV for the mirror nfet and 44.9 mV for the cascode.
+The least source margin is 117.2 mV (ss, 27 C, 2.5 uA, IOUTP 1.1 V), and every least value of a corner occurs at 2.5 uA. The mirror nfet has its least margin of 75.6 mV at ss, -40 C and 7.5 uA, where VBC is lowest. The cascode has least room at 125 C and 7.5 uA with IOUTP at 1.1 V, which is why the source is held no higher than needed. The IREF pin spans 0.395 to 0.749 V over the nine corners and 2.5 to 7.5 uA.
 
-The rout bench biases its unit from dac4_bias. On the extracted cells of params/dac4_cells.toml, ``signoff run signoff/dac4.toml`` gives a least Rout over 0.3 to 1.1 V of 431.6 MOhm at Iref 5 uA (ss, 125 C) against the 20 MOhm limit, and ``signoff sim signoff/dac4.toml rout --at iref=2.5u,5u,7.5u`` gives 89.5 MOhm at 7.5 uA in the same corner.
+The check runs the schematic without mismatch. A 30-sample mismatch run made while the bias was designed (an ngspice deck outside the project, at tests/cases/sized_params.toml) showed a sigma of about 17 mV in the source margin at tt, -40 C and 2.5 uA, so about one part in ten would sit below 0.1 V there, and a sigma of about 10 mV in the 30 mV cascode margin at ss, 125 C and 7.5 uA. No project command measures these yet.
 
-Limits of the check
--------------------
+The rout bench biases its unit from dac4_bias. On the extracted cells of the sized unit, ``signoff run signoff/dac4.toml`` on the tree of commit f00d576 gives the least Rout over 0.3 to 1.1 V at Iref 5 uA below.
 
-The check runs the schematic without mismatch. The replica runs closest to saturation at -40 C and 2.5 uA, where a gain error of the nfet mirror moves its Vsd most, so look at that corner first when you change a size. The temperature compensation of the mirror rests on the kit's threshold difference between nfets of 2 um and 2.5 um, so keep both lengths together and rerun the check if you change either one.
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20
+
+   * - Corner
+     - -40 C (MOhm)
+     - 27 C (MOhm)
+     - 125 C (MOhm)
+   * - tt
+     - 991.3
+     - 629.5
+     - 383.3
+   * - ss
+     - 1186.7
+     - 634.7
+     - 367.8
+   * - ff
+     - 898.0
+     - 630.8
+     - 396.9
+
+The least is 367.8 MOhm at ss and 125 C, against the 20 MOhm limit. At the unit of params/dac4_cells.toml, ``signoff sim signoff/dac4.toml rout --at iref=2.5u,5u,7.5u`` gave 89.5 MOhm at 7.5 uA in the same corner while the bias was designed.

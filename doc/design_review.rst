@@ -86,7 +86,7 @@ This page holds the findings of the design review of the first plan, each with t
 Review of the central cells
 ===========================
 
-This section holds the findings of the second design review, which took the landed cells, the fit and the commands from the circuit designer's side, against other layout generators, and with bad inputs. Each finding below was seen in a run. Rows C3 and C4 belong to later steps and name their pending rows.
+This section holds the findings of the second design review, which took the landed cells, the fit and the commands from the circuit designer's side, against other layout generators, and with bad inputs. Each finding below was seen in a run. Row C4 belongs to a later step and names its pending row.
 
 .. list-table::
    :header-rows: 1
@@ -105,7 +105,7 @@ This section holds the findings of the second design review, which took the land
    * - C2
      - The bench's plain bias diode left the source 58 to 106 mV above saturation over nine corners and 2.5 to 7.5 uA, and a smaller diode pulled VBC to 0.05 V at ss and -40 C.
      - serious
-     - VBC comes from dac4_bias, a replica of source and cascode (wide-swing bias) fed through a weak-inversion nfet mirror, which holds the source at its saturation voltage plus 0.117 to 0.153 V at the expected unit sizes. The rout bench is biased from it.
+     - VBC comes from dac4_bias, a replica of source and cascode (wide-swing bias) fed through a weak-inversion nfet mirror, which holds the source at its saturation voltage plus 0.117 to 0.153 V at the sized unit (``make bias`` on the tree of commit f00d576). The rout bench is biased from it, and its least Rout over the nine corners is 367.8 MOhm (ss, 125 C) in ``signoff run`` on the same tree.
      - ``allcal check bias`` at nine corners and 2.5, 5 and 7.5 uA on the schematic, with IOUTP at 0.7 and 1.1 V and two starts, and ``test_check_on_the_sized_cells`` in tests/test_bias.py, which runs it on the cells of tests/cases/sized_params.toml. dac4_bias is judged by drc, lvs and pex, and the rout row with it, in ``signoff run``. The static row on the extracted dac4 is not built yet (pending rows ``allcal:bench:static`` and ``dac4:spec:full_scale*``).
    * - C3
      - Unit sigma was close to its limit: 0.578 % for a pair of extracted units at tt and -40 C, about 0.41 % for one, against 0.45 % from the equation.

@@ -28,9 +28,9 @@ Allcal needs the `signoff` command, and it is the project's only sign-off. A des
 
 ## The two commands
 
-`make dac4` installs what is missing, fits the kit's mismatch (build/fit/fit.json), sizes the unit (build/unit/unit.json), checks its sigma, draws the central cells at those sizes and runs `signoff run signoff/dac4.toml` once. No size is typed on the way.
+`make dac4` installs what is missing, fits the kit's mismatch (build/fit/fit.json), sizes the unit (build/unit/unit.json), checks its sigma, draws the central cells at those sizes, checks the bias cell's operating point (`make bias`) and runs `signoff run signoff/dac4.toml` once. No size is typed on the way.
 
-`make check` installs what is missing, runs the tests, then runs the fit, the sizing and the sigma check and builds the cells from source, and runs the same sign-off once. This is what CI runs, through `.ci/run`, which also installs the Debian packages that it needs, prints the wall time of each stage and prints the pending list.
+`make check` installs what is missing, runs the tests, then runs the fit, the sizing and the sigma check, builds the cells from source and checks the bias, and runs the same sign-off once. This is what CI runs, through `.ci/run`, which also installs the Debian packages that it needs, prints the wall time of each stage and prints the pending list.
 
 ## Fitting the kit's mismatch
 
@@ -119,7 +119,7 @@ The parameter file must be UTF-8 text. Each width is checked against the kit's d
 
 The tiles abut by translation only. Each carries its n-well to every edge and keeps poly, diffusion, implants and unjoined metal half a spacing inside. The source tile's VDD strap and the switch tile's VDD, VDDD and VSS straps run to both side edges, so that they join along a row. The rows are joined by the level above, which the 2x2 cells state to sign-off with `joined`. Every pin carries its net, layer, rectangle and the outline edges that it touches.
 
-The unit cell places its N source tiles in the block of columns and rows that gives the smallest unit beside the switch tile, one n-well spacing (1.27 um) away from it, because the switch tile's VDDD well reaches its side edge. Gate and drain lines run down each column on met2 and join on met3, and a met1 spine in the well gap joins the VDD straps. At the starting sizes the unit is 352.65 um2 (dac4_unit.area_um2 in `signoff run signoff/dac4.toml`), against 483.17 um2 for the first unit cell, whose switch tile sat below a row of four source tiles with empty space beside it.
+The unit cell places its N source tiles in the block of columns and rows that gives the smallest unit beside the switch tile, one n-well spacing (1.27 um) away from it, because the switch tile's VDDD well reaches its side edge. Gate and drain lines run down each column on met2 and join on met3, and a met1 spine in the well gap joins the VDD straps. At the sized unit (source W=21.76 um, L=8.38 um in 4) the unit is 362.53 um2 (dac4_unit.area_um2 in `signoff run signoff/dac4.toml` on the tree of commit f00d576). At the starting sizes of W=24 um, L=7.2 um it was 352.65 um2, against 483.17 um2 for the first unit cell, whose switch tile sat below a row of four source tiles with empty space beside it.
 
 ## Checking the bias
 
