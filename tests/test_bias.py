@@ -5,7 +5,6 @@ import re
 import stat
 import subprocess
 import sys
-from collections import Counter
 from pathlib import Path
 
 import klayout.db as kdb
@@ -14,6 +13,7 @@ import pytest
 from allcal import AllcalError, bias, cells, params
 from allcal.geometry import Canvas
 from allcal.kit import LABELS, LAYERS
+from test_cells import drawn_gates, recorded_gates
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -38,27 +38,6 @@ def draw_bias(name, folder):
 def read_region(layout, layer):
     index = layout.find_layer(*layer)
     return kdb.Region(layout.top_cell().begin_shapes_rec(index)) if index is not None else kdb.Region()
-
-
-def drawn_gates(path):
-    """Count the gates of a GDS by kind, W and L, from poly over diffusion."""
-    layout = kdb.Layout()
-    layout.read(str(path))
-    psdm = read_region(layout, LAYERS["psdm"])
-    found = Counter()
-    for gate in (read_region(layout, LAYERS["poly"]) & read_region(layout, LAYERS["diff"])).each():
-        box = gate.bbox()
-        kind = "pfet" if not (kdb.Region(gate) & psdm).is_empty() else "nfet"
-        found[kind, round(box.height() * layout.dbu, 3), round(box.width() * layout.dbu, 3)] += 1
-    return found
-
-
-def recorded_gates(drawn):
-    found = Counter()
-    for device in drawn.flat_devices():
-        kind = "pfet" if "pfet" in device.model else "nfet"
-        found[kind, round(device.w, 3), round(device.l, 3)] += device.fingers
-    return found
 
 
 # Drawing
