@@ -6,7 +6,6 @@ import math
 import os
 import re
 import time
-from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
@@ -288,17 +287,20 @@ def read_corner(text, log):
 
 def corner_runs(source, cascode, iunit, work, jobs, echo):
     """Run the nine corners in parallel, one ngspice each; return their rows by corner name."""
-    tasks = {corner_name(process, temp): corner_deck(process, temp, source, cascode, iunit)
-             for process, temp in CORNERS}
+    tasks = [(corner_name(process, temp), corner_deck(process, temp, source, cascode, iunit),
+              Path(work) / corner_name(process, temp)) for process, temp in CORNERS]
+    done = []
+
+    def report(name):
+        done.append(name)
+        echo(f"size unit: [{len(done)}/{len(tasks)}] {name} done")
+
+    texts = fit.run_all(jobs, tasks, report)
     rows = {}
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(spice.run, deck, Path(work) / name): name for name, deck in tasks.items()}
-        for future in as_completed(futures):
-            name = futures[future]
-            rows[name] = read_corner(future.result(), Path(work) / name / "run.log")
-            echo(f"size unit: [{len(rows)}/{len(tasks)}] {name}: compliance {rows[name]['compliance_v']:.3f} V, "
-                 f"VBC {rows[name]['vbc_v']:.3f} V")
-    return {name: rows[name] for name in tasks}
+    for name, _, _ in tasks:
+        rows[name] = read_corner(*texts[name])
+        echo(f"size unit: {name}: compliance {rows[name]['compliance_v']:.3f} V, VBC {rows[name]['vbc_v']:.3f} V")
+    return rows
 
 
 def size_unit(fit_path, iunit, sigma_rel, vov, cascode_vov, cascode_l, n_sub, out, work, jobs, options,

@@ -397,3 +397,18 @@ def test_sigterm_ends_the_monte_carlo(sized):
     assert process.returncode == 128 + signal.SIGTERM
     assert "stopped by SIGTERM; ended 1 ngspice run" in stderr
     assert not [pid for pid in children if ngspice_alive(pid)]
+
+
+def test_corner_reader_refuses_bad_runs():
+    print("\ncheck: a corner run with a missing value, an unsettled source or no end marker is refused")
+    good = ("phase 0\nvdsat_source = 0.2\nvsd_source = 0.3\nvdsat_cascode = 0.12\nvsg_cascode = 1.2\n"
+            "vbc_v = 0.3\nvbp_v = 0.5\ndone\n")
+    row = size.read_corner(good, "stub")
+    print(f"      compliance {row['compliance_v']:.3f} V from the stub, hand 1.8 - 0.3 - 0.12 = 1.380 V")
+    assert row["compliance_v"] == pytest.approx(1.38)
+    with pytest.raises(AllcalError, match="no value printed for vbc_v"):
+        size.read_corner(good.replace("vbc_v = 0.3\n", ""), "stub")
+    with pytest.raises(AllcalError, match="did not settle"):
+        size.read_corner(good.replace("vsd_source = 0.3", "vsd_source = 0.31"), "stub")
+    with pytest.raises(AllcalError, match="end marker"):
+        size.read_corner(good.replace("done\n", ""), "stub")
