@@ -6,7 +6,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from allcal import AllcalError, files, fit, netlist, spice
+from allcal import AllcalError, files, fit, netlist, size, spice
 from allcal.cells import EDGE, TAP_GAP, TAP_HEIGHT, label_ports, widest_source
 from allcal.devices import SD_LENGTH, columns, gate_pin, mos, tap_row, via1
 from allcal.geometry import Rect, snap
@@ -207,15 +207,11 @@ def bias_cell(canvas, name, params):
 
 # Design check
 
-VDD = 1.8
+VDD = fit.VDD
 CURRENTS = ("2.5u", "5u", "7.5u")
 OUTPUTS = (0.7, 1.1)
-CORNERS = (
-    ("tt_m40", "tt", -40), ("tt_27", "tt", 27), ("tt_125", "tt", 125),
-    ("ss_m40", "ss", -40), ("ss_27", "ss", 27), ("ss_125", "ss", 125),
-    ("ff_m40", "ff", -40), ("ff_27", "ff", 27), ("ff_125", "ff", 125),
-)
-SOURCE_MARGIN = 0.1
+CORNERS = tuple((size.corner_name(process, temp), process, temp) for process, temp in size.CORNERS)
+SOURCE_MARGIN = size.SOURCE_MARGIN
 START_TOLERANCE = 1e-3
 MAX_JOBS = 4
 

@@ -15,7 +15,7 @@ from allcal.cells import widest_source
 from allcal.kit import PDK_VARIANT
 from allcal.params import CascodeSize, SourceSize
 
-VDD = 1.8
+VDD = fit.VDD
 DEVICE = "pfet_01v8"
 
 # Margin of the source above its saturation voltage, as the bias holds it

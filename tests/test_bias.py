@@ -2,7 +2,6 @@
 
 import os
 import re
-import stat
 import subprocess
 import sys
 from pathlib import Path
@@ -14,6 +13,7 @@ from allcal import AllcalError, bias, cells, params
 from allcal.geometry import Canvas
 from allcal.kit import LABELS, LAYERS
 from test_cells import drawn_gates, recorded_gates
+from test_fit import fake_tools
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -243,14 +243,6 @@ def test_start_that_did_not_hold_fails():
 
 # Command line
 
-def fake_ngspice(folder, body):
-    folder.mkdir()
-    script = folder / "ngspice"
-    script.write_text("#!/bin/sh\n" + body)
-    script.chmod(script.stat().st_mode | stat.S_IEXEC)
-    return folder
-
-
 def test_missing_cells_fail(tmp_path):
     print("\ncheck: the check without built cells fails with one line naming the file")
     run = allcal("check", "bias", "--cells", str(tmp_path / "none"), "--work", str(tmp_path / "work"))
@@ -281,7 +273,7 @@ def sized_cells(tmp_path_factory):
 
 def test_failing_ngspice_fails_the_check(tmp_path, sized_cells):
     print("\ncheck: an ngspice that fails makes the check fail, never pass")
-    tools = fake_ngspice(tmp_path / "tools", "echo 'Error: no such model'\nexit 1\n")
+    tools = fake_tools(tmp_path / "tools", "echo 'Error: no such model'\nexit 1\n")
     run = allcal("check", "bias", "--cells", str(sized_cells), "--work", str(tmp_path / "work"),
                  env=dict(os.environ, PATH=f"{tools}:{os.environ['PATH']}"))
     print(f"      {run.stderr.strip()}")
@@ -291,7 +283,7 @@ def test_failing_ngspice_fails_the_check(tmp_path, sized_cells):
 
 def test_ngspice_without_results_fails_the_check(tmp_path, sized_cells):
     print("\ncheck: an ngspice that exits 0 and prints nothing makes the check fail")
-    tools = fake_ngspice(tmp_path / "tools", "echo done\nexit 0\n")
+    tools = fake_tools(tmp_path / "tools", "echo done\nexit 0\n")
     run = allcal("check", "bias", "--cells", str(sized_cells), "--work", str(tmp_path / "work"),
                  env=dict(os.environ, PATH=f"{tools}:{os.environ['PATH']}"))
     print(f"      {run.stderr.strip()}")
