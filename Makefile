@@ -6,7 +6,7 @@ PARAMS ?= params/dac4_cells.toml
 FIT = build/fit/fit.json
 UNIT = build/unit/unit.json
 
-.PHONY: all dac4 install cells fit unit sigma bias test check signoff build verify datasheet mc-long clean
+.PHONY: all dac4 install cells array fit unit sigma bias test check signoff build verify datasheet mc-long clean
 
 all: dac4
 
@@ -23,6 +23,11 @@ cells:
 	@for n in $(SWEEPS); do \
 	  $(PYTHON) -m allcal build cells --params tests/cases/sweep$${n}_params.toml --prefix sweep$$n --out build/cells || exit 1; \
 	done
+
+# Draw the source array of dac4 in the common-centroid scheme, and in row order for comparison
+array:
+	$(PYTHON) -m allcal build dac4 --unit $(UNIT) --params $(PARAMS) --scheme common-centroid --out build/dac4
+	$(PYTHON) -m allcal build dac4 --unit $(UNIT) --params $(PARAMS) --scheme row --out build/dac4
 
 # Fit the kit's pfet_01v8 mismatch
 fit:
@@ -45,15 +50,15 @@ test:
 	$(PYTHON) -m pytest -v -s tests
 
 # Sign off what is built, once
-signoff: cells
+signoff: cells array
 	$(SIGNOFF) run signoff/dac4.toml
 
 # Whole flow of today
-dac4: install fit unit sigma bias signoff
+dac4: install fit unit sigma bias array signoff
 
 # Tests, a build from source and the one sign-off run, each stage timed
 check:
-	@for stage in install test fit unit sigma bias signoff; do \
+	@for stage in install test fit unit sigma bias array signoff; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$stage || { echo "stage $$stage failed after $$(( $$(date +%s) - start )) s"; exit 1; }; \
 	  echo "stage $$stage: $$(( $$(date +%s) - start )) s wall"; \

@@ -56,13 +56,16 @@ def widest_source():
     return round(int(reach / 0.01) * 0.01, 2)
 
 
-def source_tile(canvas, name, w, l, dummy=False):
-    """Draw one source sub-device over its own n-tap row, as a tile that abuts on every side."""
+def source_tile(canvas, name, w, l, dummy=False, ports=True):
+    """Draw one source sub-device over its own n-tap row, as a tile that abuts on every side.
+
+    Without ports the tile is a primitive, whose device the placing cell takes over.
+    """
     if w > widest_source():
         raise AllcalError(f"[source] w_um / n_sub gives sub-devices of W={w:g} um, wider than {widest_source():g} um, "
                           f"so their far end lies beyond {R['latchup_distance']:g} um of the well tie (LU.3); "
                           f"raise n_sub")
-    tile = canvas.cell(name, ports=("VDD",) if dummy else ("D", "VBP", "VDD"))
+    tile = canvas.cell(name, ports=(("VDD",) if dummy else ("D", "VBP", "VDD")) if ports else ())
     nets = {"d": "D", "g": "VBP", "s": "VDD", "b": "VDD"}
     if dummy:
         nets = {"d": "VDD", "g": "VDD", "s": "VDD", "b": "VDD"}
@@ -89,6 +92,8 @@ def source_tile(canvas, name, w, l, dummy=False):
     outline = canvas.fit_outline(tile, EDGE)
     canvas.box(tile, "nwell", outline)
     tile.add_pin("VDD", "met1", canvas.box(tile, "met1", Rect(outline.x0, strap.y0, outline.x1, strap.y1)))
+    if not ports:
+        tile.add_pin("VDD", "met1", source)
     label_ports(canvas, tile)
     return tile.finish(outline)
 

@@ -107,10 +107,46 @@ def check_bias(args):
     return stoppable(lambda: bias.check(args.cells, args.prefix, args.work, args.jobs, echo=echo))
 
 
+def build_dac4(args):
+    from allcal import array, placement
+
+    start = time.monotonic()
+    unit = args.unit or "unit.json"
+    out = args.out or "build/dac4"
+    print(f"allcal: reading {unit} and {args.params}", flush=True)
+    plan, drawn, written = array.build(unit, args.scheme, out, args.params, report=echo)
+    centre_x, centre_y = plan.centre()
+    outline = drawn.outline
+    print(f"allcal: grid {plan.rows} rows x {plan.cols} columns with the dummy ring, "
+          f"tile pitch {plan.pitch_x:g} x {plan.pitch_y:g} um", flush=True)
+    print(f"allcal: {array.ARRAY_NAMES[args.scheme]} is {outline.width:.2f} x {outline.height:.2f} um, "
+          f"{outline.width * outline.height:.1f} um2", flush=True)
+    print("allcal: cell centroids from the array centre (um):", flush=True)
+    for cell in array.CELLS:
+        # Round before printing, so that a centroid a rounding error below the centre shows as +0.000
+        dx, dy = (round(value, 3) + 0.0 for value in (plan.centroid(cell)[0] - centre_x, plan.centroid(cell)[1] - centre_y))
+        print(f"allcal:   {cell:<6} x {dx:+8.3f}  y {dy:+8.3f}", flush=True)
+    print(f"allcal: end-point INL over u0 to u14 under a gradient worth 1 at the inner grid's edge: "
+          f"linear {placement.gradient_inl(plan, 'linear'):.4f}, quadratic {placement.gradient_inl(plan, 'quadratic'):.4f}",
+          flush=True)
+    for kind in ("table", "gds", "spice"):
+        print(f"allcal: wrote {written[kind]}", flush=True)
+    print("allcal: not built yet: the switch row, the bias, the MIM capacitor, the router and the top cell dac4, "
+          "so only the source array is written", flush=True)
+    print(f"allcal: array built in {time.monotonic() - start:.1f} s", flush=True)
+    return 0
+
+
 def build(args):
     if args.target == "cells":
+        if args.scheme:
+            raise AllcalError("--scheme belongs to allcal build dac4")
+        args.out = args.out or "build/cells"
         return build_cells(args)
-    raise AllcalError(f"build {args.target} is not built yet; today only 'allcal build cells' works")
+    if args.prefix != "dac4":
+        raise AllcalError("--prefix belongs to allcal build cells; the arrays are named dac4_array and dac4_array_row")
+    args.scheme = args.scheme or "common-centroid"
+    return build_dac4(args)
 
 
 def parser():
@@ -121,8 +157,11 @@ def parser():
     builder = commands.add_parser("build", help="draw cells and write their netlists")
     builder.add_argument("target", choices=["cells", "dac4"], help="what to build")
     builder.add_argument("--params", default="params/dac4_cells.toml", help="cell size file (TOML)")
-    builder.add_argument("--unit", default=None, help="unit file from allcal size unit, for the source and cascode")
-    builder.add_argument("--out", default="build/cells", help="output folder")
+    builder.add_argument("--unit", default=None,
+                         help="unit file from allcal size unit, for the source and cascode (dac4: default unit.json)")
+    builder.add_argument("--scheme", default=None, choices=["common-centroid", "row"],
+                         help="placement of the source array (dac4 only, default common-centroid)")
+    builder.add_argument("--out", default=None, help="output folder (default build/cells or build/dac4)")
     builder.add_argument("--prefix", default="dac4", help="first part of every cell name")
     builder.set_defaults(run=build)
 

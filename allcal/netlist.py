@@ -43,9 +43,9 @@ def subcircuits(cells):
     return list(ordered.values())
 
 
-def render_cells(cells, source):
+def render_cells(cells, source, command="allcal build cells"):
     """Render one deck that holds every subcircuit of the cells, from their device records."""
-    return render("dac4_cells.spice.j2", source=Path(source).as_posix(), cells=subcircuits(cells))
+    return render("dac4_cells.spice.j2", source=Path(source).as_posix(), cells=subcircuits(cells), command=command)
 
 
 def split_subckts(text):

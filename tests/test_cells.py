@@ -135,7 +135,7 @@ def test_signoff_lists_every_sweep_cell():
             assert f"{size_set}_{kind}" in listed
     for kind in cells.KINDS:
         assert f"dac4_{kind}" in listed
-    joined = {entry["name"]: entry["joined"] for entry in config.get("cell", [])}
+    joined = {entry["name"]: entry["joined"] for entry in config.get("cell", []) if "joined" in entry}
     for name in listed:
         if name.endswith("_2x2"):
             assert name in joined, f"{name} needs its joined supplies"

@@ -1,0 +1,118 @@
+"""Source devices read back from a drawn array."""
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as kdb
+
+from allcal import AllcalError
+from allcal.kit import LABELS, LAYERS
+
+# Conductors from diffusion up to met3, in the order that their cuts join them
+STACK = [("sd", "licon"), ("poly", "licon"), ("ntap", "licon"), ("licon", "li"), ("li", "mcon"), ("mcon", "met1"),
+         ("met1", "via"), ("via", "met2"), ("met2", "via2"), ("via2", "met3"), ("ntap", "nwell")]
+
+
+@dataclass(frozen=True)
+class Found:
+    """One pfet as the layout shows it: centre in um from the cell origin, size and nets."""
+    x: float
+    y: float
+    w: float
+    l: float
+    drain: str
+    gate: str
+    source: str
+
+
+def source_devices(gds, cell):
+    """Extract every pfet of a cell with klayout.db and name its nets from the port labels.
+
+    The extractor does not tell source from drain, so the terminal on VDD is taken as the
+    source. A device with both on VDD (a dummy) reports VDD for both.
+    """
+    return extract(gds, cell)[0]
+
+
+def extract(gds, cell, measured=("met2", "met3"), clip=None):
+    """Return the pfets of a cell and the metal area in um2 of each labelled net on the measured layers.
+
+    clip, a (x0, y0, x1, y1) box in um, limits the areas to the metal inside it.
+    """
+    path = Path(gds)
+    if not path.is_file():
+        raise AllcalError(f"{path}: no such layout")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise AllcalError(f"{path}: not a readable GDS ({str(error).splitlines()[0]})") from None
+    if not layout.has_cell(cell):
+        raise AllcalError(f"{path}: no cell {cell}")
+    top = layout.cell(cell)
+    extraction = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
+
+    def drawn(name):
+        return extraction.make_layer(layout.layer(*LAYERS[name]), name)
+
+    layers = {name: drawn(name) for name in ("nwell", "diff", "tap", "poly", "licon", "psdm", "nsdm", "li", "mcon",
+                                             "met1", "via", "met2", "via2", "met3")}
+    labels = {name: extraction.make_text_layer(layout.layer(*LABELS[name]), f"{name}_label")
+              for name in ("met1", "met2", "met3")}
+
+    # P-type gates and their source and drain areas inside the well
+    pdiff = layers["diff"] & layers["psdm"] & layers["nwell"]
+    gate = pdiff & layers["poly"]
+    layers["sd"] = pdiff - layers["poly"]
+    layers["ntap"] = layers["tap"] & layers["nsdm"]
+    for name in ("sd", "ntap"):
+        extraction.register(layers[name], name)
+    extraction.extract_devices(kdb.DeviceExtractorMOS4Transistor("pfet"),
+                               {"SD": layers["sd"], "G": gate, "P": layers["poly"], "W": layers["nwell"]})
+
+    # Connect the stack and the labels
+    for name in layers:
+        if name not in ("diff", "tap", "psdm", "nsdm"):
+            extraction.connect(layers[name])
+    for lower, upper in STACK:
+        extraction.connect(layers[lower], layers[upper])
+    for name, text in labels.items():
+        extraction.connect(layers[name], text)
+    extraction.extract_netlist()
+    netlist = extraction.netlist()
+    circuit = netlist.circuit_by_name(cell)
+    if circuit is None:
+        raise AllcalError(f"{path}: the extraction of {cell} holds no circuit")
+
+    # Metal of each labelled net, through every level of the hierarchy
+    areas = {}
+    scale = layout.dbu ** 2
+    window = kdb.Region(kdb.DBox(*clip).to_itype(layout.dbu)) if clip else None
+    for net in circuit.each_net():
+        if net.name:
+            areas[net.name] = {}
+            for name in measured:
+                shapes = extraction.shapes_of_net(net, layers[name], True)
+                areas[net.name][name] = (shapes & window if window else shapes).area() * scale
+    netlist.flatten()
+
+    circuit = netlist.circuit_by_name(cell)
+    if circuit is None:
+        raise AllcalError(f"{path}: the extraction of {cell} holds no circuit")
+    found = []
+    for device in circuit.each_device():
+        nets = [device.net_for_terminal(terminal) for terminal in ("S", "G", "D")]
+        names = [net.name or net.expanded_name() if net else "" for net in nets]
+        first, gate_net, second = names
+        source, drain = (first, second) if first == "VDD" or second != "VDD" else (second, first)
+        place = device.trans.disp
+        found.append(Found(place.x, place.y, device.parameter("W"), device.parameter("L"), drain, gate_net, source))
+    if not found:
+        raise AllcalError(f"{path}: no pfet found in {cell}")
+    return found, areas
+
+
+def tile_of(found, pitch_x, pitch_y):
+    """Return the (row, col) of the tile that holds a device centre, with the array origin at (0, 0)."""
+    return math.floor(found.y / pitch_y), math.floor(found.x / pitch_x)

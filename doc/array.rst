@@ -1,0 +1,77 @@
+Source array
+============
+
+dac4_array holds the source transistors of all 17 cells of dac4 (the units u0 to u14, the spare and the reference branch ref), each split into N sub-devices. Every sub-device is one source tile, and the tiles stand edge to edge on the grid of the placement table, placed by translation only. A full ring of dummy tiles surrounds them, and one n-tap guard ring with a continuous met1 loop on VDD surrounds the whole source well. The cell is drawn from the table alone, so the table is the single statement of where each sub-device sits. The placement rule itself is described in the Source array placement page.
+
+To build the array from the sized unit, run::
+
+    allcal build dac4 --unit build/unit/unit.json --scheme common-centroid
+
+The command writes build/dac4/placement.csv, build/dac4/dac4_array.gds and build/dac4/dac4_array.spice, and prints the grid, the tile pitch, the outline area, each cell's centroid and the gradient INL of the table. With ``--scheme row`` it writes placement_row.csv, dac4_array_row.gds and dac4_array_row.spice beside them, for comparison. ``make array`` runs both. The switch row, the bias, the MIM capacitor, the router and the top cell dac4 are not built yet, and the command says so. A unit file that is missing, not JSON, or gives an odd N stops the command with one line that names the file, and the files already in the output folder are left as they were.
+
+To look at the array, run::
+
+    klayout build/dac4/dac4_array.gds
+
+Tile and tracks
+---------------
+
+The array tile is the source tile of the central cells (one pfet_01v8 over its own n-tap row, with the n-well to every edge) with the same metal added over every tile, dummies included:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 50
+
+   * - Track
+     - Layer
+     - Use
+   * - VDD
+     - met2, 0.6 um
+     - mesh strap down each column, with via1 to the tile's met1 strap and source column and two via2 to the met3 strap
+   * - VBP
+     - met2, 0.28 um
+     - gate line down each column, with one via1 to the gate pad of every source tile (none on a dummy)
+   * - D_u0 to D_ref
+     - met2, 0.28 um
+     - 17 drain tracks, one for each cell, at 0.5 um pitch
+   * - drain jog
+     - met1, 0.32 um
+     - leaves the drain column at the middle of the device and passes under all 17 drain tracks
+   * - VDD strap
+     - met3, 1.6 um
+     - mesh strap along each row, edge to edge
+
+Every tile's drain leaves at the same point. The array drops one via1 where the jog meets the track of the tile's cell, so the only difference between two tiles is the place of that via. Below the guard ring, each cell's track in every column meets the cell's own met3 collector, and the track of one column runs on to the bottom edge as the cell's pin (D_u0 to D_u14, D_spare, D_ref). Each drain bus therefore has one connection to the outside, which the next step joins to the cell's cascode. Over the tiles, every drain bus carries the same metal (231.12 um2 of met2 and no met3 at N = 4). Below the ring the buses differ only in how far their tracks run down to their collector.
+
+The VBP tracks rise through the top of the guard ring to one met3 line, which leaves the array as a met2 pin at the top edge. Only gates hang on VBP, so the line carries no DC current.
+
+VDD mesh
+--------
+
+VDD reaches the sources through met1 and met3 straps along every row and a met2 strap down every column. A 4 um met3 bar above the array carries VDD from the VDD pin at its middle to two 4 um met3 feeds at the left and right, which join every row's met3 strap. The met1 straps of the rows also join the guard ring on both sides, and the met2 straps join its top and bottom.
+
+The supply drop is measured on the netlist that ``signoff extract`` writes for dac4_array. allcal.mesh runs an operating point at tt and 27 C with VDD at 1.8 V, every drain 0.4 V below VDD and VBP 1.2599 V below VDD (the unit's tt 27 C gate drive), and prints the drop from the VDD port to the source of every active sub-device. The network is linear, so each drop is scaled to 85 uA (all 17 cells on). The worst drop across the mesh is taken as the worst source drop less the least, because every tile has the same path from its straps to its source, and that part drops out of every difference between cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20
+
+   * - Figure at 85 uA
+     - Value
+   * - drop from the VDD port to a source, least to worst
+     - 275.13 to 284.26 uV
+   * - worst drop across the mesh
+     - 9.13 uV (a tile of u9)
+   * - hand estimate of the same
+     - 17.41 uV
+
+These figures come from ``test_mesh_drop_of_the_extracted_array`` in tests/test_array.py. At about 0.8 % of unit current per mV, 9 uV moves a unit current by under 0.01 %, and the common-centroid placement cancels its linear part.
+
+The hand estimate takes each row's share of 85 uA down the two side feeds, in parallel with the met2 strap of every column, and along the bottom row from both ends to its middle (see ``hand_mesh_drop`` in tests/test_array.py). The extracted figure is 0.52 of it, just inside the factor of 2 that the test allows. A run made while designing the mesh, and not kept as a test, turned on only u0 (bottom row) and then only ref (top row) of the extracted row array. The difference of the two drops gave 0.20 Ohm between the top and bottom rows, where the drawn met3 feeds and met2 straps give 0.39 Ohm by hand. That extracted netlist holds only four VDD resistors below 0.2 Ohm among 49,177, so the wide straps appear to be reduced to a few lumped elements. Treat the extracted mesh drop as about half the drawn one.
+
+Nearly all of the common 275 uV lies between each source column and the device in the extraction, which puts a 401 Ohm resistor (the li source column, 31 squares at 12.8 Ohm) between the device's source terminal and the metal. It is the same for every tile, including the reference branch, so it does not move the mirror ratio.
+
+Sign-off
+--------
+
+dac4_array and dac4_array_row are listed in signoff/dac4.toml with parasitics = "rc" and are judged by drc, lvs and pex in ``signoff run signoff/dac4.toml``. ``test_layout_agrees_with_table`` in tests/test_array.py reads every pfet back from each GDS with klayout.db, finds its tile from its position and its cell from the drain bus that it sits on, and checks both against the table for both schemes.

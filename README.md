@@ -12,6 +12,8 @@ Today Allcal fits the kit's mismatch, sizes the unit cell from that fit, checks 
 | dac4_unit | a block of the unit's source tiles beside one switch tile, wired into a complete unit cell |
 | dac4_bias | the wide-swing bias that sets the cascode gate line VBC from VBP, sized from the unit |
 | dac4_src_2x2, dac4_dummy_2x2, dac4_mix_2x2, dac4_sw_2x2 | each tile placed 2 by 2 at its outline pitch (mix puts sources and dummies side by side), so that sign-off judges abutment |
+| dac4_array | the source tiles of all 17 cells in the common-centroid placement, with a ring of dummies, the n-tap guard ring, the drain buses and the VDD mesh |
+| dac4_array_row | the same array in row order, for comparison |
 
 The source and cascode sizes come from `allcal size unit` (build/unit/unit.json), and the switch and driver sizes from params/dac4_cells.toml. Widths are rounded to a multiple of N times 10 nm and lengths to 10 nm before a device is split, so every edge stays on the 5 nm grid.
 
@@ -28,9 +30,9 @@ Allcal needs the `signoff` command, and it is the project's only sign-off. A des
 
 ## The two commands
 
-`make dac4` installs what is missing, fits the kit's mismatch (build/fit/fit.json), sizes the unit (build/unit/unit.json), checks its sigma, draws the central cells at those sizes, checks the bias cell's operating point (`make bias`) and runs `signoff run signoff/dac4.toml` once. No size is typed on the way.
+`make dac4` installs what is missing, fits the kit's mismatch (build/fit/fit.json), sizes the unit (build/unit/unit.json), checks its sigma, draws the central cells at those sizes, checks the bias cell's operating point (`make bias`), draws the source array in both placement schemes (`make array`) and runs `signoff run signoff/dac4.toml` once. No size is typed on the way.
 
-`make check` installs what is missing, runs the tests, then runs the fit, the sizing and the sigma check, builds the cells from source and checks the bias, and runs the same sign-off once. This is what CI runs, through `.ci/run`, which also installs the Debian packages that it needs, prints the wall time of each stage and prints the pending list.
+`make check` installs what is missing, runs the tests, then runs the fit, the sizing and the sigma check, builds the cells from source and checks the bias, draws the source array, and runs the same sign-off once. This is what CI runs, through `.ci/run`, which also installs the Debian packages that it needs, prints the wall time of each stage and prints the pending list.
 
 ## Fitting the kit's mismatch
 
@@ -129,6 +131,16 @@ To check the operating point of dac4_bias on the schematic at the nine corners, 
 
 It steps Iref over 2.5, 5 and 7.5 uA, holds IOUTP at 0.7 and 1.1 V, and fails unless the unit source stays at least 0.1 V above its saturation voltage, the mirror nfet and the cascode stay saturated, and starts from VBC at VDD and at VSS reach the same point within 1 mV. The Bias cell page of the user guide describes the circuit, the check and its figures.
 
+## Building the source array
+
+To draw the source array of dac4 from the sized unit, run:
+
+    allcal build dac4 --unit build/unit/unit.json --scheme common-centroid
+
+It plans the placement table from N of the unit file and the pitch of the source tile, draws dac4_array from the table and writes build/dac4/placement.csv, dac4_array.gds and dac4_array.spice as one set. It prints the grid, the tile pitch, the outline area, each cell's centroid from the array centre and the gradient INL of the table. `--scheme row` writes placement_row.csv and dac4_array_row in the same folder (`--out`, build/dac4). The switch row, bias, MIM capacitor, router and top cell are not built yet, and the command says so. A unit file that is missing, is not JSON or has an odd N, and a source too short to carry the 17 drain tracks over its tile, stop the command with one line, and the output folder is left as it was.
+
+At the sized unit (N = 4) the grid is 14 rows by 8 columns with the dummy ring, the tile pitch is 9.61 by 7.37 um and the array is 87.80 by 123.34 um (10829.3 um2), from `make array` on the tree of commit COMMIT. The Source array placement page gives the placement rule, and the Source array page gives the tracks, the guard ring, the VDD mesh and its measured drop.
+
 ## Where results land
 
 | path | contents |
@@ -137,6 +149,7 @@ It steps Iref over 2.5, 5 and 7.5 uA, holds IOUTP at 0.7 and 1.1 V, and fails un
 | build/unit/ | unit.json from `make unit`, and the corner runs under runs/ |
 | build/sigma/ | the Monte Carlo run of `make sigma` |
 | build/cells/ | CELL.gds and CELL.spice of every central cell, and of the size-sweep cells |
+| build/dac4/ | placement.csv, dac4_array.gds and dac4_array.spice, and the row scheme's placement_row.csv and dac4_array_row |
 | build/check_bias/ | one ngspice run folder for each corner of `allcal check bias` |
 | build/signoff/dac4/ | the sign-off report (report.json), the extracted netlists and each tool's log |
 | spec/ | table.md and values.csv, written by `signoff` after each run |
@@ -145,7 +158,7 @@ Nothing under build/ is committed.
 
 ## Sign-off setup
 
-signoff/dac4.toml lists the central cells, the bias cell and the 2x2 arrays with parasitics = "rc", so wire resistance is extracted on every cell, and the rout bench (benches/rout.sp). It also lists the unit and the src, mix and sw arrays of three more size sets, drawn by `make cells` from tests/cases/sweep1_params.toml to sweep3_params.toml with the prefixes sweep1 to sweep3:
+signoff/dac4.toml lists the central cells, the bias cell, the 2x2 arrays and the source array in both schemes with parasitics = "rc", so wire resistance is extracted on every cell, and the rout bench (benches/rout.sp). It also lists the unit and the src, mix and sw arrays of three more size sets, drawn by `make cells` from tests/cases/sweep1_params.toml to sweep3_params.toml with the prefixes sweep1 to sweep3:
 
 | size set | source | cascode |
 |---|---|---|
@@ -168,7 +181,7 @@ The following commands and parts of the plan are not built yet. Each stands as a
 
 | command or part | state |
 |---|---|
-| `allcal build dac4` | not built yet (array, both placement schemes, router, guard ring around the array, MIM capacitor) |
+| `allcal build dac4` | builds the source array only; the switch row, the bias, the MIM capacitor, the router and the top cell dac4 are not built yet |
 | `allcal verify dac4`, `allcal check placement` and `allcal check guard-ring` | not built yet |
 | `allcal views dac4` | not built yet |
 | benches unit, static, fstrack, settle, supply, substrate and mc-long | not built yet |
@@ -187,5 +200,7 @@ These commands exit with a message that says so, and so do the make targets buil
 - The fit tests run fit-mismatch three times on the kit (twice with seed 7, once with seed 8) and check the fitted A_VT against the kit's own constant, the repeatability of fit.json, the unit size taken from the parameter file, the fit arithmetic on synthetic samples, and every refused input. They also stop a running fit with SIGTERM and with SIGINT and require that no ngspice run is left, and start two fits on one work folder and require that the second is refused.
 
 - The sizing tests check the source size of a stub fit (tests/cases/stub_fit.json) against a hand calculation written out in the test, the rounding at N of 2 to 8, the Pelgrom equation with a current-factor term, every refused fit file and option, and that a refused run leaves unit.json as it was. They run a small fit, the sizing and `allcal check sigma` on the kit, and compare the predicted Rout and compliance with one ngspice run of the drawn dac4_unit at tt and 27 C (within 20 % and 30 mV). The sigma verdict is checked just inside and just outside 25 % in both directions.
+- The placement tests check both tables at several N (every centroid on the array centre within a tenth of the pitch, N tiles per cell, the dummy ring, fills in point-symmetric pairs, row order), the CSV reader on every kind of bad table, and the gradient INL against a hand calculation with the two pitches in both orders.
+- The array tests build both schemes from tests/cases/dac4_unit.json, read every pfet back from each GDS with klayout.db and check its tile and its cell (from the drain bus it sits on) against the table, and check that every drain bus carries the same metal over the tiles. A missing, garbled, odd-N or too-short unit file must stop the build and leave the output folder as it was. The supply-drop measurement is checked against a hand calculation on tests/cases/mesh_case.spice, and the worst drop across the mesh of the extracted dac4_array (from `signoff extract`) against a hand estimate within a factor of 2.
 
 Inputs written for the tests are in tests/cases/.
