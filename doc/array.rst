@@ -65,7 +65,7 @@ The supply drop is measured on the netlist that ``signoff extract`` writes for d
    * - hand estimate of the same
      - 17.41 uV
 
-These figures come from ``test_mesh_drop_of_the_extracted_array`` in tests/test_array.py. At about 0.8 % of unit current per mV, 9 uV moves a unit current by under 0.01 %, and the common-centroid placement cancels its linear part.
+These figures were printed by ``test_mesh_drop_of_the_extracted_array`` in tests/test_array.py on the tree of commit 128d520. At about 0.8 % of unit current per mV, 9 uV moves a unit current by under 0.01 %, and the common-centroid placement cancels its linear part.
 
 The hand estimate takes each row's share of 85 uA down the two side feeds, in parallel with the met2 strap of every column, and along the bottom row from both ends to its middle (see ``hand_mesh_drop`` in tests/test_array.py). The extracted figure is 0.52 of it, just inside the factor of 2 that the test allows. A run made while designing the mesh, and not kept as a test, turned on only u0 (bottom row) and then only ref (top row) of the extracted row array. The difference of the two drops gave 0.20 Ohm between the top and bottom rows, where the drawn met3 feeds and met2 straps give 0.39 Ohm by hand. That extracted netlist holds only four VDD resistors below 0.2 Ohm among 49,177, so the wide straps appear to be reduced to a few lumped elements. Treat the extracted mesh drop as about half the drawn one.
 

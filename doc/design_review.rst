@@ -101,7 +101,7 @@ This section holds the findings of the second design review, which took the land
      - The tiles did not abut. The kit's DRC deck found nwell.2a errors in a 3x3 array of dac4_src (the well stopped 0.36 um short of the edge), poly.2 errors in a 2x2 array of dac4_unit and a psdm.1 error between two dac4_sw side by side. Every channel also sat 0.18 um from a well edge, so its threshold depended on its neighbour.
      - serious
      - Each tile carries its n-well to every edge and keeps poly, diffusion, implants and unjoined metal half a spacing inside, from an outline fitted to the drawn layers. The switch tile stacks the driver under the switch pair and the cascode, so that the VDD and VDDD wells both run to the side edges. Tiles are placed by translation only. dac4_unit is redrawn as a block of source tiles beside the switch tile, 352.65 um2 against 483.17 um2 (dac4_unit.area_um2 in ``signoff run signoff/dac4.toml``).
-     - dac4_src_2x2, dac4_dummy_2x2, dac4_mix_2x2 and dac4_sw_2x2, and the same arrays at the three sweep sizes, are drawn by the generators and judged by drc and lvs in ``signoff run``, with each signal port of each tile on its own net. ``test_arrays_keep_the_tile_pitch`` in tests/test_cells.py checks that each array is exactly twice its tile. dac4_array and dac4_array_row, 112 source and dummy tiles at 9.61 x 7.37 um placed by translation from the placement table inside one n-tap guard ring, pass drc, lvs and pex in ``signoff run`` on the tree of commit COMMIT. dac4 itself is not built yet (pending row ``allcal:command:build-dac4``).
+     - dac4_src_2x2, dac4_dummy_2x2, dac4_mix_2x2 and dac4_sw_2x2, and the same arrays at the three sweep sizes, are drawn by the generators and judged by drc and lvs in ``signoff run``, with each signal port of each tile on its own net. ``test_arrays_keep_the_tile_pitch`` in tests/test_cells.py checks that each array is exactly twice its tile. dac4_array and dac4_array_row, 112 source and dummy tiles at 9.61 x 7.37 um placed by translation from the placement table inside one n-tap guard ring, pass drc, lvs and pex in ``signoff run`` on the tree of commit 128d520. dac4 itself is not built yet (pending row ``allcal:command:build-dac4``).
    * - C2
      - The bench's plain bias diode left the source 58 to 106 mV above saturation over nine corners and 2.5 to 7.5 uA, and a smaller diode pulled VBC to 0.05 V at ss and -40 C.
      - serious
@@ -116,7 +116,7 @@ This section holds the findings of the second design review, which took the land
      - The drain and supply wiring would not carry into a common-centroid array: no channel for drain buses, and VDD reached the sources through one thin strap fed from one end.
      - serious
      - Reserved tracks over every tile, dummies included: 17 met2 drain tracks, a met2 VBP track and a met2 VDD strap down each column, a met3 VDD strap along each row, and one met1 drain jog under the drain tracks. The drain leaves each tile at the same point, one via1 joins it to its cell's track, and each cell's bus leaves the array as one pin. VDD is fed from both sides of the array through the met3 feeds of a bar above it (the Source array page of the user guide).
-     - ``test_layout_agrees_with_table`` in tests/test_array.py reads every pfet of both arrays back from the GDS and finds its cell from the drain bus it sits on, and checks that every drain bus carries the same metal over the tiles (231.12 um2 of met2). ``test_mesh_drop_of_the_extracted_array`` measures the worst drop across the VDD mesh of the extracted dac4_array at 85 uA, 9.13 uV, against a hand estimate of 17.41 uV. dac4_array passes drc, lvs and pex in ``signoff run`` on the tree of commit COMMIT. The static and unit rows on the extracted dac4 are not built yet (pending rows ``allcal:bench:static`` and ``allcal:bench:unit``).
+     - ``test_layout_agrees_with_table`` in tests/test_array.py reads every pfet of both arrays back from the GDS and finds its cell from the drain bus it sits on, and checks that every drain bus carries the same metal over the tiles (231.12 um2 of met2). ``test_mesh_drop_of_the_extracted_array`` measures the worst drop across the VDD mesh of the extracted dac4_array at 85 uA, 9.13 uV, against a hand estimate of 17.41 uV. dac4_array passes drc, lvs and pex in ``signoff run`` on the tree of commit 128d520. The static and unit rows on the extracted dac4 are not built yet (pending rows ``allcal:bench:static`` and ``allcal:bench:unit``).
    * - S1
      - The switch tile placed its vias at fixed offsets, so a cascode under 4 um of width put via1 cuts on met1 with nothing below, while ``allcal build cells`` exited 0 and the tests passed.
      - serious

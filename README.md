@@ -139,7 +139,7 @@ To draw the source array of dac4 from the sized unit, run:
 
 It plans the placement table from N of the unit file and the pitch of the source tile, draws dac4_array from the table and writes build/dac4/placement.csv, dac4_array.gds and dac4_array.spice as one set. It prints the grid, the tile pitch, the outline area, each cell's centroid from the array centre and the gradient INL of the table. `--scheme row` writes placement_row.csv and dac4_array_row in the same folder (`--out`, build/dac4). The switch row, bias, MIM capacitor, router and top cell are not built yet, and the command says so. A unit file that is missing, is not JSON or has an odd N, and a source too short to carry the 17 drain tracks over its tile, stop the command with one line, and the output folder is left as it was.
 
-At the sized unit (N = 4) the grid is 14 rows by 8 columns with the dummy ring, the tile pitch is 9.61 by 7.37 um and the array is 87.80 by 123.34 um (10829.3 um2), from `make array` on the tree of commit COMMIT. The Source array placement page gives the placement rule, and the Source array page gives the tracks, the guard ring, the VDD mesh and its measured drop.
+At the sized unit (N = 4) the grid is 14 rows by 8 columns with the dummy ring, the tile pitch is 9.61 by 7.37 um and the array is 87.80 by 123.34 um (10829.3 um2), from `make array` on the tree of commit 128d520. The Source array placement page gives the placement rule, and the Source array page gives the tracks, the guard ring, the VDD mesh and its measured drop.
 
 ## Where results land
 
