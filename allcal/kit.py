@@ -103,10 +103,29 @@ RULES = {
     "m3_space": 0.3,
     "m3_area": 0.24,
 
-    # Via3
+    # Via3 and met4
     "via3_size": 0.2,
+    "via3_space": 0.2,
     "m3_via3_enclosure": 0.06,
     "m3_via3_enclosure_one": 0.09,
+    "m4_via3_enclosure": 0.065,
+    "m4_width": 0.3,
+    "m4_space": 0.3,
+    "m4_area": 0.24,
+
+    # MIM capacitor between met3 and capm
+    "capm_width": 1.0,
+    "capm_space": 0.84,
+    "m3_capm_enclosure": 0.14,
+    "capm_via3_enclosure": 0.14,
+    "capm_via3_space": 0.14,
+    "capm_via2_contact_space": 0.10,
+    "capm_m3_space": 1.34,
+    "bottom_plate_space": 1.2,
+    "mim_w_min": 2.0,
+    "mim_w_max": 30.0,
+    "mim_l_min": 2.0,
+    "mim_l_max": 30.0,
 
     # Wells, implants and taps
     "nwell_width": 0.84,
@@ -127,9 +146,15 @@ RULES = {
 # message but measures met2, so met3 takes the m3.4 enclosure on every edge.
 RULES["m3_via2_enclosure_one"] = RULES["m3_via2_enclosure"]
 
+# Derive the via2 cut spacing to capm from capm.8
+# Magic measures capm.8 to its via2 contact, which is the cut grown by via2.4 on every side.
+# The KLayout deck has no capm.8 check.
+RULES["capm_via2_space"] = round(RULES["capm_via2_contact_space"] + RULES["m2_via2_enclosure"], 3)
+
 # Source of every rule value, checked by tests/test_kit.py:
 #   ("klayout", NAME, ...)  outputs of the KLayout deck sky130A_mr.drc
 #   ("magic", TEXT, ...)    rule texts of Magic's sky130A.tech, the value at {nm}, {nm2} or {um}
+#   ("pcell", DEVICE, KEY)  defaults of a device generator in Magic's sky130A.tcl
 #   ("derived", KEY, ...)   computed above from the keys named
 SOURCES = {
     "diff_width": ("klayout", "difftap.1_a"),
@@ -231,6 +256,32 @@ SOURCES = {
     "via3_size": ("klayout", "via3.1_a", "via3.1_b"),
     "m3_via3_enclosure": ("klayout", "via3.4"),
     "m3_via3_enclosure_one": ("klayout", "via3.5"),
+    "via3_space": ("klayout", "via3.2"),
+    "m4_via3_enclosure": ("klayout", "m4.3"),
+    "m4_width": ("klayout", "m4.1"),
+    "m4_space": ("klayout", "m4.2"),
+    "m4_area": ("klayout", "m4.4a"),
+
+    "capm_width": ("klayout", "capm.1"),
+    "capm_space": ("klayout", "capm.2a"),
+    "m3_capm_enclosure": ("klayout", "capm.3"),
+    "capm_via3_enclosure": ("klayout", "capm.4"),
+    "capm_via3_space": ("klayout", "capm.5"),
+    "capm_via2_contact_space": (
+        "magic",
+        'spacing via2 *mimcap {nm} touching_illegal "MiM cap spacing to via2 < %d (capm.8 - via2.4)"',
+    ),
+    "capm_via2_space": ("derived", "capm_via2_contact_space", "m2_via2_enclosure"),
+    # The KLayout deck's capm.11 asks 0.5 um; Magic asks the bottom plate spacing plus capm.3
+    "capm_m3_space": (
+        "magic",
+        'spacing *metal3 *mimcap {nm} surround_ok "MiM cap spacing to unrelated metal3 < %d (capm.11)"',
+    ),
+    "bottom_plate_space": ("klayout", "capm.2b", "capm.2b_a"),
+    "mim_w_min": ("pcell", "sky130_fd_pr__cap_mim_m3_1", "wmin"),
+    "mim_w_max": ("pcell", "sky130_fd_pr__cap_mim_m3_1", "wmax"),
+    "mim_l_min": ("pcell", "sky130_fd_pr__cap_mim_m3_1", "lmin"),
+    "mim_l_max": ("pcell", "sky130_fd_pr__cap_mim_m3_1", "lmax"),
 
     "nwell_width": ("klayout", "nwell.1"),
     "nwell_space": ("klayout", "nwell.2a"),
@@ -275,6 +326,13 @@ DEVICES = {
                   "w_min": 0.42, "w_max": 100.0, "l_min": 0.15, "l_max": 100.0},
     "nfet_01v8": {"model": "sky130_fd_pr__nfet_01v8", "well": None, "implant": "nsdm",
                   "w_min": 0.42, "w_max": 100.0, "l_min": 0.15, "l_max": 100.0},
+}
+
+# Capacitors that the generators accept, with the kit's size range of one device in um
+CAPACITORS = {
+    "cap_mim_m3_1": {"model": "sky130_fd_pr__cap_mim_m3_1",
+                     "w_min": RULES["mim_w_min"], "w_max": RULES["mim_w_max"],
+                     "l_min": RULES["mim_l_min"], "l_max": RULES["mim_l_max"]},
 }
 
 GRID = 0.005

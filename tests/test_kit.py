@@ -11,6 +11,7 @@ from allcal.kit import GRID, ROUTING, RULES, SOURCES
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 KLAYOUT_DECK = PDK / "libs.tech/klayout/drc/sky130A_mr.drc"
 MAGIC_TECH = PDK / "libs.tech/magic/sky130A.tech"
+MAGIC_PCELLS = PDK / "libs.tech/magic/sky130A.tcl"
 
 NUMBER = r"([0-9]*\.?[0-9]+)"
 
@@ -39,6 +40,11 @@ def klayout_deck():
 @pytest.fixture(scope="module")
 def magic_tech():
     return read_deck(MAGIC_TECH)
+
+
+@pytest.fixture(scope="module")
+def magic_pcells():
+    return read_deck(MAGIC_PCELLS)
 
 
 def klayout_value(deck, rule):
@@ -88,7 +94,25 @@ def magic_value(tech, text):
     return values.pop()
 
 
-def deck_value(source, klayout_deck, magic_tech):
+def pcell_value(script, device, key):
+    """Return one default of a device generator in Magic's sky130A.tcl, in um."""
+    found = re.findall(r"^proc\s+sky130::" + re.escape(device) + r"_defaults\s*\{\s*\}\s*\{\s*return\s*\{([^}]*)\}",
+                       script, re.M)
+    if len(found) != 1:
+        raise LookupError(f"defaults of {device} found {len(found)} times in Magic's sky130A.tcl, not once")
+    words = found[0].replace("\\\n", " ").split()
+    if len(words) % 2:
+        raise LookupError(f"defaults of {device} are not key and value pairs")
+    defaults = dict(zip(words[0::2], words[1::2]))
+    if key not in defaults:
+        raise LookupError(f"defaults of {device} have no {key}")
+    try:
+        return float(defaults[key])
+    except ValueError:
+        raise LookupError(f"defaults of {device}: {key} is {defaults[key]!r}, not a number") from None
+
+
+def deck_value(source, klayout_deck, magic_tech, magic_pcells=""):
     kind, *references = source
     if not references:
         raise LookupError(f"source {source!r} names no rule")
@@ -96,6 +120,10 @@ def deck_value(source, klayout_deck, magic_tech):
         values = {klayout_value(klayout_deck, rule) for rule in references}
     elif kind == "magic":
         values = {magic_value(magic_tech, text) for text in references}
+    elif kind == "pcell":
+        if len(references) != 2:
+            raise LookupError(f"source {source!r} must name one device and one key")
+        values = {pcell_value(magic_pcells, *references)}
     else:
         raise LookupError(f"source {source!r} is not a rule of a deck")
     if len(values) > 1:
@@ -104,7 +132,7 @@ def deck_value(source, klayout_deck, magic_tech):
 
 
 @pytest.mark.parametrize("key", sorted(RULES))
-def test_rule_value_matches_kit_deck(key, klayout_deck, magic_tech):
+def test_rule_value_matches_kit_deck(key, klayout_deck, magic_tech, magic_pcells):
     source = SOURCES.get(key)
     assert source, f"rule {key} has no source"
 
@@ -115,12 +143,12 @@ def test_rule_value_matches_kit_deck(key, klayout_deck, magic_tech):
         assert inputs, f"rule {key} is derived from nothing"
         for name in inputs:
             assert name in RULES, f"rule {key} is derived from {name}, which is not a rule"
-            assert SOURCES.get(name, ("",))[0] in ("klayout", "magic"), \
+            assert SOURCES.get(name, ("",))[0] in ("klayout", "magic", "pcell"), \
                 f"rule {key} is derived from {name}, which is not read from a deck"
-            deck_value(SOURCES[name], klayout_deck, magic_tech)
+            deck_value(SOURCES[name], klayout_deck, magic_tech, magic_pcells)
         return
 
-    value = deck_value(source, klayout_deck, magic_tech)
+    value = deck_value(source, klayout_deck, magic_tech, magic_pcells)
     names = [re.sub(r".*\((.*)\)\"?$", r"\1", reference) for reference in source[1:]]
     print(f"\ncheck: {key} from {source[0]} {', '.join(names)}: deck {value}, kit module {RULES[key]}")
     assert RULES[key] == pytest.approx(value, abs=1e-9)
@@ -129,7 +157,7 @@ def test_rule_value_matches_kit_deck(key, klayout_deck, magic_tech):
 def test_sources_name_only_rules():
     print("\ncheck: every source belongs to a rule of the kit module")
     assert not sorted(set(SOURCES) - set(RULES))
-    assert {source[0] for source in SOURCES.values()} <= {"klayout", "magic", "derived"}
+    assert {source[0] for source in SOURCES.values()} <= {"klayout", "magic", "pcell", "derived"}
 
 
 @pytest.mark.parametrize("deck, rule, words", [
@@ -157,11 +185,24 @@ def test_magic_lookup_refuses_garbled_input(magic_tech, text, words):
         magic_value(magic_tech, text)
 
 
-@pytest.mark.parametrize("source", [("klayout",), ("derived", "m1_width"), ("magic", "no such rule {nm}")])
-def test_source_without_deck_rule_fails(klayout_deck, magic_tech, source):
+@pytest.mark.parametrize("script, device, key, words", [
+    ("real", "sky130_fd_pr__cap_mim_m3_9", "wmin", "found 0 times"),
+    ("real", "sky130_fd_pr__cap_mim_m3_1", "wmid", "have no wmid"),
+    ("proc sky130::probe_defaults {} {\n    return {w 2.0 wmin}\n}", "probe", "wmin", "not key and value pairs"),
+    ("proc sky130::probe_defaults {} {\n    return {w 2.0 wmin two}\n}", "probe", "wmin", "not a number"),
+])
+def test_pcell_lookup_refuses_garbled_input(magic_pcells, script, device, key, words):
+    print(f"\ncheck: the PCell lookup of {device} {key} fails ({words})")
+    with pytest.raises(LookupError, match=re.escape(words)):
+        pcell_value(magic_pcells if script == "real" else script, device, key)
+
+
+@pytest.mark.parametrize("source", [("klayout",), ("derived", "m1_width"), ("magic", "no such rule {nm}"),
+                                    ("pcell", "sky130_fd_pr__cap_mim_m3_1")])
+def test_source_without_deck_rule_fails(klayout_deck, magic_tech, magic_pcells, source):
     print(f"\ncheck: the source {source!r} gives no deck value")
     with pytest.raises(LookupError):
-        deck_value(source, klayout_deck, magic_tech)
+        deck_value(source, klayout_deck, magic_tech, magic_pcells)
 
 
 # Routing layers worked by hand, each pad being its cut plus twice the two-edge enclosure
