@@ -2,6 +2,7 @@
 
 from allcal import AllcalError
 from allcal.geometry import Device, Rect, cuts, snap, with_area
+from allcal.kit import CAPACITORS, GRID, check_kit
 from allcal.kit import RULES as R
 from allcal.kit import device as device_kind
 
@@ -302,3 +303,46 @@ def inverter(canvas, name, wp, wn, l, kit="sky130"):
     cell.devices.append(Device("N", nfet["model"], wn, l, 1, (("d", "Y"), ("g", "A"), ("s", "VGND"), ("b", "VGND"))))
     cell.devices.append(Device("P", pfet["model"], wp, l, 1, (("d", "Y"), ("g", "A"), ("s", "VPWR"), ("b", "VPWR"))))
     return cell.finish(outline)
+
+
+def cap_mim(canvas, name, w, l, kit="sky130"):
+    """Draw one cap_mim_m3_1 with its capm from (0, 0) to (w, l), W along x.
+
+    The met3 bottom plate is the outline. Its pins (net bottom) are the four strips of its rim
+    outside capm, left, bottom, right and top, each touching its own edge. The met4 top plate
+    over the via3 array (net top) stays inside. The device record names the top plate first,
+    as Magic extracts the device.
+    """
+    check_kit(kit)
+    spec = CAPACITORS["cap_mim_m3_1"]
+    for key, value in (("w", w), ("l", l)):
+        low, high = spec[f"{key}_min"], spec[f"{key}_max"]
+        if not low <= value <= high:
+            raise AllcalError(f"cap_mim_m3_1: {key}={value} um is outside the kit's {low:g} to {high:g} um")
+        if abs(round(value / GRID) * GRID - value) > 1e-9:
+            raise AllcalError(f"cap_mim_m3_1: {key}={value} um is off the {GRID * 1000:.0f} nm grid")
+    drawn = canvas.cell(name)
+
+    # Draw capm over the bottom plate
+    capm = canvas.box(drawn, "capm", Rect(0, 0, w, l))
+    bottom = canvas.box(drawn, "met3", capm.grown(R["m3_capm_enclosure"]))
+
+    # Fill capm with via3 cuts
+    size, keep = R["via3_size"], R["capm_via3_enclosure"]
+    columns = cuts(keep, w - keep, size, R["via3_space"])
+    rows = cuts(keep, l - keep, size, R["via3_space"])
+    for x in columns:
+        for y in rows:
+            canvas.box(drawn, "via3", Rect(x - size / 2, y - size / 2, x + size / 2, y + size / 2))
+
+    # Cover the cuts with the top plate
+    reach = size / 2 + R["m4_via3_enclosure"]
+    top = canvas.box(drawn, "met4", Rect(snap(columns[0] - reach), snap(rows[0] - reach),
+                                         snap(columns[-1] + reach), snap(rows[-1] + reach)))
+
+    # Pin the top plate, and the bottom plate's rim outside capm on each side
+    drawn.add_pin("top", "met4", top)
+    for rim in (Rect(bottom.x0, 0, 0, l), Rect(0, bottom.y0, w, 0), Rect(w, 0, bottom.x1, l), Rect(0, l, w, bottom.y1)):
+        drawn.add_pin("bottom", "met3", rim)
+    drawn.devices.append(Device("C", spec["model"], w, l, 1, (("c0", "top"), ("c1", "bottom"))))
+    return drawn.finish(bottom)
