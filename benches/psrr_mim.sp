@@ -52,8 +52,10 @@ print vbc_v
 print iout_ua
 destroy all
 
-* AC output current per volt of supply at 1 kHz, 100 kHz, 1 MHz and 10 MHz for each setting, in nA/V
+* AC output current per volt of supply at 1 kHz, 100 kHz, 1 MHz and 10 MHz for each setting, in nA/V,
+* and the swing of each bias line against VDD at 1 MHz, in mV/V
 set unit = _na
+set swing = _mv
 compose on_vbp values 0 1 1 2 3 0 0 0 0 0
 compose on_vbc values 0 0 0 0 0 1 1 2 3 6
 compose widths values 22.21 15.66 22.21 22.21 25.67 15.66 22.21 22.21 25.67 25.67
@@ -72,10 +74,14 @@ foreach setting none vbp_0p5p vbp_1p vbp_2p vbp_4p vbc_0p5p vbc_1p vbc_2p vbc_4p
   let at_100k = iac[2]
   let at_1meg = iac[3]
   let at_10meg = iac[4]
+  let vbp_1meg = mag(v(vdd)[3] - v(vbp)[3])*1e3
+  let vbc_1meg = mag(v(vdd)[3] - v(vbc)[3])*1e3
   echo "iac_1k_$setting$unit = $&at_1k"
   echo "iac_100k_$setting$unit = $&at_100k"
   echo "iac_1meg_$setting$unit = $&at_1meg"
   echo "iac_10meg_$setting$unit = $&at_10meg"
+  echo "vbp_1meg_$setting$swing = $&vbp_1meg"
+  echo "vbc_1meg_$setting$swing = $&vbc_1meg"
   destroy all
   let k = k + 1
 end
