@@ -272,7 +272,7 @@ SOURCES = {
         'spacing via2 *mimcap {nm} touching_illegal "MiM cap spacing to via2 < %d (capm.8 - via2.4)"',
     ),
     "capm_via2_space": ("derived", "capm_via2_contact_space", "m2_via2_enclosure"),
-    # The KLayout deck's capm.11 asks 0.5 um; Magic asks the bottom plate spacing plus capm.3
+    # Magic's capm.11 is the bottom plate spacing plus capm.3, stricter than the 0.5 um of the KLayout deck
     "capm_m3_space": (
         "magic",
         'spacing *metal3 *mimcap {nm} surround_ok "MiM cap spacing to unrelated metal3 < %d (capm.11)"',
