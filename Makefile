@@ -24,7 +24,8 @@ cells:
 	  $(PYTHON) -m allcal build cells --params tests/cases/sweep$${n}_params.toml --prefix sweep$$n --out build/cells || exit 1; \
 	done
 
-# Draw the source array of dac4 in the common-centroid scheme, and in row order for comparison
+# Build dac4 and its source array in the common-centroid scheme, and the array in row order for comparison
+build: array
 array:
 	$(PYTHON) -m allcal build dac4 --unit $(UNIT) --params $(PARAMS) --scheme common-centroid --out build/dac4
 	$(PYTHON) -m allcal build dac4 --unit $(UNIT) --params $(PARAMS) --scheme row --out build/dac4
@@ -64,7 +65,7 @@ check:
 	  echo "stage $$stage: $$(( $$(date +%s) - start )) s wall"; \
 	done
 
-build verify datasheet mc-long:
+verify datasheet mc-long:
 	@echo "make $@: not built yet (see signoff/pending)" >&2
 	@exit 1
 

@@ -198,11 +198,11 @@ def draw_array(canvas, name, placement, tiles):
     # Drain collectors below the ring, one met3 line per cell joining its track in every column
     first_y = snap(ring_outer.y0 - 0.5 - COLLECTOR / 2)
     bottom = snap(first_y - (len(CELLS) - 1) * COLLECTOR_PITCH - COLLECTOR / 2 - 0.6)
-    last_col = placement.cols - 1
+    exits = exit_columns(placement.cols)
     for index, cell in enumerate(CELLS):
         y = snap(first_y - index * COLLECTOR_PITCH)
         xs = [column_x(col, tracks.drains[index]) for col in range(placement.cols)]
-        exit_col = round(index * last_col / (len(CELLS) - 1))
+        exit_col = exits[cell]
         for col, x in enumerate(xs):
             low = bottom if col == exit_col else snap(y - 0.185)
             canvas.box(array, "met2", Rect(snap(x - TRACK / 2), low, snap(x + TRACK / 2), grid.y0 + 0.1))
@@ -217,6 +217,25 @@ def draw_array(canvas, name, placement, tiles):
         for pin in array.pins_of(port):
             canvas.label(array, pin)
     return array.finish(outline)
+
+
+def exit_columns(cols):
+    """Choose the column in which each cell's drain leaves the array.
+
+    Cells take the columns in turn, ref the last one, and two exits in one column stay at
+    least two tracks apart, so that a router can drop a branch on each. Sorted by x, the
+    exits put ref at the right end.
+    """
+    chosen = {"ref": cols - 1}
+    for index, cell in enumerate(CELLS[:-1]):
+        for step in range(cols):
+            col = (index + step) % cols
+            if all(abs(CELLS.index(other) - index) >= 2 for other, taken in chosen.items() if taken == col):
+                chosen[cell] = col
+                break
+        else:
+            raise AllcalError(f"no column is left for the drain exit of {cell}")
+    return chosen
 
 
 def draw(placement, unit_source, name):
@@ -240,13 +259,18 @@ TABLE_NAMES = {"common-centroid": "placement.csv", "row": "placement_row.csv"}
 
 
 def build(unit_path, scheme, folder, params_path="params/dac4_cells.toml", report=print):
-    """Plan and draw the array of one scheme and write its table, GDS and schematic as one set."""
-    from allcal import files, netlist, params, placement, size
+    """Plan and draw one scheme and write its table, GDS and schematics as one set.
+
+    The common-centroid scheme also gets the top cell dac4; the row scheme is drawn as an array
+    alone, for comparison.
+    """
+    from allcal import files, netlist, params, placement, size, top
 
     if scheme not in ARRAY_NAMES:
         raise AllcalError(f"--scheme {scheme!r} is not one of {', '.join(ARRAY_NAMES)}")
     name, table = ARRAY_NAMES[scheme], TABLE_NAMES[scheme]
-    files.check_folder(folder, [table, f"{name}.gds", f"{name}.spice"])
+    names = [table, f"{name}.gds", f"{name}.spice"] + (["dac4.gds", "dac4.spice"] if scheme == "common-centroid" else [])
+    files.check_folder(folder, names)
     unit = size.load_unit(unit_path)
     sizes = params.with_unit(params.load(params_path), unit)
     source = sizes.src
@@ -256,11 +280,22 @@ def build(unit_path, scheme, folder, params_path="params/dac4_cells.toml", repor
     pitch_x, pitch_y = tile_pitch(source)
     report(f"allcal: planning the {scheme} placement of {len(CELLS)} cells x {source.n_sub} tiles")
     plan = placement.plan(source.n_sub, scheme, pitch_x, pitch_y)
-    text = placement.to_csv(plan)
+    command = f"allcal build dac4 --scheme {scheme}"
     canvas, array = draw(plan, source, name)
-    deck = netlist.render_cells([array], unit_path, command=f"allcal build dac4 --scheme {scheme}")
-    schematic = netlist.cell_files(deck)[name]
-    files.write_set(folder, {table: text, f"{name}.gds": lambda path: canvas.write(array, path),
-                             f"{name}.spice": schematic})
-    return plan, array, {"table": f"{folder}/{table}", "gds": f"{folder}/{name}.gds",
-                         "spice": f"{folder}/{name}.spice"}
+    writers = {table: placement.to_csv(plan), f"{name}.gds": lambda path: canvas.write(array, path),
+               f"{name}.spice": netlist.cell_files(netlist.render_cells([array], unit_path, command=command))[name]}
+    written = {"table": f"{folder}/{table}", "gds": f"{folder}/{name}.gds", "spice": f"{folder}/{name}.spice"}
+    drawn = {"array": array}
+
+    # Top cell on a canvas of its own, because it holds its own copy of the array
+    if scheme == "common-centroid":
+        top_canvas = Canvas()
+        block, _ = top.draw_top(top_canvas, plan, sizes, report=report)
+        deck = netlist.render_cells([block], unit_path, command=command)
+        writers.update({"dac4.gds": lambda path: top_canvas.write(block, path),
+                        "dac4.spice": netlist.cell_files(deck)["dac4"]})
+        written.update({"top_gds": f"{folder}/dac4.gds", "top_spice": f"{folder}/dac4.spice"})
+        drawn["top"] = block
+    report(f"allcal: writing {', '.join(names)} into {folder}")
+    files.write_set(folder, writers)
+    return plan, drawn, written

@@ -116,7 +116,7 @@ def build_dac4(args):
     print(f"allcal: reading {unit} and {args.params}", flush=True)
     plan, drawn, written = array.build(unit, args.scheme, out, args.params, report=echo)
     centre_x, centre_y = plan.centre()
-    outline = drawn.outline
+    outline = drawn["array"].outline
     print(f"allcal: grid {plan.rows} rows x {plan.cols} columns with the dummy ring, "
           f"tile pitch {plan.pitch_x:g} x {plan.pitch_y:g} um", flush=True)
     print(f"allcal: {array.ARRAY_NAMES[args.scheme]} is {outline.width:.2f} x {outline.height:.2f} um, "
@@ -129,11 +129,13 @@ def build_dac4(args):
     print(f"allcal: end-point INL over u0 to u14 under a gradient worth 1 at the inner grid's edge: "
           f"linear {placement.gradient_inl(plan, 'linear'):.4f}, quadratic {placement.gradient_inl(plan, 'quadratic'):.4f}",
           flush=True)
-    for kind in ("table", "gds", "spice"):
+    if "top" in drawn:
+        block = drawn["top"].outline
+        print(f"allcal: dac4 is {block.width:.2f} x {block.height:.2f} um, {block.width * block.height:.1f} um2",
+              flush=True)
+    for kind in written:
         print(f"allcal: wrote {written[kind]}", flush=True)
-    print("allcal: not built yet: the switch row, the bias, the MIM capacitor, the router and the top cell dac4, "
-          "so only the source array is written", flush=True)
-    print(f"allcal: array built in {time.monotonic() - start:.1f} s", flush=True)
+    print(f"allcal: built in {time.monotonic() - start:.1f} s", flush=True)
     return 0
 
 

@@ -233,6 +233,19 @@ def via2(canvas, cell, x, y, on_wire=False):
     return canvas.box(cell, "met3", Rect(x - pad3, y - pad3, x + pad3, y + pad3))
 
 
+def via3(canvas, cell, x, y):
+    """Draw a via between met3 and met4 centred at (x, y), with square pads; return the met4 pad.
+
+    The met4 pad alone is below the layer's least area, so it must sit on a wider met4 shape.
+    """
+    half = R["via3_size"] / 2
+    canvas.box(cell, "via3", Rect(x - half, y - half, x + half, y + half))
+    pad3 = half + R["m3_via3_enclosure_one"]
+    canvas.box(cell, "met3", Rect(x - pad3, y - pad3, x + pad3, y + pad3))
+    pad4 = half + R["m4_via3_enclosure"]
+    return canvas.box(cell, "met4", Rect(x - pad4, y - pad4, x + pad4, y + pad4))
+
+
 def inverter(canvas, name, wp, wn, l, kit="sky130"):
     """Draw a static inverter: nfet at the bottom, pfet above, one poly gate, input on the left.
 

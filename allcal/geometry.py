@@ -54,7 +54,10 @@ class Pin:
 
 @dataclass(frozen=True)
 class Device:
-    """One transistor as the netlist states it: W per finger, and nets d, g, s and b."""
+    """One device as the netlist states it: W per finger, and its nets in the order of its terminals.
+
+    A transistor has d, g, s and b; a capacitor has its top plate first.
+    """
     name: str
     model: str
     w: float

@@ -6,23 +6,38 @@ dac4 rout bench
 vdd vdd 0 {vdd}
 vddd vddd 0 {vdd}
 
-* reference branch, T high, both outputs on VBP
-xref vdd vddd 0 vbp vbc vddd vbp vbp dac4_unit
-iref vbp 0 {iref}
+* reference current drawn out of IREF
+iref iref 0 {iref}
 
-* cascode gate from the wide-swing bias
-xbias vdd 0 vbp vbc dac4_bias
-
-* unit under test, T high
-xdut vdd vddd 0 vbp vbc vddd outp outn dac4_unit
+* dac4 with cell u0 on, every other cell and the spare steered to IOUTN
+xdut vdd vddd 0 iref outp outn t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 tsp dac4
+vt0 t0 0 {vdd}
+vt1 t1 0 0
+vt2 t2 0 0
+vt3 t3 0 0
+vt4 t4 0 0
+vt5 t5 0 0
+vt6 t6 0 0
+vt7 t7 0 0
+vt8 t8 0 0
+vt9 t9 0 0
+vt10 t10 0 0
+vt11 t11 0 0
+vt12 t12 0 0
+vt13 t13 0 0
+vt14 t14 0 0
+vtsp tsp 0 0
 voutn outn 0 0.7
 voutp outp 0 0.7 ac 1
+
+* KLU solves the extracted block about 2.5 times faster than the default solver
+.options klu
 
 .control
 * bias point with IOUTP at 0.7 V
 op
-let vbp_v = v(vbp)
-let vbc_v = v(vbc)
+let vbp_v = v(iref)
+let vbc_v = v(xdut.vbc)
 let iout_ua = i(voutp)*1e6
 print vbp_v
 print vbc_v
@@ -30,7 +45,7 @@ print iout_ua
 destroy $curplot
 
 * step IOUTP and take Rout from a 1 Hz small-signal run, because a DC difference of a 5 uA current is too coarse
-let vo = 0.3 + 0.025*vector(33)
+let vo = 0.3 + 0.05*vector(17)
 let n = length(vo)
 let k = 0
 set rmin = 1e30

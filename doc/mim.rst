@@ -352,14 +352,14 @@ Output current per volt of supply, schematic (nA/V, swings in mV/V):
 
 VBP already follows VDD closely, because the gates of the 68 source tiles, whose sources and wells are on VDD, and the diode-connected reference branch hold it there. On the extracted cells it swings 8.5 mV per volt of supply at 1 MHz. VBC comes from the nfet sink of dac4_bias and swings 199 mV/V, and the unit's output current falls as that swing is taken out. A capacitor on VBP therefore gains little. 4 pF there lowers the figure by 14 % at 1 MHz, leaves it unchanged at 10 MHz and raises it by 2 % at 1 kHz.
 
-Recommended size
-----------------
+Size in dac4
+------------
 
-Place 4 pF between VBC and VDD, as three capacitors of 25.67 um with their top plates on VBC, in about 2,080 um2. On the extracted cells it lowers the output current per volt of supply from 414 to 239 nA/V at 1 MHz and from 822 to 344 nA/V at 10 MHz. Twice the capacitance takes another 2,180 um2 and lowers the figure by a further 21 % at 1 MHz and 7 % at 10 MHz. Half of it leaves the figure 27 % higher at 1 MHz and 14 % higher at 10 MHz. A capacitor between VBP and VDD is not recommended.
+The plan puts the capacitor between VBP and VDD, and dac4 draws it there: one capacitor of 30 x 24.64 um (about 1.5 pF by the hand formula above), which fills the strip beside the bias over the array, so it adds no area to the block. Its bottom plate is part of the VBP bus and its top plate is on VDD. By the table above it lowers the output current per volt of supply at 1 MHz by about 5 % (between the 1 pF and 2 pF rows), and VBP follows VDD within 0.8 % at 1 MHz with or without it.
 
-Note that the footprint counts toward the dac4 area limit of 20,000 um2 in signoff/dac4.limits.toml wherever it does not lie over other circuits.
+The study shows that the cascode gate line VBC, not VBP, lets the supply through. 4 pF between VBC and VDD, as three capacitors of 25.67 um with their top plates on VBC in about 2,080 um2, would lower the figure from 414 to 239 nA/V at 1 MHz and from 822 to 344 nA/V at 10 MHz on the extracted cells. Twice the capacitance takes another 2,180 um2 and lowers the figure by a further 21 % at 1 MHz and 7 % at 10 MHz. That capacitor is not part of dac4 yet. It is a change to the plan, and its footprint would count toward the area row of 20,000 um2 wherever it does not lie over other circuits.
 
-The study leaves out the following, which the top cell will add:
+The study leaves out the following:
 
 - the routing of VBP and VBC between dac4_bias, the array and the capacitors, and the wiring and junctions of the source array beyond those of one dac4_unit
 - the other corners, since the figures are at tt and 27 C only

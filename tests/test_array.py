@@ -159,15 +159,16 @@ def test_bad_unit_refused_and_build_left_alone(tmp_path, case, message):
 
 
 def test_build_prints_grid_pitch_area_and_centroids(tmp_path):
-    print("\ncheck: build dac4 prints the grid, the tile pitch, the area and every centroid, and writes three files")
+    print("\ncheck: build dac4 prints the grid, the tile pitch, the areas and every centroid, and writes five files")
     run = allcal("build", "dac4", "--unit", str(UNIT), "--scheme", "common-centroid", "--out", str(tmp_path))
     assert run.returncode == 0, run.stderr
     text = run.stdout
     assert "grid 14 rows x 8 columns" in text and "tile pitch 9.61 x 7.37 um" in text and "um2" in text
     for cell in CELLS:
         assert f"allcal:   {cell:<6} x   +0.000  y   +0.000" in text, cell
-    assert "not built yet" in text
-    assert sorted(path.name for path in tmp_path.iterdir()) == ["dac4_array.gds", "dac4_array.spice", "placement.csv"]
+    assert "allcal: dac4 is" in text
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["dac4.gds", "dac4.spice", "dac4_array.gds",
+                                                                "dac4_array.spice", "placement.csv"]
 
 
 # Supply drop

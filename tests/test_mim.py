@@ -214,8 +214,6 @@ def test_ngspice_agrees(tmp_path):
         assert simulated == pytest.approx(hand, rel=1e-4)
 
 
-@pytest.mark.xfail(strict=True, reason="dac4_cells.spice.j2 prints d, g, s and b for every device; "
-                                       "a two-terminal device needs its nets printed in record order")
 def test_template_writes_the_cap_line():
     print("\ncheck: a cell that places the cap is written with the top plate first")
     canvas = Canvas()

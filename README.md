@@ -30,9 +30,9 @@ Allcal needs the `signoff` command, and it is the project's only sign-off. A des
 
 ## The two commands
 
-`make dac4` installs what is missing, fits the kit's mismatch (build/fit/fit.json), sizes the unit (build/unit/unit.json), checks its sigma, draws the central cells at those sizes, checks the bias cell's operating point (`make bias`), draws the source array in both placement schemes (`make array`) and runs `signoff run signoff/dac4.toml` once. No size is typed on the way.
+`make dac4` installs what is missing, fits the kit's mismatch (build/fit/fit.json), sizes the unit (build/unit/unit.json), checks its sigma, draws the central cells at those sizes, checks the bias cell's operating point (`make bias`), builds dac4 and the source array in both placement schemes (`make array`, or `make build`) and runs `signoff run signoff/dac4.toml` once. No size is typed on the way.
 
-`make check` installs what is missing, runs the tests, then runs the fit, the sizing and the sigma check, builds the cells from source and checks the bias, draws the source array, and runs the same sign-off once. This is what CI runs, through `.ci/run`, which also installs the Debian packages that it needs, prints the wall time of each stage and prints the pending list.
+`make check` installs what is missing, runs the tests, then runs the fit, the sizing and the sigma check, builds the cells from source and checks the bias, builds dac4, and runs the same sign-off once. This is what CI runs, through `.ci/run`, which also installs the Debian packages that it needs, prints the wall time of each stage and prints the pending list.
 
 ## Fitting the kit's mismatch
 
@@ -131,15 +131,15 @@ To check the operating point of dac4_bias on the schematic at the nine corners, 
 
 It steps Iref over 2.5, 5 and 7.5 uA, holds IOUTP at 0.7 and 1.1 V, and fails unless the unit source stays at least 0.1 V above its saturation voltage, the mirror nfet and the cascode stay saturated, and starts from VBC at VDD and at VSS reach the same point within 1 mV. The Bias cell page of the user guide describes the circuit, the check and its figures.
 
-## Building the source array
+## Building dac4
 
-To draw the source array of dac4 from the sized unit, run:
+To build dac4 from the sized unit, run:
 
     allcal build dac4 --unit build/unit/unit.json --scheme common-centroid
 
-It plans the placement table from N of the unit file and the pitch of the source tile, draws dac4_array from the table and writes build/dac4/placement.csv, dac4_array.gds and dac4_array.spice as one set. It prints the grid, the tile pitch, the outline area, each cell's centroid from the array centre and the gradient INL of the table. `--scheme row` writes placement_row.csv and dac4_array_row in the same folder (`--out`, build/dac4). The switch row, bias, MIM capacitor, router and top cell are not built yet, and the command says so. A unit file that is missing, is not JSON or has an odd N, and a source too short to carry the 17 drain tracks over its tile, stop the command with one line, and the output folder is left as it was.
+It plans the placement table from N of the unit file and the pitch of the source tile, draws the source array from the table, places it over the switch row with the bias and the MIM capacitor above it, routes the drain channel between them, and writes build/dac4/placement.csv, dac4.gds, dac4.spice and the array alone (dac4_array.gds and .spice) as one set. It prints each step, the grid, the tile pitch, each cell's centroid from the array centre, the gradient INL of the table and the outline of the array and of the block. `--scheme row` writes placement_row.csv and dac4_array_row, the array alone in row order for comparison, in the same folder (`--out`, build/dac4). A unit file that is missing, is not JSON or has an odd N, and a source too short to carry the 17 drain tracks over its tile, stop the command with one line, and the output folder is left as it was.
 
-At the sized unit (N = 4) the grid is 14 rows by 8 columns with the dummy ring, the tile pitch is 9.61 by 7.37 um and the array is 87.80 by 123.34 um (10829.3 um2), from `make array` on the tree of commit 128d520. The Source array placement page gives the placement rule, and the Source array page gives the tracks, the guard ring, the VDD mesh and its measured drop.
+At the sized unit (N = 4) the grid is 14 rows by 8 columns with the dummy ring, the tile pitch is 9.61 by 7.37 um and the array is 87.80 by 123.34 um (10829.3 um2), from `make array` on the tree of commit 128d520. The Source array placement page gives the placement rule, and the Source array page gives the tracks, the guard ring, the VDD mesh and its measured drop. The dac4 block page gives the ports, the floorplan, the wiring and the block's figures, and the Channel router and MIM capacitor pages describe those two parts.
 
 ## Where results land
 
@@ -149,7 +149,7 @@ At the sized unit (N = 4) the grid is 14 rows by 8 columns with the dummy ring, 
 | build/unit/ | unit.json from `make unit`, and the corner runs under runs/ |
 | build/sigma/ | the Monte Carlo run of `make sigma` |
 | build/cells/ | CELL.gds and CELL.spice of every central cell, and of the size-sweep cells |
-| build/dac4/ | placement.csv, dac4_array.gds and dac4_array.spice, and the row scheme's placement_row.csv and dac4_array_row |
+| build/dac4/ | placement.csv, dac4.gds, dac4.spice, dac4_array.gds and dac4_array.spice, and the row scheme's placement_row.csv and dac4_array_row |
 | build/check_bias/ | one ngspice run folder for each corner of `allcal check bias` |
 | build/signoff/dac4/ | the sign-off report (report.json), the extracted netlists and each tool's log |
 | spec/ | table.md and values.csv, written by `signoff` after each run |
@@ -158,7 +158,7 @@ Nothing under build/ is committed.
 
 ## Sign-off setup
 
-signoff/dac4.toml lists the central cells, the bias cell, the 2x2 arrays and the source array in both schemes with parasitics = "rc", so wire resistance is extracted on every cell, and the rout bench (benches/rout.sp). It also lists the unit and the src, mix and sw arrays of three more size sets, drawn by `make cells` from tests/cases/sweep1_params.toml to sweep3_params.toml with the prefixes sweep1 to sweep3:
+signoff/dac4.toml lists the central cells, the bias cell, the 2x2 arrays, the source array in both schemes and dac4 with parasitics = "rc", so wire resistance is extracted on every cell, and the rout bench (benches/rout.sp). It also lists the unit and the src, mix and sw arrays of three more size sets, drawn by `make cells` from tests/cases/sweep1_params.toml to sweep3_params.toml with the prefixes sweep1 to sweep3:
 
 | size set | source | cascode |
 |---|---|---|
@@ -169,7 +169,7 @@ signoff/dac4.toml lists the central cells, the bias cell, the 2x2 arrays and the
 
 Together they draw every source length of 0.15, 0.3, 1 and 7.2 um, every cascode width of 0.84, 2, 4 and 10 um and every N of 1, 2, 4 and 6, so that an open via or a spacing error at any of these sizes shows in lvs or drc. The configuration includes signoff/dac4.limits.toml, the specification of dac4, which is a copy of the locked limits and is never edited here.
 
-The rout bench biases one unit from a second unit used as the reference branch (its IOUTP tied to VBP and Iref drawn out of VBP) and from dac4_bias, which sets the cascode gate. It sweeps IOUTP from 0.3 to 1.1 V and prints rout_min_mohm, the least output resistance over the sweep. To run it at another reference current while you design, for example:
+The rout bench runs dac4 with u0 on and every other cell on IOUTN at 0.7 V, biased by the block's own bias from 5 uA drawn out of IREF. It steps IOUTP from 0.3 to 1.1 V and prints rout_min_mohm, the least output resistance over the sweep. The area row is judged on dac4. To run it at another reference current while you design, for example:
 
     signoff sim signoff/dac4.toml rout --at iref=2.5u,7.5u
 
@@ -181,13 +181,13 @@ The following commands and parts of the plan are not built yet. Each stands as a
 
 | command or part | state |
 |---|---|
-| `allcal build dac4` | builds the source array only; the switch row, the bias, the MIM capacitor, the router and the top cell dac4 are not built yet |
+| `allcal build dac4` | built; the own router wires only the drain channel, and the other nets are fixed straps |
 | `allcal verify dac4`, `allcal check placement` and `allcal check guard-ring` | not built yet |
 | `allcal views dac4` | not built yet |
 | benches unit, static, fstrack, settle, supply, substrate and mc-long | not built yet |
 | faults of the specification other than fit_halved | not built yet |
 
-These commands exit with a message that says so, and so do the make targets build, verify, datasheet and mc-long.
+These commands exit with a message that says so, and so do the make targets verify, datasheet and mc-long.
 
 ## Tests
 
@@ -202,5 +202,9 @@ These commands exit with a message that says so, and so do the make targets buil
 - The sizing tests check the source size of a stub fit (tests/cases/stub_fit.json) against a hand calculation written out in the test, the rounding at N of 2 to 8, the Pelgrom equation with a current-factor term, every refused fit file and option, and that a refused run leaves unit.json as it was. They run a small fit, the sizing and `allcal check sigma` on the kit, and compare the predicted Rout and compliance with one ngspice run of the drawn dac4_unit at tt and 27 C (within 20 % and 30 mV). The sigma verdict is checked just inside and just outside 25 % in both directions.
 - The placement tests check both tables at several N (every centroid on the array centre within a tenth of the pitch, N tiles per cell, the dummy ring, fills in point-symmetric pairs, row order), the CSV reader on every kind of bad table, and the gradient INL against a hand calculation with the two pitches in both orders.
 - The array tests build both schemes from tests/cases/dac4_unit.json, read every pfet back from each GDS with klayout.db and check its tile and its cell (from the drain bus it sits on) against the table, and check that every drain bus carries the same metal over the tiles. A missing, garbled, odd-N or too-short unit file must stop the build and leave the output folder as it was. The supply-drop measurement is checked against a hand calculation on tests/cases/mesh_case.spice, and the worst drop across the mesh of the extracted dac4_array (from `signoff extract`) against a hand estimate within a factor of 2.
+
+- The router tests route small channels of their own (two nets that cross, a pin off the track grid, met1 and met3 pins, side pins), refuse a constraint cycle, a channel too low and a one-pin net, and route the 17 drain nets of the dac4 channel. Every net must be one tree that reaches all its pins, with no two shapes of different nets closer than the layer's space, and the drawn channels must pass the kit's KLayout deck.
+- The MIM tests draw capacitors of several sizes and compare the capacitance read back from the GDS, and one ngspice run of the kit's model, with a hand calculation from the kit's area and perimeter constants.
+- The top-cell tests check, in the router's result for dac4, that each drain bus is one tree with exactly one connection into its cascode, that the switch row follows the array's drain exits with ref last, that every port is one label in the top cell, and that the outline is under 20000 um2.
 
 Inputs written for the tests are in tests/cases/.
