@@ -139,4 +139,63 @@ The block is 88.10 x 167.11 um of outline (14722 um2 as drawn, dac4.area_um2 = 1
      - 5.00023
      - 393.0
 
-These figures were printed by ``signoff run signoff/dac4.toml --only spec`` on the block without its MIM capacitor, in the working tree that became commit COMMIT. The capacitor does not change a DC figure. The rout bench needs about 2.5 minutes a corner on one core, because every one of its 17 steps solves the extracted block again. It sets ``.options klu``, which made one operating point 2.5 times faster than the default solver.
+These figures were printed by the rout bench in ``signoff run signoff/dac4.toml`` on the tree of commit b34dd61.
+
+The reference current may run from 2.5 to 7.5 uA. At the two ends, ``signoff sim signoff/dac4.toml rout --at iref=2.5u,7.5u`` (not a sign-off) printed the following on the build of the same commit:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 14 16 16
+
+   * - Corner
+     - IREF pin at 2.5 uA (V)
+     - IREF pin at 7.5 uA (V)
+     - least Rout at 2.5 uA (MOhm)
+     - least Rout at 7.5 uA (MOhm)
+   * - tt_m40
+     - 0.5210
+     - 0.4055
+     - 2307.8
+     - 431.6
+   * - tt_27
+     - 0.6066
+     - 0.4738
+     - 1590.2
+     - 222.9
+   * - tt_125
+     - 0.7378
+     - 0.5826
+     - 1258.2
+     - 73.4
+   * - ss_m40
+     - 0.5103
+     - 0.3940
+     - 2722.7
+     - 457.4
+   * - ss_27
+     - 0.5956
+     - 0.4620
+     - 1620.0
+     - 202.3
+   * - ss_125
+     - 0.7264
+     - 0.5705
+     - 1251.8
+     - 62.3
+   * - ff_m40
+     - 0.5318
+     - 0.4168
+     - 2142.5
+     - 417.8
+   * - ff_27
+     - 0.6176
+     - 0.4855
+     - 1582.5
+     - 240.2
+   * - ff_125
+     - 0.7491
+     - 0.5948
+     - 1265.6
+     - 84.0
+
+Over the nine corners and 2.5 to 7.5 uA the IREF pin spans 0.394 to 0.749 V, which is 9 mV above the 0.74 V of the plan's port table at ff, 125 C and 2.5 uA. At 7.5 uA and 125 C the source sits closer to saturation and Rout falls to 62.3 MOhm, still three times the 20 MOhm of the rout row, which is judged at 5 uA.

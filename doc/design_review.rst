@@ -51,7 +51,7 @@ This page holds the findings of the design review of the first plan, each with t
      - With N sub-devices per cell, the drain-open fault cut the via of only one sub-device. At N=4 full scale moves by 1.7 %, inside the 2 % bound, so the fault entry on spec:full_scale fails.
      - serious
      - The fault cuts the single connection from the drain net of the cell into its cascode, and fails unless net tracing shows the whole cell open.
-     - Each cell's drain bus now leaves the array as one pin and reaches its cascode through one routed connection. ``test_each_drain_bus_joins_its_cascode_once`` in tests/test_top.py counts exactly one edge into every cascode pin in the router's result for dac4, and dac4 passes lvs in ``signoff run`` on the tree of commit COMMIT. The two [[fault]] entries, one on lvs and one on spec:full_scale, are not built yet (pending rows ``allcal:fault:open-drain`` and ``dac4:spec:full_scale*``).
+     - Each cell's drain bus now leaves the array as one pin and reaches its cascode through one routed connection. ``test_each_drain_bus_joins_its_cascode_once`` in tests/test_top.py counts exactly one edge into every cascode pin in the router's result for dac4, and dac4 passes lvs in ``signoff run`` on the tree of commit b34dd61. The two [[fault]] entries, one on lvs and one on spec:full_scale, are not built yet (pending rows ``allcal:fault:open-drain`` and ``dac4:spec:full_scale*``).
    * - m1
      - At Iref 7.5 uA a bias diode of W=3 L=8 would need VBC below VSS. Rout at 1.1 V drops to 11 MOhm at 125 C, and the IREF pin moves between 0.38 and 0.74 V.
      - minor
@@ -81,7 +81,7 @@ This page holds the findings of the design review of the first plan, each with t
      - Iref flowing in the VBP gate wiring shifts the gates by I R, about 0.4 % of the unit current per 100 um of minimum met2.
      - minor
      - Iref reaches the pin on a wire of its own, and the gate line carries no DC current.
-     - In dac4, Iref flows from the IREF pin to the reference tile on its own met3 line, and the gate line leaves the same node on another (the dac4 block page). dac4 passes lvs and pex in ``signoff run`` on the tree of commit COMMIT. The full-scale figure of the static bench on the extracted dac4 is not built yet (pending rows ``allcal:bench:static`` and ``dac4:spec:full_scale*``).
+     - In dac4, Iref flows from the IREF pin to the reference tile on its own met3 line, and the gate line leaves the same node on another (the dac4 block page). dac4 passes lvs and pex in ``signoff run`` on the tree of commit b34dd61. The full-scale figure of the static bench on the extracted dac4 is not built yet (pending rows ``allcal:bench:static`` and ``dac4:spec:full_scale*``).
 
 Review of the central cells
 ===========================
@@ -101,12 +101,12 @@ This section holds the findings of the second design review, which took the land
      - The tiles did not abut. The kit's DRC deck found nwell.2a errors in a 3x3 array of dac4_src (the well stopped 0.36 um short of the edge), poly.2 errors in a 2x2 array of dac4_unit and a psdm.1 error between two dac4_sw side by side. Every channel also sat 0.18 um from a well edge, so its threshold depended on its neighbour.
      - serious
      - Each tile carries its n-well to every edge and keeps poly, diffusion, implants and unjoined metal half a spacing inside, from an outline fitted to the drawn layers. The switch tile stacks the driver under the switch pair and the cascode, so that the VDD and VDDD wells both run to the side edges. Tiles are placed by translation only. dac4_unit is redrawn as a block of source tiles beside the switch tile, 352.65 um2 against 483.17 um2 (dac4_unit.area_um2 in ``signoff run signoff/dac4.toml``).
-     - dac4_src_2x2, dac4_dummy_2x2, dac4_mix_2x2 and dac4_sw_2x2, and the same arrays at the three sweep sizes, are drawn by the generators and judged by drc and lvs in ``signoff run``, with each signal port of each tile on its own net. ``test_arrays_keep_the_tile_pitch`` in tests/test_cells.py checks that each array is exactly twice its tile. dac4_array and dac4_array_row, 112 source and dummy tiles at 9.61 x 7.37 um placed by translation from the placement table inside one n-tap guard ring, pass drc, lvs and pex in ``signoff run`` on the tree of commit 128d520, and dac4 itself, with the same tiles, on the tree of commit COMMIT.
+     - dac4_src_2x2, dac4_dummy_2x2, dac4_mix_2x2 and dac4_sw_2x2, and the same arrays at the three sweep sizes, are drawn by the generators and judged by drc and lvs in ``signoff run``, with each signal port of each tile on its own net. ``test_arrays_keep_the_tile_pitch`` in tests/test_cells.py checks that each array is exactly twice its tile. dac4_array and dac4_array_row, 112 source and dummy tiles at 9.61 x 7.37 um placed by translation from the placement table inside one n-tap guard ring, pass drc, lvs and pex in ``signoff run`` on the tree of commit 128d520, and dac4 itself, with the same tiles, on the tree of commit b34dd61.
    * - C2
      - The bench's plain bias diode left the source 58 to 106 mV above saturation over nine corners and 2.5 to 7.5 uA, and a smaller diode pulled VBC to 0.05 V at ss and -40 C.
      - serious
      - VBC comes from dac4_bias, a replica of source and cascode (wide-swing bias) fed through a weak-inversion nfet mirror, which holds the source at its saturation voltage plus 0.117 to 0.153 V at the sized unit (``make bias`` on the tree of commit f00d576). The rout bench is biased from it, and its least Rout over the nine corners is 367.8 MOhm (ss, 125 C) in ``signoff run`` on the same tree.
-     - ``allcal check bias`` at nine corners and 2.5, 5 and 7.5 uA on the schematic, with IOUTP at 0.7 and 1.1 V and two starts, and ``test_check_on_the_sized_cells`` in tests/test_bias.py, which runs it on the cells of tests/cases/sized_params.toml. dac4_bias is judged by drc, lvs and pex in ``signoff run``. The rout row now runs on the extracted dac4, biased by its own dac4_bias from 5 uA drawn out of IREF, and holds at all nine corners, at least 364.5 MOhm (ss, 125 C) on the tree of commit COMMIT. The static row on the extracted dac4 is not built yet (pending rows ``allcal:bench:static`` and ``dac4:spec:full_scale*``).
+     - ``allcal check bias`` at nine corners and 2.5, 5 and 7.5 uA on the schematic, with IOUTP at 0.7 and 1.1 V and two starts, and ``test_check_on_the_sized_cells`` in tests/test_bias.py, which runs it on the cells of tests/cases/sized_params.toml. dac4_bias is judged by drc, lvs and pex in ``signoff run``. The rout row now runs on the extracted dac4, biased by its own dac4_bias from 5 uA drawn out of IREF, and holds at all nine corners, at least 364.5 MOhm (ss, 125 C) on the tree of commit b34dd61. The static row on the extracted dac4 is not built yet (pending rows ``allcal:bench:static`` and ``dac4:spec:full_scale*``).
    * - C3
      - Unit sigma was close to its limit: 0.578 % for a pair of extracted units at tt and -40 C, about 0.41 % for one, against 0.45 % from the equation.
      - serious
