@@ -77,3 +77,21 @@ def test_block_fits_the_area_row(block):
     area = drawn.outline.width * drawn.outline.height
     print(f"      {drawn.outline.width:.2f} x {drawn.outline.height:.2f} um = {area:.1f} um2")
     assert area < 20000
+
+
+def test_block_capacitor_against_hand_calculation(block):
+    print("\ncheck: the MIM capacitor of dac4 read back from its GDS against a hand calculation")
+    _, _, path = block
+    layout = kdb.Layout()
+    layout.read(str(path))
+    capm = kdb.Region(layout.cell("dac4").begin_shapes_rec(layout.find_layer(89, 44))).merged()
+    assert capm.count() == 1 and capm.is_box()
+    box = capm.bbox().to_dtype(layout.dbu)
+    area, perimeter = box.width() * box.height(), 2 * (box.width() + box.height())
+
+    # The kit's model gives 2.0 fF/um2 over (W + 0.15 um)(L + 0.15 um), so at 30 x 24.64 um
+    # C = 2.0 * 30.15 * 24.79 = 1494.84 fF, which is also 2.0 A + 0.15 P + 0.045 fF
+    measured = 2.0 * area + 0.15 * perimeter + 0.045
+    print(f"      capm {box.width():.3f} x {box.height():.3f} um, {measured:.2f} fF; hand 1494.84 fF")
+    assert (round(box.width(), 3), round(box.height(), 3)) == (30.0, 24.64)
+    assert measured == pytest.approx(1494.837, abs=0.01)
