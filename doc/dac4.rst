@@ -82,7 +82,7 @@ The MIM capacitor (cap_mim_m3_1, 30 x 24.64 um, about 1.5 pF) fills the strip be
 Figures
 -------
 
-The block is 88.10 x 167.11 um of outline (14722 um2 as drawn, dac4.area_um2 = 14644.6 in signoff), against 20000 um2 for the area row. The rout bench (benches/rout.sp) runs the extracted dac4 with u0 on and every other cell and the spare on IOUTN at 0.7 V, draws 5 uA out of IREF with a bench current source, and steps IOUTP from 0.3 to 1.1 V in 0.05 V steps. At every corner the least Rout is at 1.1 V.
+The block is 88.10 x 167.11 um of outline (14722 um2 as drawn, dac4.area_um2 = 14653.4 in signoff on the tree of commit b34dd61), against 20000 um2 for the area row. The rout bench (benches/rout.sp) runs the extracted dac4 with u0 on and every other cell and the spare on IOUTN at 0.7 V, draws 5 uA out of IREF with a bench current source, and steps IOUTP from 0.3 to 1.1 V in 0.05 V steps. At every corner the least Rout is at 1.1 V.
 
 .. list-table::
    :header-rows: 1
