@@ -206,12 +206,12 @@ def switch_tile(canvas, name, cas, sw, drv):
     tile.add_pin("IOUTN", "met1", columns(minus)[1].rect)
 
     # Drain up to the top edge and input down to the bottom edge on met2, where a router can reach them
-    half = R["m2_width"]
+    half = R["m2_width"]  # stubs twice the least width, 0.28 um
     drain_stub = Rect(snap(d_bar.cx - half), d_bar.y0, snap(d_bar.cx + half), snap(outline.y1 - EDGE["met2"]))
     tile.add_pin("D", "met2", canvas.box(tile, "met2", drain_stub))
-    source = inv1.pin("T").rect
-    landing = via1(canvas, tile, snap(source.cx), snap(source.cy), along="y")
-    input_stub = Rect(snap(source.cx - half), snap(outline.y0 + EDGE["met2"]), snap(source.cx + half), landing.y1)
+    entry = inv1.pin("T").rect
+    landing = via1(canvas, tile, snap(entry.cx), snap(entry.cy), along="y")
+    input_stub = Rect(snap(entry.cx - half), snap(outline.y0 + EDGE["met2"]), snap(entry.cx + half), landing.y1)
     tile.add_pin("T", "met2", canvas.box(tile, "met2", input_stub))
     label_ports(canvas, tile)
     return tile.finish(outline)

@@ -124,7 +124,8 @@ def build_dac4(args):
     print("allcal: cell centroids from the array centre (um):", flush=True)
     for cell in array.CELLS:
         # Round before printing, so that a centroid a rounding error below the centre shows as +0.000
-        dx, dy = (round(value, 3) + 0.0 for value in (plan.centroid(cell)[0] - centre_x, plan.centroid(cell)[1] - centre_y))
+        x, y = plan.centroid(cell)
+        dx, dy = round(x - centre_x, 3) + 0.0, round(y - centre_y, 3) + 0.0
         print(f"allcal:   {cell:<6} x {dx:+8.3f}  y {dy:+8.3f}", flush=True)
     print(f"allcal: end-point INL over u0 to u14 under a gradient worth 1 at the inner grid's edge: "
           f"linear {placement.gradient_inl(plan, 'linear'):.4f}, quadratic {placement.gradient_inl(plan, 'quadratic'):.4f}",
