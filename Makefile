@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
-PARAMS ?= params/dac4_cells.toml
+PARAMS ?= allcal/data/dac4_cells.toml
 FIT = build/fit/fit.json
 UNIT = build/unit/unit.json
 

@@ -53,12 +53,12 @@ def echo(line):
 
 
 def fit_mismatch(args):
-    from allcal import fit
+    from allcal import fit, params
 
     def run():
         fit.fit_mismatch(
             device=args.device, widths=fit.parse_list(args.w, "--w"), lengths=fit.parse_list(args.l, "--l"),
-            runs=args.runs, seed=args.seed, iunit=fit.parse_current(args.iunit), unit=args.unit,
+            runs=args.runs, seed=args.seed, iunit=fit.parse_current(args.iunit), unit=args.unit or params.DEFAULT,
             ratio=fit.parse_number(args.ratio, "--ratio"), vds=fit.parse_number(args.vds, "--vds"),
             out=args.out, work=args.work, jobs=args.jobs, kit=args.kit, echo=echo)
         return 0
@@ -141,6 +141,9 @@ def build_dac4(args):
 
 
 def build(args):
+    from allcal import params
+
+    args.params = args.params or str(params.DEFAULT)
     if args.target == "cells":
         if args.scheme:
             raise AllcalError("--scheme belongs to allcal build dac4")
@@ -159,7 +162,8 @@ def parser():
 
     builder = commands.add_parser("build", help="draw cells and write their netlists")
     builder.add_argument("target", choices=["cells", "dac4"], help="what to build")
-    builder.add_argument("--params", default="params/dac4_cells.toml", help="cell size file (TOML)")
+    builder.add_argument("--params", default=None,
+                         help="cell size file (TOML, default the dac4_cells.toml shipped with allcal)")
     builder.add_argument("--unit", default=None,
                          help="unit file from allcal size unit, for the source and cascode (dac4: default unit.json)")
     builder.add_argument("--scheme", default=None, choices=["common-centroid", "row"],
@@ -175,8 +179,9 @@ def parser():
     fitter.add_argument("--runs", type=int, default=40, help="Monte Carlo instances for each geometry (2 to 1000)")
     fitter.add_argument("--seed", type=int, default=7, help="seed from which each geometry's seed is derived")
     fitter.add_argument("--iunit", default="5u", help="unit current that sets the current density")
-    fitter.add_argument("--unit", default="params/dac4_cells.toml",
-                        help="cell parameter file (TOML) whose [source] W and L, with --iunit, set the current density")
+    fitter.add_argument("--unit", default=None,
+                        help="cell parameter file (TOML) whose [source] W and L, with --iunit, set the current density "
+                             "(default the dac4_cells.toml shipped with allcal)")
     fitter.add_argument("--ratio", default="4", help="second current as a multiple of the first")
     fitter.add_argument("--vds", default="0.4", help="drain-source voltage of the held copy in V")
     fitter.add_argument("--kit", default="sky130", help="process kit")

@@ -497,7 +497,7 @@ def fit_mismatch(device, widths, lengths, runs, seed, iunit, unit, ratio, vds, o
             "device": device, "model": spec["model"], "kit": PDK_VARIANT, "corner": CORNER,
             "mismatch_temp_c": MISMATCH_TEMP, "temperatures_c": list(TEMPERATURES), "vdd_v": VDD,
             "grid": {"w_um": widths, "l_um": lengths}, "runs": runs, "seed": seed,
-            "unit": {"file": Path(unit).as_posix(), "i_ua": iunit * 1e6, "w_um": unit_w, "l_um": unit_l},
+            "unit": {"file": params.recorded(unit), "i_ua": iunit * 1e6, "w_um": unit_w, "l_um": unit_l},
             "second_current_ratio": ratio, "held_vds_v": vds,
             "a_vt_device_mv_um": {"value": a_vt, "ci95": list(a_vt_ci)},
             "a_vt_pair_mv_um": {"value": a_vt * root2, "ci95": [a_vt_ci[0] * root2, a_vt_ci[1] * root2]},

@@ -56,6 +56,9 @@ class CellParams:
 # Most sub-devices or fingers that one device is drawn with
 MAX_PARTS = 64
 
+# Cell parameter file that ships with the package, so that every command finds it from any folder
+DEFAULT = Path(__file__).parent / "data" / "dac4_cells.toml"
+
 SCHEMA = {
     "source": {"w_um": float, "l_um": float, "n_sub": int},
     "cascode": {"w_um": float, "l_um": float, "fingers": int},
@@ -103,6 +106,16 @@ def _check_size(path, table, key, typed, kind, parts, count):
     else:
         said = f"gives {round(each, 6)!r} um for each of {parts} {PARTS[count]}, outside"
     raise AllcalError(f"{path}: [{table}] {key} = {typed!r} {said} {low:g} to {high:g} um of {kind}")
+
+
+def recorded(path):
+    """Name a parameter file in an output file: the shipped one by its place in the package, any other as given."""
+    path = Path(path)
+    try:
+        inside = path.resolve().relative_to(DEFAULT.parent.parent.resolve())
+    except ValueError:
+        return path.as_posix()
+    return (Path("allcal") / inside).as_posix()
 
 
 def load(path):

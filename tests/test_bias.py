@@ -17,7 +17,7 @@ from test_fit import fake_tools
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
-SIZE_SETS = {"sized": CASES / "sized_params.toml", "dac4": ROOT / "params" / "dac4_cells.toml",
+SIZE_SETS = {"sized": CASES / "sized_params.toml", "dac4": params.DEFAULT,
              "sweep1": CASES / "sweep1_params.toml"}
 
 

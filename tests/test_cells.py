@@ -20,7 +20,7 @@ from allcal.kit import LAYERS
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
 FAULTS = Path(__file__).parent / "faults"
-SIZE_SETS = {"dac4": ROOT / "params" / "dac4_cells.toml",
+SIZE_SETS = {"dac4": params.DEFAULT,
              **{f"sweep{n}": CASES / f"sweep{n}_params.toml" for n in (1, 2, 3)}}
 
 
@@ -84,7 +84,6 @@ def test_records_test_catches_a_dropped_device(tmp_path, patch):
     copy = tmp_path / "copy"
     shutil.copytree(ROOT / "allcal", copy / "allcal", ignore=shutil.ignore_patterns("__pycache__"))
     shutil.copytree(ROOT / "tests", copy / "tests", ignore=shutil.ignore_patterns("__pycache__"))
-    shutil.copytree(ROOT / "params", copy / "params")
     applied = subprocess.run(["git", "apply", str(FAULTS / patch)], cwd=copy, capture_output=True, text=True)
     assert applied.returncode == 0, f"{patch} does not apply: {applied.stderr}"
 

@@ -18,7 +18,7 @@ from allcal import AllcalError, fit, params, spice
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
-UNIT_FILE = "params/dac4_cells.toml"
+UNIT_FILE = "allcal/data/dac4_cells.toml"
 KIT_GLOBAL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/continuous/models_global.spice"
 
 

@@ -181,7 +181,7 @@ def test_bad_parameter_file(case, words):
 def test_bad_parameter_value(tmp_path, text, words):
     print(f"\ncheck: a bad value fails ({words})")
     path = tmp_path / "bad.toml"
-    base = (ROOT / "params" / "dac4_cells.toml").read_text()
+    base = params.DEFAULT.read_text()
     path.write_text(text + "\n" + base[base.index("[cascode]"):])
     with pytest.raises(AllcalError, match=re.escape(words)):
         params.load(path)

@@ -11,7 +11,7 @@ from allcal import AllcalError, params
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
 
-# Sizes of params/dac4_cells.toml, written as typed
+# Sizes of the shipped dac4_cells.toml, written as typed
 BASE = {
     "source": {"w_um": "24.0", "l_um": "7.2", "n_sub": "4"},
     "cascode": {"w_um": "10.0", "l_um": "1.0", "fingers": "2"},
@@ -144,3 +144,19 @@ def test_file_not_utf8(tmp_path):
     message = refused(path, ["not UTF-8 text", "byte 0xb5"])
     run_build(tmp_path, path, message)
 
+
+
+def test_shipped_file_found_from_the_package():
+    print(f"\ncheck: the shipped parameter file lies in the package and reads, {params.DEFAULT}")
+    assert params.DEFAULT.is_file()
+    assert params.DEFAULT.parent.parent == Path(params.__file__).parent
+    assert params.load(params.DEFAULT).src.n_sub == int(BASE["source"]["n_sub"])
+
+
+def test_recorded_name_of_a_parameter_file(tmp_path):
+    print("\ncheck: the shipped file is recorded by its place in the package, any other file as given")
+    assert params.recorded(params.DEFAULT) == "allcal/data/dac4_cells.toml"
+    assert params.recorded(str(params.DEFAULT)) == "allcal/data/dac4_cells.toml"
+    other = write_params(tmp_path, {})
+    assert params.recorded(other) == other.as_posix()
+    assert params.recorded("tests/cases/sized_params.toml") == "tests/cases/sized_params.toml"

@@ -20,7 +20,7 @@ def block(tmp_path_factory):
     """Draw dac4 from the committed unit and write its GDS."""
     from allcal import size
 
-    sizes = params.with_unit(params.load(ROOT / "params" / "dac4_cells.toml"), size.load_unit(UNIT))
+    sizes = params.with_unit(params.load(params.DEFAULT), size.load_unit(UNIT))
     pitch = array.tile_pitch(sizes.src)
     plan = placement.plan(sizes.src.n_sub, "common-centroid", *pitch)
     canvas = Canvas()
