@@ -209,7 +209,10 @@ def bias_cell(canvas, name, params):
 
 VDD = fit.VDD
 CURRENTS = ("2.5u", "5u", "7.5u")
-OUTPUTS = (0.7, 1.1)
+
+# IOUTP over the output range of the port table in 0.1 V steps, and the level of IOUTN and of the starts
+OUTPUTS = tuple(round(0.3 + 0.1 * step, 1) for step in range(9))
+HOLD = 0.7
 CORNERS = tuple((size.corner_name(process, temp), process, temp) for process, temp in size.CORNERS)
 SOURCE_MARGIN = size.SOURCE_MARGIN
 START_TOLERANCE = 1e-3
@@ -283,7 +286,7 @@ def deck(corner, process, temp, cells, prefix):
         "check_bias.sp.j2", title=f"allcal check bias {prefix} {corner}", lib=fit.library().as_posix(),
         process=process, temp=temp, vdd=VDD, unit_file=unit_file.resolve().as_posix(),
         bias_file=bias_file.resolve().as_posix(), unit=f"{prefix}_unit", bias=f"{prefix}_bias",
-        currents=CURRENTS, outputs=OUTPUTS, copies=("", "h", "l"), unit_nets=unit_nets,
+        currents=CURRENTS, outputs=OUTPUTS, hold=HOLD, copies=("", "h", "l"), unit_nets=unit_nets,
         bias_nets=bias_nets, source=probe(SOURCE, "pfet_01v8"), cascode=probe(CASCODE, "pfet_01v8"),
         sink=probe(SINK, "nfet_01v8"), step=STEP, stop=STOP, late=LATE)
 

@@ -153,7 +153,8 @@ def every_corner(**figures):
 
 
 def test_clean_run_passes():
-    print("\ncheck: a run with every figure inside its limit passes, with 54 rows")
+    print(f"\ncheck: a run with every figure inside its limit passes, with "
+          f"{len(bias.CORNERS) * len(bias.CURRENTS) * len(bias.OUTPUTS)} rows")
     verdict = bias.judge(every_corner())
     for line in bias.report(verdict)[-6:]:
         print(f"      {line}")
@@ -204,6 +205,47 @@ def test_least_margins_in_either_order(order):
     assert verdict.least_sink["sink"] == pytest.approx(0.041)
     assert verdict.least_sink["corner"] == chosen
     assert verdict.passed
+
+
+def test_outputs_span_the_port_range():
+    print(f"\ncheck: IOUTP is stepped over the output range of the port table, {bias.OUTPUTS}")
+    assert bias.OUTPUTS[0] == 0.3 and bias.OUTPUTS[-1] == 1.1
+    assert all(round(high - low, 6) == 0.1 for low, high in zip(bias.OUTPUTS, bias.OUTPUTS[1:]))
+    assert bias.HOLD in bias.OUTPUTS
+
+
+@pytest.mark.parametrize("label, key, value, passes, words", [
+    ("7.5u 0.4", "cascode_vsd", 0.1495, False, "7.5uA IOUTP 0.4 V: the cascode is not saturated"),
+    ("7.5u 0.4", "cascode_vsd", 0.1505, True, ""),
+    ("2.5u 0.3", "source_vsd", 0.2995, False, "2.5uA IOUTP 0.3 V: source Vsd - vdsat = 99.5 mV"),
+    ("2.5u 0.3", "source_vsd", 0.3005, True, ""),
+])
+def test_limit_inside_the_output_range(label, key, value, passes, words):
+    print(f"\ncheck: {key} = {value} at {label} alone {'passes' if passes else 'fails'}")
+    results = every_corner()
+    results["tt_m40"] = bias.read_corner(stub(values={label: {key: value}}), "tt_m40/run.log")
+    verdict = bias.judge(results)
+    print(f"      {bias.report(verdict)[-1]}")
+    assert verdict.passed == passes
+    if words:
+        assert any(failure.startswith("tt_m40 ") and words in failure for failure in verdict.failures), \
+            verdict.failures
+
+
+@pytest.mark.parametrize("order", ["low first", "low last"])
+def test_least_cascode_margin_in_either_order(order):
+    print(f"\ncheck: the least cascode margin and its place are found with the lower value {order}")
+    low = stub(values={"5u 0.4": {"cascode_vsd": 0.181}})
+    high = stub(values={"2.5u 1.1": {"cascode_vsd": 0.182}})
+    corners = [corner for corner, _, _ in bias.CORNERS]
+    texts = {corner: high for corner in corners}
+    chosen = corners[0] if order == "low first" else corners[-1]
+    texts[chosen] = low
+    verdict = bias.judge({corner: bias.read_corner(text, corner) for corner, text in texts.items()})
+    print(f"      {[line for line in bias.report(verdict) if line.startswith('least cascode')][0]}")
+    assert verdict.least_cascode["cascode"] == pytest.approx(0.031)
+    assert (verdict.least_cascode["corner"], verdict.least_cascode["iref"], verdict.least_cascode["vout"]) == \
+        (chosen, "5u", 0.4)
 
 
 @pytest.mark.parametrize("case, text, words", [
