@@ -93,7 +93,7 @@ Every size except the nfet mirror follows the unit by a fixed ratio, so the cell
      - VBC, VBC, REPLICA, VDD
      - cascode W / 4, 2 x cascode L
 
-The replica is split into as many fingers as keep each within the latch-up distance of the well tie. Where a quarter of the cascode width falls under the kit's least width of 0.42 um, the diode is drawn at 0.42 um with its W/L kept. At the sizes of params/dac4_cells.toml the same rules give a copy of 6 um by 7.2 um, a replica of 3 fingers of 11.2 um by 7.2 um and the same diode.
+The replica is split into as many fingers as keep each within the latch-up distance of the well tie. Where a quarter of the cascode width falls under the kit's least width of 0.42 um, the diode is drawn at 0.42 um with its W/L kept. At the sizes of the shipped cell parameter file (allcal/data/dac4_cells.toml) the same rules give a copy of 6 um by 7.2 um, a replica of 3 fingers of 11.2 um by 7.2 um and the same diode.
 
 The nfets are placed in a row over a p-tap strap on VSS, and the pfets in a row under an n-tap strap on VDD, in one n-well tied to VDD. The two rows face each other across a channel that carries the gate bars. The VDD and VSS straps run to both side edges, and each port is labelled on met1. The cell is 955.25 um2 at the sized unit (dac4_bias.area_um2 in ``signoff run`` at commit f00d576). The same generator draws the bias of each sweep size set, and sign-off judges those too. It contains no ideal element, so LVS compares every device.
 
@@ -108,7 +108,7 @@ which draws the cells from build/unit/unit.json and runs::
 
     allcal check bias --cells build/cells --work build/check_bias
 
-The check reads the schematic netlists dac4_unit.spice and dac4_bias.spice from the cells folder and writes one deck for each of the nine corners (tt, ss and ff at -40, 27 and 125 C, 1.8 V) into its own folder under ``--work`` (build/check_bias). The decks run as ngspice processes of one thread each, on at most 4 workers (``--jobs``), with the kit's combined model library. Each deck holds three equal copies of the reference branch, dac4_bias and one dac4_unit with T high, and steps Iref over 2.5, 5 and 7.5 uA. At each current it takes the operating point with IOUTP at 0.7 V and at 1.1 V, and then runs a 400 us transient in which the second copy starts with VBC held at VDD and the third with VBC held at VSS.
+The check reads the schematic netlists dac4_unit.spice and dac4_bias.spice from the cells folder and writes one deck for each of the nine corners (tt, ss and ff at -40, 27 and 125 C, 1.8 V) into its own folder under ``--work`` (build/check_bias). The decks run as ngspice processes of one thread each, on at most 4 workers (``--jobs``), with the kit's combined model library. Each deck holds three equal copies of the reference branch, dac4_bias and one dac4_unit with T high, and steps Iref over 2.5, 5 and 7.5 uA. At each current it takes the operating point with IOUTP at every 0.1 V from 0.3 to 1.1 V, which is the output range of the port table, while IOUTN stays at 0.7 V. It then returns IOUTP to 0.7 V and runs a 400 us transient in which the second copy starts with VBC held at VDD and the third with VBC held at VSS.
 
 .. list-table::
    :header-rows: 1
@@ -120,7 +120,7 @@ The check reads the schematic netlists dac4_unit.spice and dac4_bias.spice from 
      - at least 0.1 V
    * - Vds - vdsat of XSINK
      - above 0
-   * - Vsd - vdsat of the unit cascode, up to IOUTP 1.1 V
+   * - Vsd - vdsat of the unit cascode, at every IOUTP from 0.3 to 1.1 V
      - above 0
    * - VBC and VBP after both starts and at the operating point
      - within 1 mV
@@ -130,7 +130,7 @@ The check also fails when a start did not hold VBC at VDD or VSS, when VBC still
 Results
 -------
 
-The figures below were made by ``make bias`` on the tree of commit f00d576, on the cells drawn from build/unit/unit.json of ``make fit unit``. Margins are in mV, and the least cascode margin occurs with IOUTP at 1.1 V and 7.5 uA.
+The figures below were made by ``make bias`` on the tree of commit 1f62344, on the cells drawn from build/unit/unit.json of ``make fit unit``. Margins are in mV and take in every IOUTP from 0.3 to 1.1 V. The least cascode margin of every corner occurs with IOUTP at 1.1 V and 7.5 uA.
 
 .. list-table::
    :header-rows: 1
@@ -146,7 +146,7 @@ The figures below were made by ``make bias`` on the tree of commit f00d576, on t
      - IREF pin (V)
    * - tt, -40 C
      - 120.9
-     - 130.6
+     - 130.8
      - 88.8
      - 145.3
      - 0.006
@@ -154,7 +154,7 @@ The figures below were made by ``make bias`` on the tree of commit f00d576, on t
      - 0.406 to 0.521
    * - tt, 27 C
      - 119.0
-     - 139.8
+     - 140.0
      - 118.6
      - 107.7
      - 0.003
@@ -162,7 +162,7 @@ The figures below were made by ``make bias`` on the tree of commit f00d576, on t
      - 0.474 to 0.607
    * - tt, 125 C
      - 123.9
-     - 151.6
+     - 151.9
      - 174.4
      - 40.1
      - 0.014
@@ -170,7 +170,7 @@ The figures below were made by ``make bias`` on the tree of commit f00d576, on t
      - 0.583 to 0.738
    * - ss, -40 C
      - 118.8
-     - 128.7
+     - 129.0
      - 75.6
      - 120.3
      - 0.005
@@ -178,7 +178,7 @@ The figures below were made by ``make bias`` on the tree of commit f00d576, on t
      - 0.395 to 0.510
    * - ss, 27 C
      - 117.2
-     - 138.4
+     - 138.6
      - 104.2
      - 93.1
      - 0.003
@@ -186,7 +186,7 @@ The figures below were made by ``make bias`` on the tree of commit f00d576, on t
      - 0.463 to 0.596
    * - ss, 125 C
      - 122.0
-     - 150.3
+     - 150.5
      - 159.1
      - 30.7
      - 0.013
@@ -194,7 +194,7 @@ The figures below were made by ``make bias`` on the tree of commit f00d576, on t
      - 0.571 to 0.727
    * - ff, -40 C
      - 123.2
-     - 132.2
+     - 132.4
      - 102.2
      - 165.1
      - 0.006
@@ -202,7 +202,7 @@ The figures below were made by ``make bias`` on the tree of commit f00d576, on t
      - 0.417 to 0.532
    * - ff, 27 C
      - 120.9
-     - 141.1
+     - 141.3
      - 133.0
      - 119.3
      - 0.003
@@ -210,14 +210,14 @@ The figures below were made by ``make bias`` on the tree of commit f00d576, on t
      - 0.486 to 0.618
    * - ff, 125 C
      - 126.0
-     - 152.9
+     - 153.3
      - 189.7
      - 47.8
      - 0.015
      - 0.265 to 0.535
      - 0.595 to 0.749
 
-The least source margin is 117.2 mV (ss, 27 C, 2.5 uA, IOUTP 1.1 V), and every least value of a corner occurs at 2.5 uA. The mirror nfet has its least margin of 75.6 mV at ss, -40 C and 7.5 uA, where VBC is lowest. The cascode has least room at 125 C and 7.5 uA with IOUTP at 1.1 V, which is why the source is held no higher than needed. The IREF pin spans 0.395 to 0.749 V over the nine corners and 2.5 to 7.5 uA.
+The least source margin is 117.2 mV (ss, 27 C, 2.5 uA, IOUTP 1.1 V), and every least value of a corner occurs at 2.5 uA. The mirror nfet has its least margin of 75.6 mV at ss, -40 C and 7.5 uA, where VBC is lowest. The cascode has least room at 125 C and 7.5 uA with IOUTP at 1.1 V, which is why the source is held no higher than needed. The IREF pin spans 0.395 to 0.749 V over the nine corners and 2.5 to 7.5 uA, inside the 0.39 to 0.75 V of the port table. At every corner and current the cascode margin falls as IOUTP rises, and at IOUTP 0.3 V it is 0.21 to 0.74 V, so the low end of the output range leaves the cascode far more room than the top.
 
 The check runs the schematic without mismatch. A 30-sample mismatch run made while the bias was designed (an ngspice deck outside the project, at tests/cases/sized_params.toml) showed a sigma of about 17 mV in the source margin at tt, -40 C and 2.5 uA, so about one part in ten would sit below 0.1 V there, and a sigma of about 10 mV in the 30 mV cascode margin at ss, 125 C and 7.5 uA. No project command measures these yet.
 
@@ -244,4 +244,4 @@ The rout bench biases its unit from dac4_bias. On the extracted cells of the siz
      - 630.8
      - 396.9
 
-The least is 367.8 MOhm at ss and 125 C, against the 20 MOhm limit. At the unit of params/dac4_cells.toml, ``signoff sim signoff/dac4.toml rout --at iref=2.5u,5u,7.5u`` gave 89.5 MOhm at 7.5 uA in the same corner while the bias was designed.
+The least is 367.8 MOhm at ss and 125 C, against the 20 MOhm limit. At the unit of the shipped cell parameter file, ``signoff sim signoff/dac4.toml rout --at iref=2.5u,5u,7.5u`` gave 89.5 MOhm at 7.5 uA in the same corner while the bias was designed.

@@ -39,11 +39,11 @@ Every port is a label on metal in the top cell.
    * - IREF
      - met3
      - right
-     - the reference branch's drain, which is the VBP node; draw Iref out of it
+     - the reference branch's drain, which is the VBP node; draw Iref (2.5 to 7.5 uA, 5 uA nominal) out of it. The pin sits at 0.39 to 0.75 V over that range and the nine corners
    * - IOUTP, IOUTN
      - met3
      - left
-     - output lines of the 15 units and the spare
+     - output lines of the 15 units and the spare, held by your load between 0.3 and 1.1 V
    * - T0 to T14, TSP
      - met2
      - bottom
@@ -82,7 +82,7 @@ The MIM capacitor (cap_mim_m3_1, 30 x 24.64 um, about 1.5 pF) fills the strip be
 Figures
 -------
 
-The block is 88.10 x 167.11 um of outline (14722 um2 as drawn, dac4.area_um2 = 14653.4 in signoff on the tree of commit b34dd61), against 20000 um2 for the area row. The rout bench (benches/rout.sp) runs the extracted dac4 with u0 on and every other cell and the spare on IOUTN at 0.7 V, draws 5 uA out of IREF with a bench current source, and steps IOUTP from 0.3 to 1.1 V in 0.05 V steps. At every corner the least Rout is at 1.1 V.
+The block is 88.10 x 167.11 um of outline (14722 um2 as drawn, dac4.area_um2 = 14653.4 in signoff on the trees of commits b34dd61 and 1f62344), against 20000 um2 for the area row. The rout bench (benches/rout.sp) runs the capacitance-only extraction of dac4 with u0 on and every other cell and the spare on IOUTN at 0.7 V, draws 5 uA out of IREF with a bench current source, and steps IOUTP from 0.3 to 1.1 V in 0.05 V steps. At every corner the least Rout is at 1.1 V.
 
 .. list-table::
    :header-rows: 1
@@ -94,54 +94,54 @@ The block is 88.10 x 167.11 um of outline (14722 um2 as drawn, dac4.area_um2 = 1
      - Iout (uA)
      - least Rout (MOhm)
    * - tt_m40
-     - 0.4550
-     - 0.2155
-     - 4.99994
-     - 969.9
+     - 0.4554
+     - 0.2160
+     - 4.99999
+     - 994.7
    * - tt_27
-     - 0.5304
-     - 0.2738
-     - 4.99996
-     - 620.2
+     - 0.5308
+     - 0.2745
+     - 5.00000
+     - 635.2
    * - tt_125
-     - 0.6483
-     - 0.3658
-     - 5.00024
-     - 379.7
+     - 0.6487
+     - 0.3666
+     - 5.00027
+     - 391.7
    * - ss_m40
-     - 0.4439
-     - 0.2032
-     - 4.99994
-     - 1157.8
+     - 0.4443
+     - 0.2038
+     - 4.99999
+     - 1193.1
    * - ss_27
-     - 0.5190
-     - 0.2604
-     - 4.99996
-     - 625.3
+     - 0.5194
+     - 0.2611
+     - 5.00000
+     - 641.6
    * - ss_125
-     - 0.6366
-     - 0.3511
-     - 5.00024
-     - 364.5
+     - 0.6369
+     - 0.3519
+     - 5.00027
+     - 376.7
    * - ff_m40
-     - 0.4661
-     - 0.2275
-     - 4.99994
-     - 879.8
+     - 0.4665
+     - 0.2280
+     - 4.99998
+     - 899.6
    * - ff_27
-     - 0.5418
-     - 0.2871
-     - 4.99996
-     - 621.5
+     - 0.5422
+     - 0.2878
+     - 5.00000
+     - 635.6
    * - ff_125
-     - 0.6601
-     - 0.3803
-     - 5.00023
-     - 393.0
+     - 0.6605
+     - 0.3811
+     - 5.00027
+     - 404.9
 
-These figures were printed by the rout bench in ``signoff run signoff/dac4.toml`` on the tree of commit b34dd61.
+These figures were printed by the rout bench in ``signoff run signoff/dac4.toml`` on the tree of commit 1f62344. The least Rout over the nine corners is 376.7 MOhm at ss, 125 C, against at least 20 MOhm for the rout row.
 
-The reference current may run from 2.5 to 7.5 uA. At the two ends, ``signoff sim signoff/dac4.toml rout --at iref=2.5u,7.5u`` (not a sign-off) printed the following on the build of the same commit:
+The reference current may run from 2.5 to 7.5 uA. At the two ends, ``signoff sim signoff/dac4.toml rout --at iref=2.5u,7.5u`` (not a sign-off) printed the following on the same build:
 
 .. list-table::
    :header-rows: 1
@@ -153,49 +153,86 @@ The reference current may run from 2.5 to 7.5 uA. At the two ends, ``signoff sim
      - least Rout at 2.5 uA (MOhm)
      - least Rout at 7.5 uA (MOhm)
    * - tt_m40
-     - 0.5210
-     - 0.4055
-     - 2307.8
-     - 431.6
+     - 0.5212
+     - 0.4060
+     - 2332.5
+     - 454.6
    * - tt_27
-     - 0.6066
-     - 0.4738
-     - 1590.2
-     - 222.9
+     - 0.6068
+     - 0.4743
+     - 1603.2
+     - 236.7
    * - tt_125
-     - 0.7378
-     - 0.5826
-     - 1258.2
-     - 73.4
+     - 0.7379
+     - 0.5832
+     - 1268.9
+     - 80.3
    * - ss_m40
-     - 0.5103
-     - 0.3940
-     - 2722.7
-     - 457.4
+     - 0.5105
+     - 0.3946
+     - 2756.4
+     - 486.9
    * - ss_27
-     - 0.5956
-     - 0.4620
-     - 1620.0
-     - 202.3
+     - 0.5958
+     - 0.4626
+     - 1634.3
+     - 216.2
    * - ss_125
-     - 0.7264
-     - 0.5705
-     - 1251.8
-     - 62.3
+     - 0.7266
+     - 0.5710
+     - 1262.8
+     - 68.4
    * - ff_m40
-     - 0.5318
-     - 0.4168
-     - 2142.5
-     - 417.8
+     - 0.5320
+     - 0.4174
+     - 2163.3
+     - 437.0
    * - ff_27
-     - 0.6176
-     - 0.4855
-     - 1582.5
-     - 240.2
+     - 0.6178
+     - 0.4860
+     - 1595.0
+     - 253.7
    * - ff_125
-     - 0.7491
-     - 0.5948
-     - 1265.6
-     - 84.0
+     - 0.7493
+     - 0.5954
+     - 1276.1
+     - 91.7
 
-Over the nine corners and 2.5 to 7.5 uA the IREF pin spans 0.394 to 0.749 V, which is 9 mV above the 0.74 V of the plan's port table at ff, 125 C and 2.5 uA. At 7.5 uA and 125 C the source sits closer to saturation and Rout falls to 62.3 MOhm, still three times the 20 MOhm of the rout row, which is judged at 5 uA.
+Over the nine corners and 2.5 to 7.5 uA the IREF pin spans 0.395 to 0.749 V, inside the 0.39 to 0.75 V of the port table. At 7.5 uA and 125 C the source sits closer to saturation and Rout falls to 68.4 MOhm (ss, 125 C), still three times the 20 MOhm of the rout row, which is judged at 5 uA.
+
+Extraction
+----------
+
+signoff extracts dac4 with capacitance only (parasitics = "c" in signoff/dac4.toml), and every other cell, dac4_array among them, with wire resistance as well ("rc"). Of the 48,443 resistors in the RC extraction of dac4, 46,187 lie in the VDD mesh, and they set the cost of every simulation of the block. The drop across that mesh is measured instead on the RC extraction of dac4_array, 9.13 uV at 85 uA or 0.007 % of a unit (the Source array page).
+
+benches/op_time.sp biases dac4 as the rout bench does and takes 18 operating points in one ngspice process, with IOUTP from 0.3 to 1.1 V, printing ngspice's elapsed time after the start, after the first point and after the last. The table gives three runs of it with each extraction at tt and 27 C. Each run is ``ngspice -b`` on the deck that ``signoff sim CONFIG op_time --corner tt_27`` wrote, where CONFIG lists dac4 alone with parasitics "c" or "rc" and the bench op_time. The runs were made one after another on the tree of commit 1f62344, on a machine with 8 cores and no other load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure
+     - Capacitance only
+     - RC
+   * - start (model loading, netlist parsing and setup)
+     - 0.69 to 0.88 s
+     - 4.06 to 5.01 s
+   * - first operating point
+     - 0.026 to 0.027 s
+     - 0.74 to 0.89 s
+   * - each further operating point
+     - 0.023 to 0.025 s
+     - 0.80 to 0.87 s
+   * - whole run of 18 points
+     - 1.1 to 1.4 s
+     - 18.4 to 20.8 s
+   * - unit current at IOUTP 0.7 V
+     - 4.9999964 uA
+     - 4.9999593 uA
+   * - VBC
+     - 0.274539 V
+     - 0.273835 V
+
+The unit current differs by 7 ppm and VBC by 0.7 mV. A bench that runs every code of the block in one process therefore costs about a second with capacitance only and about 20 s with RC, and a 40-sample Monte Carlo multiplies that by 40.
+
+The rout bench was also run on the RC extraction at all nine corners (``signoff sim CONFIG rout``, same tree). Its least Rout is 2.3 to 3.3 % lower than the capacitance-only figure at every corner, 364.5 against 376.7 MOhm at ss and 125 C, so either extraction meets the 20 MOhm of the rout row by a factor of 18. The difference does not come from the VDD mesh. Setting the 46,187 VDD resistors of the RC netlist to 1 mOhm leaves 365.1 MOhm at ss and 125 C, setting the resistors of the drain buses and the cascode and switch nodes alone to 1 mOhm gives 373.0 MOhm, and setting every resistor to 1 mOhm gives 376.7 MOhm, the capacitance-only figure. Which part of those nets lowers Rout was not studied.

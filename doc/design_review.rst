@@ -75,8 +75,8 @@ This page holds the findings of the design review of the first plan, each with t
    * - m5
      - With the default "c" extraction the sign-off sees no wire resistance, so the drop in the VDD mesh never reaches a row.
      - minor
-     - dac4 is extracted with parasitics = "rc".
-     - The signoff configuration of the central cells already sets parasitics = "rc". dac4 itself is not built yet (pending row ``allcal:command:build-dac4``).
+     - The cells and dac4_array are extracted with parasitics = "rc", and the VDD mesh drop is measured on the RC extraction of dac4_array by the project's own test. dac4 itself is signed off on its capacitance-only extraction (parasitics = "c"). It was first extracted with "rc", but 46,187 of its 48,443 resistors lie in the VDD mesh and made each start of its benches about 6 times slower and each operating point about 30 times slower, while the unit current moved by 7 ppm (row B1).
+     - ``test_mesh_drop_of_the_extracted_array`` in tests/test_array.py measures 9.13 uV at 85 uA across the mesh of the RC extraction of dac4_array, against a hand estimate of 17.41 uV. The timing and the figures of both extractions of dac4 are in the Extraction section of the dac4 block page.
    * - m6
      - Iref flowing in the VBP gate wiring shifts the gates by I R, about 0.4 % of the unit current per 100 um of minimum met2.
      - minor
@@ -106,7 +106,7 @@ This section holds the findings of the second design review, which took the land
      - The bench's plain bias diode left the source 58 to 106 mV above saturation over nine corners and 2.5 to 7.5 uA, and a smaller diode pulled VBC to 0.05 V at ss and -40 C.
      - serious
      - VBC comes from dac4_bias, a replica of source and cascode (wide-swing bias) fed through a weak-inversion nfet mirror, which holds the source at its saturation voltage plus 0.117 to 0.153 V at the sized unit (``make bias`` on the tree of commit f00d576). The rout bench is biased from it, and its least Rout over the nine corners is 367.8 MOhm (ss, 125 C) in ``signoff run`` on the same tree.
-     - ``allcal check bias`` at nine corners and 2.5, 5 and 7.5 uA on the schematic, with IOUTP at 0.7 and 1.1 V and two starts, and ``test_check_on_the_sized_cells`` in tests/test_bias.py, which runs it on the cells of tests/cases/sized_params.toml. dac4_bias is judged by drc, lvs and pex in ``signoff run``. The rout row now runs on the extracted dac4, biased by its own dac4_bias from 5 uA drawn out of IREF, and holds at all nine corners, at least 364.5 MOhm (ss, 125 C) on the tree of commit b34dd61. The static row on the extracted dac4 is not built yet (pending rows ``allcal:bench:static`` and ``dac4:spec:full_scale*``).
+     - ``allcal check bias`` at nine corners and 2.5, 5 and 7.5 uA on the schematic, with IOUTP over 0.3 to 1.1 V in 0.1 V steps (row b6) and two starts, and ``test_check_on_the_sized_cells`` in tests/test_bias.py, which runs it on the cells of tests/cases/sized_params.toml. dac4_bias is judged by drc, lvs and pex in ``signoff run``. The rout row now runs on the extracted dac4, biased by its own dac4_bias from 5 uA drawn out of IREF, and holds at all nine corners, at least 364.5 MOhm (ss, 125 C) on the RC extraction on the tree of commit b34dd61, and at least 376.7 MOhm (ss, 125 C) on the capacitance-only extraction on the tree of commit 1f62344. The static row on the extracted dac4 is not built yet (pending rows ``allcal:bench:static`` and ``dac4:spec:full_scale*``).
    * - C3
      - Unit sigma was close to its limit: 0.578 % for a pair of extracted units at tt and -40 C, about 0.41 % for one, against 0.45 % from the equation.
      - serious
@@ -121,7 +121,7 @@ This section holds the findings of the second design review, which took the land
      - The switch tile placed its vias at fixed offsets, so a cascode under 4 um of width put via1 cuts on met1 with nothing below, while ``allcal build cells`` exited 0 and the tests passed.
      - serious
      - Every via is placed from the pin that it lands on. A size that cannot be drawn within the latch-up distance of its well tie is refused before any file is written, with the file and key in the message.
-     - The size sweep (source L 0.15, 0.3, 1 and 7.2 um, cascode W 0.84, 2, 4 and 10 um, N of 1, 2, 4 and 6, in tests/cases/sweep1_params.toml to sweep3_params.toml and params/dac4_cells.toml) is drawn and judged by lvs and drc in ``signoff run``. ``test_sweep_sizes_draw`` builds each set, and ``test_too_wide_sub_device_is_refused`` checks the refusal of a 24 um sub-device.
+     - The size sweep (source L 0.15, 0.3, 1 and 7.2 um, cascode W 0.84, 2, 4 and 10 um, N of 1, 2, 4 and 6, in tests/cases/sweep1_params.toml to sweep3_params.toml and the shipped allcal/data/dac4_cells.toml) is drawn and judged by lvs and drc in ``signoff run``. ``test_sweep_sizes_draw`` builds each set, and ``test_too_wide_sub_device_is_refused`` checks the refusal of a 24 um sub-device.
    * - S2
      - The devices were typed twice, in the template and in the generators. Dropping one source sub-device from the template left every generator test passing.
      - serious
@@ -177,3 +177,48 @@ This section holds the findings of the second design review, which took the land
      - minor
      - Each size is checked against the kit's range in the parameter file, with the file, key and typed value in the message. The file must be UTF-8. Non-finite numbers and a negative ``--jobs`` are refused before any run. ``--unit-w`` is gone, because the unit size comes from the parameter file.
      - tests/test_params.py (each limit just inside and just past, and ``test_file_not_utf8``) and ``test_bad_number_refused_before_run`` in tests/test_fit.py.
+
+Review of the dac4 block
+========================
+
+This section holds the findings of the review of the landed dac4 block (source array, switch row, bias, MIM capacitor, drain router and ports), made before its benches were written. The circuit and the bench budget were worked on an extraction of dac4, and the commands were tried in an empty folder outside the project. Each finding below was seen in a run. Rows whose fix belongs to a later step name their pending row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 27 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1
+     - The planned benches did not fit the CI limit on the RC extraction of dac4. 46,187 of its 48,443 resistors lie in the VDD mesh, and they made each ngspice start and each operating point slow enough that the unit, static and fault runs would have taken CI to about 84 minutes on 2 cores.
+     - serious
+     - dac4 is signed off on its capacitance-only extraction (parasitics = "c"), and dac4_array keeps "rc" for the mesh-drop test. The unit bench will take one operating point and the static bench every code in one process.
+     - benches/op_time.sp on both extractions of dac4, on the tree of commit 1f62344: a start takes 0.69 to 0.88 s against 4.06 to 5.01 s, an operating point 0.023 to 0.027 s against 0.74 to 0.89 s, and the unit current differs by 7 ppm (the Extraction section of the dac4 block page). The rout row holds at all nine corners on the capacitance-only extraction, at least 376.7 MOhm (ss, 125 C) in ``signoff run`` on the same tree, and the RC extraction gives 364.5 MOhm there. ``test_mesh_drop_of_the_extracted_array`` measures the mesh drop on the RC extraction of dac4_array. The unit and static benches are not built yet (pending rows ``allcal:bench:unit`` and ``allcal:bench:static``), and the CI stage times on 2 cores stand in the closing note of each change.
+   * - B2
+     - VBC has no decoupling and is pulled down from VSS by the bias mirror. With 1 V on VSS, VBC moves 0.24 V at 1 MHz, and the cell beats an nfet_01v8 source of equal size only 7.9 times at 100 MHz, against 10 times for the own n-well rule.
+     - serious
+     - Decouple VBC to VDD with a second cap_mim_m3_1, sized by a study, and judge the substrate bench from 1 kHz to 100 MHz.
+     - Not built yet (pending rows ``allcal:bench:substrate`` and ``allcal:rule:own-nwell``).
+   * - B3
+     - In an empty folder, ``allcal fit-mismatch --device pfet_01v8 --w 2,8,20 --l 1,4,10 --runs 40 --seed 7`` and ``allcal build dac4 --unit unit.json --scheme common-centroid`` stopped with ``params/dac4_cells.toml: parameter file not found``, because the default cell parameter file was looked up from the current folder.
+     - serious
+     - The cell parameter file ships inside the package (allcal/data/dac4_cells.toml) and every command finds it from there. ``--params`` (``--unit`` of fit-mismatch) names another file. fit.json records the shipped file by its place in the package, so it does not depend on where the package is installed.
+     - tests/test_folder.py copies the package alone beside an empty folder outside the project and runs a small fit-mismatch and ``allcal build dac4`` there with only that copy on the Python path, and requires fit.json and the block's files in that folder. Both tests fail on the tree of commit 85edd7b with the message above. ``test_recorded_name_of_a_parameter_file`` in tests/test_params.py checks the recorded name.
+   * - b4
+     - The time of one operating point that set the rout bench's step count was written nowhere in the project, so the CI budget had no stated basis.
+     - minor
+     - The timing basis is written once, with the run that made it.
+     - The Extraction section of the dac4 block page, from benches/op_time.sp on the tree of commit 1f62344.
+   * - b5
+     - The IREF pin reached 0.749 V at ff, 125 C and 2.5 uA, above the 0.74 V of the port table.
+     - minor
+     - The port table gives 0.39 to 0.75 V.
+     - ``allcal check bias`` prints the pin range over the nine corners and 2.5 to 7.5 uA on the schematic, 0.3946 to 0.7492 V on the tree of commit 1f62344, and the rout bench at 2.5 and 7.5 uA gives 0.395 to 0.749 V on the capacitance-only extraction (the dac4 block page).
+   * - b6
+     - With the switch bulk on VDD, the switch threshold holds the cascode drain near 1.06 V even with the output at 0.7 V, so the switch, not the output voltage, sets the cascode's room. ``allcal check bias`` looked at IOUTP 0.7 and 1.1 V only.
+     - minor
+     - ``allcal check bias`` steps IOUTP over 0.3 to 1.1 V in 0.1 V steps at every corner and at 2.5, 5 and 7.5 uA, and fails unless the source stays 0.1 V above saturation and the cascode stays saturated at every point. It prints the least margin of each and where it occurs.
+     - ``test_limit_inside_the_output_range`` and ``test_least_cascode_margin_in_either_order`` in tests/test_bias.py, and ``make bias`` on the tree of commit 1f62344: the least cascode margin is 30.7 mV at ss, 125 C, 7.5 uA and IOUTP 1.1 V, and at IOUTP 0.3 V it is 0.21 to 0.74 V at every corner and current.

@@ -15,7 +15,7 @@ Today Allcal fits the kit's mismatch, sizes the unit cell from that fit, checks 
 | dac4_array | the source tiles of all 17 cells in the common-centroid placement, with a ring of dummies, the n-tap guard ring, the drain buses and the VDD mesh |
 | dac4_array_row | the same array in row order, for comparison |
 
-The source and cascode sizes come from `allcal size unit` (build/unit/unit.json), and the switch and driver sizes from params/dac4_cells.toml. Widths are rounded to a multiple of N times 10 nm and lengths to 10 nm before a device is split, so every edge stays on the 5 nm grid.
+The source and cascode sizes come from `allcal size unit` (build/unit/unit.json), and the switch and driver sizes from the cell parameter file that ships inside the package (allcal/data/dac4_cells.toml), so every command finds it from any folder. `--params` (or `--unit` of fit-mismatch) names another file. Widths are rounded to a multiple of N times 10 nm and lengths to 10 nm before a device is split, so every edge stays on the 5 nm grid.
 
 ## What you need
 
@@ -42,7 +42,7 @@ Every sizing step takes its mismatch constants from a fit on the kit's own Monte
 
 It writes fit.json in the current folder (or where `--out` says). Each of the nine geometries runs as one ngspice process that holds its 40 samples as 40 instances, with `.option seed` set in the netlist from `--seed` and the geometry, so two runs with the same seed write byte-identical files. The processes run in their own folders under `--work` (build/fit_runs), one thread each, on `--jobs` workers (all cores when it is 0). Three more runs without mismatch, at -40, 27 and 125 C, give the nominal constants. Progress is printed as each run finishes, and the wall time at the end.
 
-Each instance is diode-connected at the unit's current density, which is `--iunit` (5 uA) through the unit source scaled by W/L. The unit source size is not typed on the command line. It is the total W and L of the [source] table of the cell parameter file given by `--unit` (params/dac4_cells.toml), read and snapped to the grid as `allcal build cells` does, so the fit and the drawn cells always use the same size (W=24 um, L=7.2 um today). Its threshold shift is its gate-voltage shift at that current. Its current-factor shift is what remains of the gate shift at a second current (`--ratio`, 4 times the first) in strong inversion. The variances of both are fitted against 1/(W L) through the origin, and the correlation of the two shifts is pooled over the geometries.
+Each instance is diode-connected at the unit's current density, which is `--iunit` (5 uA) through the unit source scaled by W/L. The unit source size is not typed on the command line. It is the total W and L of the [source] table of the cell parameter file given by `--unit` (the shipped allcal/data/dac4_cells.toml), read and snapped to the grid as `allcal build cells` does, so the fit and the drawn cells always use the same size (W=24 um, L=7.2 um today). Its threshold shift is its gate-voltage shift at that current. Its current-factor shift is what remains of the gate shift at a second current (`--ratio`, 4 times the first) in strong inversion. The variances of both are fitted against 1/(W L) through the origin, and the correlation of the two shifts is pooled over the geometries.
 
 | key of fit.json | meaning |
 |---|---|
@@ -113,7 +113,7 @@ To draw the cells alone at the sized unit, run:
 
     allcal build cells --unit build/unit/unit.json --out build/cells
 
-The source and cascode come from the unit file, and the switch and driver from `--params` (params/dac4_cells.toml). Without `--unit`, every size comes from the parameter file, as the size sets of the sweep are drawn.
+The source and cascode come from the unit file, and the switch and driver from `--params` (the shipped allcal/data/dac4_cells.toml). Without `--unit`, every size comes from the parameter file, as the size sets of the sweep are drawn.
 
 It prints each cell with its GDS and its schematic. `--prefix` (dac4) sets the first part of every cell name, so that other size sets can be drawn beside the central cells. The whole set of files is written into a staging folder and then moved into place, so a failure leaves the old set as it was. A missing or unreadable parameter file, an unknown key, a size out of the kit's range, a kit other than sky130, or an `--out` that is a file or lies below one stops the command with one line that names the file and the problem, and exit 2.
 
@@ -129,7 +129,7 @@ To check the operating point of dac4_bias on the schematic at the nine corners, 
 
     allcal check bias --cells build/cells --prefix dac4
 
-It steps Iref over 2.5, 5 and 7.5 uA, holds IOUTP at 0.7 and 1.1 V, and fails unless the unit source stays at least 0.1 V above its saturation voltage, the mirror nfet and the cascode stay saturated, and starts from VBC at VDD and at VSS reach the same point within 1 mV. The Bias cell page of the user guide describes the circuit, the check and its figures.
+It steps Iref over 2.5, 5 and 7.5 uA and IOUTP over the whole output range, 0.3 to 1.1 V in 0.1 V steps, and fails unless the unit source stays at least 0.1 V above its saturation voltage, the mirror nfet and the cascode stay saturated at every point, and starts from VBC at VDD and at VSS reach the same point within 1 mV. The Bias cell page of the user guide describes the circuit, the check and its figures.
 
 ## Building dac4
 
@@ -158,7 +158,7 @@ Nothing under build/ is committed.
 
 ## Sign-off setup
 
-signoff/dac4.toml lists the central cells, the bias cell, the 2x2 arrays, the source array in both schemes and dac4 with parasitics = "rc", so wire resistance is extracted on every cell, and the rout bench (benches/rout.sp). It also lists the unit and the src, mix and sw arrays of three more size sets, drawn by `make cells` from tests/cases/sweep1_params.toml to sweep3_params.toml with the prefixes sweep1 to sweep3:
+signoff/dac4.toml lists the central cells, the bias cell, the 2x2 arrays, the source array in both schemes and dac4, and the rout bench (benches/rout.sp). Every cell is extracted with parasitics = "rc", so wire resistance is extracted, except dac4 itself, which is extracted with capacitance only (parasitics = "c"). Nearly all of the resistors of dac4 are in its VDD mesh, and they make every bench start and operating point many times slower while the figures agree. The Extraction section of the dac4 block page gives the measured basis. The mesh drop is measured on the RC extraction of dac4_array instead. It also lists the unit and the src, mix and sw arrays of three more size sets, drawn by `make cells` from tests/cases/sweep1_params.toml to sweep3_params.toml with the prefixes sweep1 to sweep3:
 
 | size set | source | cascode |
 |---|---|---|
@@ -195,9 +195,10 @@ These commands exit with a message that says so, and so do the make targets veri
 
 - The generator tests check that a drawn device reads back from the GDS with the asked W, L and gate area, that an uneven width is snapped onto the grid, that the guard ring's tap and met1 are each one closed loop, and that unknown kits are refused.
 - The cell tests read every gate of every cell of the four size sets back from the GDS and require the same count, kind, W and L as the device records from which the netlists are written. Two deliberate test bugs in tests/faults/ (a unit that draws one source tile fewer, a MOSFET that draws one finger fewer) are applied to a copy, and the same test must fail there. They also check pins and pitches, that each written .spice file holds every subcircuit that it uses and simulates alone in ngspice, that a deck with a stray top-level line is refused, that a too-wide sub-device is refused, and that a failure while writing or moving the set leaves the old set whole.
-- The bias tests read the gates of dac4_bias back from the GDS against its records, check its ports, nets and the sizes that follow the unit, feed the reader of `allcal check bias` with runs just past each limit, with missing and garbled values and with a failing ngspice, and run the check once on the cells of tests/cases/sized_params.toml.
+- The bias tests read the gates of dac4_bias back from the GDS against its records, check its ports, nets and the sizes that follow the unit, feed the reader of `allcal check bias` with runs just past each limit (also at a single output inside the range), with the least margins in either order, with missing and garbled values and with a failing ngspice, and run the check once on the cells of tests/cases/sized_params.toml.
 - The kit tests check every rule value of the kit module against the kit's KLayout deck or Magic tech file, and the routing-layer table against a hand calculation. The parameter tests check each size limit just inside and just past it, and a file that is not UTF-8.
 - The fit tests run fit-mismatch three times on the kit (twice with seed 7, once with seed 8) and check the fitted A_VT against the kit's own constant, the repeatability of fit.json, the unit size taken from the parameter file, the fit arithmetic on synthetic samples, and every refused input. They also stop a running fit with SIGTERM and with SIGINT and require that no ngspice run is left, and start two fits on one work folder and require that the second is refused.
+- The folder tests copy the package alone beside an empty folder outside the project, run a small fit-mismatch and `allcal build dac4` there with only that copy on the Python path, and require fit.json and the block's files in that folder.
 
 - The sizing tests check the source size of a stub fit (tests/cases/stub_fit.json) against a hand calculation written out in the test, the rounding at N of 2 to 8, the Pelgrom equation with a current-factor term, every refused fit file and option, and that a refused run leaves unit.json as it was. They run a small fit, the sizing and `allcal check sigma` on the kit, and compare the predicted Rout and compliance with one ngspice run of the drawn dac4_unit at tt and 27 C (within 20 % and 30 mV). The sigma verdict is checked just inside and just outside 25 % in both directions.
 - The placement tests check both tables at several N (every centroid on the array centre within a tenth of the pitch, N tiles per cell, the dummy ring, fills in point-symmetric pairs, row order), the CSV reader on every kind of bad table, and the gradient INL against a hand calculation with the two pitches in both orders.
