@@ -221,4 +221,4 @@ This section holds the findings of the review of the landed dac4 block (source a
      - With the switch bulk on VDD, the switch threshold holds the cascode drain near 1.06 V even with the output at 0.7 V, so the switch, not the output voltage, sets the cascode's room. ``allcal check bias`` looked at IOUTP 0.7 and 1.1 V only.
      - minor
      - ``allcal check bias`` steps IOUTP over 0.3 to 1.1 V in 0.1 V steps at every corner and at 2.5, 5 and 7.5 uA, and fails unless the source stays 0.1 V above saturation and the cascode stays saturated at every point. It prints the least margin of each and where it occurs.
-     - ``test_limit_inside_the_output_range`` and ``test_least_cascode_margin_in_either_order`` in tests/test_bias.py, and ``make bias`` on the tree of commit 1f62344: the least cascode margin is 30.7 mV at ss, 125 C, 7.5 uA and IOUTP 1.1 V, and at IOUTP 0.3 V it is 0.21 to 0.74 V at every corner and current.
+     - ``test_limit_inside_the_output_range``, ``test_least_cascode_margin_in_either_order`` and ``test_voltages_against_second_simulation`` (source and cascode Vsd, VBC and VBP against node voltages of a deck of the test's own, within 1 mV) in tests/test_bias.py, and ``make bias`` on the tree of commit 1f62344: the least cascode margin is 30.7 mV at ss, 125 C, 7.5 uA and IOUTP 1.1 V, and at IOUTP 0.3 V it is 0.21 to 0.74 V at every corner and current.

@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from allcal import AllcalError, bias, cells, params
+from allcal import AllcalError, bias, cells, fit, params, spice
 from allcal.geometry import Canvas
 from allcal.kit import LABELS, LAYERS
 from test_cells import drawn_gates, recorded_gates
@@ -333,10 +333,15 @@ def test_ngspice_without_results_fails_the_check(tmp_path, sized_cells):
     assert "PASS" not in run.stdout
 
 
-def test_check_on_the_sized_cells(tmp_path, sized_cells):
+@pytest.fixture(scope="module")
+def sized_check(tmp_path_factory, sized_cells):
+    work = tmp_path_factory.mktemp("sized_check") / "work"
+    return allcal("check", "bias", "--cells", str(sized_cells), "--work", str(work)), work
+
+
+def test_check_on_the_sized_cells(sized_check):
     print("\ncheck: allcal check bias passes on the cells of the sized unit, at nine corners")
-    work = tmp_path / "work"
-    run = allcal("check", "bias", "--cells", str(sized_cells), "--work", str(work))
+    run, work = sized_check
     for line in run.stdout.splitlines():
         if not re.match(r"(tt|ss|ff)_\w+\s+[\d.]+u\s", line):
             print(f"      {line}")
@@ -347,3 +352,45 @@ def test_check_on_the_sized_cells(tmp_path, sized_cells):
     assert least and float(least.group(1)) >= 100
     assert spread and float(spread.group(1)) <= 1
     assert sorted(path.name for path in work.iterdir() if path.is_dir()) == sorted(corner for corner, _, _ in bias.CORNERS)
+
+
+def test_voltages_against_second_simulation(tmp_path, sized_cells, sized_check):
+    print("\ncheck: source and cascode Vsd, VBC and VBP of the check at tt 27 C against a deck of its own")
+    _, work = sized_check
+    points = bias.read_corner((work / "tt_27" / "run.log").read_text(), "tt_27/run.log")["points"]
+    deck = f"""second simulation of the bias point, one reference branch, the bias cell and one unit
+.lib "{fit.library().as_posix()}" tt
+.temp 27
+.include "{(sized_cells / 'dac4_unit.spice').as_posix()}"
+.include "{(sized_cells / 'dac4_bias.spice').as_posix()}"
+.param iref=5u
+vdd vdd 0 1.8
+vddd vddd 0 1.8
+xref vdd vddd 0 vbp vbc vddd vbp vbp dac4_unit
+iref vbp 0 {{iref}}
+xbias vdd 0 vbp vbc dac4_bias
+xdut vdd vddd 0 vbp vbc vddd outp outn dac4_unit
+voutp outp 0 0.3
+voutn outn 0 0.7
+.control
+"""
+    for current in bias.CURRENTS:
+        deck += f"alterparam iref={current}\nreset\n"
+        for output in (0.3, 1.1):
+            deck += (f"alter voutp dc={output}\nop\necho \"phase {current} {output}\"\n"
+                     "print v(xdut.d) v(xdut.xsw.x) v(vbc) v(vbp)\ndestroy $curplot\n")
+    deck += "echo \"done\"\n.endc\n.end\n"
+    found = iter(spice.values(spice.run(deck, tmp_path / "second")))
+    for current in bias.CURRENTS:
+        for output in (0.3, 1.1):
+            second = next(found)
+            point = next(row for row in points if row["iref"] == current and row["vout"] == output)
+            source = 1.8 - second["v(xdut.d)"]
+            cascode = second["v(xdut.d)"] - second["v(xdut.xsw.x)"]
+            print(f"      {current} IOUTP {output} V: source Vsd {point['source_vsd']:.4f} against {source:.4f}, "
+                  f"cascode Vsd {point['cascode_vsd']:.4f} against {cascode:.4f}, VBC {point['vbc']:.4f} "
+                  f"against {second['v(vbc)']:.4f} V")
+            assert point["source_vsd"] == pytest.approx(source, abs=1e-3)
+            assert point["cascode_vsd"] == pytest.approx(cascode, abs=1e-3)
+            assert point["vbc"] == pytest.approx(second["v(vbc)"], abs=1e-3)
+            assert point["vbp"] == pytest.approx(second["v(vbp)"], abs=1e-3)

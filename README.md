@@ -195,7 +195,7 @@ These commands exit with a message that says so, and so do the make targets veri
 
 - The generator tests check that a drawn device reads back from the GDS with the asked W, L and gate area, that an uneven width is snapped onto the grid, that the guard ring's tap and met1 are each one closed loop, and that unknown kits are refused.
 - The cell tests read every gate of every cell of the four size sets back from the GDS and require the same count, kind, W and L as the device records from which the netlists are written. Two deliberate test bugs in tests/faults/ (a unit that draws one source tile fewer, a MOSFET that draws one finger fewer) are applied to a copy, and the same test must fail there. They also check pins and pitches, that each written .spice file holds every subcircuit that it uses and simulates alone in ngspice, that a deck with a stray top-level line is refused, that a too-wide sub-device is refused, and that a failure while writing or moving the set leaves the old set whole.
-- The bias tests read the gates of dac4_bias back from the GDS against its records, check its ports, nets and the sizes that follow the unit, feed the reader of `allcal check bias` with runs just past each limit (also at a single output inside the range), with the least margins in either order, with missing and garbled values and with a failing ngspice, and run the check once on the cells of tests/cases/sized_params.toml.
+- The bias tests read the gates of dac4_bias back from the GDS against its records, check its ports, nets and the sizes that follow the unit, feed the reader of `allcal check bias` with runs just past each limit (also at a single output inside the range), with the least margins in either order, with missing and garbled values and with a failing ngspice, and run the check once on the cells of tests/cases/sized_params.toml. The source and cascode Vsd, VBC and VBP that the check reads at tt and 27 C are compared with a deck of the test's own, which reads them as node voltages at each Iref with IOUTP at 0.3 and 1.1 V (within 1 mV). The saturation voltages come from the model's vdsat in both and are not compared.
 - The kit tests check every rule value of the kit module against the kit's KLayout deck or Magic tech file, and the routing-layer table against a hand calculation. The parameter tests check each size limit just inside and just past it, and a file that is not UTF-8.
 - The fit tests run fit-mismatch three times on the kit (twice with seed 7, once with seed 8) and check the fitted A_VT against the kit's own constant, the repeatability of fit.json, the unit size taken from the parameter file, the fit arithmetic on synthetic samples, and every refused input. They also stop a running fit with SIGTERM and with SIGINT and require that no ngspice run is left, and start two fits on one work folder and require that the second is refused.
 - The folder tests copy the package alone beside an empty folder outside the project, run a small fit-mismatch and `allcal build dac4` there with only that copy on the Python path, and require fit.json and the block's files in that folder.
