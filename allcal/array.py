@@ -258,7 +258,7 @@ ARRAY_NAMES = {"common-centroid": "dac4_array", "row": "dac4_array_row"}
 TABLE_NAMES = {"common-centroid": "placement.csv", "row": "placement_row.csv"}
 
 
-def build(unit_path, scheme, folder, params_path=None, report=print):
+def build(unit_path, scheme, folder, params_path, report=print):
     """Plan and draw one scheme and write its table, GDS and schematics as one set.
 
     The common-centroid scheme also gets the top cell dac4; the row scheme is drawn as an array
@@ -272,7 +272,7 @@ def build(unit_path, scheme, folder, params_path=None, report=print):
     names = [table, f"{name}.gds", f"{name}.spice"] + (["dac4.gds", "dac4.spice"] if scheme == "common-centroid" else [])
     files.check_folder(folder, names)
     unit = size.load_unit(unit_path)
-    sizes = params.with_unit(params.load(params_path or params.DEFAULT), unit)
+    sizes = params.with_unit(params.load(params_path), unit)
     source = sizes.src
     report(f"allcal: source W={source.w} L={source.l} in {source.n_sub} sub-devices of W={source.w_sub}")
 
