@@ -107,6 +107,13 @@ def check_bias(args):
     return stoppable(lambda: bias.check(args.cells, args.prefix, args.work, args.jobs, echo=echo))
 
 
+def bench_static(args):
+    from allcal import static
+
+    static.post(args.log, echo=echo)
+    return 0
+
+
 def build_dac4(args):
     from allcal import array, placement
 
@@ -219,6 +226,12 @@ def parser():
     bias_check.add_argument("--work", default="build/check_bias", help="folder for the ngspice run folders")
     bias_check.add_argument("--jobs", type=int, default=4, help="parallel ngspice runs (1 to 4)")
     bias_check.set_defaults(run=check_bias)
+
+    poster = commands.add_parser("bench", help="turn a bench run's printed figures into the figures of its rows")
+    posts = poster.add_subparsers(dest="bench", required=True)
+    static_post = posts.add_parser("static", help="INL, DNL, full-scale error and LSB from the static bench's log")
+    static_post.add_argument("--log", default=None, help="ngspice log of the static bench (default $SIGNOFF_DIR/run.log)")
+    static_post.set_defaults(run=bench_static)
 
     for name, purpose in NOT_BUILT.items():
         commands.add_parser(name, help=f"{purpose} (not built yet)")

@@ -158,7 +158,7 @@ Nothing under build/ is committed.
 
 ## Sign-off setup
 
-signoff/dac4.toml lists the central cells, the bias cell, the 2x2 arrays, the source array in both schemes and dac4, and the rout bench (benches/rout.sp). Every cell is extracted with parasitics = "rc", so wire resistance is extracted, except dac4 itself, which is extracted with capacitance only (parasitics = "c"). Nearly all of the resistors of dac4 are in its VDD mesh, and they make every bench start and operating point many times slower while the figures agree. The Extraction section of the dac4 block page gives the measured basis. The mesh drop is measured on the RC extraction of dac4_array instead. It also lists the unit and the src, mix and sw arrays of three more size sets, drawn by `make cells` from tests/cases/sweep1_params.toml to sweep3_params.toml with the prefixes sweep1 to sweep3:
+signoff/dac4.toml lists the central cells, the bias cell, the 2x2 arrays, the source array in both schemes and dac4, the rout, unit and static benches, and the faults that the sign-off plants (the dac4 benches page). Every cell is extracted with parasitics = "rc", so wire resistance is extracted, except dac4 itself, which is extracted with capacitance only (parasitics = "c"). Nearly all of the resistors of dac4 are in its VDD mesh, and they make every bench start and operating point many times slower while the figures agree. The Extraction section of the dac4 block page gives the measured basis. The mesh drop is measured on the RC extraction of dac4_array instead. It also lists the unit and the src, mix and sw arrays of three more size sets, drawn by `make cells` from tests/cases/sweep1_params.toml to sweep3_params.toml with the prefixes sweep1 to sweep3:
 
 | size set | source | cascode |
 |---|---|---|
@@ -169,11 +169,20 @@ signoff/dac4.toml lists the central cells, the bias cell, the 2x2 arrays, the so
 
 Together they draw every source length of 0.15, 0.3, 1 and 7.2 um, every cascode width of 0.84, 2, 4 and 10 um and every N of 1, 2, 4 and 6, so that an open via or a spacing error at any of these sizes shows in lvs or drc. The configuration includes signoff/dac4.limits.toml, the specification of dac4, which is a copy of the locked limits and is never edited here.
 
-The rout bench runs dac4 with u0 on and every other cell on IOUTN at 0.7 V, biased by the block's own bias from 5 uA drawn out of IREF. It steps IOUTP from 0.3 to 1.1 V and prints rout_min_mohm, the least output resistance over the sweep. The area row is judged on dac4. To run it at another reference current while you design, for example:
+Three benches run on the extracted dac4, each biased by the block's own bias from 5 uA drawn out of IREF:
+
+| bench | deck | rows |
+|---|---|---|
+| rout | benches/rout.sp, u0 on IOUTP, IOUTP stepped from 0.3 to 1.1 V | rout |
+| unit | benches/unit.sp, u8 alone on IOUTP, both outputs at 0.7 V | unit_sigma |
+| static | benches/static.sp, every code from 0 to 15 in one process, then `allcal bench static` | inl, dnl, full_scale |
+
+The area row is judged on dac4. Rows with samples (unit_sigma, inl and dnl) take 40 Monte Carlo samples with fixed seeds at tt and -40 C, and the others hold at all nine corners. The dac4 benches page gives the definitions, the figures and the faults that these rows catch. To run a bench while you design, for example at another reference current:
 
     signoff sim signoff/dac4.toml rout --at iref=2.5u,7.5u
+    signoff sim signoff/dac4.toml static --corner tt_27
 
-This is not a sign-off. It runs the extracted cells at all nine corners and prints each run's figures.
+This is not a sign-off. It runs the extracted cells and prints each run's figures.
 
 ## Not built yet
 
@@ -184,8 +193,8 @@ The following commands and parts of the plan are not built yet. Each stands as a
 | `allcal build dac4` | built; the own router wires only the drain channel, and the other nets are fixed straps |
 | `allcal verify dac4`, `allcal check placement` and `allcal check guard-ring` | not built yet |
 | `allcal views dac4` | not built yet |
-| benches unit, static, fstrack, settle, supply, substrate and mc-long | not built yet |
-| faults of the specification other than fit_halved | not built yet |
+| benches fstrack, settle, supply, substrate and mc-long | not built yet |
+| faults swapped-cells and guard-ring | not built yet |
 
 These commands exit with a message that says so, and so do the make targets verify, datasheet and mc-long.
 
@@ -206,6 +215,8 @@ These commands exit with a message that says so, and so do the make targets veri
 
 - The router tests route small channels of their own (two nets that cross, a pin off the track grid, met1 and met3 pins, side pins), refuse a constraint cycle, a channel too low and a one-pin net, and route the 17 drain nets of the dac4 channel. Every net must be one tree that reaches all its pins, with no two shapes of different nets closer than the layer's space, and the drawn channels must pass the kit's KLayout deck.
 - The MIM tests draw capacitors of several sizes and compare the capacitance read back from the GDS, and one ngspice run of the kit's model, with a hand calculation from the kit's area and perimeter constants.
+- The bench tests feed the arithmetic of `allcal bench static` with code sets whose INL, DNL and full-scale error are worked out by hand (one cell 1.5 units wide, the largest error positive and negative in both orders, a current that falls), and with logs that miss a code, hold a value that does not parse or lack Iref, which must fail. They run the unit and static decks on a stand-in dac4 of ideal currents (tests/cases/dac4_standin.spice) and check irel and every code's current against the stand-in's values. One second simulation runs the static deck on the schematic of dac4 with the four sub-devices of u7 1.5 times wider and compares its DNL with the hand figure.
+- The open-drain tests run the fault script of tests/faults/open_drain.py on a built dac4 and require that it cuts one cell and leaves the others whole, that a second run on the cut layout fails, and that a missing file, a file that is not GDS and an unknown cell fail.
 - The top-cell tests check, in the router's result for dac4, that each drain bus is one tree with exactly one connection into its cascode, that the switch row follows the array's drain exits with ref last, that every port is one label in the top cell, that the outline is under 20000 um2, and that the capacitance of the MIM capacitor read back from the GDS matches a hand calculation.
 
 Inputs written for the tests are in tests/cases/.
