@@ -43,7 +43,8 @@ print iref_ua
 print ioutp_ua_code0
 destroy $curplot
 
-* code k drives T0 to T(k-1) high, one more input at each step, in this one process
+* code k drives T0 to T(k-1) high, one more input at each step, in this one process;
+* allcal bench static turns the printed currents into INL, DNL, full-scale error and LSB
 let k = 1
 while k <= 15
   let input = k - 1

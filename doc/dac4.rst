@@ -75,7 +75,7 @@ The other nets of the block are drawn as fixed straps:
    * - VDD
      - the array's feed bar, a met3 drop on the right side to the switch row's strap, a met3 strap from the bias's top strap, and the MIM's met4 top plate down to the feed bar
 
-The reference current flows only between the IREF pin and the ref tile. The VBP line leaves the node on a separate wire and carries no DC current, so the gate line of the sources is not shifted by Iref times its resistance (review row m6).
+The reference current flows only between the IREF pin and the ref tile. The VBP line leaves the node on a separate wire and carries no DC current, so the gate line of the sources is not shifted by Iref times its resistance (review row m6). On the extracted block the static bench's full-scale error is -0.00039 to -0.00068 % over the nine corners (the dac4 benches page).
 
 The MIM capacitor (cap_mim_m3_1, 30 x 24.64 um, about 1.5 pF) fills the strip beside the bias. Its bottom plate is part of the VBP bus and its top plate is on VDD. The MIM capacitor page gives the generator, its capacitance check and the supply rejection study on which this size rests.
 

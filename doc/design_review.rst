@@ -20,8 +20,8 @@ This page holds the findings of the design review of the first plan, each with t
    * - R2
      - The unit bench read every cell at code 15 at one operating point. The extracted netlist has no ammeter inside a cell, so the current of cell 8 reaches no port and unit.irel cannot be printed.
      - serious
-     - The bench steps through 17 patterns, each with one input high, and reads I(IOUTP) in every step. irel is cell 8 over the mean of the other 15.
-     - The unit bench on the extracted dac4, with a test of its post script against a hand calculation. Not built yet (pending rows ``allcal:bench:unit`` and ``dac4:spec:unit_sigma*``).
+     - The bench steps through 17 patterns, each with one input high, and reads I(IOUTP) in every step. irel is cell 8 over the mean of the other 15. Row B1 narrowed this to one operating point with T8 high, where IOUTP carries cell 8 and IOUTN the other 15.
+     - benches/unit.sp prints irel = 15 I(IOUTP) / I(IOUTN). ``test_unit_bench_divides_by_the_other_fifteen`` in tests/test_static.py runs the deck on a stand-in dac4 of ideal currents and checks irel against a hand calculation within 1e-6. In ``signoff run`` on the tree of commit de288a4, the unit_sigma row is met at 0.00471 (tt, -40 C, 40 samples on the extracted dac4), against at most 0.005. The dac4 benches page gives the figures.
    * - R3
      - ``set rndseed=7`` in the ``.control`` block takes effect after the kit has drawn the mismatch, so the same deck gave 0.378 % on one run and 0.363 % on another. fit.json, unit.json, the GDS and the LEF would change with every run.
      - serious
@@ -51,7 +51,7 @@ This page holds the findings of the design review of the first plan, each with t
      - With N sub-devices per cell, the drain-open fault cut the via of only one sub-device. At N=4 full scale moves by 1.7 %, inside the 2 % bound, so the fault entry on spec:full_scale fails.
      - serious
      - The fault cuts the single connection from the drain net of the cell into its cascode, and fails unless net tracing shows the whole cell open.
-     - Each cell's drain bus now leaves the array as one pin and reaches its cascode through one routed connection. ``test_each_drain_bus_joins_its_cascode_once`` in tests/test_top.py counts exactly one edge into every cascode pin in the router's result for dac4, and dac4 passes lvs in ``signoff run`` on the tree of commit b34dd61. The two [[fault]] entries, one on lvs and one on spec:full_scale, are not built yet (pending rows ``allcal:fault:open-drain`` and ``dac4:spec:full_scale*``).
+     - Each cell's drain bus now leaves the array as one pin and reaches its cascode through one routed connection. ``test_each_drain_bus_joins_its_cascode_once`` in tests/test_top.py counts exactly one edge into every cascode pin in the router's result for dac4, and dac4 passes lvs in ``signoff run`` on the tree of commit b34dd61. tests/faults/open_drain.py removes the route of u5's drain bus from the top cell of the built GDS and fails unless net tracing shows all four sub-devices of u5 cut off from its cascode and every other cell whole. In ``signoff run`` on the tree of commit de288a4 the fault open_drain_lvs fails lvs of dac4 and open_drain_full_scale gives -6.67 % at every corner, so both are caught. ``test_fault_cuts_one_cell`` and ``test_second_run_finds_nothing_to_cut`` in tests/test_open_drain.py run the script on a built dac4.
    * - m1
      - At Iref 7.5 uA a bias diode of W=3 L=8 would need VBC below VSS. Rout at 1.1 V drops to 11 MOhm at 125 C, and the IREF pin moves between 0.38 and 0.74 V.
      - minor
@@ -66,7 +66,7 @@ This page holds the findings of the design review of the first plan, each with t
      - Dividing cell 8 by a mean that contains cell 8 makes the sigma look 3 % better than it is.
      - minor
      - irel divides by the mean of the other 15 cells.
-     - The test of the unit bench post script. Not built yet (pending row ``allcal:bench:unit``).
+     - ``test_unit_bench_divides_by_the_other_fifteen`` in tests/test_static.py runs benches/unit.sp on a stand-in dac4 whose cell 8 carries 5.2 uA, and requires irel within 1e-6 of 5.2 over the mean of the other 15 cells, and more than 1e-3 away from the figure with cell 8 in its own mean.
    * - m4
      - At ss and -40 C the kit's res_xhigh_po and cap_mim_m3_1 alone take a nominal 10 kOhm and 1 pF load to 52 ns of settling.
      - minor
@@ -81,7 +81,7 @@ This page holds the findings of the design review of the first plan, each with t
      - Iref flowing in the VBP gate wiring shifts the gates by I R, about 0.4 % of the unit current per 100 um of minimum met2.
      - minor
      - Iref reaches the pin on a wire of its own, and the gate line carries no DC current.
-     - In dac4, Iref flows from the IREF pin to the reference tile on its own met3 line, and the gate line leaves the same node on another (the dac4 block page). dac4 passes lvs and pex in ``signoff run`` on the tree of commit b34dd61. The full-scale figure of the static bench on the extracted dac4 is not built yet (pending rows ``allcal:bench:static`` and ``dac4:spec:full_scale*``).
+     - In dac4, Iref flows from the IREF pin to the reference tile on its own met3 line, and the gate line leaves the same node on another (the dac4 block page). dac4 passes lvs and pex in ``signoff run`` on the tree of commit b34dd61. The static bench gives a full-scale error of -0.00039 to -0.00068 % over the nine corners on the extracted dac4, in ``signoff run`` on the tree of commit de288a4.
 
 Review of the central cells
 ===========================
@@ -106,17 +106,17 @@ This section holds the findings of the second design review, which took the land
      - The bench's plain bias diode left the source 58 to 106 mV above saturation over nine corners and 2.5 to 7.5 uA, and a smaller diode pulled VBC to 0.05 V at ss and -40 C.
      - serious
      - VBC comes from dac4_bias, a replica of source and cascode (wide-swing bias) fed through a weak-inversion nfet mirror, which holds the source at its saturation voltage plus 0.117 to 0.153 V at the sized unit (``make bias`` on the tree of commit f00d576). The rout bench is biased from it, and its least Rout over the nine corners is 367.8 MOhm (ss, 125 C) in ``signoff run`` on the same tree.
-     - ``allcal check bias`` at nine corners and 2.5, 5 and 7.5 uA on the schematic, with IOUTP over 0.3 to 1.1 V in 0.1 V steps (row b6) and two starts, and ``test_check_on_the_sized_cells`` in tests/test_bias.py, which runs it on the cells of tests/cases/sized_params.toml. dac4_bias is judged by drc, lvs and pex in ``signoff run``. The rout row now runs on the extracted dac4, biased by its own dac4_bias from 5 uA drawn out of IREF, and holds at all nine corners, at least 364.5 MOhm (ss, 125 C) on the RC extraction on the tree of commit b34dd61, and at least 376.7 MOhm (ss, 125 C) on the capacitance-only extraction on the tree of commit 1f62344. The static row on the extracted dac4 is not built yet (pending rows ``allcal:bench:static`` and ``dac4:spec:full_scale*``).
+     - ``allcal check bias`` at nine corners and 2.5, 5 and 7.5 uA on the schematic, with IOUTP over 0.3 to 1.1 V in 0.1 V steps (row b6) and two starts, and ``test_check_on_the_sized_cells`` in tests/test_bias.py, which runs it on the cells of tests/cases/sized_params.toml. dac4_bias is judged by drc, lvs and pex in ``signoff run``. The rout row now runs on the extracted dac4, biased by its own dac4_bias from 5 uA drawn out of IREF, and holds at all nine corners, at least 364.5 MOhm (ss, 125 C) on the RC extraction on the tree of commit b34dd61, and at least 376.7 MOhm (ss, 125 C) on the capacitance-only extraction on the tree of commit 1f62344. The static bench on the extracted dac4 meets full_scale at all nine corners (-0.00039 to -0.00068 %) in ``signoff run`` on the tree of commit de288a4.
    * - C3
      - Unit sigma was close to its limit: 0.578 % for a pair of extracted units at tt and -40 C, about 0.41 % for one, against 0.45 % from the equation.
      - serious
      - The source is sized by ``allcal size unit`` for 0.4 % at tt and -40 C, with gm/Id at the sized current density (9.19 /V, against 10.0 /V for W=24 um, L=7.2 um). The cells of dac4 are drawn at the sized values, and ``make check`` runs fit, size and build in that order.
-     - ``allcal check sigma`` in ``make sigma``: 0.4030 % measured against 0.3997 % predicted over 200 units at tt and -40 C (ratio 1.008). The fault fit_halved in ``signoff run`` halves the fitted constants and requires the check to fail there, which it does. The unit_sigma row on the extracted dac4 is not built yet (pending row ``dac4:spec:unit_sigma*``).
+     - ``allcal check sigma`` in ``make sigma``: 0.4030 % measured against 0.3997 % predicted over 200 units at tt and -40 C (ratio 1.008). The fault fit_halved in ``signoff run`` halves the fitted constants and requires the check to fail there, which it does. The unit_sigma row on the extracted dac4 is met at 0.00471 in ``signoff run`` on the tree of commit de288a4 (the dac4 benches page).
    * - C4
      - The drain and supply wiring would not carry into a common-centroid array: no channel for drain buses, and VDD reached the sources through one thin strap fed from one end.
      - serious
      - Reserved tracks over every tile, dummies included: 17 met2 drain tracks, a met2 VBP track and a met2 VDD strap down each column, a met3 VDD strap along each row, and one met1 drain jog under the drain tracks. The drain leaves each tile at the same point, one via1 joins it to its cell's track, and each cell's bus leaves the array as one pin. VDD is fed from both sides of the array through the met3 feeds of a bar above it (the Source array page of the user guide).
-     - ``test_layout_agrees_with_table`` in tests/test_array.py reads every pfet of both arrays back from the GDS and finds its cell from the drain bus it sits on, and checks that every drain bus carries the same metal over the tiles (231.12 um2 of met2). ``test_mesh_drop_of_the_extracted_array`` measures the worst drop across the VDD mesh of the extracted dac4_array at 85 uA, 9.13 uV, against a hand estimate of 17.41 uV. dac4_array passes drc, lvs and pex in ``signoff run`` on the tree of commit 128d520. The static and unit rows on the extracted dac4 are not built yet (pending rows ``allcal:bench:static`` and ``allcal:bench:unit``).
+     - ``test_layout_agrees_with_table`` in tests/test_array.py reads every pfet of both arrays back from the GDS and finds its cell from the drain bus it sits on, and checks that every drain bus carries the same metal over the tiles (231.12 um2 of met2). ``test_mesh_drop_of_the_extracted_array`` measures the worst drop across the VDD mesh of the extracted dac4_array at 85 uA, 9.13 uV, against a hand estimate of 17.41 uV. dac4_array passes drc, lvs and pex in ``signoff run`` on the tree of commit 128d520. The unit, inl and dnl rows on the extracted dac4 are met in ``signoff run`` on the tree of commit de288a4 (the dac4 benches page).
    * - S1
      - The switch tile placed its vias at fixed offsets, so a cascode under 4 um of width put via1 cuts on met1 with nothing below, while ``allcal build cells`` exited 0 and the tests passed.
      - serious
@@ -196,7 +196,7 @@ This section holds the findings of the review of the landed dac4 block (source a
      - The planned benches did not fit the CI limit on the RC extraction of dac4. 46,187 of its 48,443 resistors lie in the VDD mesh, and they made each ngspice start and each operating point slow enough that the unit, static and fault runs would have taken CI to about 84 minutes on 2 cores.
      - serious
      - dac4 is signed off on its capacitance-only extraction (parasitics = "c"), and dac4_array keeps "rc" for the mesh-drop test. The unit bench will take one operating point and the static bench every code in one process.
-     - benches/op_time.sp on both extractions of dac4, on the tree of commit 1f62344: a start takes 0.69 to 0.88 s against 4.06 to 5.01 s, an operating point 0.023 to 0.027 s against 0.74 to 0.89 s, and the unit current differs by 7 ppm (the Extraction section of the dac4 block page). The rout row holds at all nine corners on the capacitance-only extraction, at least 376.7 MOhm (ss, 125 C) in ``signoff run`` on the same tree, and the RC extraction gives 364.5 MOhm there. ``test_mesh_drop_of_the_extracted_array`` measures the mesh drop on the RC extraction of dac4_array. The unit and static benches are not built yet (pending rows ``allcal:bench:unit`` and ``allcal:bench:static``), and the CI stage times on 2 cores stand in the closing note of each change.
+     - benches/op_time.sp on both extractions of dac4, on the tree of commit 1f62344: a start takes 0.69 to 0.88 s against 4.06 to 5.01 s, an operating point 0.023 to 0.027 s against 0.74 to 0.89 s, and the unit current differs by 7 ppm (the Extraction section of the dac4 block page). The rout row holds at all nine corners on the capacitance-only extraction, at least 376.7 MOhm (ss, 125 C) in ``signoff run`` on the same tree, and the RC extraction gives 364.5 MOhm there. ``test_mesh_drop_of_the_extracted_array`` measures the mesh drop on the RC extraction of dac4_array. The unit bench takes one operating point and the static bench 16 in one process. In ``signoff run`` on the tree of commit de288a4 on 8 cores, the spec group (rout at the nine corners, unit on 40 samples, static at the nine corners and on 40 samples) took 40 s and the four faults 75 s. The CI stage times on 2 cores stand in the closing note of each change.
    * - B2
      - VBC has no decoupling and is pulled down from VSS by the bias mirror. With 1 V on VSS, VBC moves 0.24 V at 1 MHz, and the cell beats an nfet_01v8 source of equal size only 7.9 times at 100 MHz, against 10 times for the own n-well rule.
      - serious
@@ -222,3 +222,8 @@ This section holds the findings of the review of the landed dac4 block (source a
      - minor
      - ``allcal check bias`` steps IOUTP over 0.3 to 1.1 V in 0.1 V steps at every corner and at 2.5, 5 and 7.5 uA, and fails unless the source stays 0.1 V above saturation and the cascode stays saturated at every point. It prints the least margin of each and where it occurs.
      - ``test_limit_inside_the_output_range``, ``test_least_cascode_margin_in_either_order`` and ``test_voltages_against_second_simulation`` (source and cascode Vsd, VBC and VBP against node voltages of a deck of the test's own, within 1 mV) in tests/test_bias.py, and ``make bias`` on the tree of commit 1f62344: the least cascode margin is 30.7 mV at ss, 125 C, 7.5 uA and IOUTP 1.1 V, and at IOUTP 0.3 V it is 0.21 to 0.74 V at every corner and current.
+   * - b7
+     - With every cascode of the switch tile shorted in both views (tests/faults/cascode_bypass.patch), the rout bench still gives 20.27 to 37.6 MOhm over the nine corners, above the 20 MOhm of the rout row, so the cascode-bypass fault of the specification is not caught. The four L=8.38 um sub-devices of a cell give about 21 MOhm on their own, where one device of the whole width gives 9.5 MOhm, from which the plan's 10 to 16 MOhm without a cascode was taken.
+     - minor
+     - None yet. The design is not weakened and the row is not changed, so the fault stays out of the sign-off and on the pending list.
+     - ``signoff sim signoff/dac4.toml rout`` on the patched build of the tree of commit de288a4, and a lone ngspice run of both source forms at tt, 27 C and VSD 0.7 V (the dac4 benches page). Pending row ``allcal:fault:cascode-bypass``.

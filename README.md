@@ -26,7 +26,7 @@ The source and cascode sizes come from `allcal size unit` (build/unit/unit.json)
 | `signoff` | the project's sign-off, which must be on your PATH |
 | the sky130A kit under `$PDK_ROOT` | models, rule decks and layer map |
 
-Allcal needs the `signoff` command, and it is the project's only sign-off. A design is signed off only when the last line that `signoff run` prints is `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed stands on the pending list, and is not a sign-off.
+Allcal needs the `signoff` command, and it is the project's only sign-off. A design is signed off only when the last line that `signoff run` prints is `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed stands on the pending list, and is not a sign-off. The rows of signoff/pending whose keys begin with allcal: are the project's own open items, such as commands, benches and faults not built yet, and signoff does not judge them. No release is made while the list holds a row, even after `SIGNOFF PASS`.
 
 ## The two commands
 
