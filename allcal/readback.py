@@ -26,6 +26,35 @@ class Found:
     source: str
 
 
+DRAWN = ("nwell", "diff", "tap", "poly", "licon", "psdm", "nsdm", "li", "mcon", "met1", "via", "met2", "via2", "met3")
+
+
+def pfets_and_stack(extraction, drawn, more=()):
+    """Extract the pfets from the drawn layers and connect the stack; return the conductors by name.
+
+    drawn holds the layers of DRAWN, already known to the extraction, and any upper layers that
+    more joins onto the stack as (lower, upper) pairs.
+    """
+    # P-type gates and their source and drain areas inside the well
+    pdiff = drawn["diff"] & drawn["psdm"] & drawn["nwell"]
+    gate = pdiff & drawn["poly"]
+    layers = {name: layer for name, layer in drawn.items() if name not in ("diff", "tap", "psdm", "nsdm")}
+    layers["sd"] = pdiff - drawn["poly"]
+    layers["ntap"] = drawn["tap"] & drawn["nsdm"]
+    for name in ("sd", "ntap"):
+        extraction.register(layers[name], name)
+    extraction.register(gate, "gate")
+    extraction.extract_devices(kdb.DeviceExtractorMOS4Transistor("pfet"),
+                               {"SD": layers["sd"], "G": gate, "P": drawn["poly"], "W": drawn["nwell"]})
+
+    # Connect the stack
+    for layer in layers.values():
+        extraction.connect(layer)
+    for lower, upper in STACK + list(more):
+        extraction.connect(layers[lower], layers[upper])
+    return layers
+
+
 def source_devices(gds, cell):
     """Extract every pfet of a cell with klayout.db and name its nets from the port labels.
 
@@ -56,27 +85,11 @@ def extract(gds, cell, measured=("met2", "met3"), clip=None):
     def drawn(name):
         return extraction.make_layer(layout.layer(*LAYERS[name]), name)
 
-    layers = {name: drawn(name) for name in ("nwell", "diff", "tap", "poly", "licon", "psdm", "nsdm", "li", "mcon",
-                                             "met1", "via", "met2", "via2", "met3")}
+    layers = pfets_and_stack(extraction, {name: drawn(name) for name in DRAWN})
     labels = {name: extraction.make_text_layer(layout.layer(*LABELS[name]), f"{name}_label")
               for name in ("met1", "met2", "met3")}
 
-    # P-type gates and their source and drain areas inside the well
-    pdiff = layers["diff"] & layers["psdm"] & layers["nwell"]
-    gate = pdiff & layers["poly"]
-    layers["sd"] = pdiff - layers["poly"]
-    layers["ntap"] = layers["tap"] & layers["nsdm"]
-    for name in ("sd", "ntap"):
-        extraction.register(layers[name], name)
-    extraction.extract_devices(kdb.DeviceExtractorMOS4Transistor("pfet"),
-                               {"SD": layers["sd"], "G": gate, "P": layers["poly"], "W": layers["nwell"]})
-
-    # Connect the stack and the labels
-    for name in layers:
-        if name not in ("diff", "tap", "psdm", "nsdm"):
-            extraction.connect(layers[name])
-    for lower, upper in STACK:
-        extraction.connect(layers[lower], layers[upper])
+    # Connect the labels
     for name, text in labels.items():
         extraction.connect(layers[name], text)
     extraction.extract_netlist()

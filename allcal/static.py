@@ -70,13 +70,17 @@ def figures(currents, iref):
     inl = [(current - currents[0]) / lsb - code for code, current in enumerate(currents)]
     dnl = [(currents[code] - currents[code - 1]) / lsb - 1 for code in range(1, CODES)]
     full_scale = (CODES - 1) * iref
+    inl_code = max(range(CODES), key=lambda code: abs(inl[code]))
+    dnl_code = max(range(1, CODES), key=lambda code: abs(dnl[code - 1]))
     return {
-        "inl_max_lsb": max(abs(value) for value in inl),
-        "dnl_max_lsb": max(abs(value) for value in dnl),
+        "inl_max_lsb": abs(inl[inl_code]),
+        "dnl_max_lsb": abs(dnl[dnl_code - 1]),
         "fs_err_pct": (currents[-1] - full_scale) / full_scale * 100,
         "lsb_ua": lsb,
         "inl": inl,
         "dnl": dnl,
+        "inl_code": inl_code,
+        "dnl_code": dnl_code,
     }
 
 
@@ -92,9 +96,8 @@ def post(log=None, echo=print):
         raise AllcalError(f"{path}: no such log")
     currents, iref = read_log(path.read_text(errors="replace"), str(path))
     result = figures(currents, iref)
-    worst_inl = max(range(CODES), key=lambda code: abs(result["inl"][code]))
-    worst_dnl = max(range(1, CODES), key=lambda code: abs(result["dnl"][code - 1]))
-    echo(f"* end-point line over codes 0 to 15, largest |INL| at code {worst_inl}, largest |DNL| at code {worst_dnl}")
+    echo(f"* end-point line over codes 0 to 15, largest |INL| at code {result['inl_code']}, "
+         f"largest |DNL| at code {result['dnl_code']}")
     for name in ("inl_max_lsb", "dnl_max_lsb", "fs_err_pct", "lsb_ua"):
         echo(f"{name} = {result[name]:.6e}")
     return result

@@ -50,6 +50,7 @@ def test_one_wide_cell_by_hand():
     assert result["lsb_ua"] == pytest.approx(5.166667, abs=1e-6)
     assert result["dnl_max_lsb"] == pytest.approx(1.5 / (15.5 / 15) - 1, abs=1e-9)
     assert result["dnl_max_lsb"] == pytest.approx(0.451613, abs=1e-6)
+    assert result["dnl_code"] == 8
 
     # INL(7) = 35 / LSB - 7 and INL(8) = 42.5 / LSB - 8, equal and opposite
     assert result["inl"][7] == pytest.approx(35 / lsb - 7, abs=1e-9)
@@ -63,13 +64,13 @@ def test_one_wide_cell_by_hand():
 
 
 # Steps of 5 uA but at codes 3, 10 and 12, so that the LSB stays 5 uA and each DNL is the step's excess / 5
-@pytest.mark.parametrize("label, changed, dnl, inl", [
-    ("largest DNL negative and last", {3: 6.5, 10: 3.0, 12: 5.5}, 0.4, 0.3),
-    ("largest DNL negative and first", {3: 3.0, 10: 6.5, 12: 5.5}, 0.4, 0.4),
-    ("largest DNL positive and first", {3: 7.0, 10: 3.5, 12: 4.5}, 0.4, 0.4),
-    ("largest DNL positive and last", {3: 3.5, 10: 7.0, 12: 4.5}, 0.4, 0.3),
+@pytest.mark.parametrize("label, changed, dnl, worst, inl", [
+    ("largest DNL negative and last", {3: 6.5, 10: 3.0, 12: 5.5}, 0.4, 10, 0.3),
+    ("largest DNL negative and first", {3: 3.0, 10: 6.5, 12: 5.5}, 0.4, 3, 0.4),
+    ("largest DNL positive and first", {3: 7.0, 10: 3.5, 12: 4.5}, 0.4, 3, 0.4),
+    ("largest DNL positive and last", {3: 3.5, 10: 7.0, 12: 4.5}, 0.4, 10, 0.3),
 ])
-def test_largest_magnitude_in_either_order(label, changed, dnl, inl):
+def test_largest_magnitude_in_either_order(label, changed, dnl, worst, inl):
     print(f"\ncheck: {label}: DNL {dnl} and INL {inl} LSB")
     steps = [5.0] * 15
     for code, step in changed.items():
@@ -78,6 +79,7 @@ def test_largest_magnitude_in_either_order(label, changed, dnl, inl):
     print(f"      DNL {[round(value, 3) for value in result['dnl']]}")
     assert result["lsb_ua"] == pytest.approx(5.0, abs=1e-12)
     assert result["dnl_max_lsb"] == pytest.approx(dnl, abs=1e-9)
+    assert result["dnl_code"] == worst
     assert result["inl_max_lsb"] == pytest.approx(inl, abs=1e-9)
 
 
@@ -238,7 +240,7 @@ def test_wide_source_against_second_simulation(tmp_path, built_dac4):
     deck[1:1] = [f".lib \"{library}\" tt", ".temp 27", ".param vdd=1.8", f".include \"{wide.as_posix()}\""]
     currents, iref = static.read_log(spice.run("\n".join(deck) + "\n", tmp_path / "run"))
     result = static.figures(currents, iref)
-    worst = max(range(1, 16), key=lambda code: abs(result["dnl"][code - 1]))
+    worst = result["dnl_code"]
 
     # The kit's pfet_01v8 threshold depends on W, so the wider sub-device carries less than 1.5 times the
     # current at the unit's bias; a lone pair at VSG 1.26 V and VSD 0.6 V gives that ratio

@@ -13,14 +13,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from allcal.kit import LABELS, LAYERS
 from allcal.placement import CELLS
-from allcal.readback import STACK
+from allcal.readback import DRAWN, pfets_and_stack
 
 TOP = "dac4"
 ARRAY = "dac4_array"
 SWITCH = "dac4_sw"
 GDS_HEADER = b"\x00\x06\x00\x02"
 
-CONDUCTORS = ("sd", "poly", "ntap", "nwell", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4")
 ROUTED = ("met1", "via", "met2", "via2", "met3")
 
 
@@ -84,30 +83,15 @@ class Trace:
             index = layout.find_layer(*LAYERS[name])
             return kdb.Region(top.begin_shapes_rec(index)) if index is not None else kdb.Region()
 
-        drawn = {name: flat(name) for name in ("nwell", "diff", "tap", "poly", "licon", "psdm", "nsdm", "li", "mcon",
-                                               "met1", "via", "met2", "via2", "met3", "via3", "met4")}
+        drawn = {name: flat(name) for name in DRAWN + ("via3", "met4")}
 
-        # Split the P-type diffusion into gates and source and drain areas
-        pdiff = drawn["diff"] & drawn["psdm"] & drawn["nwell"]
-        layers = {name: drawn[name] for name in CONDUCTORS if name in drawn}
-        layers["sd"] = pdiff - drawn["poly"]
-        layers["ntap"] = drawn["tap"] & drawn["nsdm"]
-        gate = pdiff & drawn["poly"]
-
+        # Extract flat, from diffusion up to met4
         l2n = kdb.LayoutToNetlist(TOP, layout.dbu)
-        for name, region in layers.items():
+        for name, region in drawn.items():
             l2n.register(region, name)
-        l2n.register(gate, "gate")
-        l2n.extract_devices(kdb.DeviceExtractorMOS4Transistor("pfet"),
-                            {"SD": layers["sd"], "G": gate, "P": layers["poly"], "W": layers["nwell"]})
-
-        # Connect the stack from diffusion up to met4
-        for name in CONDUCTORS:
-            l2n.connect(layers[name])
-        for lower, upper in STACK + [("met3", "via3"), ("via3", "met4")]:
-            l2n.connect(layers[lower], layers[upper])
+        self.layers = pfets_and_stack(l2n, drawn, more=[("met3", "via3"), ("via3", "met4")])
         l2n.extract_netlist()
-        self.l2n, self.layers = l2n, layers
+        self.l2n = l2n
         self.circuit = l2n.netlist().circuit_by_name(TOP)
         if self.circuit is None:
             raise Refused(f"{self.path}: the extraction of {TOP} holds no circuit")
