@@ -6,7 +6,7 @@ PARAMS ?= allcal/data/dac4_cells.toml
 FIT = build/fit/fit.json
 UNIT = build/unit/unit.json
 
-.PHONY: all dac4 install cells array fit unit sigma bias test check signoff build verify datasheet mc-long clean
+.PHONY: all dac4 install cells array fit unit sigma bias placement test check signoff build verify datasheet mc-long clean
 
 all: dac4
 
@@ -46,6 +46,10 @@ sigma:
 bias: cells
 	$(PYTHON) -m allcal check bias --cells build/cells --work build/check_bias
 
+# Score both array layouts under threshold gradients and check the common-centroid centroids
+placement:
+	$(PYTHON) -m allcal check placement --build build/dac4 --unit $(UNIT)
+
 # Run the tests alone
 test:
 	$(PYTHON) -m pytest -v -s tests
@@ -55,11 +59,11 @@ signoff: cells array
 	$(SIGNOFF) run signoff/dac4.toml
 
 # Whole flow of today
-dac4: install fit unit sigma bias array signoff
+dac4: install fit unit sigma bias array placement signoff
 
 # Tests, a build from source and the one sign-off run, each stage timed
 check:
-	@for stage in install test fit unit sigma bias array signoff; do \
+	@for stage in install test fit unit sigma bias array placement signoff; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$stage || { echo "stage $$stage failed after $$(( $$(date +%s) - start )) s"; exit 1; }; \
 	  echo "stage $$stage: $$(( $$(date +%s) - start )) s wall"; \

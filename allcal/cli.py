@@ -107,6 +107,19 @@ def check_bias(args):
     return stoppable(lambda: bias.check(args.cells, args.prefix, args.work, args.jobs, echo=echo))
 
 
+def check_placement(args):
+    from pathlib import Path
+
+    from allcal import fit, placement_check
+
+    folder = Path(args.build)
+    centroid = Path(args.layout) if args.layout else folder / "dac4.gds"
+    row = Path(args.row_layout) if args.row_layout else folder / "dac4_array_row.gds"
+    passed = placement_check.check(centroid, row, args.unit, args.corner, fit.parse_number(args.linear, "--linear"),
+                                   fit.parse_number(args.quadratic, "--quadratic"), echo=echo)
+    return 0 if passed else 1
+
+
 def bench_static(args):
     from allcal import static
 
@@ -226,6 +239,21 @@ def parser():
     bias_check.add_argument("--work", default="build/check_bias", help="folder for the ngspice run folders")
     bias_check.add_argument("--jobs", type=int, default=4, help="parallel ngspice runs (1 to 4)")
     bias_check.set_defaults(run=check_bias)
+
+    placement_parser = checks.add_parser("placement", help="centroids and gradient INL read from the array layouts")
+    placement_parser.add_argument("--build", default="build/dac4", help="folder of the built dac4 (default build/dac4)")
+    placement_parser.add_argument("--layout", default=None,
+                                  help="layout that holds dac4_array in the common-centroid scheme (default dac4.gds "
+                                       "in the build folder)")
+    placement_parser.add_argument("--row-layout", default=None,
+                                  help="layout that holds dac4_array_row (default dac4_array_row.gds in the build folder)")
+    placement_parser.add_argument("--unit", default="unit.json",
+                                  help="unit file from allcal size unit, for gm/Id (default unit.json)")
+    placement_parser.add_argument("--corner", default="tt_m40", help="corner of the unit file's gm/Id (default tt_m40)")
+    placement_parser.add_argument("--linear", default="1", help="linear threshold gradient in mV per 100 um (default 1)")
+    placement_parser.add_argument("--quadratic", default="1",
+                                  help="quadratic threshold gradient in mV at 100 um from its axis (default 1)")
+    placement_parser.set_defaults(run=check_placement)
 
     poster = commands.add_parser("bench", help="turn a bench run's printed figures into the figures of its rows")
     posts = poster.add_subparsers(dest="bench", required=True)

@@ -54,20 +54,31 @@ def read_log(text, log="run.log"):
     return [currents[code] for code in range(CODES)], iref
 
 
+def endpoint_inl(currents):
+    """Return the INL of every code in LSB and the LSB, against the line through the first and last code.
+
+    LSB = (I(n) - I(0)) / n
+    INL(k) = (I(k) - I(0)) / LSB - k
+    """
+    last = len(currents) - 1
+    if last < 1:
+        raise AllcalError(f"an end-point line needs the currents of two codes or more, not {len(currents)}")
+    lsb = (currents[-1] - currents[0]) / last
+    if lsb <= 0:
+        raise AllcalError(f"I({last}) = {currents[-1]:g} uA is not above I(0) = {currents[0]:g} uA, so there is no LSB")
+    return [(current - currents[0]) / lsb - code for code, current in enumerate(currents)], lsb
+
+
 def figures(currents, iref):
     """Return INL and DNL against the end-point line, the full-scale error and the LSB.
 
-    LSB = (I(15) - I(0)) / 15
-    INL(k) = (I(k) - I(0)) / LSB - k
+    INL and LSB are those of endpoint_inl over codes 0 to 15
     DNL(k) = (I(k) - I(k-1)) / LSB - 1, for k from 1 to 15
     full-scale error = (I(15) - 15 Iref) / (15 Iref), in percent
     """
     if len(currents) != CODES:
         raise AllcalError(f"{len(currents)} currents given, where the codes 0 to {CODES - 1} need {CODES}")
-    lsb = (currents[-1] - currents[0]) / (CODES - 1)
-    if lsb <= 0:
-        raise AllcalError(f"I(15) = {currents[-1]:g} uA is not above I(0) = {currents[0]:g} uA, so there is no LSB")
-    inl = [(current - currents[0]) / lsb - code for code, current in enumerate(currents)]
+    inl, lsb = endpoint_inl(currents)
     dnl = [(currents[code] - currents[code - 1]) / lsb - 1 for code in range(1, CODES)]
     full_scale = (CODES - 1) * iref
     inl_code = max(range(CODES), key=lambda code: abs(inl[code]))
