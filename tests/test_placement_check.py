@@ -323,18 +323,19 @@ def test_command_refuses_bad_input(built, tmp_path, label, message):
 def test_layout_figures_agree_with_the_table(built):
     print("\ncheck: the layout's INL at the table's four directions against the placement table's figures")
     h = placement.half_span(12, 6, PITCH_X, PITCH_Y)
-    cases = (("common-centroid", "dac4.gds", "dac4_array", "quadratic", 0.0926),
-             ("row", "dac4_array_row.gds", "dac4_array_row", "linear", 3.139))
-    for scheme, gds, cell, kind, printed in cases:
-        layout = check.read_layout(built / gds, cell)
+    printed = {("common-centroid", "linear"): 0.0, ("common-centroid", "quadratic"): 0.0926,
+               ("row", "linear"): 3.139, ("row", "quadratic"): 1.204}
+    for (scheme, kind), figure_printed in printed.items():
+        name = array.ARRAY_NAMES[scheme]
+        layout = check.read_layout(built / ("dac4.gds" if scheme == "common-centroid" else f"{name}.gds"), name)
         table = placement.read_csv(built / array.TABLE_NAMES[scheme], PITCH_X, PITCH_Y)
         figure = placement.gradient_inl(table, kind)
         scale = GM_ID * 1e-3 * (h / 100 if kind == "linear" else (h / 100) ** 2)
         value = max(check.gradient_inl(layout, check.Gradient(kind, angle, layout.centre, 1e-3, ""), GM_ID)
                     for angle in (0, 45, 90, 135))
-        print(f"      {scheme} {kind}: layout {value:.4e} LSB, table {figure:.4f} x {scale:.4e} = {figure * scale:.4e}")
-        assert figure == pytest.approx(printed, abs=1e-3)
-        assert value == pytest.approx(figure * scale, rel=0.01)
+        print(f"      {scheme} {kind}: layout {value:.4e} LSB, table {figure:.4g} x {scale:.4e} = {figure * scale:.4e}")
+        assert figure == pytest.approx(figure_printed, abs=1e-3)
+        assert value == pytest.approx(figure * scale, rel=0.01, abs=1e-12)
 
 
 def tile_names(gds, cell, layout):
