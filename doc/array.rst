@@ -7,7 +7,7 @@ To build the array from the sized unit, run::
 
     allcal build dac4 --unit build/unit/unit.json --scheme common-centroid
 
-The command writes build/dac4/placement.csv, build/dac4/dac4_array.gds and build/dac4/dac4_array.spice, and prints the grid, the tile pitch, the outline area, each cell's centroid and the gradient INL of the table. With ``--scheme row`` it writes placement_row.csv, dac4_array_row.gds and dac4_array_row.spice beside them, for comparison. ``make array`` runs both. The switch row, the bias, the MIM capacitor, the router and the top cell dac4 are not built yet, and the command says so. A unit file that is missing, not JSON, or gives an odd N stops the command with one line that names the file, and the files already in the output folder are left as they were.
+The command writes build/dac4/placement.csv, build/dac4/dac4_array.gds and build/dac4/dac4_array.spice, and prints the grid, the tile pitch, the outline area, each cell's centroid and the gradient INL of the table. With ``--scheme row`` it writes placement_row.csv, dac4_array_row.gds and dac4_array_row.spice beside them, for comparison. ``make array`` runs both. The common-centroid build also writes the top cell dac4 (dac4.gds and dac4.spice), which the dac4 block page describes, and ``allcal check placement`` then scores both arrays from their layouts (the Source array placement page). A unit file that is missing, not JSON, or gives an odd N stops the command with one line that names the file, and the files already in the output folder are left as they were.
 
 To look at the array, run::
 

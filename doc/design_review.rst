@@ -36,7 +36,7 @@ This page holds the findings of the design review of the first plan, each with t
      - The placement, guard ring and sigma checks existed only inside ``allcal verify``, which starts ``signoff run``. Used as [[fault]] commands, they would start sign-off within sign-off without end. verify also ended on the signoff verdict line even when one of its own checks had failed.
      - serious
      - Every own check is a separate command that never calls signoff. verify ends with its own verdict and exits non-zero on any failure.
-     - ``test_fault_commands_never_call_signoff`` in tests/test_size.py reads every [[fault]] command of signoff/dac4.toml (today the sigma check of fit_halved) and refuses signoff or verify in it. ``allcal check sigma`` and ``allcal check bias`` are commands of their own that never call signoff. The verify test with one own check failing is not built yet (pending rows ``allcal:command:verify-dac4``, ``allcal:check:placement`` and ``allcal:check:guard-ring``).
+     - ``test_fault_commands_never_call_signoff`` in tests/test_size.py reads every [[fault]] command of signoff/dac4.toml (today the sigma check of fit_halved and the placement check of swapped_cells) and refuses signoff or verify in it. ``allcal check sigma``, ``allcal check bias`` and ``allcal check placement`` are commands of their own that never call signoff. The verify test with one own check failing is not built yet (pending rows ``allcal:command:verify-dac4`` and ``allcal:check:guard-ring``).
    * - R6
      - On a kit with threshold mismatch only, a two-point square-law fit reports an A_beta of up to 1.5 % um with the opposite sign. The predicted sigma is then up to 31 % low, and the 25 % sigma check fails on a clean design.
      - serious

@@ -139,3 +139,83 @@ The chosen grid and the worst-direction INL of both schemes at each N are given 
      - 3.294
 
 plan(4, "common-centroid", 9.61, 7.37) takes about 2 s on one core. The result of the grid study is cached for the rest of the process, so the row table for the same N and pitch comes at no extra cost.
+
+Placement check from the layout
+-------------------------------
+
+The figures above come from the table. ``allcal check placement`` scores the drawn arrays instead, so that a layout that strays from its table is judged as drawn. Run it after ``make array`` (``make placement`` does the same)::
+
+    allcal check placement --build build/dac4 --unit build/unit/unit.json
+
+It reads the cell dac4_array from dac4.gds and the cell dac4_array_row from dac4_array_row.gds in the build folder (``--layout`` and ``--row-layout`` name other files), extracts every pfet with klayout.db and gives each one to its cell by the drain bus that it sits on, as the array read-back does. Dummies, whose three terminals are all on VDD, are left out. The check stops when a pfet sits on no known drain bus, when a cell has no sub-device, or when the cells do not all have the same number of sub-devices. It never calls ``signoff``.
+
+The position of a sub-device is its gate centre. The array centre is the middle of the box of all gate centres, dummies included, and the tile pitch is the step between gate centres along each axis. A cell's centroid is the mean of its gate centres.
+
+A threshold shift dVT, which raises the magnitude of VT, lowers the current of a sub-device by gm/Id times dVT. gm/Id is that of the sized source in the unit file, at tt and -40 C unless you give ``--corner`` (9.19 /V for the dac4 unit). A cell carries the mean current of its sub-devices, code k turns on u0 to u(k-1) as the table orders them, and the INL is the end-point INL of the static bench (the dac4 benches page). Along a direction theta, with u the distance in um from a point along that direction, the two kinds of gradient are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 24 44
+
+   * - Kind
+     - dVT
+     - Set of gradients
+   * - linear
+     - s u / 100 um
+     - 12 directions, 0 to 165 degrees in steps of 15, about the array centre
+   * - quadratic
+     - q (u / 100 um)^2
+     - the same 12 directions about 9 points: the array centre, and the corners and edge middles of the box of source gate centres
+
+s is ``--linear`` and q is ``--quadratic``, both 1 mV by default. For each layout and each kind, the check reports the largest INL over the set and the gradient that gives it. The INL scales with s and q, so the ratios do not depend on them.
+
+The check fails when any cell's centroid in the common-centroid layout lies more than a tenth of the tile pitch from the array centre along either axis, or when the common-centroid INL is more than half of the row-order INL for either kind. A row-order INL of zero also fails, because the ratio cannot be judged. The command prints one table of the cells (devices and centroid offset in um and in pitches, for both layouts), the INL of both layouts under each kind with their ratio, and a last line ``check placement: PASS`` or ``check placement: FAIL:`` with the reasons. It exits 1 on a failure. A missing layout, a file that is not GDS, a layout with no source devices, a unit file without gm/Id and a gradient that is not a positive number stop it with one line and exit 2.
+
+Figures from the layout
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The layout figures below were printed by ``make placement`` after ``make array`` (the worst of each set), and by ``python3 -m pytest -q -s tests/test_placement_check.py -k table`` (about the centre), on the tree of commit 31a0c3e, with s = q = 1 mV and gm/Id 9.18553 /V. The table figures are those of the Results section, in units of the gradient at the inner grid's edge, and their ratio is the ratio that the check judges against one half.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 16 10 12 12 10
+
+   * - Gradient
+     - Common-centroid layout (LSB)
+     - Row-order layout (LSB)
+     - Ratio
+     - Common-centroid table
+     - Row table
+     - Ratio
+   * - linear, worst of the set
+     - 0
+     - 1.274e-2 (90 deg)
+     - 0
+     - 0 (1e-16)
+     - 3.139
+     - 0
+   * - quadratic, worst of the set
+     - 2.041e-4 (120 deg about (-24.0, +40.5) um)
+     - 1.281e-2 (105 deg about (-24.0, +40.5) um)
+     - 0.0159
+     -
+     -
+     -
+   * - quadratic about the centre, 0 to 135 deg in 45 deg steps
+     - 1.664e-4
+     - 2.163e-3
+     - 0.077
+     - 0.0926
+     - 1.204
+     - 0.077
+
+Every centroid of the common-centroid layout lies on the array centre to the 1 nm grid. In row order the centroids lie up to 1 pitch across and 5.5 pitches along the columns from it.
+
+The row-order quadratic figure over the whole set is close to its linear figure, because a quadratic about a point off the centre holds a linear part, which row order does not cancel. About the centre, the layout figures are the table figures times gm/Id, 1 mV and (h / 100 um)^2, with h = 44.22 um half the longer side of the inner grid. ``test_layout_figures_agree_with_the_table`` in tests/test_placement_check.py checks this within 1 % for both kinds on both layouts, and ``test_inl_against_second_simulation`` runs the static bench on the schematic of dac4 with a gate-offset source on every source sub-device. With the worst quadratic gradient about the centre at q = 20 mV on the common-centroid array, and with the worst linear gradient at s = 2 mV on the row-order array in its place, ngspice at tt and -40 C gives an INL 4.3 % and 2.7 % below the check's figure (``python3 -m pytest -q -s tests/test_placement_check.py -k second`` on the same tree).
+
+Two cells swapped
+~~~~~~~~~~~~~~~~~
+
+The fault swapped_cells in signoff/dac4.toml applies tests/faults/swapped_cells.patch to a copy. The patch swaps the lowest sub-device of u3 with the highest sub-device of u11 in the common-centroid table, and ``make array`` rebuilds both views from it. ``allcal check placement`` must then end in ``check placement: FAIL``.
+
+The swap moves the centroids of u3 and u11 by 1 pitch across and 1.75 pitches along the columns, far past the tenth of a pitch. It raises the common-centroid INL only to 1.467e-3 LSB for the linear kind and 1.617e-3 LSB for the quadratic kind, 0.115 and 0.126 of row order, so the halving rule alone would pass this layout. The centroid limit is what catches it. A hand calculation in the review of the dac4 block (Design review) reaches the same conclusion for a one-tile swap, with a linear INL of about 0.5 against a row figure of 1.57 in its own units. These figures come from ``make array`` and ``make placement`` with the patch applied to a clone of the tree of commit 31a0c3e, and the fault passed in ``signoff run signoff/dac4.toml`` with the same check and patch.

@@ -30,9 +30,9 @@ Allcal needs the `signoff` command, and it is the project's only sign-off. A des
 
 ## The two commands
 
-`make dac4` installs what is missing, fits the kit's mismatch (build/fit/fit.json), sizes the unit (build/unit/unit.json), checks its sigma, draws the central cells at those sizes, checks the bias cell's operating point (`make bias`), builds dac4 and the source array in both placement schemes (`make array`, or `make build`) and runs `signoff run signoff/dac4.toml` once. No size is typed on the way.
+`make dac4` installs what is missing, fits the kit's mismatch (build/fit/fit.json), sizes the unit (build/unit/unit.json), checks its sigma, draws the central cells at those sizes, checks the bias cell's operating point (`make bias`), builds dac4 and the source array in both placement schemes (`make array`, or `make build`), checks the placement from the layouts (`make placement`) and runs `signoff run signoff/dac4.toml` once. No size is typed on the way.
 
-`make check` installs what is missing, runs the tests, then runs the fit, the sizing and the sigma check, builds the cells from source and checks the bias, builds dac4, and runs the same sign-off once. This is what CI runs, through `.ci/run`, which also installs the Debian packages that it needs, prints the wall time of each stage and prints the pending list.
+`make check` installs what is missing, runs the tests, then runs the fit, the sizing and the sigma check, builds the cells from source and checks the bias, builds dac4, checks its placement from the layouts, and runs the same sign-off once. This is what CI runs, through `.ci/run`, which also installs the Debian packages that it needs, prints the wall time of each stage and prints the pending list.
 
 ## Fitting the kit's mismatch
 
@@ -141,6 +141,14 @@ It plans the placement table from N of the unit file and the pitch of the source
 
 At the sized unit (N = 4) the grid is 14 rows by 8 columns with the dummy ring, the tile pitch is 9.61 by 7.37 um and the array is 87.80 by 123.34 um (10829.3 um2), from `make array` on the tree of commit 128d520. The Source array placement page gives the placement rule, and the Source array page gives the tracks, the guard ring, the VDD mesh and its measured drop. The dac4 block page gives the ports, the floorplan, the wiring and the block's figures, and the Channel router and MIM capacitor pages describe those two parts.
 
+## Checking the placement
+
+To score the drawn arrays under threshold gradients, run this after both schemes are built:
+
+    allcal check placement --build build/dac4 --unit build/unit/unit.json
+
+It reads dac4_array from dac4.gds and dac4_array_row from dac4_array_row.gds, finds every source sub-device and its cell with klayout.db, and prints each cell's centroid and the worst end-point INL of both layouts under a linear and a quadratic threshold gradient, with gm/Id from the unit file. It fails, with exit 1, when a centroid of the common-centroid layout lies more than a tenth of the tile pitch from the array centre or when its INL is more than half of the row-order INL for either gradient. An input that cannot be read stops it with one line and exit 2. It never calls `signoff`. The Source array placement page gives the gradients, the figures of the built dac4 and the swapped-cells fault, which this check must catch.
+
 ## Where results land
 
 | path | contents |
@@ -191,10 +199,10 @@ The following commands and parts of the plan are not built yet. Each stands as a
 | command or part | state |
 |---|---|
 | `allcal build dac4` | built; the own router wires only the drain channel, and the other nets are fixed straps |
-| `allcal verify dac4`, `allcal check placement` and `allcal check guard-ring` | not built yet |
+| `allcal verify dac4` and `allcal check guard-ring` | not built yet |
 | `allcal views dac4` | not built yet |
 | benches fstrack, settle, supply, substrate and mc-long | not built yet |
-| faults swapped-cells and guard-ring | not built yet |
+| fault guard-ring | not built yet |
 
 These commands exit with a message that says so, and so do the make targets verify, datasheet and mc-long.
 
@@ -211,6 +219,7 @@ These commands exit with a message that says so, and so do the make targets veri
 
 - The sizing tests check the source size of a stub fit (tests/cases/stub_fit.json) against a hand calculation written out in the test, the rounding at N of 2 to 8, the Pelgrom equation with a current-factor term, every refused fit file and option, and that a refused run leaves unit.json as it was. They run a small fit, the sizing and `allcal check sigma` on the kit, and compare the predicted Rout and compliance with one ngspice run of the drawn dac4_unit at tt and 27 C (within 20 % and 30 mV). The sigma verdict is checked just inside and just outside 25 % in both directions.
 - The placement tests check both tables at several N (every centroid on the array centre within a tenth of the pitch, N tiles per cell, the dummy ring, fills in point-symmetric pairs, row order), the CSV reader on every kind of bad table, and the gradient INL against a hand calculation with the two pitches in both orders.
+- The placement check tests draw a layout of four cells of two sub-devices and compare its centroids and its INL under a linear gradient with figures worked out in the test, including the worst of the twelve directions. They check a centroid a tenth of a pitch plus and less 5 nm from the centre along each axis, an INL ratio of 0.5001 and 0.4999 for each gradient, a row-order INL of zero, the worst direction, point and cell in both orders, and every input that must stop the check. The layout's figures about the centre are compared with the placement table's within 1 %, and the static bench on the schematic of dac4 with a gate offset on every source sub-device gives an INL within 10 % of the check's, once for a quadratic gradient on the common-centroid array and once for a linear gradient on the row-order array.
 - The array tests build both schemes from tests/cases/dac4_unit.json, read every pfet back from each GDS with klayout.db and check its tile and its cell (from the drain bus it sits on) against the table, and check that every drain bus carries the same metal over the tiles. A missing, garbled, odd-N or too-short unit file must stop the build and leave the output folder as it was. The supply-drop measurement is checked against a hand calculation on tests/cases/mesh_case.spice, and the worst drop across the mesh of the extracted dac4_array (from `signoff extract`) against a hand estimate within a factor of 2.
 
 - The router tests route small channels of their own (two nets that cross, a pin off the track grid, met1 and met3 pins, side pins), refuse a constraint cycle, a channel too low and a one-pin net, and route the 17 drain nets of the dac4 channel. Every net must be one tree that reaches all its pins, with no two shapes of different nets closer than the layer's space, and the drawn channels must pass the kit's KLayout deck.
