@@ -1,11 +1,10 @@
 """Placement check from the array layouts."""
 
-import json
 import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from allcal import AllcalError, files, readback, static
+from allcal import AllcalError, readback, static
 from allcal.placement import CELLS, UNITS
 
 # Gradients are stated over 100 um, in twelve directions 15 degrees apart
@@ -117,20 +116,17 @@ def read_layout(gds, cell, cells=CELLS):
 
 def load_gm_id(path, corner):
     """Return gm/Id in 1/V of the sized source at one corner from the unit file."""
-    path = Path(path)
-    raw = files.read_input(path, "unit file", "; run allcal size unit first or give --unit")
-    try:
-        data = json.loads(raw.decode("utf-8"))
-    except (UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise AllcalError(f"{path}: not a JSON file ({error})") from None
-    table = data.get("gm_id_per_v") if isinstance(data, dict) else None
+    from allcal import size
+
+    unit = size.load_unit(path)
+    table = unit["data"].get("gm_id_per_v")
     if not isinstance(table, dict):
-        raise AllcalError(f"{path}: no gm_id_per_v table")
+        raise AllcalError(f"{unit['path']}: no gm_id_per_v table")
     if corner not in table:
-        raise AllcalError(f"{path}: gm_id_per_v holds no {corner} (it holds {', '.join(table) or 'nothing'})")
+        raise AllcalError(f"{unit['path']}: gm_id_per_v holds no {corner} (it holds {', '.join(table) or 'nothing'})")
     value = table[corner]
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise AllcalError(f"{path}: gm_id_per_v.{corner} is {value!r}, not a positive number")
+        raise AllcalError(f"{unit['path']}: gm_id_per_v.{corner} is {value!r}, not a positive number")
     return float(value)
 
 

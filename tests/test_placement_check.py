@@ -1,11 +1,7 @@
 """Placement check tests: hand layouts, limits, picks in both orders, bad inputs and a second simulation."""
 
-import json
 import math
-import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -13,8 +9,9 @@ import pytest
 from allcal import AllcalError, array, fit, placement, readback, spice, static
 from allcal import placement_check as check
 from allcal.params import SourceSize
-from allcal.placement import CELLS, DUMMY, UNITS, Placement, Tile
+from allcal.placement import CELLS, DUMMY, Placement, Tile
 from allcal.readback import Found
+from test_array import allcal, built, unit_copy  # noqa: F401
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -29,15 +26,8 @@ GM_ID = 9.18553
 SMALL = ("u0", "u1", "u2", "u3")
 
 
-def allcal(*words, cwd=ROOT):
-    env = dict(os.environ, PYTHONPATH=os.pathsep.join([str(ROOT), os.environ.get("PYTHONPATH", "")]))
-    run = subprocess.run([sys.executable, "-m", "allcal", *words], capture_output=True, text=True, cwd=cwd, env=env)
-    print(f"      allcal {' '.join(words)} -> exit {run.returncode}")
-    return run
-
-
 def draw(rows, folder, name="hand.gds"):
-    """Draw an array of source tiles from rows of cell names, bottom row first, and read it back."""
+    """Draw an array of source tiles from rows of cell names, bottom row first, into a GDS file."""
     tiles = tuple(Tile(row, col, cell, 0) for row, cells in enumerate(rows) for col, cell in enumerate(cells))
     layout = Placement("row", 2, len(rows), len(rows[0]), PITCH_X, PITCH_Y, tiles)
     canvas, drawn = array.draw(layout, SOURCE, "dac4_array")
@@ -234,16 +224,6 @@ def test_endpoint_line_needs_two_codes():
 
 # Built dac4
 
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    """Build both schemes from the committed unit, as make array does."""
-    folder = tmp_path_factory.mktemp("dac4")
-    for scheme in placement.SCHEMES:
-        run = allcal("build", "dac4", "--unit", str(UNIT), "--scheme", scheme, "--out", str(folder))
-        assert run.returncode == 0, run.stderr
-    return folder
-
-
 def test_command_passes_the_built_dac4(built):
     print("\ncheck: allcal check placement on the built dac4 prints both tables and passes")
     run = allcal("check", "placement", "--build", str(built), "--unit", str(UNIT))
@@ -275,14 +255,6 @@ def test_command_fails_two_swapped_cells(built, tmp_path):
     assert "INL" not in last
 
 
-def unit_without_gm_id(tmp_path):
-    data = json.loads(UNIT.read_text())
-    del data["gm_id_per_v"]
-    path = tmp_path / "unit.json"
-    path.write_text(json.dumps(data))
-    return path
-
-
 @pytest.mark.parametrize("label, message", [
     ("missing layout", "no such layout"),
     ("text file", "not a GDS file"),
@@ -303,7 +275,7 @@ def test_command_refuses_bad_input(built, tmp_path, label, message):
     elif label == "no source devices":
         words += ["--layout", str(draw([[DUMMY] * 4, [DUMMY] * 4], tmp_path))]
     elif label == "unit without gm/Id":
-        words[-1] = str(unit_without_gm_id(tmp_path))
+        words[-1] = str(unit_copy(tmp_path, lambda data: data.pop("gm_id_per_v")))
     elif label == "missing unit":
         words[-1] = str(tmp_path / "none.json")
     elif label == "bad gradient":
