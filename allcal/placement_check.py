@@ -193,14 +193,15 @@ def judge(layout, offsets, inl_centroid, inl_row):
     reasons = []
     pitch_x, pitch_y = layout.pitch
     for cell, (dx, dy) in offsets.items():
-        if abs(dx) > CENTROID_LIMIT * pitch_x + SLACK or abs(dy) > CENTROID_LIMIT * pitch_y + SLACK:
+        if not (abs(dx) <= CENTROID_LIMIT * pitch_x + SLACK and abs(dy) <= CENTROID_LIMIT * pitch_y + SLACK):
             reasons.append(f"{cell} centroid ({dx:+.3f}, {dy:+.3f}) um from the array centre is more than a tenth "
                            f"of the {pitch_x:g} x {pitch_y:g} um pitch")
     for kind in KINDS:
         if kind not in inl_centroid or kind not in inl_row:
             reasons.append(f"no {kind} INL to compare")
-        elif not inl_row[kind] > 0:
-            reasons.append(f"{kind} INL of row order is {inl_row[kind]:.3g} LSB, so the ratio cannot be judged")
+        elif not (math.isfinite(inl_row[kind]) and inl_row[kind] > 0 and math.isfinite(inl_centroid[kind])):
+            reasons.append(f"{kind} INL is {inl_centroid[kind]:.3g} LSB against {inl_row[kind]:.3g} LSB in row order, "
+                           f"so the ratio cannot be judged")
         elif inl_centroid[kind] > RATIO_LIMIT * inl_row[kind]:
             reasons.append(f"{kind} INL {inl_centroid[kind]:.3g} LSB is {inl_centroid[kind] / inl_row[kind]:.3f} "
                            f"of row order's {inl_row[kind]:.3g} LSB, above {RATIO_LIMIT:g}")
@@ -236,7 +237,7 @@ def check(centroid_gds, row_gds, unit, corner="tt_m40", linear_mv=1.0, quadratic
         count = len(layout.devices[CELLS[0]])
         echo(f"check placement:   {count} sub-devices in each of {len(CELLS)} cells, pitch {layout.pitch[0]:g} x "
              f"{layout.pitch[1]:g} um, centre ({layout.centre[0]:.3f}, {layout.centre[1]:.3f}) um")
-    centroid, row = layouts["common-centroid"], layouts["row order"]
+    centroid = layouts["common-centroid"]
 
     # Centroid table
     offsets = {scheme: centroids(layout) for scheme, layout in layouts.items()}

@@ -169,7 +169,7 @@ A threshold shift dVT, which raises the magnitude of VT, lowers the current of a
 
 s is ``--linear`` and q is ``--quadratic``, both 1 mV by default. For each layout and each kind, the check reports the largest INL over the set and the gradient that gives it. The INL scales with s and q, so the ratios do not depend on them.
 
-The check fails when any cell's centroid in the common-centroid layout lies more than a tenth of the tile pitch from the array centre along either axis, or when the common-centroid INL is more than half of the row-order INL for either kind. A row-order INL of zero also fails, because the ratio cannot be judged. The command prints one table of the cells (devices and centroid offset in um and in pitches, for both layouts), the INL of both layouts under each kind with their ratio, and a last line ``check placement: PASS`` or ``check placement: FAIL:`` with the reasons. It exits 1 on a failure. A missing layout, a file that is not GDS, a layout with no source devices, a unit file without gm/Id and a gradient that is not a positive number stop it with one line and exit 2.
+The check fails when any cell's centroid in the common-centroid layout lies more than a tenth of the tile pitch from the array centre along either axis, or when the common-centroid INL is more than half of the row-order INL for either kind. A row-order INL of zero, or an INL or centroid that is not a number, also fails, because it cannot be judged. The command prints one table of the cells (devices and centroid offset in um and in pitches, for both layouts), the INL of both layouts under each kind with their ratio, and a last line ``check placement: PASS`` or ``check placement: FAIL:`` with the reasons. It exits 1 on a failure. A missing layout, a file that is not GDS, a layout with no source devices, a unit file without gm/Id and a gradient that is not a positive number stop it with one line and exit 2.
 
 Figures from the layout
 ~~~~~~~~~~~~~~~~~~~~~~~

@@ -168,13 +168,26 @@ def test_ratio_limit(kind, ratio, fails):
         assert len(reasons) == 1 and reasons[0].startswith(f"{kind} INL")
 
 
-def test_zero_row_inl_cannot_be_judged():
-    print("\ncheck: a row-order INL of zero leaves the ratio undecided, which fails")
+@pytest.mark.parametrize("label, centroid, row", [
+    ("a row-order INL of zero", 0.0, 0.0),
+    ("a common-centroid INL that is not a number", math.nan, 0.02),
+    ("a row-order INL that is not a number", 0.001, math.nan),
+])
+def test_ratio_that_cannot_be_judged(label, centroid, row):
+    print(f"\ncheck: {label} leaves the linear ratio undecided, which fails")
     layout = centred()
-    reasons = check.judge(layout, check.centroids(layout), {"linear": 0.0, "quadratic": 0.0},
-                          {"linear": 0.0, "quadratic": 0.02})
+    reasons = check.judge(layout, check.centroids(layout), {"linear": centroid, "quadratic": 0.001},
+                          {"linear": row, "quadratic": 0.02})
     print(f"      {reasons}")
     assert len(reasons) == 1 and "cannot be judged" in reasons[0]
+
+
+def test_centroid_that_is_not_a_number_fails():
+    print("\ncheck: a centroid offset that is not a number fails")
+    layout = centred()
+    offsets = dict(check.centroids(layout), u4=(math.nan, 0.0))
+    reasons = check.judge(layout, offsets, dict(RATIOS), {"linear": 1.0, "quadratic": 1.0})
+    assert len(reasons) == 1 and reasons[0].startswith("u4 centroid")
 
 
 @pytest.mark.parametrize("first, second, farthest", [(0.3, 0.2, "u2"), (0.2, 0.3, "u9")])

@@ -219,7 +219,7 @@ These commands exit with a message that says so, and so do the make targets veri
 
 - The sizing tests check the source size of a stub fit (tests/cases/stub_fit.json) against a hand calculation written out in the test, the rounding at N of 2 to 8, the Pelgrom equation with a current-factor term, every refused fit file and option, and that a refused run leaves unit.json as it was. They run a small fit, the sizing and `allcal check sigma` on the kit, and compare the predicted Rout and compliance with one ngspice run of the drawn dac4_unit at tt and 27 C (within 20 % and 30 mV). The sigma verdict is checked just inside and just outside 25 % in both directions.
 - The placement tests check both tables at several N (every centroid on the array centre within a tenth of the pitch, N tiles per cell, the dummy ring, fills in point-symmetric pairs, row order), the CSV reader on every kind of bad table, and the gradient INL against a hand calculation with the two pitches in both orders.
-- The placement check tests draw a layout of four cells of two sub-devices and compare its centroids and its INL under a linear gradient with figures worked out in the test, including the worst of the twelve directions. They check a centroid a tenth of a pitch plus and less 5 nm from the centre along each axis, an INL ratio of 0.5001 and 0.4999 for each gradient, a row-order INL of zero, the worst direction, point and cell in both orders, and every input that must stop the check. The layout's figures about the centre are compared with the placement table's within 1 %, and the static bench on the schematic of dac4 with a gate offset on every source sub-device gives an INL within 10 % of the check's, once for a quadratic gradient on the common-centroid array and once for a linear gradient on the row-order array.
+- The placement check tests draw a layout of four cells of two sub-devices and compare its centroids and its INL under a linear gradient with figures worked out in the test, including the worst of the twelve directions. They check a centroid a tenth of a pitch plus and less 5 nm from the centre along each axis, an INL ratio of 0.5001 and 0.4999 for each gradient, a row-order INL of zero, figures that are not numbers, the worst direction, point and cell in both orders, and every input that must stop the check. The layout's figures about the centre are compared with the placement table's within 1 %, and the static bench on the schematic of dac4 with a gate offset on every source sub-device gives an INL within 10 % of the check's, once for a quadratic gradient on the common-centroid array and once for a linear gradient on the row-order array.
 - The array tests build both schemes from tests/cases/dac4_unit.json, read every pfet back from each GDS with klayout.db and check its tile and its cell (from the drain bus it sits on) against the table, and check that every drain bus carries the same metal over the tiles. A missing, garbled, odd-N or too-short unit file must stop the build and leave the output folder as it was. The supply-drop measurement is checked against a hand calculation on tests/cases/mesh_case.spice, and the worst drop across the mesh of the extracted dac4_array (from `signoff extract`) against a hand estimate within a factor of 2.
 
 - The router tests route small channels of their own (two nets that cross, a pin off the track grid, met1 and met3 pins, side pins), refuse a constraint cycle, a channel too low and a one-pin net, and route the 17 drain nets of the dac4 channel. Every net must be one tree that reaches all its pins, with no two shapes of different nets closer than the layer's space, and the drawn channels must pass the kit's KLayout deck.
