@@ -108,8 +108,10 @@ def from_devices(found, label, cells=CELLS):
 def read_layout(gds, cell, cells=CELLS):
     """Read the source sub-devices of the array cell in a GDS file."""
     path = Path(gds)
-    if path.is_file() and path.read_bytes()[:4] != b"\x00\x06\x00\x02":
-        raise AllcalError(f"{path}: not a GDS file")
+    if path.is_file():
+        with path.open("rb") as stream:
+            if stream.read(4) != b"\x00\x06\x00\x02":
+                raise AllcalError(f"{path}: not a GDS file")
     found, _ = readback.extract(path, cell, measured=())
     return from_devices(found, f"{path} ({cell})", cells)
 

@@ -326,8 +326,7 @@ def test_layout_figures_agree_with_the_table(built):
 def tile_names(gds, cell, layout):
     """Map each instance name XR<row>C<col> of the schematic to its gate centre in the layout."""
     found, _ = readback.extract(gds, cell, measured=())
-    return {f"XR{math.floor(device.y / layout.pitch[1])}C{math.floor(device.x / layout.pitch[0])}": (device.x, device.y)
-            for device in found}
+    return {"XR{}C{}".format(*readback.tile_of(device, *layout.pitch)): (device.x, device.y) for device in found}
 
 
 def with_gate_offsets(netlist, shifts):
