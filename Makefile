@@ -6,7 +6,7 @@ PARAMS ?= allcal/data/dac4_cells.toml
 FIT = build/fit/fit.json
 UNIT = build/unit/unit.json
 
-.PHONY: all dac4 install cells array fit unit sigma bias placement test check signoff build verify datasheet mc-long clean
+.PHONY: all dac4 install cells array fit unit sigma bias placement guard-ring test check signoff build verify datasheet mc-long clean
 
 all: dac4
 
@@ -49,6 +49,10 @@ bias: cells
 # Score both array layouts under threshold gradients and check the common-centroid centroids
 placement:
 	$(PYTHON) -m allcal check placement --build build/dac4 --unit $(UNIT)
+
+# Check the n-tap guard ring around the source array with the own deck
+guard-ring:
+	$(PYTHON) -m allcal check guard-ring --build build/dac4
 
 # Run the tests alone
 test:

@@ -120,6 +120,16 @@ def check_placement(args):
     return 0 if passed else 1
 
 
+def check_guard_ring(args):
+    from pathlib import Path
+
+    from allcal import guard_ring
+
+    layout = Path(args.layout) if args.layout else Path(args.build) / "dac4.gds"
+    deck = Path(args.deck) if args.deck else guard_ring.DECK
+    return 0 if guard_ring.check(layout, args.top, args.array, deck, args.work, echo=echo) else 1
+
+
 def bench_static(args):
     from allcal import static
 
@@ -254,6 +264,15 @@ def parser():
     placement_parser.add_argument("--quadratic", default="1",
                                   help="quadratic threshold gradient in mV at 100 um from its axis (default 1)")
     placement_parser.set_defaults(run=check_placement)
+
+    ring_parser = checks.add_parser("guard-ring", help="the n-tap guard ring around the source array, by an own deck")
+    ring_parser.add_argument("--build", default="build/dac4", help="folder of the built dac4 (default build/dac4)")
+    ring_parser.add_argument("--layout", default=None, help="layout to check (default dac4.gds in the build folder)")
+    ring_parser.add_argument("--top", default="dac4", help="top cell, whose VDD label the ring must reach (default dac4)")
+    ring_parser.add_argument("--array", default="dac4_array", help="cell of the source array (default dac4_array)")
+    ring_parser.add_argument("--deck", default=None, help="KLayout rule deck (default rules/guard_ring.drc)")
+    ring_parser.add_argument("--work", default="build/check_guard_ring", help="folder for the report and the log")
+    ring_parser.set_defaults(run=check_guard_ring)
 
     poster = commands.add_parser("bench", help="turn a bench run's printed figures into the figures of its rows")
     posts = poster.add_subparsers(dest="bench", required=True)
