@@ -71,6 +71,42 @@ The hand estimate takes each row's share of 85 uA down the two side feeds, in pa
 
 Nearly all of the common 275 uV lies between each source column and the device in the extraction, which puts a 401 Ohm resistor (the li source column, 31 squares at 12.8 Ohm) between the device's source terminal and the metal. It is the same for every tile, including the reference branch, so it does not move the mirror ratio.
 
+Guard ring check
+----------------
+
+The guard ring is an extra structure. Every tile ties its own well to VDD, so the block is clean in DRC and LVS without the ring, and extraction cannot show it either. ``allcal check guard-ring`` therefore runs a KLayout deck of the project's own, rules/guard_ring.drc, on dac4.gds. It never calls ``signoff``. You run it as:
+
+    allcal check guard-ring --build build/dac4
+
+The deck reads the source and dummy gates (poly over diffusion) from dac4_array and its children, and the port labels from the top cell alone. It traces nets from the n-tap through licon, li, mcon, met1, via, met2 and via2 to the met3 labels. The well is not a conductor here, so the ring reaches VDD only through its own contacts. A via3 that lands on capm joins the capacitor's top plate, not met3. Every rule below writes a category to the report, and each must be empty.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 60
+
+   * - Rule
+     - Marks
+   * - no_array_devices
+     - the layout, when the array holds no source or dummy gate
+   * - ring_closed
+     - the array's gates, when no closed n-tap loop (tap under nsdm inside nwell) has them in its hole
+   * - device_outside_ring
+     - every source or dummy gate of the array that lies outside the ring's hole
+   * - tap_not_on_vdd
+     - the ring's tap, when it is not on the net of the top cell's VDD label
+   * - met1_not_closed
+     - the ring, when the met1 over it does not form a closed loop
+   * - met1_not_on_vdd
+     - met1 over the ring that is not on the top cell's VDD net
+
+The command prints each rule with its count and ends with ``check guard-ring: PASS`` or ``check guard-ring: FAIL`` and the rules that failed. A rule that the deck did not report, or a report with no rule at all, is a failure. The report (build/check_guard_ring/guard_ring.lyrdb) opens in KLayout's marker browser over the layout. A missing or unreadable layout, deck or report, a layout without dac4 or dac4_array, a deck that stops with an error and a missing ``klayout`` stop the command with one line and exit 2.
+
+On the dac4 built from the sized unit, the deck finds 112 source and dummy gates (one for each tile of the 14 by 8 grid), one closed n-tap loop around them, and every count is 0. It took 3.9 s. These figures come from ``allcal check guard-ring`` on the tree of this change, after ``make fit unit cells array``.
+
+The fault guard_ring_deleted in signoff/dac4.toml runs tests/faults/guard_ring.py on the built GDS in the fault's copy. The script finds the cell under dac4_array whose own n-tap closes a loop, removes its placement and the cell, writes the GDS back and reads it again. It fails unless no closed n-tap loop is left in the array and no tap, licon, li or mcon remains on the ring's former band. ``allcal check guard-ring`` must then end in ``check guard-ring: FAIL``. It reports ring_closed 1, device_outside_ring 112 and met1_not_closed 1.
+
+tests/test_guard_ring.py builds dac4 from tests/cases/dac4_unit.json and checks the unchanged layout, which must pass, and five changed copies, each of which must fail with exactly the counts given in the test: the ring deleted, a 0.5 um gap cut through every layer of the ring, a 0.5 um gap in its met1 alone, the ring's met1 cut loose from the array's VDD straps and vias (a net of its own), and one source tile moved 20 um outside the ring.
+
 Sign-off
 --------
 
