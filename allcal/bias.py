@@ -479,9 +479,10 @@ def check(cells, prefix, work, jobs, echo=print):
         texts = fit.run_all(jobs, tasks, progress)
         results = {corner: read_corner(text, log) for corner, (text, log) in texts.items()}
 
+    # Print the wall time ahead of the report, so that the verdict line is the last line
     verdict = judge(results)
+    echo(f"check bias: {time.monotonic() - start:.1f} s wall")
     for line in report(verdict):
         echo(line)
-    echo(f"check bias: {time.monotonic() - start:.1f} s wall")
     return 0 if verdict.passed else 1
 

@@ -346,7 +346,7 @@ def test_check_on_the_sized_cells(sized_check):
         if not re.match(r"(tt|ss|ff)_\w+\s+[\d.]+u\s", line):
             print(f"      {line}")
     assert run.returncode == 0, run.stderr
-    assert run.stdout.strip().splitlines()[-2] == "check bias: PASS"
+    assert run.stdout.strip().splitlines()[-1] == "check bias: PASS"
     least = re.search(r"least source Vsd - vdsat: ([\d.]+) mV", run.stdout)
     spread = re.search(r"widest spread ([\d.]+) mV", run.stdout)
     assert least and float(least.group(1)) >= 100
