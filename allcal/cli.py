@@ -8,7 +8,6 @@ import time
 from allcal import AllcalError, __version__
 
 NOT_BUILT = {
-    "verify": "sign off dac4 with the own checks",
     "views": "write the symbol, LEF, Verilog and datasheet",
 }
 
@@ -175,6 +174,12 @@ def build(args):
     return build_dac4(args)
 
 
+def verify_dac4(args):
+    from allcal import verify
+
+    return verify.verify(args.config, args.build, args.unit, args.cells, echo=echo)
+
+
 def parser():
     top = argparse.ArgumentParser(prog="allcal", description="Matched unit current sources on SKY130")
     top.add_argument("--version", action="version", version=f"allcal {__version__}")
@@ -260,6 +265,16 @@ def parser():
     static_post = posts.add_parser("static", help="INL, DNL, full-scale error and LSB from the static bench's log")
     static_post.add_argument("--log", default=None, help="ngspice log of the static bench (default $SIGNOFF_DIR/run.log)")
     static_post.set_defaults(run=bench_static)
+
+    verifier = commands.add_parser("verify", help="sign off once, then run the own checks on the same build")
+    verifier.add_argument("target", choices=["dac4"], help="what to sign off")
+    verifier.add_argument("--config", default="signoff/dac4.toml",
+                          help="sign-off configuration (default signoff/dac4.toml)")
+    verifier.add_argument("--build", default="build/dac4", help="folder of the built dac4 (default build/dac4)")
+    verifier.add_argument("--unit", default="build/unit/unit.json",
+                          help="unit file from allcal size unit (default build/unit/unit.json)")
+    verifier.add_argument("--cells", default="build/cells", help="folder of the built cells (default build/cells)")
+    verifier.set_defaults(run=verify_dac4)
 
     for name, purpose in NOT_BUILT.items():
         commands.add_parser(name, help=f"{purpose} (not built yet)")
