@@ -58,18 +58,22 @@ test:
 signoff: cells array
 	$(SIGNOFF) run signoff/dac4.toml
 
-# Whole flow of today
-dac4: install fit unit sigma bias array placement signoff
+# Sign off what is built, once, then run the own checks on the same build
+verify: cells array
+	$(PYTHON) -m allcal verify dac4
 
-# Tests, a build from source and the one sign-off run, each stage timed
+# Whole flow of today
+dac4: install fit unit cells array verify
+
+# Tests, a build from source and the one sign-off run in verify, each stage timed
 check:
-	@for stage in install test fit unit sigma bias array placement signoff; do \
+	@for stage in install test fit unit cells array verify; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$stage || { echo "stage $$stage failed after $$(( $$(date +%s) - start )) s"; exit 1; }; \
 	  echo "stage $$stage: $$(( $$(date +%s) - start )) s wall"; \
 	done
 
-verify datasheet mc-long:
+datasheet mc-long:
 	@echo "make $@: not built yet (see signoff/pending)" >&2
 	@exit 1
 
