@@ -16,28 +16,34 @@ from allcal import verify
 ROOT = Path(__file__).parent.parent
 NAMES = [name for name, _ in verify.CHECKS]
 
-PASS_LINE = "SIGNOFF PASS dac4: 12 passed; not applicable: rebuilt, lef"
-OPEN_LINE = "SIGNOFF OPEN dac4 (not signed off): 9 passed; open: spec, faults; not applicable: rebuilt, lef"
-FAIL_LINE = "SIGNOFF FAIL dac4 (not signed off): 10 passed; failed: lvs; not applicable: rebuilt, lef"
+PASS_LINE = "SIGNOFF PASS dac4: 9 passed; not applicable: lef, rebuilt, goals"
+OPEN_LINE = "SIGNOFF OPEN dac4 (not signed off): 5 passed; open: spec, faults; not applicable: lef, rebuilt, goals"
+FAIL_LINE = "SIGNOFF FAIL dac4 (not signed off): 5 passed; failed: lvs; open: spec; not applicable: lef, rebuilt, goals"
 PROGRESS = ["signoff 1.6c: dac4 (analog, sky130); logs in build/signoff/dac4",
             "PASS  lvs          27 of 27 items passed, 15 s",
             "PASS  drc          27 of 27 items passed, 34 s"]
 
-# Open items of the stand-in report: two failed on the pending list, one passed, one failed off the list
+
+def result(status, items):
+    return {"status": status, "seconds": 1.0, "items": items, "figures": {}, "notes": []}
+
+
+# Stand-in report in signoff's layout: three items failed on the pending list, the others passed or are N/A
 OPEN_REPORT = {
-    "version": "1.6c", "name": "dac4", "verdict": "OPEN", "release": False, "not_run": [], "figures": {},
+    "version": "1.6c", "name": "dac4", "top": None, "verdict": "OPEN", "release": False, "not_run": [],
+    "figures": {"dac4.area_um2": 14653.0}, "inputs": {},
     "checks": {
-        "spec": {"status": "open", "items": [
-            {"name": "rout", "status": "pass", "text": "376.7 MOhm at ss_125"},
+        "drc": result("pass", [{"name": "dac4", "status": "pass", "text": "clean"}]),
+        "spec": result("open", [
+            {"name": "unit_sigma", "status": "pass", "text": "0.00471 (at most 0.005) at tt_m40"},
             {"name": "supply_constant", "status": "fail", "text": "there is no [[bench]] named supply yet",
              "pending": "not met yet: the supply bench is not built"},
             {"name": "substrate", "status": "fail", "text": "there is no [[bench]] named substrate yet",
-             "pending": "not met yet: the substrate bench is not built"}]},
-        "faults": {"status": "open", "items": [
-            {"name": "cascode_bypass", "status": "fail", "text": "not caught",
-             "pending": "planted but not caught"}]},
-        "drc": {"status": "pass", "items": [{"name": "dac4", "status": "pass", "text": "clean"}]},
-        "rebuilt": {"status": "n/a", "items": []},
+             "pending": "not met yet: the substrate bench is not built"}]),
+        "faults": result("open", [
+            {"name": "swapped_cells", "status": "pass", "text": "caught"},
+            {"name": "cascode_bypass", "status": "fail", "text": "not caught", "pending": "planted but not caught"}]),
+        "rebuilt": result("n/a", []),
     },
 }
 OPEN_KEYS = ("spec:supply_constant", "spec:substrate", "faults:cascode_bypass")
