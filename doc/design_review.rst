@@ -36,7 +36,7 @@ This page holds the findings of the design review of the first plan, each with t
      - The placement, guard ring and sigma checks existed only inside ``allcal verify``, which starts ``signoff run``. Used as [[fault]] commands, they would start sign-off within sign-off without end. verify also ended on the signoff verdict line even when one of its own checks had failed.
      - serious
      - Every own check is a separate command that never calls signoff. verify ends with its own verdict and exits non-zero on any failure.
-     - ``test_fault_commands_never_call_signoff`` in tests/test_size.py reads every [[fault]] command of signoff/dac4.toml (today the sigma check of fit_halved and the placement check of swapped_cells) and refuses signoff or verify in it. ``allcal check sigma``, ``allcal check bias`` and ``allcal check placement`` are commands of their own that never call signoff. The verify test with one own check failing is not built yet (pending rows ``allcal:command:verify-dac4`` and ``allcal:check:guard-ring``).
+     - ``test_fault_commands_never_call_signoff`` in tests/test_size.py reads every [[fault]] command of signoff/dac4.toml (today the sigma check of fit_halved and the placement check of swapped_cells) and refuses signoff or verify in it. ``allcal check sigma``, ``allcal check bias`` and ``allcal check placement`` are commands of their own that never call signoff. ``test_failing_check_under_signoff_pass_fails`` in tests/test_verify.py runs ``allcal verify dac4`` on a stand-in signoff that ends SIGNOFF PASS with each of the four own checks failing in turn, and requires ``verify dac4: FAIL`` as the last line and exit 1. ``test_check_that_cannot_run_fails`` and ``test_check_that_does_not_start_fails`` do the same for a check that crashes, exits 2 or cannot be started, and ``test_signoff_without_a_pass_fails`` and ``test_open_without_a_readable_report_fails`` for a sign-off without a PASS and an OPEN whose open items cannot be read. The guard ring check is not built yet (pending row ``allcal:check:guard-ring``), so its step in verify cannot run and verify ends FAIL.
    * - R6
      - On a kit with threshold mismatch only, a two-point square-law fit reports an A_beta of up to 1.5 % um with the opposite sign. The predicted sigma is then up to 31 % low, and the 25 % sigma check fails on a clean design.
      - serious
@@ -46,7 +46,7 @@ This page holds the findings of the design review of the first plan, each with t
      - CI would run the sign-off two or three times (make test, .ci/run and make dac4), about 20 minutes each on 2 cores. fit-mismatch would start 40 ngspice processes, each spending 4 to 6 s on model loading.
      - serious
      - CI runs ``make check``, which runs the sign-off once. fit-mismatch holds all samples of a geometry in one process. CI prints the wall time of every stage.
-     - CI runs ``make check``, which runs ``signoff run`` once, and ``.ci/run`` prints the wall time of each stage, which must stay under 45 minutes on 2 cores. fit-mismatch runs each geometry's samples as instances of one ngspice process, 12 processes in all. verify is not built yet (pending row ``allcal:command:verify-dac4``).
+     - CI runs ``make check``, which runs ``signoff run`` once, inside ``allcal verify dac4``, and ``.ci/run`` prints the wall time of each stage, which must stay under 45 minutes on 2 cores. fit-mismatch runs each geometry's samples as instances of one ngspice process, 12 processes in all.
    * - R8
      - With N sub-devices per cell, the drain-open fault cut the via of only one sub-device. At N=4 full scale moves by 1.7 %, inside the 2 % bound, so the fault entry on spec:full_scale fails.
      - serious

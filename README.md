@@ -30,9 +30,9 @@ Allcal needs the `signoff` command, and it is the project's only sign-off. A des
 
 ## The two commands
 
-`make dac4` installs what is missing, fits the kit's mismatch (build/fit/fit.json), sizes the unit (build/unit/unit.json), checks its sigma, draws the central cells at those sizes, checks the bias cell's operating point (`make bias`), builds dac4 and the source array in both placement schemes (`make array`, or `make build`), checks the placement from the layouts (`make placement`) and runs `signoff run signoff/dac4.toml` once. No size is typed on the way.
+`make dac4` installs what is missing, fits the kit's mismatch (build/fit/fit.json), sizes the unit (build/unit/unit.json), draws the central cells at those sizes (`make cells`), builds dac4 and the source array in both placement schemes (`make array`, or `make build`) and runs `allcal verify dac4` (`make verify`). verify runs `signoff run signoff/dac4.toml` once and then the project's own checks of the placement, the guard ring, the sigma and the bias cell on the same build. No size is typed on the way.
 
-`make check` installs what is missing, runs the tests, then runs the fit, the sizing and the sigma check, builds the cells from source and checks the bias, builds dac4, checks its placement from the layouts, and runs the same sign-off once. This is what CI runs, through `.ci/run`, which also installs the Debian packages that it needs, prints the wall time of each stage and prints the pending list.
+`make check` installs what is missing, runs the tests, then runs the fit and the sizing, builds the cells and dac4 from source, and runs `allcal verify dac4`, which holds the one sign-off run. This is what CI runs, through `.ci/run`, which also installs the Debian packages that it needs, prints the wall time of each stage and prints the pending list. `make sigma`, `make bias`, `make placement` and `make signoff` still run one step alone while you work.
 
 ## Fitting the kit's mismatch
 
@@ -149,13 +149,56 @@ To score the drawn arrays under threshold gradients, run this after both schemes
 
 It reads dac4_array from dac4.gds and dac4_array_row from dac4_array_row.gds, finds every source sub-device and its cell with klayout.db, and prints each cell's centroid and the worst end-point INL of both layouts under a linear and a quadratic threshold gradient, with gm/Id from the unit file. It fails, with exit 1, when a centroid of the common-centroid layout lies more than a tenth of the tile pitch from the array centre or when its INL is more than half of the row-order INL for either gradient. An input that cannot be read stops it with one line and exit 2. It never calls `signoff`. The Source array placement page gives the gradients, the figures of the built dac4 and the swapped-cells fault, which this check must catch.
 
+## Signing off with verify
+
+To sign off dac4 and run the project's own checks on the same build, run this in the project's root once the cells and both schemes of dac4 are built:
+
+    allcal verify dac4
+
+verify runs the following steps in this order, each as a command of its own, and streams the output of each as it runs:
+
+| step | command |
+|---|---|
+| signoff | `signoff run signoff/dac4.toml` |
+| placement | `allcal check placement --build build/dac4 --unit build/unit/unit.json` |
+| guard-ring | `allcal check guard-ring --build build/dac4` |
+| sigma | `allcal check sigma --unit build/unit/unit.json --work build/sigma` |
+| bias | `allcal check bias --cells build/cells --work build/check_bias` |
+
+The own checks run even when the sign-off fails, so the table is always whole. `--config`, `--build`, `--unit` and `--cells` name another configuration, build folder, unit file and cells folder, and their defaults are the paths of the Makefile. `make verify` builds the cells and dac4 first. Each step starts with a line that names it and its command and ends with a line that gives its exit code and wall time.
+
+After the last step, verify prints one table with a row for each step: its result, its exit code, its wall time and the last non-empty line that it printed. A sign-off line counts as a verdict when it begins with `SIGNOFF` and the verdict word (for example `SIGNOFF PASS dac4: 9 passed; not applicable: lef, rebuilt, goals`). An own check's line counts when it begins with `check NAME: PASS` or `check NAME: FAIL`.
+
+| result | meaning |
+|---|---|
+| PASS | signoff's last line is SIGNOFF PASS with exit 0, or an own check ended with its PASS line and exit 0 |
+| OPEN | signoff's last line is SIGNOFF OPEN with exit 0 |
+| FAIL | signoff's last line is SIGNOFF FAIL with exit 1, or an own check ended with its FAIL line and exit 1 |
+| ERROR, PARTIAL | signoff's last line is SIGNOFF ERROR with exit 2, or SIGNOFF PARTIAL with exit 0 |
+| NO VERDICT | the last line is not a verdict line (a progress line, a Python traceback, no output), or it disagrees with the exit code, as SIGNOFF PASS with exit 1 does |
+| NO RUN | the step could not be started, or the own check exited 2 because it could not run |
+
+Each reason for a failure is printed on its own line under the table. verify then prints its wall time and ends with its own verdict line:
+
+| last line | exit | when |
+|---|---|---|
+| `verify dac4: PASS` | 0 | the sign-off's result is PASS and every own check's result is PASS |
+| `verify dac4: OPEN` | 0 | the sign-off's result is OPEN, every own check's result is PASS and the open items can be named |
+| `verify dac4: FAIL` | 1 | any other case |
+
+Note that `verify dac4: OPEN` is no sign-off, just as `SIGNOFF OPEN` is none. When the sign-off ends OPEN, verify reads build/signoff/dac4/report.json, which signoff writes at the end of its run, and lists under the table every item that failed and stands on the pending list, with its check, its text and the reason of its pending row. A report that is missing, cannot be read, was written before the run started or names no such item ends verify with FAIL, because the open items cannot be named. verify judges nothing that signoff checks. It reads the sign-off's last line and report only to print them.
+
+A configuration that is missing or is not TOML, a missing unit file, build folder or cells folder, and a `signoff` that is not on your PATH stop verify with one line (`allcal: error: ...`) and exit 2 before any step is run.
+
+Each step runs in its own process group. On SIGTERM or SIGINT (Ctrl-C, or a CI time-out) verify sends SIGTERM to the running step's group, and SIGKILL after 10 s if the step has not ended. signoff ends the tools that it started when it gets SIGTERM. verify then prints one line such as `allcal: stopped by SIGTERM; ended signoff` and exits with 128 plus the signal number (143 for SIGTERM, 130 for SIGINT), without a verdict line.
+
 ## Where results land
 
 | path | contents |
 |---|---|
 | build/fit/ | fit.json from `make fit`, and the ngspice run folders under runs/ |
 | build/unit/ | unit.json from `make unit`, and the corner runs under runs/ |
-| build/sigma/ | the Monte Carlo run of `make sigma` |
+| build/sigma/ | the Monte Carlo run of `make sigma` and of the sigma step of verify |
 | build/cells/ | CELL.gds and CELL.spice of every central cell, and of the size-sweep cells |
 | build/dac4/ | placement.csv, dac4.gds, dac4.spice, dac4_array.gds and dac4_array.spice, and the row scheme's placement_row.csv and dac4_array_row |
 | build/check_bias/ | one ngspice run folder for each corner of `allcal check bias` |
@@ -199,12 +242,12 @@ The following commands and parts of the plan are not built yet. Each stands as a
 | command or part | state |
 |---|---|
 | `allcal build dac4` | built; the own router wires only the drain channel, and the other nets are fixed straps |
-| `allcal verify dac4` and `allcal check guard-ring` | not built yet |
+| `allcal check guard-ring` | not built yet |
 | `allcal views dac4` | not built yet |
 | benches fstrack, settle, supply, substrate and mc-long | not built yet |
 | fault guard-ring | not built yet |
 
-These commands exit with a message that says so, and so do the make targets verify, datasheet and mc-long.
+These commands exit with a message that says so, and so do the make targets datasheet and mc-long. Until `allcal check guard-ring` is built, its step in `allcal verify dac4` exits 2 with the argument error of `allcal check`, so verify ends with `verify dac4: FAIL`.
 
 ## Tests
 
@@ -221,6 +264,8 @@ These commands exit with a message that says so, and so do the make targets veri
 - The placement tests check both tables at several N (every centroid on the array centre within a tenth of the pitch, N tiles per cell, the dummy ring, fills in point-symmetric pairs, row order), the CSV reader on every kind of bad table, and the gradient INL against a hand calculation with the two pitches in both orders.
 - The placement check tests draw a layout of four cells of two sub-devices and compare its centroids and its INL under a linear gradient with figures worked out in the test, including the worst of the twelve directions. They check a centroid a tenth of a pitch plus and less 5 nm from the centre along each axis, an INL ratio of 0.5001 and 0.4999 for each gradient, a row-order INL of zero, figures that are not numbers, the worst direction, point and cell in both orders, and every input that must stop the check. The layout's figures about the centre are compared with the placement table's within 1 %, and the static bench on the schematic of dac4 with a gate offset on every source sub-device gives an INL within 10 % of the check's, once for a quadratic gradient on the common-centroid array and once for a linear gradient on the row-order array.
 - The array tests build both schemes from tests/cases/dac4_unit.json, read every pfet back from each GDS with klayout.db and check its tile and its cell (from the drain bus it sits on) against the table, and check that every drain bus carries the same metal over the tiles. A missing, garbled, odd-N or too-short unit file must stop the build and leave the output folder as it was. The supply-drop measurement is checked against a hand calculation on tests/cases/mesh_case.spice, and the worst drop across the mesh of the extracted dac4_array (from `signoff extract`) against a hand estimate within a factor of 2.
+
+- The verify tests run `allcal verify dac4` on a stand-in `signoff`, which the test writes into a folder first on PATH, and on stand-in own checks, to which the test points verify's table of check commands. A SIGNOFF PASS with every check passing must give PASS and exit 0. Each of the four checks failing in turn under SIGNOFF PASS, a check that crashes with a traceback, one that exits 2 and one that cannot be started must give FAIL and exit 1, and so must a sign-off whose last line is a progress line, `SIGNOFF PASSED`, SIGNOFF FAIL, ERROR or PARTIAL, or a verdict that disagrees with its exit code, and a sign-off that prints nothing. SIGNOFF OPEN with every check passing must give OPEN and exit 0 and name the open items of the stand-in report, and a report that is missing, garbled, stale, of another verdict or without an open item must give FAIL. A missing unit file, build folder, cells folder or configuration, a configuration that is not TOML and a `signoff` that is not on PATH must stop verify with one line and exit 2 before any run. SIGTERM and SIGINT during the sign-off must end the stand-in and its child, print one line and exit with 143 and 130. The real `allcal check guard-ring` on an empty build folder must not pass.
 
 - The router tests route small channels of their own (two nets that cross, a pin off the track grid, met1 and met3 pins, side pins), refuse a constraint cycle, a channel too low and a one-pin net, and route the 17 drain nets of the dac4 channel. Every net must be one tree that reaches all its pins, with no two shapes of different nets closer than the layer's space, and the drawn channels must pass the kit's KLayout deck.
 - The MIM tests draw capacitors of several sizes and compare the capacitance read back from the GDS, and one ngspice run of the kit's model, with a hand calculation from the kit's area and perimeter constants.
