@@ -17,7 +17,7 @@ from pathlib import Path
 
 from allcal import AllcalError
 
-# Own checks, in the order they run; the words are filled in from the options
+# Own checks in the order they run, with the options filled in
 PROGRAM = (sys.executable, "-m", "allcal")
 CHECKS = (
     ("placement", ("check", "placement", "--build", "{build}", "--unit", "{unit}")),
@@ -111,8 +111,7 @@ class Runner:
         start = time.monotonic()
         try:
             process = subprocess.Popen(step.command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                       stdin=subprocess.DEVNULL, text=True, errors="replace", bufsize=1,
-                                       start_new_session=True)
+                                       stdin=subprocess.DEVNULL, text=True, errors="replace", start_new_session=True)
         except OSError as error:
             step.last = f"cannot start {step.command[0]}: {error.strerror}"
             self.echo(f"verify dac4: {step.last}")
@@ -120,7 +119,7 @@ class Runner:
         step.started = True
         self.process = process
 
-        # A signal that came while the child was being started is acted on here
+        # End the child at once when a signal came while it was being started
         if self.number:
             self.end()
 
@@ -276,21 +275,21 @@ def verify(config, build, unit, cells, echo=print):
 def run_steps(runner, steps, config, settings, build, started_at, echo):
     """Run every step, print the table and the reasons; return PASS, OPEN or FAIL."""
 
-    # Sign-off, then every own check, even when the sign-off failed
+    # Run the sign-off, then every own check, even when the sign-off failed
     for index, step in enumerate(steps, 1):
         echo(f"verify dac4: [{index}/{len(steps)}] {step.name}: {shlex.join(step.command)}")
         runner.run(step)
         if step.started:
             echo(f"verify dac4: {step.name} ended with exit {step.code} after {step.seconds:.1f} s wall")
 
-    # Results
+    # Judge each step by its last line and exit code
     signoff, checks = steps[0], steps[1:]
     signoff.result, signoff.reason = judge_signoff(signoff)
     for step in checks:
         step.result, step.reason = judge_check(step)
     reasons = [step.reason for step in steps if step.reason]
 
-    # Open items, only to name them
+    # Name the open items of an OPEN sign-off
     items = []
     report = report_path(config, settings)
     if signoff.result == "OPEN":

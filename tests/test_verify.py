@@ -363,22 +363,19 @@ def alive(pid):
     return text[text.rindex(")") + 2:].split()[0] != "Z"
 
 
-@pytest.mark.parametrize("number", [signal.SIGTERM, signal.SIGINT], ids=["SIGTERM", "SIGINT"])
-def test_signal_ends_the_running_signoff(tmp_path, number):
-    name = signal.Signals(number).name
-    print(f"\ncheck: {name} to verify during the sign-off ends signoff and its child, prints one line, exits "
-          f"{128 + number}")
-    project = make_project(tmp_path)
+def stop_during_signoff(project, body, number):
+    """Signal verify once a stand-in signoff of the given shell body has started; return its exit, output and
+    the stand-in's process ids, and the seconds from the signal to the exit."""
     folder = project / "bin"
     folder.mkdir()
     script = folder / "signoff"
-    script.write_text("#!/bin/sh\necho 'signoff 1.6c: dac4'\nsleep 300 &\necho $$ $! > started\nwait\n")
+    script.write_text("#!/bin/sh\n" + body)
     script.chmod(0o755)
     env = dict(os.environ, PYTHONPATH=os.pathsep.join([str(ROOT), os.environ.get("PYTHONPATH", "")]),
                PATH=f"{folder}{os.pathsep}{os.environ['PATH']}")
     process = subprocess.Popen([sys.executable, "-m", "allcal", "verify", "dac4"], cwd=project, env=env,
                                stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-    pids = []
+    pids, seconds = [], None
     try:
         for _ in range(300):
             if (project / "started").exists() and len((project / "started").read_text().split()) == 2:
@@ -387,17 +384,41 @@ def test_signal_ends_the_running_signoff(tmp_path, number):
             time.sleep(0.1)
         print(f"      signoff {pids[:1]}, its sleep {pids[1:]}")
         assert pids, "the stand-in signoff did not start within 30 s"
+        start = time.monotonic()
         process.send_signal(number)
         stdout, stderr = process.communicate(timeout=60)
+        seconds = time.monotonic() - start
     finally:
         if process.poll() is None:
             process.kill()
             process.wait()
-    print(f"      exit {process.returncode}: {stderr.strip()}")
+    print(f"      exit {process.returncode} after {seconds:.1f} s: {stderr.strip()}")
     deadline = time.monotonic() + 5
     while any(alive(pid) for pid in pids) and time.monotonic() < deadline:
         time.sleep(0.1)
-    assert process.returncode == 128 + number
+    return process.returncode, stderr, stdout, pids, seconds
+
+
+@pytest.mark.parametrize("number", [signal.SIGTERM, signal.SIGINT], ids=["SIGTERM", "SIGINT"])
+def test_signal_ends_the_running_signoff(tmp_path, number):
+    name = signal.Signals(number).name
+    print(f"\ncheck: {name} to verify during the sign-off ends signoff and its child, prints one line, exits "
+          f"{128 + number}")
+    project = make_project(tmp_path)
+    code, stderr, stdout, pids, _ = stop_during_signoff(
+        project, "echo 'signoff 1.6c: dac4'\nsleep 300 &\necho $$ $! > started\nwait\n", number)
+    assert code == 128 + number
     assert stderr.strip() == f"allcal: stopped by {name}; ended signoff"
     assert "verify dac4: PASS" not in stdout and "verify dac4: FAIL" not in stdout
+    assert not [pid for pid in pids if alive(pid)]
+
+
+def test_signoff_that_ignores_sigterm_is_killed(tmp_path):
+    print(f"\ncheck: a sign-off that ignores SIGTERM is killed with its child after {verify.GRACE:g} s")
+    project = make_project(tmp_path)
+    code, stderr, _, pids, seconds = stop_during_signoff(
+        project, "trap '' TERM\nsleep 300 &\necho $$ $! > started\nwhile :; do wait; done\n", signal.SIGTERM)
+    assert code == 143
+    assert stderr.strip() == "allcal: stopped by SIGTERM; ended signoff"
+    assert verify.GRACE - 1 <= seconds <= verify.GRACE + 10
     assert not [pid for pid in pids if alive(pid)]
