@@ -265,7 +265,7 @@ These commands exit with a message that says so, and so do the make targets data
 - The placement check tests draw a layout of four cells of two sub-devices and compare its centroids and its INL under a linear gradient with figures worked out in the test, including the worst of the twelve directions. They check a centroid a tenth of a pitch plus and less 5 nm from the centre along each axis, an INL ratio of 0.5001 and 0.4999 for each gradient, a row-order INL of zero, figures that are not numbers, the worst direction, point and cell in both orders, and every input that must stop the check. The layout's figures about the centre are compared with the placement table's within 1 %, and the static bench on the schematic of dac4 with a gate offset on every source sub-device gives an INL within 10 % of the check's, once for a quadratic gradient on the common-centroid array and once for a linear gradient on the row-order array.
 - The array tests build both schemes from tests/cases/dac4_unit.json, read every pfet back from each GDS with klayout.db and check its tile and its cell (from the drain bus it sits on) against the table, and check that every drain bus carries the same metal over the tiles. A missing, garbled, odd-N or too-short unit file must stop the build and leave the output folder as it was. The supply-drop measurement is checked against a hand calculation on tests/cases/mesh_case.spice, and the worst drop across the mesh of the extracted dac4_array (from `signoff extract`) against a hand estimate within a factor of 2.
 
-- The verify tests run `allcal verify dac4` on a stand-in `signoff`, which the test writes into a folder first on PATH, and on stand-in own checks, to which the test points verify's table of check commands. A SIGNOFF PASS with every check passing must give PASS and exit 0. Each of the four checks failing in turn under SIGNOFF PASS, a check that crashes with a traceback, one that exits 2 and one that cannot be started must give FAIL and exit 1, and so must a sign-off whose last line is a progress line, `SIGNOFF PASSED`, SIGNOFF FAIL, ERROR or PARTIAL, or a verdict that disagrees with its exit code, and a sign-off that prints nothing. SIGNOFF OPEN with every check passing must give OPEN and exit 0 and name the open items of the stand-in report, and a report that is missing, garbled, stale, of another verdict or without an open item must give FAIL. A missing unit file, build folder, cells folder or configuration, a configuration that is not TOML and a `signoff` that is not on PATH must stop verify with one line and exit 2 before any run. SIGTERM and SIGINT during the sign-off must end the stand-in and its child, print one line and exit with 143 and 130. The real `allcal check guard-ring` on an empty build folder must not pass.
+- The verify tests run `allcal verify dac4` on a stand-in `signoff`, which the test writes into a folder first on PATH, and on stand-in own checks, to which the test points verify's table of check commands. A SIGNOFF PASS with every check passing must give PASS and exit 0. Each of the four checks failing in turn under SIGNOFF PASS, a check that crashes with a traceback, one that exits 2 and one that cannot be started must give FAIL and exit 1, and so must a sign-off whose last line is a progress line, `SIGNOFF PASSED`, SIGNOFF FAIL, ERROR or PARTIAL, or a verdict that disagrees with its exit code, and a sign-off that prints nothing. SIGNOFF OPEN with every check passing must give OPEN and exit 0 and name the open items of the stand-in report, and a report that is missing, garbled, stale, of another verdict or without an open item must give FAIL. A missing unit file, build folder, cells folder or configuration, a configuration that is not TOML and a `signoff` that is not on PATH must stop verify with one line and exit 2 before any run. SIGTERM and SIGINT during the sign-off must end the stand-in and its child, print one line and exit with 143 and 130, and a stand-in that ignores SIGTERM must be killed with its child after 10 s. The real `allcal check guard-ring` on an empty build folder must not pass.
 
 - The router tests route small channels of their own (two nets that cross, a pin off the track grid, met1 and met3 pins, side pins), refuse a constraint cycle, a channel too low and a one-pin net, and route the 17 drain nets of the dac4 channel. Every net must be one tree that reaches all its pins, with no two shapes of different nets closer than the layer's space, and the drawn channels must pass the kit's KLayout deck.
 - The MIM tests draw capacitors of several sizes and compare the capacitance read back from the GDS, and one ngspice run of the kit's model, with a hand calculation from the kit's area and perimeter constants.
