@@ -6,13 +6,11 @@ import subprocess
 import time
 from pathlib import Path
 
-import klayout.db as kdb
 import klayout.rdb as krdb
 
-from allcal import AllcalError
+from allcal import AllcalError, readback
 
 DECK = Path(__file__).resolve().parent.parent / "rules" / "guard_ring.drc"
-GDS_HEADER = b"\x00\x06\x00\x02"
 REPORT = "guard_ring.lyrdb"
 LOG = "klayout.log"
 
@@ -37,16 +35,7 @@ def klayout():
 def read_layout(gds, top, array):
     """Refuse a layout that is missing, not GDS, or lacks the top cell or the array under it."""
     path = Path(gds)
-    if not path.is_file():
-        raise AllcalError(f"{path}: no such layout; build dac4 first (make array) or give --layout")
-    with path.open("rb") as stream:
-        if stream.read(4) != GDS_HEADER:
-            raise AllcalError(f"{path}: not a GDS file")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise AllcalError(f"{path}: not a readable GDS ({str(error).splitlines()[0]})") from None
+    layout = readback.read_gds(path, "; build dac4 first (make array) or give --layout", header=True)
     if not layout.has_cell(top):
         raise AllcalError(f"{path}: no cell {top}")
     if not layout.has_cell(array):

@@ -26,6 +26,8 @@ class Found:
     source: str
 
 
+GDS_HEADER = b"\x00\x06\x00\x02"
+
 DRAWN = ("nwell", "diff", "tap", "poly", "licon", "psdm", "nsdm", "li", "mcon", "met1", "via", "met2", "via2", "met3")
 
 
@@ -64,19 +66,30 @@ def source_devices(gds, cell):
     return extract(gds, cell)[0]
 
 
+def read_gds(path, hint="", header=False):
+    """Read a layout file, or stop with one line that names it; header also refuses a file that is not GDS."""
+    path = Path(path)
+    if not path.is_file():
+        raise AllcalError(f"{path}: no such layout{hint}")
+    if header:
+        with path.open("rb") as stream:
+            if stream.read(4) != GDS_HEADER:
+                raise AllcalError(f"{path}: not a GDS file")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise AllcalError(f"{path}: not a readable GDS ({str(error).splitlines()[0]})") from None
+    return layout
+
+
 def extract(gds, cell, measured=("met2", "met3"), clip=None):
     """Return the pfets of a cell and the metal area in um2 of each labelled net on the measured layers.
 
     clip, a (x0, y0, x1, y1) box in um, limits the areas to the metal inside it.
     """
     path = Path(gds)
-    if not path.is_file():
-        raise AllcalError(f"{path}: no such layout")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise AllcalError(f"{path}: not a readable GDS ({str(error).splitlines()[0]})") from None
+    layout = read_gds(path)
     if not layout.has_cell(cell):
         raise AllcalError(f"{path}: no cell {cell}")
     top = layout.cell(cell)

@@ -1,6 +1,7 @@
 """Guard ring check tests."""
 
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -10,6 +11,7 @@ import klayout.db as kdb
 import pytest
 
 from allcal import AllcalError, guard_ring
+from allcal.kit import LABELS, LAYERS
 from test_array import allcal, built
 
 ROOT = Path(__file__).parent.parent
@@ -17,9 +19,8 @@ CASES = Path(__file__).parent / "cases"
 FAULT = Path(__file__).parent / "faults" / "guard_ring.py"
 
 ARRAY, RING, TILE = "dac4_array", "dac4_array_ring", "dac4_array_tile"
-RING_LAYERS = {name: spec for name, spec in (("tap", (65, 44)), ("nsdm", (93, 44)), ("licon", (66, 44)),
-                                             ("li", (67, 20)), ("mcon", (67, 44)), ("met1", (68, 20)))}
-MET1, VIA = (68, 20), (68, 44)
+RING_LAYERS = {name: LAYERS[name] for name in ("tap", "nsdm", "licon", "li", "mcon", "met1")}
+MET1, VIA = LAYERS["met1"], LAYERS["via"]
 
 __all__ = ["built"]
 
@@ -224,6 +225,20 @@ def test_quiet_deck_fails(built, tmp_path, case, deck, reason):
     assert run.returncode == 1
     assert reason in run.stdout
     assert run.stdout.strip().splitlines()[-1].startswith("check guard-ring: FAIL")
+
+
+def test_deck_layers_match_the_kit():
+    print("\ncheck: every layer that the deck reads has the kit module's GDS layer and datatype")
+    text = guard_ring.DECK.read_text()
+    read = re.findall(r"^(\w+) = input\((\d+), (\d+)\)$", text, re.M)
+    print(f"      {len(read)} drawn layers: {' '.join(name for name, _, _ in read)}")
+    assert len(read) >= 14
+    for name, layer, datatype in read:
+        assert LAYERS[name] == (int(layer), int(datatype)), name
+    gates = re.search(r"array_only\.input\((\d+), (\d+)\) & array_only\.input\((\d+), (\d+)\)", text)
+    assert gates and [int(value) for value in gates.groups()] == [*LAYERS["poly"], *LAYERS["diff"]]
+    labels = re.search(r"top_only\.labels\((\d+), (\d+)\)", text)
+    assert labels and (int(labels.group(1)), int(labels.group(2))) == LABELS["met3"]
 
 
 # Verdict arithmetic

@@ -8,18 +8,20 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+# Put this tree's allcal ahead of an installed one, because the sign-off runs the script in a copy of the project
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from allcal import AllcalError
+from allcal.guard_ring import read_layout
+from allcal.kit import LAYERS
+
 TOP = "dac4"
 ARRAY = "dac4_array"
-GDS_HEADER = b"\x00\x06\x00\x02"
-TAP = (65, 44)
-NSDM = (93, 44)
+TAP = LAYERS["tap"]
+NSDM = LAYERS["nsdm"]
 
 # Layers that only the ring draws inside its own band
-BAND_LAYERS = {"tap": (65, 44), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44)}
-
-
-class Refused(Exception):
-    pass
+BAND_LAYERS = {name: LAYERS[name] for name in ("tap", "licon", "li", "mcon")}
 
 
 def say(line):
@@ -27,22 +29,7 @@ def say(line):
 
 
 def read(path):
-    if not path.exists():
-        raise Refused(f"{path}: no such file")
-    if not path.is_file():
-        raise Refused(f"{path}: not a file")
-    with path.open("rb") as stream:
-        if stream.read(4) != GDS_HEADER:
-            raise Refused(f"{path}: not a GDS file")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise Refused(f"{path}: not a readable GDS ({str(error).splitlines()[0]})") from None
-    for name in (TOP, ARRAY):
-        if not layout.has_cell(name):
-            raise Refused(f"{path}: no cell {name}")
-    return layout
+    return read_layout(path, TOP, ARRAY)
 
 
 def own_region(layout, cell, spec):
@@ -88,7 +75,7 @@ def main(argv=None):
         layout = read(path)
         rings = ring_cells(layout)
         if len(rings) != 1:
-            raise Refused(f"{path}: {ARRAY} holds {len(rings)} cells with a closed n-tap loop, not one")
+            raise AllcalError(f"{path}: {ARRAY} holds {len(rings)} cells with a closed n-tap loop, not one")
         ring = rings[0]
         top = layout.cell(TOP)
         band = flat(layout, top, TAP, only=ring.cell_index()).merged()
@@ -109,15 +96,15 @@ def main(argv=None):
         # Read the written file again and look for anything of the ring
         after = read(path)
         if after.has_cell(name):
-            raise Refused(f"after the cut, {path} still holds the cell {name}")
+            raise AllcalError(f"after the cut, {path} still holds the cell {name}")
         if ring_cells(after):
-            raise Refused(f"after the cut, {ARRAY} still holds a closed n-tap loop")
+            raise AllcalError(f"after the cut, {ARRAY} still holds a closed n-tap loop")
         for label, spec in BAND_LAYERS.items():
             left = flat(after, after.cell(TOP), spec) & band
             if not left.is_empty():
-                raise Refused(f"after the cut, {left.count()} {label} shapes remain on the ring's band")
+                raise AllcalError(f"after the cut, {left.count()} {label} shapes remain on the ring's band")
             say(f"  no {label} left on the ring's band")
-    except Refused as error:
+    except AllcalError as error:
         print(f"guard_ring: error: {error}", file=sys.stderr)
         return 1
     say("the guard ring is gone")
