@@ -32,7 +32,7 @@ Allcal needs the `signoff` command, and it is the project's only sign-off. A des
 
 `make dac4` installs what is missing, fits the kit's mismatch (build/fit/fit.json), sizes the unit (build/unit/unit.json), draws the central cells at those sizes (`make cells`), builds dac4 and the source array in both placement schemes (`make array`, or `make build`) and runs `allcal verify dac4` (`make verify`). verify runs `signoff run signoff/dac4.toml` once and then the project's own checks of the placement, the guard ring, the sigma and the bias cell on the same build. No size is typed on the way.
 
-`make check` installs what is missing, runs the tests, then runs the fit and the sizing, builds the cells and dac4 from source, and runs `allcal verify dac4`, which holds the one sign-off run. This is what CI runs, through `.ci/run`, which also installs the Debian packages that it needs, prints the wall time of each stage and prints the pending list. `make sigma`, `make bias`, `make placement` and `make signoff` still run one step alone while you work.
+`make check` installs what is missing, runs the tests, then runs the fit and the sizing, builds the cells and dac4 from source, and runs `allcal verify dac4`, which holds the one sign-off run. This is what CI runs, through `.ci/run`, which also installs the Debian packages that it needs, prints the wall time of each stage and prints the pending list. `make sigma`, `make bias`, `make placement`, `make guard-ring` and `make signoff` still run one step alone while you work.
 
 ## Fitting the kit's mismatch
 
