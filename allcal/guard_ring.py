@@ -20,6 +20,8 @@ RULES = {
     "ring_closed": "closed n-tap ring (tap under nsdm inside nwell) around the array",
     "device_outside_ring": "every source and dummy gate inside the ring",
     "tap_not_on_vdd": "ring tap joined to the top cell's VDD through licon, li, mcon and met1",
+    "licon_gap": "a licon within 1 um of every point of the ring's tap",
+    "mcon_gap": "an mcon on li within 1 um of every point of the ring's tap",
     "met1_not_closed": "met1 over the ring as one closed loop",
     "met1_not_on_vdd": "met1 over the ring on the top cell's VDD",
 }

@@ -94,18 +94,22 @@ The deck reads the source and dummy gates (poly over diffusion) from dac4_array 
      - every source or dummy gate of the array that lies outside the ring's hole
    * - tap_not_on_vdd
      - the ring's tap, when it is not on the net of the top cell's VDD label
+   * - licon_gap
+     - every stretch of the ring's tap more than 1 um from a licon
+   * - mcon_gap
+     - every stretch of the ring's tap more than 1 um from an mcon on li
    * - met1_not_closed
      - the ring, when the met1 over it does not form a closed loop
    * - met1_not_on_vdd
      - met1 over the ring that is not on the top cell's VDD net
 
-The command prints each rule with its count and ends with ``check guard-ring: PASS`` or ``check guard-ring: FAIL`` and the rules that failed. A rule that the deck did not report, or a report with no rule at all, is a failure. The report (build/check_guard_ring/guard_ring.lyrdb) opens in KLayout's marker browser over the layout. A missing or unreadable layout, deck or report, a layout without dac4 or dac4_array, a deck that stops with an error and a missing ``klayout`` stop the command with one line and exit 2.
+The generator places licon and mcon all along the ring at their cut pitch (0.34 and 0.36 um), so the 1 um of the two contact rules lets about five neighbouring cuts go missing and no more. The command prints each rule with its count and ends with ``check guard-ring: PASS`` or ``check guard-ring: FAIL`` and the rules that failed. A rule that the deck did not report, or a report with no rule at all, is a failure. The report (build/check_guard_ring/guard_ring.lyrdb) opens in KLayout's marker browser over the layout. A missing or unreadable layout, deck or report, a layout without dac4 or dac4_array, a deck that stops with an error and a missing ``klayout`` stop the command with one line and exit 2.
 
 On the dac4 built from the sized unit, the deck finds 112 source and dummy gates (one for each tile of the 14 by 8 grid), one closed n-tap loop around them, and every count is 0. It took 3.9 s. These figures come from ``allcal check guard-ring`` on the tree of this change, after ``make fit unit cells array``.
 
 The fault guard_ring_deleted in signoff/dac4.toml runs tests/faults/guard_ring.py on the built GDS in the fault's copy. The script finds the cell under dac4_array whose own n-tap closes a loop, removes its placement and the cell, writes the GDS back and reads it again. It fails unless no closed n-tap loop is left in the array and no tap, licon, li or mcon remains on the ring's former band. ``allcal check guard-ring`` must then end in ``check guard-ring: FAIL``. It reports ring_closed 1, device_outside_ring 112 and met1_not_closed 1.
 
-tests/test_guard_ring.py builds dac4 from tests/cases/dac4_unit.json and checks the unchanged layout, which must pass, and five changed copies, each of which must fail with exactly the counts given in the test: the ring deleted, a 0.5 um gap cut through every layer of the ring, a 0.5 um gap in its met1 alone, the ring's met1 cut loose from the array's VDD straps and vias (a net of its own), and one source tile moved 20 um outside the ring.
+tests/test_guard_ring.py builds dac4 from tests/cases/dac4_unit.json and checks the unchanged layout, which must pass, and seven changed copies, each of which must fail with exactly the counts given in the test: the ring deleted, a 0.5 um gap cut through every layer of the ring, a 0.5 um gap in its met1 alone, the ring's met1 cut loose from the array's VDD straps and vias (a net of its own), one source tile moved 20 um outside the ring, six neighbouring licon cuts left out (2.21 um between cut edges) and six mcon cuts left out (2.35 um). Five licon cuts left out (1.87 um) must still pass.
 
 Sign-off
 --------

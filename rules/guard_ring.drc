@@ -72,6 +72,10 @@ array_gates.not_inside(ring_hole).output("device_outside_ring", "source or dummy
 # Tap joined to VDD through licon, li, mcon and met1
 (ring - ntap.nets("VDD")).output("tap_not_on_vdd", "ring tap not joined to the top cell's VDD label through its contacts")
 
+# Contacts all along the ring, at most 1 um from any point of its tap; the generator places them at the cut pitch
+(ring - licon.sized(1.0)).output("licon_gap", "ring tap more than 1 um from a licon")
+(ring - (mcon & li).sized(1.0)).output("mcon_gap", "ring tap more than 1 um from an mcon on li")
+
 # Met1 over the ring as one closed loop on VDD
 ring_met1 = met1 & ring
 marker(!ring_met1.with_holes(1, nil).is_empty?, ring.is_empty? ? array_gates.bbox : ring.bbox)

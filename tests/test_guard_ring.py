@@ -113,6 +113,32 @@ def ring_met1_apart(layout):
             shapes.erase(shape)
 
 
+def drop_cuts(layout, name, count):
+    """Remove count neighbouring cuts of one layer from the middle of the ring's top side."""
+    ring = layout.cell(RING)
+    shapes = ring.shapes(layout.find_layer(*RING_LAYERS[name]))
+    top = max(shape.bbox().center().y for shape in shapes.each())
+    row = sorted((shape for shape in shapes.each() if shape.bbox().center().y == top), key=lambda shape: shape.bbox().left)
+    first = len(row) // 2 - count // 2
+    doomed = row[first:first + count]
+    gap = (row[first + count].bbox().left - row[first - 1].bbox().right) * layout.dbu
+    print(f"      removed {count} {name} cuts from the ring's top side, a gap of {gap:.3f} um between cut edges")
+    for shape in doomed:
+        shapes.erase(shape)
+
+
+def licon_gap_inside(layout):
+    drop_cuts(layout, "licon", 5)
+
+
+def licon_gap_past(layout):
+    drop_cuts(layout, "licon", 6)
+
+
+def mcon_gap_past(layout):
+    drop_cuts(layout, "mcon", 6)
+
+
 def move_source_out(layout):
     """Move one source tile of the array from its grid to 20 um left of the ring."""
     array = layout.cell(ARRAY)
@@ -148,6 +174,8 @@ def test_built_layout_passes(built, tmp_path):
     ("a 0.5 um gap cut in the ring's met1 alone", gap_in_met1, {"met1_not_closed": 1}),
     ("the ring's met1 on a net of its own", ring_met1_apart, {"tap_not_on_vdd": 1, "met1_not_on_vdd": 1}),
     ("one source tile moved outside the ring", move_source_out, {"device_outside_ring": 1}),
+    ("six licon cuts of the ring left out, 2.21 um between cuts", licon_gap_past, {"licon_gap": 1}),
+    ("six mcon cuts of the ring left out", mcon_gap_past, {"mcon_gap": 1}),
 ])
 def test_changed_layout_fails(built, tmp_path, case, change, expected):
     print(f"\ncheck: {case} fails the deck with exit 1")
@@ -157,6 +185,13 @@ def test_changed_layout_fails(built, tmp_path, case, change, expected):
     assert "PASS" not in run.stdout
     found = counts(run)
     assert found == {name: expected.get(name, 0) for name in guard_ring.RULES}
+
+
+def test_contact_gap_just_inside_passes(built, tmp_path):
+    print("\ncheck: five licon cuts of the ring left out, 1.87 um between cuts, still pass the 1 um rule")
+    run = check(changed(built, tmp_path, licon_gap_inside), tmp_path / "work")
+    assert run.returncode == 0, run.stderr
+    assert counts(run) == {name: 0 for name in guard_ring.RULES}
 
 
 def test_fault_script_removes_the_ring(built, tmp_path):

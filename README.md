@@ -155,7 +155,7 @@ The n-tap guard ring around the source well is an extra structure. The tiles tie
 
     allcal check guard-ring --build build/dac4
 
-It requires a closed n-tap ring (tap under nsdm, inside the n-well) around every source and dummy gate of dac4_array, its tap joined to the top cell's VDD label through its own contacts, and its met1 one closed loop on that VDD. It prints each rule with its count, writes KLayout's marker report to build/check_guard_ring/guard_ring.lyrdb, and ends with `check guard-ring: PASS` or `check guard-ring: FAIL`. It exits 1 on a failure, and a deck that reports no rule, or leaves one out, is a failure. A missing or unreadable layout, deck or report, and a missing `klayout`, stop it with one line and exit 2. It never calls `signoff`. The Source array page gives the rules, the figures of the built dac4 and the guard-ring fault, which this check must catch.
+It requires a closed n-tap ring (tap under nsdm, inside the n-well) around every source and dummy gate of dac4_array, its tap joined to the top cell's VDD label through its own contacts, with a licon and an mcon within 1 um of every point of the tap, and its met1 one closed loop on that VDD. It prints each rule with its count, writes KLayout's marker report to build/check_guard_ring/guard_ring.lyrdb, and ends with `check guard-ring: PASS` or `check guard-ring: FAIL`. It exits 1 on a failure, and a deck that reports no rule, or leaves one out, is a failure. A missing or unreadable layout, deck or report, and a missing `klayout`, stop it with one line and exit 2. It never calls `signoff`. The Source array page gives the rules, the figures of the built dac4 and the guard-ring fault, which this check must catch.
 
 ## Signing off with verify
 
@@ -277,7 +277,7 @@ These commands exit with a message that says so, and so do the make targets data
 - The router tests route small channels of their own (two nets that cross, a pin off the track grid, met1 and met3 pins, side pins), refuse a constraint cycle, a channel too low and a one-pin net, and route the 17 drain nets of the dac4 channel. Every net must be one tree that reaches all its pins, with no two shapes of different nets closer than the layer's space, and the drawn channels must pass the kit's KLayout deck.
 - The MIM tests draw capacitors of several sizes and compare the capacitance read back from the GDS, and one ngspice run of the kit's model, with a hand calculation from the kit's area and perimeter constants.
 - The bench tests feed the arithmetic of `allcal bench static` with code sets whose INL, DNL and full-scale error are worked out by hand (one cell 1.5 units wide, the largest error positive and negative in both orders, a current that falls), and with logs that miss a code, hold a value that does not parse or lack Iref, which must fail. They run the unit and static decks on a stand-in dac4 of ideal currents (tests/cases/dac4_standin.spice) and check irel and every code's current against the stand-in's values. One second simulation runs the static deck on the schematic of dac4 with the four sub-devices of u7 1.5 times wider and compares its DNL with the hand figure.
-- The guard ring tests build dac4 and run `allcal check guard-ring` on it, which must pass with one gate found for every tile of the placement table, and on five changed copies, each of which must fail with the rule counts given in the test: the ring deleted, a 0.5 um gap cut through the ring, a 0.5 um gap in its met1 alone, its met1 cut loose from VDD, and one source tile moved outside it. They run the guard-ring fault script twice (the second run must refuse), and check that a missing layout, a file that is not GDS, a GDS without the array, a missing or broken deck, a bad cell name and a missing `klayout` stop the check with exit 2, and that a deck that reports no rule or leaves one out fails.
+- The guard ring tests build dac4 and run `allcal check guard-ring` on it, which must pass with one gate found for every tile of the placement table, and on five changed copies, each of which must fail with the rule counts given in the test: the ring deleted, a 0.5 um gap cut through the ring, a 0.5 um gap in its met1 alone, its met1 cut loose from VDD, one source tile moved outside it, and six licon or six mcon cuts left out (five licon cuts left out must still pass). They run the guard-ring fault script twice (the second run must refuse), and check that a missing layout, a file that is not GDS, a GDS without the array, a missing or broken deck, a bad cell name and a missing `klayout` stop the check with exit 2, and that a deck that reports no rule or leaves one out fails.
 - The open-drain tests run the fault script of tests/faults/open_drain.py on a built dac4 and require that it cuts one cell and leaves the others whole, that a second run on the cut layout fails, and that a missing file, a file that is not GDS and an unknown cell fail.
 - The top-cell tests check, in the router's result for dac4, that each drain bus is one tree with exactly one connection into its cascode, that the switch row follows the array's drain exits with ref last, that every port is one label in the top cell, that the outline is under 20000 um2, and that the capacitance of the MIM capacitor read back from the GDS matches a hand calculation.
 
