@@ -105,7 +105,7 @@ The deck reads the source and dummy gates (poly over diffusion) from dac4_array 
 
 The generator places licon and mcon all along the ring at their cut pitch (0.34 and 0.36 um), so the 1 um of the two contact rules lets about five neighbouring cuts go missing and no more. The command prints each rule with its count and ends with ``check guard-ring: PASS`` or ``check guard-ring: FAIL`` and the rules that failed. A rule that the deck did not report, or a report with no rule at all, is a failure. The report (build/check_guard_ring/guard_ring.lyrdb) opens in KLayout's marker browser over the layout. A missing or unreadable layout, deck or report, a layout without dac4 or dac4_array, a deck that stops with an error and a missing ``klayout`` stop the command with one line and exit 2.
 
-On the dac4 built from the sized unit, the deck finds 112 source and dummy gates (one for each tile of the 14 by 8 grid), one closed n-tap loop around them, and every count is 0. It took 3.9 s. These figures come from ``allcal check guard-ring`` on the tree of this change, after ``make fit unit cells array``.
+On the dac4 built from the sized unit, the deck finds 112 source and dummy gates (one for each tile of the 14 by 8 grid), one closed n-tap loop around them, and every count is 0. These figures come from the guard-ring step of ``allcal verify dac4`` in CI on commit 8f13f8d, which took 3.4 s on 2 cores. That deck did not yet hold the two contact rules, which ``test_built_layout_passes`` in tests/test_guard_ring.py finds empty on the same layout.
 
 The fault guard_ring_deleted in signoff/dac4.toml runs tests/faults/guard_ring.py on the built GDS in the fault's copy. The script finds the cell under dac4_array whose own n-tap closes a loop, removes its placement and the cell, writes the GDS back and reads it again. It fails unless no closed n-tap loop is left in the array and no tap, licon, li or mcon remains on the ring's former band. ``allcal check guard-ring`` must then end in ``check guard-ring: FAIL``. It reports ring_closed 1, device_outside_ring 112 and met1_not_closed 1.
 

@@ -174,7 +174,7 @@ signoff plants each fault in a copy of the project and its build, and the named 
      - ``allcal check guard-ring``
      - check guard-ring: FAIL, with ring_closed 1, device_outside_ring 112 and met1_not_closed 1
 
-These are from the same run on the tree of commit de288a4, and each fault was caught. The guard_ring_deleted figure comes from tests/test_guard_ring.py on the tree that added it, and the fault was caught in ``signoff run`` there.
+These are from the same run on the tree of commit de288a4, and each fault was caught. The guard_ring_deleted figure comes from tests/test_guard_ring.py, and the fault was caught in the sign-off of CI on commit 8f13f8d (faults 6 of 6).
 
 The wider sub-devices carry 1.43 units, not 1.5, because the current of the kit's pfet_01v8 does not scale exactly with W. A lone pair at VSG 1.26 V and VSD 0.6 V gives a ratio of 1.4306 at tt and 27 C. The DNL at code 8 is therefore 0.39 LSB on the schematic at tt and 27 C, against 1.5 / (15.5 / 15) - 1 = 0.452 LSB for an exact 1.5 (``test_wide_source_against_second_simulation`` in tests/test_static.py). The tiles of the patched array are all as tall as the wide one, so its grid and switching order differ from the design's. The patched layout passes DRC and LVS.
 

@@ -194,6 +194,18 @@ Each reason for a failure is printed on its own line under the table. verify the
 | `verify dac4: OPEN` | 0 | the sign-off's result is OPEN, every own check's result is PASS and the open items can be named |
 | `verify dac4: FAIL` | 1 | any other case |
 
+CI on commit 8f13f8d (`.ci/run` on a fresh clone, 2 cores) ended its verify stage with this table, after 466 s:
+
+| step | result | exit | wall (s) | last line |
+|---|---|---|---|---|
+| signoff | OPEN | 0 | 368.0 | SIGNOFF OPEN dac4 (not signed off): 5 passed; open: spec; not applicable: lef, rebuilt, goals |
+| placement | PASS | 0 | 0.7 | check placement: PASS |
+| guard-ring | PASS | 0 | 3.4 | check guard-ring: PASS |
+| sigma | PASS | 0 | 26.7 | check sigma: PASS (the ratio must lie within 0.75 to 1.25) in 26.3 s wall |
+| bias | PASS | 0 | 67.3 | check bias: PASS |
+
+The open items were spec:fs_tracking, spec:supply_constant and spec:substrate, whose benches are not built yet, and the last line was `verify dac4: OPEN`.
+
 Note that `verify dac4: OPEN` is no sign-off, just as `SIGNOFF OPEN` is none. When the sign-off ends OPEN, verify reads build/signoff/dac4/report.json, which signoff writes at the end of its run, and lists under the table every item that failed and stands on the pending list, with its check, its text and the reason of its pending row. A report that is missing, cannot be read, was written before the run started or names no such item ends verify with FAIL, because the open items cannot be named. verify judges nothing that signoff checks. It reads the sign-off's last line and report only to print them.
 
 A configuration that is missing or is not TOML, a missing unit file, build folder or cells folder, and a `signoff` that is not on your PATH stop verify with one line (`allcal: error: ...`) and exit 2 before any step is run.
