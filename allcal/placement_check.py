@@ -110,7 +110,7 @@ def read_layout(gds, cell, cells=CELLS):
     path = Path(gds)
     if path.is_file():
         with path.open("rb") as stream:
-            if stream.read(4) != b"\x00\x06\x00\x02":
+            if stream.read(4) != readback.GDS_HEADER:
                 raise AllcalError(f"{path}: not a GDS file")
     found, _ = readback.extract(path, cell, measured=())
     return from_devices(found, f"{path} ({cell})", cells)

@@ -12,7 +12,7 @@ import pytest
 
 from allcal import AllcalError, guard_ring
 from allcal.kit import LABELS, LAYERS
-from test_array import allcal, built
+from test_array import allcal, built  # noqa: F401
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -21,8 +21,6 @@ FAULT = Path(__file__).parent / "faults" / "guard_ring.py"
 ARRAY, RING, TILE = "dac4_array", "dac4_array_ring", "dac4_array_tile"
 RING_LAYERS = {name: LAYERS[name] for name in ("tap", "nsdm", "licon", "li", "mcon", "met1")}
 MET1, VIA = LAYERS["met1"], LAYERS["via"]
-
-__all__ = ["built"]
 
 
 def check(layout, work, *words):

@@ -13,12 +13,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from allcal.kit import LABELS, LAYERS
 from allcal.placement import CELLS
-from allcal.readback import DRAWN, pfets_and_stack
+from allcal.readback import DRAWN, GDS_HEADER, pfets_and_stack
 
 TOP = "dac4"
 ARRAY = "dac4_array"
 SWITCH = "dac4_sw"
-GDS_HEADER = b"\x00\x06\x00\x02"
 
 ROUTED = ("met1", "via", "met2", "via2", "met3")
 
