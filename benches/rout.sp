@@ -55,6 +55,9 @@ while k < n
   alter voutp dc = vnow
   ac lin 1 1 1
   let rnow = -1/real(i(voutp))
+  * print every point for the datasheet's Rout plot
+  let rnow_mohm = rnow/1e6
+  echo "rout point: $&vnow V $&rnow_mohm MOhm"
   if rnow < $rmin
     set rmin = "$&rnow"
     set vmin = "$&vnow"
