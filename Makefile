@@ -6,13 +6,13 @@ PARAMS ?= allcal/data/dac4_cells.toml
 FIT = build/fit/fit.json
 UNIT = build/unit/unit.json
 
-.PHONY: all dac4 install cells array fit unit sigma bias placement guard-ring test check signoff build verify datasheet mc-long clean
+.PHONY: all dac4 install cells array fit unit sigma bias placement guard-ring views test check signoff build verify datasheet mc-long clean
 
 all: dac4
 
 # Install the Python packages that the flow imports
 install:
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy jinja2 klayout pytest
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy jinja2 klayout matplotlib pytest
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check --no-deps -e .
 
 SWEEPS = 1 2 3
@@ -54,30 +54,38 @@ placement:
 guard-ring:
 	$(PYTHON) -m allcal check guard-ring --build build/dac4
 
+# Write the symbol, LEF and Verilog of the built dac4, which the sign-off compares with views/
+views:
+	$(PYTHON) -m allcal views dac4 --build build/dac4 --out build/views
+
+# Write the datasheet from the last sign-off's report
+datasheet:
+	$(PYTHON) -m allcal datasheet dac4 --out build/views
+
 # Run the tests alone
 test:
 	$(PYTHON) -m pytest -v -s tests
 
 # Sign off what is built, once
-signoff: cells array
+signoff: cells array views
 	$(SIGNOFF) run signoff/dac4.toml
 
-# Sign off what is built, once, then run the own checks on the same build (make cells array first)
+# Sign off what is built, once, then run the own checks on the same build (make cells array views first)
 verify:
 	$(PYTHON) -m allcal verify dac4
 
 # Whole flow of today
-dac4: install fit unit cells array verify
+dac4: install fit unit cells array views verify datasheet
 
-# Tests, a build from source and the one sign-off run in verify, each stage timed
+# Tests, a build from source, the one sign-off run in verify and the datasheet, each stage timed
 check:
-	@for stage in install test fit unit cells array verify; do \
+	@for stage in install test fit unit cells array views verify datasheet; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$stage || { echo "stage $$stage failed after $$(( $$(date +%s) - start )) s"; exit 1; }; \
 	  echo "stage $$stage: $$(( $$(date +%s) - start )) s wall"; \
 	done
 
-datasheet mc-long:
+mc-long:
 	@echo "make $@: not built yet (see signoff/pending)" >&2
 	@exit 1
 

@@ -7,11 +7,6 @@ import time
 
 from allcal import AllcalError, __version__
 
-NOT_BUILT = {
-    "views": "write the symbol, LEF, Verilog and datasheet",
-}
-
-
 def build_cells(args):
     from allcal import cells, params
 
@@ -190,6 +185,15 @@ def verify_dac4(args):
     return verify.verify(args.config, args.build, args.unit, args.cells, echo=echo)
 
 
+def views_dac4(args):
+    from allcal import views
+
+    start = time.monotonic()
+    views.write(args.build, args.out, echo=echo)
+    print(f"allcal: views written in {time.monotonic() - start:.1f} s", flush=True)
+    return 0
+
+
 def parser():
     top = argparse.ArgumentParser(prog="allcal", description="Matched unit current sources on SKY130")
     top.add_argument("--version", action="version", version=f"allcal {__version__}")
@@ -295,18 +299,16 @@ def parser():
     verifier.add_argument("--cells", default="build/cells", help="folder of the built cells (default build/cells)")
     verifier.set_defaults(run=verify_dac4)
 
-    for name, purpose in NOT_BUILT.items():
-        commands.add_parser(name, help=f"{purpose} (not built yet)")
+    viewer = commands.add_parser("views", help="write the xschem symbol, LEF and behavioural Verilog of dac4")
+    viewer.add_argument("target", choices=["dac4"], help="what to write the views of")
+    viewer.add_argument("--build", default="build/dac4", help="folder of the built dac4 (default build/dac4)")
+    viewer.add_argument("--out", default="build/views", help="folder for the views (default build/views)")
+    viewer.set_defaults(run=views_dac4)
     return top
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
-
-    # Refuse planned commands before their options are parsed
-    if argv and argv[0] in NOT_BUILT:
-        print(f"allcal: error: {argv[0]} is not built yet ({NOT_BUILT[argv[0]]})", file=sys.stderr)
-        return 2
 
     args = parser().parse_args(argv)
     try:

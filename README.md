@@ -21,8 +21,9 @@ The source and cascode sizes come from `allcal size unit` (build/unit/unit.json)
 
 | tool | used for |
 |---|---|
-| Python 3.11 with numpy, jinja2, klayout and pytest | Allcal itself and its tests (`make install` fetches what is missing) |
+| Python 3.11 with numpy, jinja2, klayout, matplotlib and pytest | Allcal itself and its tests (`make install` fetches what is missing) |
 | ngspice 45, Magic 8.3, netgen, KLayout | simulation, extraction, DRC and LVS, called by `signoff` |
+| xschem and Icarus Verilog (iverilog, vvp) | the tests of the symbol and of the Verilog model (.ci/run installs them when they are missing) |
 | `signoff` | the project's sign-off, which must be on your PATH |
 | the sky130A kit under `$PDK_ROOT` | models, rule decks and layer map |
 
@@ -30,9 +31,9 @@ Allcal needs the `signoff` command, and it is the project's only sign-off. A des
 
 ## The two commands
 
-`make dac4` installs what is missing, fits the kit's mismatch (build/fit/fit.json), sizes the unit (build/unit/unit.json), draws the central cells at those sizes (`make cells`), builds dac4 and the source array in both placement schemes (`make array`, or `make build`) and runs `allcal verify dac4` (`make verify`). verify runs `signoff run signoff/dac4.toml` once and then the project's own checks of the placement, the guard ring, the sigma and the bias cell on the same build. No size is typed on the way.
+`make dac4` installs what is missing, fits the kit's mismatch (build/fit/fit.json), sizes the unit (build/unit/unit.json), draws the central cells at those sizes (`make cells`), builds dac4 and the source array in both placement schemes (`make array`, or `make build`), writes the symbol, LEF and Verilog (`make views`), runs `allcal verify dac4` (`make verify`) and writes the datasheet from that sign-off (`make datasheet`). verify runs `signoff run signoff/dac4.toml` once and then the project's own checks of the placement, the guard ring, the sigma and the bias cell on the same build. No size is typed on the way.
 
-`make check` installs what is missing, runs the tests, then runs the fit and the sizing, builds the cells and dac4 from source, and runs `allcal verify dac4`, which holds the one sign-off run. This is what CI runs, through `.ci/run`, which also installs the Debian packages that it needs, prints the wall time of each stage and prints the pending list. `make sigma`, `make bias`, `make placement`, `make guard-ring` and `make signoff` still run one step alone while you work.
+`make check` installs what is missing, runs the tests, then runs the fit and the sizing, builds the cells and dac4 from source, writes the views, runs `allcal verify dac4`, which holds the one sign-off run, and writes the datasheet. This is what CI runs, through `.ci/run`, which also installs the Debian packages that it needs, prints the wall time of each stage, the path of the datasheet and the pending list. `make sigma`, `make bias`, `make placement`, `make guard-ring` and `make signoff` still run one step alone while you work.
 
 ## Fitting the kit's mismatch
 
@@ -157,6 +158,22 @@ The n-tap guard ring around the source well is an extra structure. The tiles tie
 
 It requires a closed n-tap ring (tap under nsdm, inside the n-well) around every source and dummy gate of dac4_array, its tap joined to the top cell's VDD label through its own contacts, with a licon and an mcon within 1 um of every point of the tap, and its met1 one closed loop on that VDD. It prints each rule with its count, writes KLayout's marker report to build/check_guard_ring/guard_ring.lyrdb, and ends with `check guard-ring: PASS` or `check guard-ring: FAIL`. It exits 1 on a failure, and a deck that reports no rule, or leaves one out, is a failure. A missing or unreadable layout, deck or report, and a missing `klayout`, stop it with one line and exit 2. It never calls `signoff`. The Source array page gives the rules, the figures of the built dac4 and the guard-ring fault, which this check must catch.
 
+## Writing the views
+
+To write the views that you need to use dac4 in a larger design, run this after dac4 is built:
+
+    allcal views dac4 --build build/dac4 --out build/views
+
+It reads the ports of the dac4 subcircuit from build/dac4/dac4.spice and the layout from build/dac4/dac4.gds, and writes three files as one set:
+
+| view | contents |
+|---|---|
+| dac4.sym | an xschem symbol with the 22 ports in the subcircuit's order, the inputs (T0 to T14, TSP and IREF) on the left, IOUTP and IOUTN on the right, VDD and VDDD on top and VSS at the bottom. It is of type primitive with the format `@name @pinlist @symname`, so xschem writes an X line that calls dac4 and no empty subcircuit of its own. Include build/dac4/dac4.spice, or the extracted netlist, in your simulation |
+| dac4.lef | a LEF macro of CLASS BLOCK, 87.8 by 166.895 um at the sized unit. Each port is a PIN on the piece of metal under its label, and all other metal from li1 to met4 lies under OBS. The geometry keeps the layout's own coordinates and ORIGIN moves the outline's lower left corner to the placement point |
+| dac4.v | a behavioural Verilog module with the same ports. IOUTP and IOUTN are 5-bit counts of the cells steered to each (IOUTP counts the high inputs among T0 to T14 and TSP, and IOUTN the rest of the 16), and the parameter UNIT_CURRENT (5 uA) turns a count into current in your testbench. Both outputs are unknown while VDD or VDDD is not 1 or VSS is not 0 |
+
+The views hold no date or path, so the same build always gives the same bytes. The committed copies in views/ are what a user of dac4 takes, and the sign-off's rebuilt check compares each of them with build/views on every run, so after a change to the layout or the ports you must run `make views` and commit the new copies. The sign-off also judges views/dac4.lef against the layout in its lef check. A missing or unreadable netlist or layout, a port that is not in the port table, and a label that is missing or not on metal stop the command with one line and exit 2, and the files already in the output folder are left as they were. The dac4 block page gives the port table.
+
 ## Signing off with verify
 
 To sign off dac4 and run the project's own checks on the same build, run this in the project's root once the cells and both schemes of dac4 are built:
@@ -223,10 +240,11 @@ Each step runs in its own process group. On SIGTERM or SIGINT (Ctrl-C, or a CI t
 | build/dac4/ | placement.csv, dac4.gds, dac4.spice, dac4_array.gds and dac4_array.spice, and the row scheme's placement_row.csv and dac4_array_row |
 | build/check_bias/ | one ngspice run folder for each corner of `allcal check bias` |
 | build/check_guard_ring/ | the guard ring deck's report (guard_ring.lyrdb) and KLayout's log |
+| build/views/ | dac4.sym, dac4.lef and dac4.v from `make views`, and the datasheet with its pictures from `make datasheet` |
 | build/signoff/dac4/ | the sign-off report (report.json), the extracted netlists and each tool's log |
-| spec/ | table.md and values.csv, written by `signoff` after each run |
+| build/signoff/dac4/spec/ | table.md and values.csv, and the deck and log of every bench run, written by `signoff` |
 
-Nothing under build/ is committed.
+Nothing under build/ is committed. The committed copies of the symbol, LEF and Verilog are in views/.
 
 ## Sign-off setup
 
@@ -239,7 +257,7 @@ signoff/dac4.toml lists the central cells, the bias cell, the 2x2 arrays, the so
 | sweep2 | W=24 um, L=0.3 um in 2 | W=2 um in 1 finger |
 | sweep3 | W=24 um, L=1 um in 6 | W=4 um in 2 fingers |
 
-Together they draw every source length of 0.15, 0.3, 1 and 7.2 um, every cascode width of 0.84, 2, 4 and 10 um and every N of 1, 2, 4 and 6, so that an open via or a spacing error at any of these sizes shows in lvs or drc. The configuration includes signoff/dac4.limits.toml, the specification of dac4, which is a copy of the locked limits and is never edited here.
+Together they draw every source length of 0.15, 0.3, 1 and 7.2 um, every cascode width of 0.84, 2, 4 and 10 um and every N of 1, 2, 4 and 6, so that an open via or a spacing error at any of these sizes shows in lvs or drc. The dac4 cell names views/dac4.lef as its LEF, so the lef check judges the abstract against the layout, and three [[rebuilt]] entries compare views/dac4.sym, dac4.lef and dac4.v with the copies in build/views that `make views` writes before the sign-off. The configuration includes signoff/dac4.limits.toml, the specification of dac4, which is a copy of the locked limits and is never edited here.
 
 Three benches run on the extracted dac4, each biased by the block's own bias from 5 uA drawn out of IREF:
 
@@ -263,10 +281,9 @@ The following commands and parts of the plan are not built yet. Each stands as a
 | command or part | state |
 |---|---|
 | `allcal build dac4` | built; the own router wires only the drain channel, and the other nets are fixed straps |
-| `allcal views dac4` | not built yet |
 | benches fstrack, settle, supply, substrate and mc-long | not built yet |
 
-These commands exit with a message that says so, and so do the make targets datasheet and mc-long. The rows fs_tracking, supply_constant and substrate of the specification have no bench yet, so `signoff run` ends in SIGNOFF OPEN and `allcal verify dac4` in `verify dac4: OPEN`.
+The make target mc-long exits with a message that says so. The rows fs_tracking, supply_constant and substrate of the specification have no bench yet, so `signoff run` ends in SIGNOFF OPEN and `allcal verify dac4` in `verify dac4: OPEN`.
 
 ## Tests
 
@@ -291,6 +308,7 @@ These commands exit with a message that says so, and so do the make targets data
 - The bench tests feed the arithmetic of `allcal bench static` with code sets whose INL, DNL and full-scale error are worked out by hand (one cell 1.5 units wide, the largest error positive and negative in both orders, a current that falls), and with logs that miss a code, hold a value that does not parse or lack Iref, which must fail. They run the unit and static decks on a stand-in dac4 of ideal currents (tests/cases/dac4_standin.spice) and check irel and every code's current against the stand-in's values. One second simulation runs the static deck on the schematic of dac4 with the four sub-devices of u7 1.5 times wider and compares its DNL with the hand figure.
 - The guard ring tests build dac4 and run `allcal check guard-ring` on it, which must pass with one gate found for every tile of the placement table, and on five changed copies, each of which must fail with the rule counts given in the test: the ring deleted, a 0.5 um gap cut through the ring, a 0.5 um gap in its met1 alone, its met1 cut loose from VDD, one source tile moved outside it, and six licon or six mcon cuts left out (five licon cuts left out must still pass). They run the guard-ring fault script twice (the second run must refuse), and check that a missing layout, a file that is not GDS, a GDS without the array, a missing or broken deck, a bad cell name and a missing `klayout` stop the check with exit 2, and that a deck that reports no rule or leaves one out fails.
 - The open-drain tests run the fault script of tests/faults/open_drain.py on a built dac4 and require that it cuts one cell and leaves the others whole, that a second run on the cut layout fails, and that a missing file, a file that is not GDS and an unknown cell fail.
+- The views tests build dac4 and write its views. xschem netlists, in batch mode, a schematic of the test's own that places the symbol with a label on every pin, and the X line must name the nets in the subcircuit's port order and call dac4. The LEF's outline and origin must equal the layout's bounding box read back with klayout.db, and each pin must lie on its layer's metal and hold its label. iverilog compiles the Verilog model with tests/cases/dac4_views_tb.v, which steps every thermometer code with the spare low and high, sets T3 high with T2 low and one more pattern that is no code, and drops VDD. The counts must follow the number of high inputs and turn unknown without VDD. A second run into another folder must write the same bytes. A missing build folder, a netlist without the subcircuit, with a port too many or one too few, a layout without a port's label and a file that is not GDS must stop the command with one line and exit 2 and leave the output folder as it was.
 - The top-cell tests check, in the router's result for dac4, that each drain bus is one tree with exactly one connection into its cascode, that the switch row follows the array's drain exits with ref last, that every port is one label in the top cell, that the outline is under 20000 um2, and that the capacitance of the MIM capacitor read back from the GDS matches a hand calculation.
 
 Inputs written for the tests are in tests/cases/.
