@@ -33,7 +33,7 @@ PORT_TABLE = (
     Port("TSP", "input", "left", "met2", "input of the spare cell's switch tile"),
 )
 
-XSCHEM_VERSION = "v {xschem version=3.4.7 file_version=1.2}"
+XSCHEM_HEADER = "v {xschem version=3.4.7 file_version=1.2\n* dac4 symbol, written by allcal views dac4 from the build\n}"
 
 # Symbol grid in xschem units: pin pitch, stub length and body edges
 PITCH = 20
@@ -87,7 +87,7 @@ def symbol(ports, name="dac4"):
     rows = max(len(sides["left"]), len(sides["right"]), 1)
     half_height = (rows + 1) * PITCH // 2
     lines = [
-        XSCHEM_VERSION,
+        XSCHEM_HEADER,
         "G {}",
         "K {type=primitive",
         'format="@name @pinlist @symname"',
@@ -199,6 +199,7 @@ def lef(gds, ports, name="dac4"):
 
     # Header, with the geometry in the layout's own coordinates and ORIGIN at the outline's lower left corner
     lines = [
+        f"# {name} abstract, written by allcal views {name} from the layout",
         "VERSION 5.8 ;",
         'BUSBITCHARS "[]" ;',
         'DIVIDERCHAR "/" ;',
@@ -251,7 +252,7 @@ def verilog(ports, name="dac4"):
     terms = [f"{{4'd0, {signal}}}" for signal in inputs]
     total = "\n        + ".join(" + ".join(terms[start:start + 4]) for start in range(0, len(terms), 4))
     lines = [
-        f"// {name} behavioural model",
+        f"// {name} behavioural model, written by allcal views {name}",
         "`timescale 1ns / 1ps",
         "",
         f"module {name} #(",

@@ -1,4 +1,6 @@
-v {xschem version=3.4.7 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2
+* dac4 symbol, written by allcal views dac4 from the build
+}
 G {}
 K {type=primitive
 format="@name @pinlist @symname"

@@ -1,4 +1,4 @@
-// dac4 behavioural model
+// dac4 behavioural model, written by allcal views dac4
 `timescale 1ns / 1ps
 
 module dac4 #(
