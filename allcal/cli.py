@@ -136,6 +136,13 @@ def bench_static(args):
     return 0
 
 
+def datasheet_dac4(args):
+    from allcal import datasheet
+
+    datasheet.make(args.report, args.limits, args.pending, args.layout, args.out, echo=echo)
+    return 0
+
+
 def build_dac4(args):
     from allcal import array, placement
 
@@ -278,6 +285,18 @@ def parser():
     ring_parser.add_argument("--deck", default=None, help="KLayout rule deck (default rules/guard_ring.drc)")
     ring_parser.add_argument("--work", default="build/check_guard_ring", help="folder for the report and the log")
     ring_parser.set_defaults(run=check_guard_ring)
+
+    sheet = commands.add_parser("datasheet", help="write the datasheet of dac4 from its sign-off report")
+    sheet.add_argument("target", choices=["dac4"], help="what to describe")
+    sheet.add_argument("--report", default="build/signoff/dac4/report.json",
+                       help="sign-off report, with the spec folder beside it (default build/signoff/dac4/report.json)")
+    sheet.add_argument("--limits", default="signoff/dac4.limits.toml",
+                       help="specification (default signoff/dac4.limits.toml)")
+    sheet.add_argument("--pending", default="signoff/pending", help="pending list (default signoff/pending)")
+    sheet.add_argument("--layout", default="build/dac4/dac4.gds", help="layout of dac4 (default build/dac4/dac4.gds)")
+    sheet.add_argument("--out", default="build/views",
+                       help="folder for the datasheet and its pictures (default build/views)")
+    sheet.set_defaults(run=datasheet_dac4)
 
     poster = commands.add_parser("bench", help="turn a bench run's printed figures into the figures of its rows")
     posts = poster.add_subparsers(dest="bench", required=True)
