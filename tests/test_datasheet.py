@@ -1,4 +1,4 @@
-"""datasheet dac4 tests: the tables against the case report by hand, worst picks in both orders, and bad inputs."""
+"""allcal datasheet dac4 tests."""
 
 import datetime
 import json
@@ -12,20 +12,20 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from allcal import AllcalError, datasheet
+from allcal import AllcalError, cli, datasheet
 from allcal.kit import LABELS, LAYERS
 
 ROOT = Path(__file__).parent.parent
 CASE = Path(__file__).parent / "cases" / "datasheet"
 
-# The case was cut from a sign-off run: its logs keep only the printed lines, and the inl and dnl rows hold
+# The case was cut from a sign-off run. Its logs keep only the printed lines, and its inl and dnl rows hold
 # mean -/+ 3 sigma of the largest |INL| and |DNL| of its four tt_m40 samples, worked out when it was cut
 REPORT_TIME = datetime.datetime(2026, 1, 2, 3, 4, 5, tzinfo=datetime.timezone.utc)
 RUN_LINE = "*Run: sign-off report of 2026-01-02 03:04:05 UTC, made outside a git work tree, so no commit is named.*"
 PICTURES = ("dac4_inl_dnl.png", "dac4_rout.png", "dac4_unit_current.png", "dac4_layout.png")
 PNG = b"\x89PNG\r\n\x1a\n"
 
-# Pins of the tiny layout: layer, box in um; the labels sit at each box's centre
+# Pins of the tiny layout, each a layer and a box in um with its label at the centre
 PINS = {
     "VDD": ("met3", (38.5, 30, 40, 32)),
     "VDDD": ("met1", (0, 3, 6, 3.4)),
@@ -367,6 +367,15 @@ def test_revision_in_and_out_of_a_work_tree(tmp_path):
     assert datasheet.revision(tmp_path) == f"tree of commit {head} with uncommitted changes"
 
 
+def test_datasheet_is_a_command():
+    print("\ncheck: datasheet is a command with its defaults, not a planned one")
+    assert "datasheet" not in cli.NOT_BUILT
+    args = cli.parser().parse_args(["datasheet", "dac4"])
+    assert (args.report, args.limits, args.pending, args.layout, args.out) == (
+        "build/signoff/dac4/report.json", "signoff/dac4.limits.toml", "signoff/pending", "build/dac4/dac4.gds",
+        "build/views")
+
+
 # Inputs that must stop the command
 
 def edit_report(change):
@@ -414,6 +423,11 @@ def fewer_switches(project):
     tiny_layout(project / "dac4.gds", switches=16)
 
 
+def file_for_folder(project):
+    shutil.rmtree(project / "views")
+    (project / "views").write_text("")
+
+
 STATIC = "signoff/spec/static"
 ROUT = "signoff/spec/rout"
 
@@ -456,6 +470,7 @@ BAD_INPUTS = [
     ("missing pending list", remove("signoff/pending"), "signoff/pending: no such pending list"),
     ("missing layout", remove("dac4.gds"), "dac4.gds: no such layout"),
     ("layout with 16 switch tiles", fewer_switches, "dac4.gds: 16 instances of dac4_sw in dac4"),
+    ("out folder that is a file", file_for_folder, "views: not a folder"),
 ]
 
 
