@@ -369,7 +369,7 @@ def test_revision_in_and_out_of_a_work_tree(tmp_path):
 
 def test_datasheet_is_a_command():
     print("\ncheck: datasheet is a command with its defaults, not a planned one")
-    assert "datasheet" not in cli.NOT_BUILT
+    assert "datasheet" not in getattr(cli, "NOT_BUILT", {})
     args = cli.parser().parse_args(["datasheet", "dac4"])
     assert (args.report, args.limits, args.pending, args.layout, args.out) == (
         "build/signoff/dac4/report.json", "signoff/dac4.limits.toml", "signoff/pending", "build/dac4/dac4.gds",
