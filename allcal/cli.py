@@ -7,6 +7,7 @@ import time
 
 from allcal import AllcalError, __version__
 
+
 def build_cells(args):
     from allcal import cells, params
 

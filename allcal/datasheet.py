@@ -727,10 +727,11 @@ def sheet(report, lines, pending, statics, samples, marked, corner, routs, layou
     add(run + "\n")
 
     add("## Ports\n")
-    add("The side comes from the port table of the views. The edge is the edge of the layout outline nearest to "
-        "the metal under the port's label.\n")
-    add(table(["Port", "Direction", "Side", "Layer", "Edge", "Function"],
-              [[port.name, port.direction, port.side, port.layer, ", ".join(layout.edges[port.name]), port.function]
+    add("The symbol side is where the port sits on the xschem symbol. The layout edge is the edge of the layout "
+        "outline nearest to the metal under the port's label.\n")
+    add(table(["Port", "Direction", "Symbol side", "Layer", "Layout edge", "Function"],
+              [[port.name, port.direction, port.symbol_side, port.layer, ", ".join(layout.edges[port.name]),
+                port.function]
                for port in PORT_TABLE]))
     add("\n" + run + "\n")
 

@@ -14,7 +14,7 @@ class Port:
     """One port of dac4 as the port table gives it."""
     name: str
     direction: str
-    side: str
+    symbol_side: str
     layer: str
     function: str
 
@@ -83,7 +83,7 @@ def table_for(ports, source):
 
 def symbol(ports, name="dac4"):
     """Return an xschem symbol whose pins follow the subcircuit's order."""
-    sides = {side: [port for port in ports if port.side == side] for side in ("left", "right", "top", "bottom")}
+    sides = {side: [port for port in ports if port.symbol_side == side] for side in ("left", "right", "top", "bottom")}
     rows = max(len(sides["left"]), len(sides["right"]), 1)
     half_height = (rows + 1) * PITCH // 2
     lines = [
@@ -127,11 +127,11 @@ def symbol(ports, name="dac4"):
     # Pin names inside the body
     for port in ports:
         x, y, inner_x, inner_y = places[port.name]
-        if port.side == "left":
+        if port.symbol_side == "left":
             lines.append(f"T {{{port.name}}} {inner_x + 5} {inner_y - 6} 0 0 0.2 0.2 {{}}")
-        elif port.side == "right":
+        elif port.symbol_side == "right":
             lines.append(f"T {{{port.name}}} {inner_x - 5} {inner_y - 6} 0 1 0.2 0.2 {{}}")
-        elif port.side == "top":
+        elif port.symbol_side == "top":
             lines.append(f"T {{{port.name}}} {inner_x - 10} {inner_y + 5} 0 0 0.2 0.2 {{}}")
         else:
             lines.append(f"T {{{port.name}}} {inner_x - 10} {inner_y - 17} 0 0 0.2 0.2 {{}}")

@@ -11,7 +11,7 @@ The datasheet is made from a finished sign-off run, so you run the sign-off firs
     signoff run signoff/dac4.toml
     allcal datasheet dac4
 
-The sign-off takes about 6 to 8 minutes and ends with SIGNOFF OPEN while rows stand on the pending list. The datasheet takes a few seconds. It prints each file it reads and each picture it draws, and ends with the files it wrote:
+The sign-off takes several minutes and ends with SIGNOFF OPEN while rows stand on the pending list. ``make datasheet`` runs the second command, and ``make check`` runs it after ``allcal verify dac4``, which holds the sign-off. The datasheet takes a few seconds. It prints each file it reads and each picture it draws, and ends with the files it wrote:
 
 .. list-table::
    :header-rows: 1
@@ -60,7 +60,7 @@ The datasheet replaces only its own five files in that folder and leaves every o
 Reading the datasheet
 ---------------------
 
-The port table repeats the port table of the views (name, direction, side, layer and function) and adds the edge of the layout outline that each port reaches, read from the metal under the port's label in the top cell. The side is the one given in the views' port table and need not be the layout edge, so check the edge column when you place the block.
+The port table repeats the port table of the views (name, direction, symbol side, layer and function) and adds the edge of the layout outline that each port reaches, read from the metal under the port's label in the top cell. The symbol side is where the pin sits on the xschem symbol, which keeps inputs on the left and outputs on the right. It is not where the port leaves the layout, so use the layout edge column when you place the block.
 
 The specification table has one line for every [[spec]] row of the specification, in its order:
 

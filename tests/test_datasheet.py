@@ -173,10 +173,10 @@ def test_other_tables(made):
     _, _, text = made
     ports = by_first(table_rows(text, "Ports"))
     assert len(ports) == 22
-    assert (ports["VDD"]["Layer"], ports["VDD"]["Edge"]) == ("met3", "right")
-    assert [ports[name]["Edge"] for name in ("VDDD", "VSS", "IREF", "IOUTP", "IOUTN")] == \
+    assert (ports["VDD"]["Layer"], ports["VDD"]["Layout edge"]) == ("met3", "right")
+    assert [ports[name]["Layout edge"] for name in ("VDDD", "VSS", "IREF", "IOUTP", "IOUTN")] == \
         ["left", "left", "right", "left", "left"]
-    assert {ports[name]["Edge"] for name in INPUTS} == {"bottom"}
+    assert {ports[name]["Layout edge"] for name in INPUTS} == {"bottom"}
 
     # tt_27: (74.999699705 - 0.000017638) / 15 = 4.9999788 uA, and (74.999699705 - 75) / 75 = -0.00040039 %
     static = by_first(table_rows(text, "Static characteristics"))
