@@ -138,7 +138,7 @@ def finite(value):
 def read_report(path):
     path = Path(path)
     if not path.is_file():
-        raise AllcalError(f"{path}: no such report")
+        raise AllcalError(f"{path}: no such report; run allcal verify dac4 (or signoff run signoff/dac4.toml) first")
     try:
         data = json.loads(path.read_bytes())
     except (UnicodeDecodeError, json.JSONDecodeError):
