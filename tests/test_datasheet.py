@@ -72,6 +72,10 @@ def tiny_layout(path, switches=17):
 def project(tmp_path):
     """Lay out a scratch project: the case report folder, the tiny layout and a stale datasheet in the out folder."""
     shutil.copytree(CASE, tmp_path / "signoff")
+
+    # Name the bench logs run.log, as signoff does; the case keeps them as run.txt, because logs are not committed
+    for log in (tmp_path / "signoff" / "spec").rglob("run.txt"):
+        log.rename(log.with_name("run.log"))
     os.utime(tmp_path / "signoff" / "report.json", (REPORT_TIME.timestamp(), REPORT_TIME.timestamp()))
     tiny_layout(tmp_path / "dac4.gds")
     (tmp_path / "views").mkdir()
