@@ -31,7 +31,7 @@ This page holds the findings of the design review of the first plan, each with t
      - views took the sign-off report as input, but the [[rebuilt]] check of the committed views runs inside that same sign-off, which empties its build folder first. CI would fail on the first change that brings in views.
      - serious
      - Symbol, LEF and Verilog are made from build/dac4 before sign-off and are the only [[rebuilt]] views. The datasheet is made after sign-off from its report and stays out of [[rebuilt]].
-     - Three [[rebuilt]] entries in signoff/dac4.toml compare views/dac4.sym, dac4.lef and dac4.v with what ``make views`` writes into build/views before ``allcal verify dac4``, and ``make check`` runs ``allcal datasheet dac4`` after it. ``test_bad_input_stops_and_writes_nothing[missing report]`` in tests/test_datasheet.py requires exit 2 and no file written when the report is missing. In ``signoff run signoff/dac4.toml`` on the tree of commit 6cb1dbf, the rebuilt check passed its three items and the lef check its three (size, pins, cover).
+     - Three [[rebuilt]] entries in signoff/dac4.toml compare views/dac4.sym, dac4.lef and dac4.v with what ``make views`` writes into build/views before ``allcal verify dac4``, and ``make check`` runs ``allcal datasheet dac4`` after it. ``test_bad_input_stops_and_writes_nothing[missing report]`` in tests/test_datasheet.py requires exit 2 and no file written when the report is missing. In the sign-off of CI on commit 95a7a68 (a fresh clone, 2 cores), the rebuilt check passed its three items and the lef check its three (size, pins, cover), and the datasheet stage wrote build/views/dac4_datasheet.md in 7 s.
    * - R5
      - The placement, guard ring and sigma checks existed only inside ``allcal verify``, which starts ``signoff run``. Used as [[fault]] commands, they would start sign-off within sign-off without end. verify also ended on the signoff verdict line even when one of its own checks had failed.
      - serious

@@ -169,7 +169,7 @@ It reads the ports of the dac4 subcircuit from build/dac4/dac4.spice and the lay
 | view | contents |
 |---|---|
 | dac4.sym | an xschem symbol with the 22 ports in the subcircuit's order, the inputs (T0 to T14, TSP and IREF) on the left, IOUTP and IOUTN on the right, VDD and VDDD on top and VSS at the bottom. It is of type primitive with the format `@name @pinlist @symname`, so xschem writes an X line that calls dac4 and no empty subcircuit of its own. Include build/dac4/dac4.spice, or the extracted netlist, in your simulation |
-| dac4.lef | a LEF macro of CLASS BLOCK, 87.8 by 166.895 um at the sized unit. Each port is a PIN on the piece of metal under its label, and all other metal from li1 to met4 lies under OBS. The geometry keeps the layout's own coordinates and ORIGIN moves the outline's lower left corner to the placement point |
+| dac4.lef | a LEF macro of CLASS BLOCK, 87.8 by 166.895 um at the sized unit (views/dac4.lef as committed in d74ed62, which the rebuilt check of CI on 95a7a68 found equal to its own build). Each port is a PIN on the piece of metal under its label, and all other metal from li1 to met4 lies under OBS. The geometry keeps the layout's own coordinates and ORIGIN moves the outline's lower left corner to the placement point |
 | dac4.v | a behavioural Verilog module with the same ports. IOUTP and IOUTN are 5-bit counts of the cells steered to each (IOUTP counts the high inputs among T0 to T14 and TSP, and IOUTN the rest of the 16), and the parameter UNIT_CURRENT (5 uA) turns a count into current in your testbench. Both outputs are unknown while VDD or VDDD is not 1 or VSS is not 0 |
 
 The views hold no date or path, so the same build always gives the same bytes. The committed copies in views/ are what a user of dac4 takes, and the sign-off's rebuilt check compares each of them with build/views on every run, so after a change to the layout or the ports you must run `make views` and commit the new copies. The sign-off also judges views/dac4.lef against the layout in its lef check. A missing or unreadable netlist or layout, a port that is not in the port table, and a label that is missing or not on metal stop the command with one line and exit 2, and the files already in the output folder are left as they were. The dac4 block page gives the port table.
@@ -211,15 +211,15 @@ Each reason for a failure is printed on its own line under the table. verify the
 | `verify dac4: OPEN` | 0 | the sign-off's result is OPEN, every own check's result is PASS and the open items can be named |
 | `verify dac4: FAIL` | 1 | any other case |
 
-CI on commit 8f13f8d (`.ci/run` on a fresh clone, 2 cores) ended its verify stage with this table, after 466 s:
+CI on commit 95a7a68 (`.ci/run` on a fresh clone, 2 cores) ended its verify stage with this table, after 538 s:
 
 | step | result | exit | wall (s) | last line |
 |---|---|---|---|---|
-| signoff | OPEN | 0 | 368.0 | SIGNOFF OPEN dac4 (not signed off): 5 passed; open: spec; not applicable: lef, rebuilt, goals |
-| placement | PASS | 0 | 0.7 | check placement: PASS |
-| guard-ring | PASS | 0 | 3.4 | check guard-ring: PASS |
-| sigma | PASS | 0 | 26.7 | check sigma: PASS (the ratio must lie within 0.75 to 1.25) in 26.3 s wall |
-| bias | PASS | 0 | 67.3 | check bias: PASS |
+| signoff | OPEN | 0 | 430.5 | SIGNOFF OPEN dac4 (not signed off): 7 passed; open: spec; not applicable: goals |
+| placement | PASS | 0 | 0.8 | check placement: PASS |
+| guard-ring | PASS | 0 | 6.3 | check guard-ring: PASS |
+| sigma | PASS | 0 | 24.9 | check sigma: PASS (the ratio must lie within 0.75 to 1.25) in 24.4 s wall |
+| bias | PASS | 0 | 75.2 | check bias: PASS |
 
 The open items were spec:fs_tracking, spec:supply_constant and spec:substrate, whose benches are not built yet, and the last line was `verify dac4: OPEN`.
 
