@@ -5,7 +5,6 @@ import dataclasses
 import datetime
 import json
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -20,7 +19,7 @@ from matplotlib.figure import Figure
 from matplotlib.image import imread
 from matplotlib.patches import Rectangle
 
-from allcal import AllcalError, readback, static
+from allcal import AllcalError, files, readback, static
 from allcal.kit import LABELS, LAYERS
 from allcal.views import PORT_TABLE
 
@@ -120,15 +119,10 @@ class Layout:
 # Reading
 
 def text_of(path, what):
-    path = Path(path)
-    if not path.is_file():
-        raise AllcalError(f"{path}: no such {what}")
     try:
-        return path.read_text()
+        return files.read_input(path, what).decode()
     except UnicodeDecodeError:
         raise AllcalError(f"{path}: not text") from None
-    except OSError as error:
-        raise AllcalError(f"{path}: cannot be read ({error.strerror})") from None
 
 
 def finite(value):
@@ -703,14 +697,12 @@ def make(report_path, limits_path, pending_path, layout_path, out, echo=print):
         echo("datasheet dac4: drawing the layout")
         draw_layout(layout, work / PICTURES["layout"], work)
 
-        text = sheet(report, lines, pending, statics, samples, marked, corner, routs, layout, run)
-        (work / SHEET).write_text(text)
-
-        out.mkdir(parents=True, exist_ok=True)
-        for name in (SHEET, *PICTURES.values()):
-            part = out / f".{name}.part"
-            shutil.copyfile(work / name, part)
-            os.replace(part, out / name)
+        # Install the page and its pictures as one set
+        writers = {SHEET: sheet(report, lines, pending, statics, samples, marked, corner, routs, layout, run)}
+        for name in PICTURES.values():
+            writers[name] = lambda path, name=name: shutil.copyfile(work / name, path)
+        files.write_set(out, writers)
+        for name in writers:
             echo(f"datasheet dac4: wrote {out / name}")
     return out / SHEET
 

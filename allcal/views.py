@@ -25,7 +25,7 @@ PORT_TABLE = (
     Port("VDD", "supply", "top", "met3", "supply of the sources, cascodes and bias, 1.8 V"),
     Port("VDDD", "supply", "top", "met1", "supply of the switch drivers, 1.8 V"),
     Port("VSS", "ground", "bottom", "met1", "the only ground"),
-    Port("IREF", "input", "left", "met3",
+    Port("IREF", "reference", "left", "met3",
          "reference current, 2.5 to 7.5 uA (5 uA nominal), drawn out of the pin, which sits at 0.39 to 0.75 V"),
     Port("IOUTP", "output", "right", "met3", "sum of the cells steered high, held by the load between 0.3 and 1.1 V"),
     Port("IOUTN", "output", "right", "met3", "sum of the cells steered low, held by the load between 0.3 and 1.1 V"),
@@ -43,7 +43,8 @@ HALF_WIDTH = 120
 # LEF layers that take a pin or an obstruction, with their drawing and label layers
 LEF_LAYERS = (("li1", "li"), ("met1", "met1"), ("met2", "met2"), ("met3", "met3"), ("met4", "met4"))
 
-LEF_USE = {"supply": ("INOUT", "POWER"), "ground": ("INOUT", "GROUND"), "output": ("OUTPUT", "ANALOG")}
+LEF_USE = {"supply": ("INOUT", "POWER"), "ground": ("INOUT", "GROUND"), "reference": ("INPUT", "ANALOG"),
+           "output": ("OUTPUT", "ANALOG"), "input": ("INPUT", "SIGNAL")}
 
 VIEWS = ("dac4.sym", "dac4.lef", "dac4.v")
 
@@ -117,7 +118,7 @@ def symbol(ports, name="dac4"):
             }[side]
 
     # Pins in the subcircuit's order, which xschem keeps for @pinlist
-    direction = {"input": "in", "output": "out", "supply": "inout", "ground": "inout"}
+    direction = {"input": "in", "reference": "in", "output": "out", "supply": "inout", "ground": "inout"}
     for port in ports:
         x, y, inner_x, inner_y = places[port.name]
         lines.append(f"B 5 {x - 2.5:g} {y - 2.5:g} {x + 2.5:g} {y + 2.5:g} "
@@ -137,7 +138,7 @@ def symbol(ports, name="dac4"):
             lines.append(f"T {{{port.name}}} {inner_x - 10} {inner_y - 17} 0 0 0.2 0.2 {{}}")
 
     # Cell and instance names
-    lines.append(f"T {{@symname}} -30 -20 0 0 0.3 0.3 {{}}")
+    lines.append("T {@symname} -30 -20 0 0 0.3 0.3 {}")
     lines.append(f"T {{@name}} {right - 30} {top - 25} 0 0 0.25 0.25 {{}}")
     return "\n".join(lines) + "\n"
 
@@ -217,9 +218,7 @@ def lef(gds, ports, name="dac4"):
     # Pins in the subcircuit's order
     for port in ports:
         lef_name, piece = pin_shapes[port.name]
-        direction, use = LEF_USE.get(port.direction, ("INPUT", "SIGNAL"))
-        if port.direction == "input" and port.layer == "met3":
-            use = "ANALOG"
+        direction, use = LEF_USE[port.direction]
         lines += [f"  PIN {port.name}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT",
                   f"      LAYER {lef_name} ;"]
         lines += [f"        RECT {' '.join(box)} ;" for box in rectangles_um(piece, unit)]
@@ -239,7 +238,7 @@ def lef(gds, ports, name="dac4"):
 
 def verilog(ports, name="dac4"):
     """Return a behavioural Verilog model: each output carries the number of cells steered to it."""
-    inputs = [port.name for port in ports if port.direction == "input" and port.layer == "met2"]
+    inputs = [port.name for port in ports if port.direction == "input"]
     declarations = []
     for port in ports:
         if port.direction in ("supply", "ground"):
@@ -262,13 +261,13 @@ def verilog(ports, name="dac4"):
         body,
         ");",
         "",
-        f"    // Count the cells steered to IOUTP, one for each high input, thermometer code or not",
+        "    // Count the cells steered to IOUTP, one for each high input, thermometer code or not",
         f"    wire [4:0] high =\n          {total};",
         "",
         "    // Drive unknown counts while a supply is off",
         "    wire powered = (VDD === 1'b1) && (VDDD === 1'b1) && (VSS === 1'b0);",
         "",
-        f"    assign IOUTP = powered ? high : 5'bx;",
+        "    assign IOUTP = powered ? high : 5'bx;",
         f"    assign IOUTN = powered ? 5'd{len(inputs)} - high : 5'bx;",
         "",
         "endmodule",
