@@ -30,6 +30,13 @@ CASCODE_FINGER_MAX = 5.0
 # Process and temperature of the nine corners of the specification
 CORNERS = [(process, temp) for process in ("tt", "ss", "ff") for temp in (-40, 27, 125)]
 
+# Samples and sigma/mean limit of the unit_sigma row in signoff/dac4.limits.toml
+UNIT_SIGMA_SAMPLES = 40
+UNIT_SIGMA_LIMIT = 0.005
+
+# The bench's irel is cell 8 over the mean of the other 15, which widens one unit's spread by this factor
+IREL_SPREAD = math.sqrt(16 / 15)
+
 
 def corner_name(process, temp):
     return f"{process}_{'m' if temp < 0 else ''}{abs(temp)}"
@@ -51,6 +58,66 @@ def parse_volts(text, option, low, high):
     if not low <= value <= high:
         raise AllcalError(f"{option}: {value:g} V must lie between {low:g} and {high:g} V")
     return value
+
+
+def upper_gamma(a, x):
+    """Regularized upper incomplete gamma function Q(a, x)."""
+    for value, name in ((a, "a"), (x, "x")):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise AllcalError(f"upper gamma: {name} is {value!r}, not a finite number")
+    if a <= 0 or x < 0:
+        raise AllcalError(f"upper gamma: needs a above 0 and x of 0 or more, not a = {a:g}, x = {x:g}")
+    if x == 0:
+        return 1.0
+    front = math.exp(a * math.log(x) - x - math.lgamma(a))
+
+    # Sum the series of the lower function below a + 1, where it converges fast
+    if x < a + 1:
+        term = total = 1 / a
+        for step in range(1, 1000):
+            term *= x / (a + step)
+            total += term
+            if term < total * 1e-16:
+                return max(0.0, 1 - front * total)
+        raise AllcalError(f"upper gamma: the series at a = {a:g}, x = {x:g} did not settle")
+
+    # Evaluate the continued fraction of the upper function above it (modified Lentz)
+    tiny = 1e-300
+    denominator = x + 1 - a
+    upper = 1 / tiny
+    lower = 1 / denominator
+    fraction = lower
+    for step in range(1, 1000):
+        numerator = -step * (step - a)
+        denominator += 2
+        lower = numerator * lower + denominator
+        lower = 1 / (lower if abs(lower) > tiny else tiny)
+        upper = denominator + numerator / upper
+        if abs(upper) < tiny:
+            upper = tiny
+        change = lower * upper
+        fraction *= change
+        if abs(change - 1) < 1e-16:
+            return front * fraction
+    raise AllcalError(f"upper gamma: the continued fraction at a = {a:g}, x = {x:g} did not settle")
+
+
+def estimate_fail_chance(sigma, limit=UNIT_SIGMA_LIMIT, samples=UNIT_SIGMA_SAMPLES):
+    """Chance that the sample sigma (n - 1 in the denominator) of normal draws of true sigma exceeds limit."""
+    for value, name in ((sigma, "sigma"), (limit, "limit")):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise AllcalError(f"estimate fail chance: {name} is {value!r}, not a positive finite number")
+    if isinstance(samples, bool) or not isinstance(samples, int) or samples < 2:
+        raise AllcalError(f"estimate fail chance: {samples!r} samples, but a sample sigma needs at least 2")
+
+    # Return zero for a limit far above sigma, where the square below would overflow
+    ratio = limit / sigma
+    if ratio > 1e100:
+        return 0.0
+
+    # Take the tail of chi-square, as (n - 1) s^2 / sigma^2 has n - 1 degrees of freedom
+    freedom = samples - 1
+    return upper_gamma(freedom / 2, freedom / 2 * ratio ** 2)
 
 
 class Fit:
@@ -242,6 +309,10 @@ def predict(model, source, cascode, iunit):
         figures["gm_id_per_v"][name] = gm_id
         figures["sigma_pct"][name] = model.sigma(gm_id) / math.sqrt(source.w * source.l)
 
+    # Predict the spread of irel and its chance of failing the unit_sigma row
+    figures["irel_sigma_pct"] = figures["sigma_pct"]["tt_m40"] * IREL_SPREAD
+    figures["unit_sigma_fail_pct"] = 100 * estimate_fail_chance(figures["irel_sigma_pct"] / 100)
+
     # Rout at the top of the output range, both devices in saturation
     cascode_density = iunit * 1e6 / (cascode.w / cascode.l)
     vdsat_source = model.by_density(27, source.l, density, "vdsat_by_density_v")
@@ -335,6 +406,9 @@ def size_unit(fit_path, iunit, sigma_rel, vov, cascode_vov, cascode_l, n_sub, ou
     echo(f"size unit: sigma {figures['sigma_pct']['tt_m40']:.4f} % at tt -40 C (gm/Id "
          f"{figures['gm_id_per_v']['tt_m40']:.3f} /V), {figures['sigma_pct']['tt_27']:.4f} % at tt 27 C "
          f"(gm/Id {figures['gm_id_per_v']['tt_27']:.3f} /V)")
+    echo(f"size unit: irel sigma {figures['irel_sigma_pct']:.4f} % predicted (one unit times sqrt(16/15)); "
+         f"a {UNIT_SIGMA_SAMPLES}-sample estimate exceeds the unit_sigma row's {UNIT_SIGMA_LIMIT * 100:g} % "
+         f"with a chance of {figures['unit_sigma_fail_pct']:.1f} %")
 
     # Compliance over the nine corners
     jobs = min(jobs or os.cpu_count() or 1, len(CORNERS))
@@ -355,6 +429,8 @@ def size_unit(fit_path, iunit, sigma_rel, vov, cascode_vov, cascode_l, n_sub, ou
                     "w_finger_um": cascode.w_finger},
         "sigma_pct": figures["sigma_pct"],
         "gm_id_per_v": figures["gm_id_per_v"],
+        "irel_sigma_pct": figures["irel_sigma_pct"],
+        "unit_sigma_fail_pct": figures["unit_sigma_fail_pct"],
         "compliance_v": {"tt_27": corners["tt_27"]["compliance_v"], "worst": corners[worst]["compliance_v"],
                          "worst_corner": worst},
         "rout_mohm": {"tt_27": figures["rout"]["rout_mohm"]},

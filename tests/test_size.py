@@ -3,11 +3,13 @@
 import json
 import math
 import os
+import re
 import signal
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from allcal import AllcalError, fit, params, sigma, size, spice
@@ -230,6 +232,78 @@ def test_sigma_reads_every_current():
         sigma.read_currents("phase 0\ni(va0) = 0\ndone\n", 1, "stub")
 
 
+# Chance that a 40-sample estimate of irel fails the unit_sigma row
+
+def drawn_fail_chance(sigma_rel, sets=200_000):
+    """Share in % of drawn 40-sample sets whose sample sigma exceeds the row's limit."""
+    rng = np.random.default_rng(2024)
+    samples = rng.normal(0.0, sigma_rel, (sets, size.UNIT_SIGMA_SAMPLES))
+    return float(np.mean(np.std(samples, axis=1, ddof=1) > size.UNIT_SIGMA_LIMIT) * 100)
+
+
+def test_fail_chance_against_a_draw():
+    print("\ncheck: the chi-square chance at sigma 0.426 % against 200,000 drawn sets of 40 samples")
+    predicted = size.estimate_fail_chance(0.00426) * 100
+    drawn = drawn_fail_chance(0.00426)
+    print(f"      chi-square {predicted:.3f} %, draw {drawn:.3f} %")
+    assert predicted == pytest.approx(drawn, abs=0.5)
+    assert 3 < predicted < 10
+
+
+@pytest.mark.parametrize("sigma_rel, below", [(0.00393, True), (0.00397, False)])
+def test_fail_chance_either_side_of_one_percent(sigma_rel, below):
+    print(f"\ncheck: sigma {sigma_rel * 100:.3f} % gives a chance {'below' if below else 'above'} 1 %, as a draw does")
+    predicted = size.estimate_fail_chance(sigma_rel) * 100
+    drawn = drawn_fail_chance(sigma_rel)
+    print(f"      chi-square {predicted:.3f} %, draw {drawn:.3f} %")
+    assert predicted == pytest.approx(drawn, abs=0.5)
+    assert (predicted < 1) is below
+    assert (drawn < 1) is below
+
+
+def test_upper_gamma_against_closed_forms():
+    print("\ncheck: Q(a, x) against the finite sum for whole a and erfc for a = 1/2, on both sides of x = a + 1")
+    for a in (1, 3, 20):
+        for x in (0.5, 5.0, 19.0, 21.0, 30.0, 60.0):
+            exact = math.exp(-x) * sum(x ** k / math.factorial(k) for k in range(a))
+            assert size.upper_gamma(a, x) == pytest.approx(exact, rel=1e-9, abs=1e-15), (a, x)
+    for x in (0.1, 1.0, 2.0, 5.0):
+        assert size.upper_gamma(0.5, x) == pytest.approx(math.erfc(math.sqrt(x)), rel=1e-9)
+    assert size.upper_gamma(19.5, 0.0) == 1.0
+    print(f"      Q(19.5, 19.5) = {size.upper_gamma(19.5, 19.5):.6f}")
+
+
+@pytest.mark.parametrize("sigma_rel", [0, 0.0, -0.004, float("nan"), float("inf"), None, "0.004", True])
+def test_fail_chance_refuses_bad_sigma(sigma_rel):
+    print(f"\ncheck: a sigma of {sigma_rel!r} is refused, not given a chance")
+    with pytest.raises(AllcalError, match="not a positive finite number"):
+        size.estimate_fail_chance(sigma_rel)
+
+
+def test_fail_chance_at_the_far_ends():
+    print("\ncheck: a sigma far below the limit gives a chance of 0, and one far above it a chance near 1")
+    for sigma_rel in (1e-9, 1e-200, 5e-324):
+        assert size.estimate_fail_chance(sigma_rel) == 0.0
+    for sigma_rel in (0.5, 1e6):
+        assert size.estimate_fail_chance(sigma_rel) == pytest.approx(1.0, abs=1e-9)
+    print(f"      at the limit itself {size.estimate_fail_chance(size.UNIT_SIGMA_LIMIT) * 100:.2f} %")
+    assert 0.4 < size.estimate_fail_chance(size.UNIT_SIGMA_LIMIT) < 0.5
+
+
+def test_fail_chance_refuses_bad_limit_and_count():
+    print("\ncheck: a limit that is not positive and fewer than 2 samples are refused, as is a bad Q(a, x)")
+    with pytest.raises(AllcalError, match="limit"):
+        size.estimate_fail_chance(0.004, limit=0)
+    with pytest.raises(AllcalError, match="at least 2"):
+        size.estimate_fail_chance(0.004, samples=1)
+    with pytest.raises(AllcalError):
+        size.upper_gamma(0, 1.0)
+    with pytest.raises(AllcalError):
+        size.upper_gamma(19.5, -1.0)
+    with pytest.raises(AllcalError):
+        size.upper_gamma(19.5, float("nan"))
+
+
 @pytest.mark.parametrize("content, message", [
     (None, "unit file not found"),
     (b"{\"source\": ", "not a JSON file"),
@@ -261,6 +335,7 @@ def sized(tmp_path_factory):
     print(run.stdout)
     assert run.returncode == 0, run.stderr
     assert unit.is_file()
+    (folder / "size.txt").write_text(run.stdout)
     return folder, fit_path, unit
 
 
@@ -280,6 +355,28 @@ def test_unit_file_keys(sized):
     assert data["compliance_v"]["worst"] <= data["compliance_v"]["tt_27"]
     assert data["sigma_pct"]["tt_m40"] <= 0.4 + 1e-9
     assert data["gm_id_per_v"]["tt_m40"] > data["gm_id_per_v"]["tt_27"]
+
+
+def test_irel_figures(sized):
+    print("\ncheck: irel sigma is one unit's times sqrt(16/15), with its chance of failing unit_sigma, in unit.json and printed")
+    folder, _, unit = sized
+    data = json.loads(unit.read_text())
+    unit_sigma = data["sigma_pct"]["tt_m40"]
+    irel = data["irel_sigma_pct"]
+    chance = data["unit_sigma_fail_pct"]
+    print(f"      unit {unit_sigma} %, irel {irel} %, chance {chance} %")
+    assert irel == pytest.approx(unit_sigma * math.sqrt(16 / 15), rel=1e-5)
+    assert chance == pytest.approx(size.estimate_fail_chance(irel / 100) * 100, rel=1e-4)
+
+    # The printed line carries the same figures
+    lines = [line for line in (folder / "size.txt").read_text().splitlines() if "irel sigma" in line]
+    print(f"      {lines[0] if lines else 'no irel line printed'}")
+    assert len(lines) == 1
+    found = re.search(r"irel sigma ([\d.]+) % predicted \(one unit times sqrt\(16/15\)\); a 40-sample estimate "
+                      r"exceeds the unit_sigma row's 0.5 % with a chance of ([\d.]+) %", lines[0])
+    assert found, lines[0]
+    assert float(found.group(1)) == pytest.approx(irel, abs=6e-5)
+    assert float(found.group(2)) == pytest.approx(chance, abs=0.06)
 
 
 def test_sigma_check_passes_and_refuses_the_fit_seed(sized):

@@ -84,12 +84,18 @@ It writes unit.json beside it (`--fit` and `--out` name other files). The sizing
 5. Nine corner runs of the sized source and cascode (tt, ss and ff at -40, 27 and 125 C, one ngspice each under `--work`, build/size_runs) hold the source at its saturation voltage plus 0.1 V and give the compliance, the highest output at which the cascode stays saturated, VDD - (vdsat_source + 0.1 V) - vdsat_cascode, and the cascode gate voltage that this needs. A compliance below 1.1 V at any corner stops the command.
 6. Rout at 1.1 V is predicted from the fit alone: ro of each device from the gds/Id table at the same margin above its saturation voltage, and Rout = ro_s + ro_c + (gm + gmb)_c ro_c ro_s.
 
+Beside the predicted sigma of one unit, the command prints the predicted sigma of irel and the chance that the sign-off unit bench fails the unit_sigma row on it. The bench measures irel as cell 8 over the mean of the other 15 cells, so its sigma is one unit's at tt and -40 C times sqrt(16/15). The chance is that of a 40-sample estimate of that sigma (n - 1 in the denominator) lying above the row's 0.5 %, taken from the chi-square distribution with 39 degrees of freedom. A target of 0.4 % gives a chance of a few percent, and 0.37 % brings it below 1 %. For example:
+
+    size unit: irel sigma 0.4128 % predicted (one unit times sqrt(16/15)); a 40-sample estimate exceeds the unit_sigma row's 0.5 % with a chance of 3.0 %
+
 | key of unit.json | meaning |
 |---|---|
 | source.w_um, source.l_um, source.n_sub | total W, L and the even number of sub-devices of the unit source |
 | cascode.w_um, cascode.l_um, cascode.fingers | the cascode |
 | sigma_pct.tt_m40, sigma_pct.tt_27 | predicted sigma(dI/I) of one unit, in % |
 | gm_id_per_v.tt_m40, gm_id_per_v.tt_27 | the gm/Id used at each |
+| irel_sigma_pct | predicted sigma of irel at tt -40 C, in % |
+| unit_sigma_fail_pct | chance in % that the unit_sigma row fails on a 40-sample estimate |
 | compliance_v.tt_27, compliance_v.worst | the compliance at tt 27 C and the least over the nine corners (with worst_corner) |
 | rout_mohm.tt_27 | predicted Rout at 1.1 V, with its parts under rout_parts |
 | corners | each corner run's saturation voltages, VBP, VBC and compliance |
