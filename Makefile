@@ -34,9 +34,10 @@ array:
 fit:
 	$(PYTHON) -m allcal fit-mismatch --device pfet_01v8 --unit $(PARAMS) --w 2,8,20 --l 1,4,10 --runs 40 --seed 7 --out $(FIT) --work build/fit/runs
 
-# Size the unit source and cascode from the fit
+# Size the unit source and cascode from the fit, for 0.37 % so that a redraw of the 40 Monte Carlo samples
+# of the unit_sigma row fails in well under 1 % of cases
 unit:
-	$(PYTHON) -m allcal size unit --iunit 5u --sigma-rel 0.4% --vov 0.25 --cascode --fit $(FIT) --out $(UNIT) --work build/unit/runs
+	$(PYTHON) -m allcal size unit --iunit 5u --sigma-rel 0.37% --vov 0.25 --cascode --fit $(FIT) --out $(UNIT) --work build/unit/runs
 
 # Check the sized sigma against a fresh Monte Carlo
 sigma:

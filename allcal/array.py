@@ -1,6 +1,7 @@
 """Source array of dac4."""
 
 from dataclasses import dataclass
+from pathlib import Path
 
 from allcal import AllcalError
 from allcal.cells import EDGE, source_tile
@@ -258,6 +259,12 @@ ARRAY_NAMES = {"common-centroid": "dac4_array", "row": "dac4_array_row"}
 TABLE_NAMES = {"common-centroid": "placement.csv", "row": "placement_row.csv"}
 
 
+def unit_source(unit_path, source):
+    """Parameters of the unit source's size, which the substrate bench gives its nfet."""
+    return (f"* Unit source size of dac4, written by allcal build dac4 from {Path(unit_path).name}\n"
+            f".param unit_w_sub={source.w_sub:g} unit_l={source.l:g} unit_n_sub={source.n_sub}\n")
+
+
 def build(unit_path, scheme, folder, params_path, report=print):
     """Plan and draw one scheme and write its table, GDS and schematics as one set.
 
@@ -269,10 +276,13 @@ def build(unit_path, scheme, folder, params_path, report=print):
     if scheme not in ARRAY_NAMES:
         raise AllcalError(f"--scheme {scheme!r} is not one of {', '.join(ARRAY_NAMES)}")
     name, table = ARRAY_NAMES[scheme], TABLE_NAMES[scheme]
-    names = [table, f"{name}.gds", f"{name}.spice"] + (["dac4.gds", "dac4.spice"] if scheme == "common-centroid" else [])
+    top_names = ["dac4.gds", "dac4.spice", "unit_source.spice"]
+    names = [table, f"{name}.gds", f"{name}.spice"] + (top_names if scheme == "common-centroid" else [])
     files.check_folder(folder, names)
     unit = size.load_unit(unit_path)
     sizes = params.with_unit(params.load(params_path), unit)
+    if scheme == "common-centroid" and sizes.vbc_pf is None:
+        raise AllcalError(f"{params_path}: missing table [vbc_capacitor] with c_pf, the VBC capacitance of dac4")
     source = sizes.src
     report(f"allcal: source W={source.w} L={source.l} in {source.n_sub} sub-devices of W={source.w_sub}")
 
@@ -293,8 +303,10 @@ def build(unit_path, scheme, folder, params_path, report=print):
         block, _ = top.draw_top(top_canvas, plan, sizes, report=report)
         deck = netlist.render_cells([block], unit_path, command=command)
         writers.update({"dac4.gds": lambda path: top_canvas.write(block, path),
-                        "dac4.spice": netlist.cell_files(deck)["dac4"]})
-        written.update({"top_gds": f"{folder}/dac4.gds", "top_spice": f"{folder}/dac4.spice"})
+                        "dac4.spice": netlist.cell_files(deck)["dac4"],
+                        "unit_source.spice": unit_source(unit_path, source)})
+        written.update({"top_gds": f"{folder}/dac4.gds", "top_spice": f"{folder}/dac4.spice",
+                        "unit_source": f"{folder}/unit_source.spice"})
         drawn["top"] = block
     report(f"allcal: writing {', '.join(names)} into {folder}")
     files.write_set(folder, writers)

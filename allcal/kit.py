@@ -329,10 +329,13 @@ DEVICES = {
 }
 
 # Capacitors that the generators accept, with the kit's size range of one device in um
+# Nominal area capacitance and edge growth of cap_mim_m3_1, from sw_cap_mim_ca and sw_cap_mim_dw in
+# libs.tech/combined/continuous/parameters_cap_nom.spice: C = ca (W + dw)(L + dw)
 CAPACITORS = {
     "cap_mim_m3_1": {"model": "sky130_fd_pr__cap_mim_m3_1",
                      "w_min": RULES["mim_w_min"], "w_max": RULES["mim_w_max"],
-                     "l_min": RULES["mim_l_min"], "l_max": RULES["mim_l_max"]},
+                     "l_min": RULES["mim_l_min"], "l_max": RULES["mim_l_max"],
+                     "ca_ff_um2": 2.0, "dw_um": 0.15},
 }
 
 GRID = 0.005

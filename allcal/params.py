@@ -51,6 +51,7 @@ class CellParams:
     cas: CascodeSize
     sw: SwitchSize
     drv: DriverSize
+    vbc_pf: float | None = None
 
 
 # Most sub-devices or fingers that one device is drawn with
@@ -80,6 +81,12 @@ SIZES = [
     ("driver", "l_um", "nfet_01v8", None),
 ]
 PARTS = {"n_sub": "sub-devices", "fingers": "fingers"}
+
+# Tables that only the top cell reads, so a file for the central cells alone may leave them out
+BLOCK_SCHEMA = {"vbc_capacitor": {"c_pf": float}}
+
+# Largest VBC capacitance taken from a file, a bound on typing errors; the top cell refuses what does not fit
+MAX_VBC_PF = 20.0
 
 
 def _number(path, table, key, value, kind):
@@ -143,7 +150,23 @@ def load(path):
             if key not in section:
                 raise AllcalError(f"{path}: missing {key} in [{table}]")
             values[table, key] = _number(path, table, key, section[key], kind)
-    unknown = sorted(set(data) - set(SCHEMA))
+    vbc_pf = None
+    section = data.get("vbc_capacitor")
+    if section is not None:
+        if not isinstance(section, dict):
+            raise AllcalError(f"{path}: vbc_capacitor must be a table")
+        unknown = sorted(set(section) - set(BLOCK_SCHEMA["vbc_capacitor"]))
+        if unknown:
+            raise AllcalError(f"{path}: unknown key {unknown[0]} in [vbc_capacitor]")
+        if "c_pf" not in section:
+            raise AllcalError(f"{path}: missing c_pf in [vbc_capacitor]")
+        typed = section["c_pf"]
+        if isinstance(typed, bool) or not isinstance(typed, (int, float)) or not math.isfinite(typed) \
+                or not 0 < typed <= MAX_VBC_PF:
+            raise AllcalError(f"{path}: [vbc_capacitor] c_pf must be a capacitance in pF above 0 and at most "
+                              f"{MAX_VBC_PF:g}, not {typed!r}")
+        vbc_pf = float(typed)
+    unknown = sorted(set(data) - set(SCHEMA) - set(BLOCK_SCHEMA))
     if unknown:
         raise AllcalError(f"{path}: unknown table [{unknown[0]}]")
 
@@ -161,6 +184,7 @@ def load(path):
         sw=SwitchSize(snap_width(values["switch", "w_um"], 1), snap_length(values["switch", "l_um"])),
         drv=DriverSize(snap_width(values["driver", "wp_um"], 1), snap_width(values["driver", "wn_um"], 1),
                        snap_length(values["driver", "l_um"])),
+        vbc_pf=vbc_pf,
     )
 
 
@@ -180,4 +204,5 @@ def with_unit(sizes, unit):
             raise AllcalError(f"{path}: {table}.{key} = {typed!r} is not a multiple of 10 nm")
     if unit["source"].n_sub > MAX_PARTS or unit["cascode"].fingers > MAX_PARTS:
         raise AllcalError(f"{path}: more than {MAX_PARTS} sub-devices or fingers")
-    return CellParams(path=path, src=unit["source"], cas=unit["cascode"], sw=sizes.sw, drv=sizes.drv)
+    return CellParams(path=path, src=unit["source"], cas=unit["cascode"], sw=sizes.sw, drv=sizes.drv,
+                      vbc_pf=sizes.vbc_pf)

@@ -1,11 +1,14 @@
 """Top cell of dac4."""
 
+import math
+
 from allcal import AllcalError, router
 from allcal.array import draw_array, draw_tiles, pin_name
 from allcal.bias import bias_cell
 from allcal.cells import EDGE, label_ports, switch_tile
 from allcal.devices import cap_mim, via1, via2, via3
 from allcal.geometry import Pin, Rect, snap
+from allcal.kit import CAPACITORS, GRID
 from allcal.kit import RULES as R
 from allcal.placement import CELLS
 
@@ -54,6 +57,24 @@ def vertical(canvas, cell, layer, x, y0, y1, width):
 def horizontal(canvas, cell, layer, y, x0, x1, width):
     low, high = min(x0, x1), max(x0, x1)
     return canvas.box(cell, layer, Rect(snap(low), snap(y - width / 2), snap(high), snap(y + width / 2)))
+
+
+def mim_shapes(c_pf, height):
+    """Split c_pf over the fewest equal cap_mim_m3_1 of capm height at most height; return W, L and count."""
+    spec = CAPACITORS["cap_mim_m3_1"]
+    ca, dw = spec["ca_ff_um2"], spec["dw_um"]
+    length = math.floor(min(height, spec["l_max"]) / GRID) * GRID
+    if length < spec["l_min"]:
+        raise AllcalError(f"the VBC capacitor has {height:.3f} um of height over the bias, below the kit's "
+                          f"{spec['l_min']:g} um")
+    largest = ca * (spec["w_max"] + dw) * (length + dw)
+    count = math.ceil(c_pf * 1000 / largest - 1e-9)
+    width = snap(c_pf * 1000 / count / (ca * (length + dw)) - dw)
+    if width < spec["w_min"]:
+        smallest = ca * (spec["w_min"] + dw) * (length + dw) / 1000
+        raise AllcalError(f"[vbc_capacitor] c_pf = {c_pf:g} is below the {smallest:.3f} pF of the smallest "
+                          f"capacitor drawn over the bias")
+    return width, round(length, 3), count
 
 
 def draw_top(canvas, placement, sizes, name="dac4", report=print):
@@ -205,7 +226,6 @@ def draw_top(canvas, placement, sizes, name="dac4", report=print):
     via1(canvas, top, riser_x, snap(bias_vbc.cy), along="y")
     vertical(canvas, top, "met2", riser_x, bias_vbc.cy, line_y + 0.185, 0.28)
     via2(canvas, top, riser_x, line_y, on_wire=True)
-    horizontal(canvas, top, "met3", line_y, vbc_x - 0.2, riser_x + 0.2, LINE)
     via2(canvas, top, vbc_x, line_y, on_wire=True)
     vertical(canvas, top, "met2", vbc_x, vbc_y - 0.185, line_y + 0.185, SIDE)
 
@@ -216,8 +236,44 @@ def draw_top(canvas, placement, sizes, name="dac4", report=print):
     bar = placed_array.pin("VDD").rect
     vertical(canvas, top, "met3", tie_x, bias_vdd.cy + 0.3, bar.y0 + 1.0, 0.5)
 
+    # VBC capacitors over the bias, the first plate joined to the bias VDD tie, the top plates up to the VBC line
+    if sizes.vbc_pf is None:
+        raise AllcalError("no VBC capacitance given: add [vbc_capacitor] c_pf to the cell parameter file")
+    tie = Rect(snap(tie_x - 0.25), snap(bar.y0 + 1.0), snap(tie_x + 0.25), snap(bias_vdd.cy + 0.3))
+    vbc_y0 = snap(bus_y + LINE / 2 + R["capm_m3_space"])
+    pad = R["via3_size"] / 2 + R["m3_via3_enclosure_one"]
+    vbc_y1 = snap(line_y - pad - R["capm_m3_space"] - 0.05)
+    vbc_w, vbc_l, count = mim_shapes(sizes.vbc_pf, vbc_y1 - vbc_y0)
+    vbc_cap = cap_mim(canvas, f"{name}_mim_vbc", vbc_w, vbc_l)
+    plate_gap = snap(R["bottom_plate_space"] + 2 * R["m3_capm_enclosure"])
+    x = snap(placed_bias.outline.x0)
+    plates = []
+    for index in range(count):
+        canvas.place(top, vbc_cap, x, vbc_y0, nets={"top": "VBC", "bottom": "VDD"}, name=f"XMIM_VBC{index}")
+        plates.append(vbc_cap.outline.moved(x, vbc_y0))
+        plate = vbc_cap.pin("top").rect.moved(x, vbc_y0)
+        strap_x = snap(plate.cx)
+        canvas.box(top, "met4", Rect(snap(strap_x - 0.5), snap(plate.y1 - 0.5), snap(strap_x + 0.5),
+                                     snap(line_y + 0.25)))
+        for step in (-0.25, 0.25):
+            via3(canvas, top, snap(strap_x + step), line_y)
+        canvas.box(top, "met3", Rect(snap(strap_x - 0.25 - pad), snap(line_y - pad), snap(strap_x + 0.25 + pad),
+                                     snap(line_y + pad)))
+        x = snap(x + vbc_w + plate_gap)
+    vbc_x1 = plates[-1].x1 - R["m3_capm_enclosure"]
+
+    # Draw the VBC line over the bias, out to the last strap
+    horizontal(canvas, top, "met3", line_y, vbc_x - 0.2, max(riser_x, strap_x + 0.5) + 0.2, LINE)
+    canvas.box(top, "met3", Rect(tie.x0, plates[0].y0, plates[0].x0 + 0.1, plates[0].y1))
+    for left, right in zip(plates, plates[1:]):
+        canvas.box(top, "met3", Rect(left.x1 - 0.1, left.y0, right.x0 + 0.1, left.y1))
+    spec = CAPACITORS["cap_mim_m3_1"]
+    vbc_total = count * spec["ca_ff_um2"] * (vbc_w + spec["dw_um"]) * (vbc_l + spec["dw_um"]) / 1000
+    report(f"allcal: VBC capacitor {count} x {vbc_w:g} x {vbc_l:g} um over the bias, {vbc_total:.3f} pF nominal")
+
     # MIM capacitor from the gate bus to VDD, beside the bias, its bottom plate joined to the bus
-    capm_x0 = snap(max(gate_pin.cx + 0.4, placed_bias.outline.x1 + R["capm_m3_space"]))
+    capm_x0 = snap(max(gate_pin.cx + 0.4, placed_bias.outline.x1 + R["capm_m3_space"],
+                       vbc_x1 + R["m3_capm_enclosure"] + plate_gap))
     capm_y0 = snap(bus_y - LINE / 2 + R["m3_capm_enclosure"])
     width = snap(min(R["mim_w_max"], gate_x - 0.5 - R["m3_capm_enclosure"] - capm_x0))
     length = snap(min(R["mim_l_max"], line_y - LINE / 2 - R["capm_m3_space"] - capm_y0))

@@ -159,7 +159,7 @@ def test_bad_unit_refused_and_build_left_alone(tmp_path, case, message):
 
 
 def test_build_prints_grid_pitch_area_and_centroids(tmp_path):
-    print("\ncheck: build dac4 prints the grid, the tile pitch, the areas and every centroid, and writes five files")
+    print("\ncheck: build dac4 prints the grid, the tile pitch, the areas and every centroid, and writes six files")
     run = allcal("build", "dac4", "--unit", str(UNIT), "--scheme", "common-centroid", "--out", str(tmp_path))
     assert run.returncode == 0, run.stderr
     text = run.stdout
@@ -168,7 +168,15 @@ def test_build_prints_grid_pitch_area_and_centroids(tmp_path):
         assert f"allcal:   {cell:<6} x   +0.000  y   +0.000" in text, cell
     assert "allcal: dac4 is" in text
     assert sorted(path.name for path in tmp_path.iterdir()) == ["dac4.gds", "dac4.spice", "dac4_array.gds",
-                                                                "dac4_array.spice", "placement.csv"]
+                                                                "dac4_array.spice", "placement.csv",
+                                                                "unit_source.spice"]
+
+    # Check the substrate bench's size file against the unit: 21.76 um in 4 sub-devices of 5.44 um, L 8.38 um
+    lines = (tmp_path / "unit_source.spice").read_text().splitlines()
+    print(f"      {lines[1]}")
+    assert lines[0].startswith("* ") and "allcal build dac4" in lines[0]
+    assert lines[1] == ".param unit_w_sub=5.44 unit_l=8.38 unit_n_sub=4"
+    assert "VBC capacitor 1 x 23.595 x 23.015 um over the bias, 1.100 pF nominal" in text
 
 
 # Supply drop

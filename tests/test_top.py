@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from allcal import array, params, placement, router, top
+from allcal import AllcalError, array, params, placement, router, top
 from allcal.geometry import Canvas, Pin
 from allcal.kit import LABELS
 from allcal.placement import CELLS
@@ -79,19 +79,48 @@ def test_block_fits_the_area_row(block):
     assert area < 20000
 
 
-def test_block_capacitor_against_hand_calculation(block):
-    print("\ncheck: the MIM capacitor of dac4 read back from its GDS against a hand calculation")
-    _, _, path = block
+def test_block_capacitors_against_hand_calculation(block):
+    print("\ncheck: the two MIM capacitors of dac4 read back from its GDS against a hand calculation")
+    _, info, path = block
     layout = kdb.Layout()
     layout.read(str(path))
     capm = kdb.Region(layout.cell("dac4").begin_shapes_rec(layout.find_layer(89, 44))).merged()
-    assert capm.count() == 1 and capm.is_box()
-    box = capm.bbox().to_dtype(layout.dbu)
-    area, perimeter = box.width() * box.height(), 2 * (box.width() + box.height())
+    boxes = sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in capm.each()), key=lambda box: box.left)
+    assert capm.count() == 2 and all(polygon.is_box() for polygon in capm.each())
 
-    # The kit's model gives 2.0 fF/um2 over (W + 0.15 um)(L + 0.15 um), so at 30 x 24.64 um
-    # C = 2.0 * 30.15 * 24.79 = 1494.84 fF, which is also 2.0 A + 0.15 P + 0.045 fF
-    measured = 2.0 * area + 0.15 * perimeter + 0.045
-    print(f"      capm {box.width():.3f} x {box.height():.3f} um, {measured:.2f} fF; hand 1494.84 fF")
-    assert (round(box.width(), 3), round(box.height(), 3)) == (30.0, 24.64)
-    assert measured == pytest.approx(1494.837, abs=0.01)
+    # The kit's model gives 2.0 fF/um2 over (W + 0.15 um)(L + 0.15 um). The gate line's capacitor is
+    # 30 x 24.64 um, so C = 2.0 * 30.15 * 24.79 = 1494.84 fF. The VBC capacitor over the bias is sized
+    # for 1.1 pF at the 23.015 um of capm height that the bias leaves: W = 1100 / (2.0 * 23.165) - 0.15
+    # = 23.593 um, drawn at 23.595 um, so C = 2.0 * 23.745 * 23.165 = 1100.106 fF
+    vbc, gate = boxes
+    for label, box, hand in (("VBC", vbc, 1100.106), ("gate line", gate, 1494.837)):
+        measured = 2.0 * (box.width() + 0.15) * (box.height() + 0.15)
+        print(f"      {label}: capm {box.width():.3f} x {box.height():.3f} um, {measured:.2f} fF; hand {hand} fF")
+        assert measured == pytest.approx(hand, abs=0.01)
+    assert (round(gate.width(), 3), round(gate.height(), 3)) == (30.0, 24.64)
+    assert (round(vbc.width(), 3), round(vbc.height(), 3)) == (23.595, 23.015)
+    bias = info["bias"].outline
+    assert bias.x0 <= vbc.left and vbc.right <= bias.x1 and bias.y0 <= vbc.bottom and vbc.top <= bias.y1
+
+
+@pytest.mark.parametrize("c_pf, height, shape", [
+    # 1100 / (2.0 * 24.01) - 0.15 = 22.757, snapped to 22.755
+    (1.1, 23.86, (22.755, 23.86, 1)),
+    # 2000 fF is more than the 2.0 * 30.15 * 24.01 = 1447.8 fF of one capacitor: two of 1000 / 48.02 - 0.15
+    (2.0, 23.86, (20.675, 23.86, 2)),
+    # Height above the kit's 30 um is cut to 30: 1000 / (2.0 * 30.15) - 0.15 = 16.434
+    (1.0, 35.0, (16.435, 30.0, 1)),
+])
+def test_vbc_capacitor_shapes_by_hand(c_pf, height, shape):
+    print(f"\ncheck: {c_pf} pF over {height} um of height is drawn as {shape[2]} of {shape[0]} x {shape[1]} um")
+    assert top.mim_shapes(c_pf, height) == shape
+
+
+@pytest.mark.parametrize("c_pf, height, words", [
+    (0.005, 23.86, "below the"),
+    (1.0, 1.9, "below the kit's 2 um"),
+])
+def test_vbc_capacitor_that_cannot_be_drawn_is_refused(c_pf, height, words):
+    print(f"\ncheck: {c_pf} pF over {height} um is refused")
+    with pytest.raises(AllcalError, match=words):
+        top.mim_shapes(c_pf, height)
