@@ -300,7 +300,12 @@ def build(unit_path, scheme, folder, params_path, report=print):
     # Top cell on a canvas of its own, because it holds its own copy of the array
     if scheme == "common-centroid":
         top_canvas = Canvas()
-        block, _ = top.draw_top(top_canvas, plan, sizes, report=report)
+        try:
+            block, _ = top.draw_top(top_canvas, plan, sizes, report=report)
+        except AllcalError as error:
+            if str(error).startswith("[vbc_capacitor]"):
+                raise AllcalError(f"{params_path}: {error}") from None
+            raise
         deck = netlist.render_cells([block], unit_path, command=command)
         writers.update({"dac4.gds": lambda path: top_canvas.write(block, path),
                         "dac4.spice": netlist.cell_files(deck)["dac4"],

@@ -269,7 +269,8 @@ def draw_top(canvas, placement, sizes, name="dac4", report=print):
         canvas.box(top, "met3", Rect(left.x1 - 0.1, left.y0, right.x0 + 0.1, left.y1))
     spec = CAPACITORS["cap_mim_m3_1"]
     vbc_total = count * spec["ca_ff_um2"] * (vbc_w + spec["dw_um"]) * (vbc_l + spec["dw_um"]) / 1000
-    report(f"allcal: VBC capacitor {count} x {vbc_w:g} x {vbc_l:g} um over the bias, {vbc_total:.3f} pF nominal")
+    where = "over the bias" if vbc_x1 <= placed_bias.outline.x1 else "over the bias and beside it"
+    report(f"allcal: VBC capacitor {count} x {vbc_w:g} x {vbc_l:g} um {where}, {vbc_total:.3f} pF nominal")
 
     # MIM capacitor from the gate bus to VDD, beside the bias, its bottom plate joined to the bus
     capm_x0 = snap(max(gate_pin.cx + 0.4, placed_bias.outline.x1 + R["capm_m3_space"],
@@ -277,6 +278,9 @@ def draw_top(canvas, placement, sizes, name="dac4", report=print):
     capm_y0 = snap(bus_y - LINE / 2 + R["m3_capm_enclosure"])
     width = snap(min(R["mim_w_max"], gate_x - 0.5 - R["m3_capm_enclosure"] - capm_x0))
     length = snap(min(R["mim_l_max"], line_y - LINE / 2 - R["capm_m3_space"] - capm_y0))
+    if width < R["mim_w_min"]:
+        raise AllcalError(f"[vbc_capacitor] c_pf = {sizes.vbc_pf:g} leaves {max(width, 0):g} um of the strip for the VBP "
+                          f"capacitor, below the kit's {R['mim_w_min']:g} um; give a smaller VBC capacitance")
     mim = cap_mim(canvas, f"{name}_mim", width, length)
     canvas.place(top, mim, capm_x0, capm_y0, nets={"top": "VDD", "bottom": "IREF"}, name="XMIM")
     report(f"allcal: MIM capacitor {width:g} x {length:g} um between the gate line and VDD")

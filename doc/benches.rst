@@ -3,7 +3,7 @@ The dac4 benches
 
 dac4 is measured against its specification by plain ngspice decks in benches/, run by ``signoff run`` on the capacitance-only extraction of the block. Every deck instantiates dac4 by name, feeds VDD and VDDD from the corner's supply, draws 5 uA out of IREF with a bench current source, and holds IOUTP and IOUTN with voltage sources, which are the only ammeters, because the extracted netlist has none inside a cell. Every operating point of a bench runs in one ngspice process, so that the model loading is paid once per run.
 
-Rows without samples (rout and full_scale) must hold at each of the nine corners. Rows with samples (unit_sigma, inl and dnl) are judged on 40 Monte Carlo samples with fixed seeds at tt and -40 C, where gm/Id and therefore the unit sigma are highest.
+Rows without samples (rout, rout_design, full_scale and substrate) must hold at each of the nine corners. Rows with samples (unit_sigma, inl and dnl) are judged on 40 Monte Carlo samples with fixed seeds at tt and -40 C, where gm/Id and therefore the unit sigma are highest.
 
 .. list-table::
    :header-rows: 1
@@ -21,6 +21,9 @@ Rows without samples (rout and full_scale) must hold at each of the nine corners
    * - static
      - codes 0 to 15 in one process, then ``allcal bench static`` on its log
      - inl, dnl, full_scale
+   * - substrate
+     - full scale with 1 V of AC on VSS from 1 kHz to 100 MHz, beside an nfet_01v8 source with only its body on VSS
+     - substrate
 
 Unit bench
 ----------
@@ -63,10 +66,129 @@ To run a bench while you design, and read one run back, for example::
     signoff sim signoff/dac4.toml static --corner tt_27
     allcal bench static --log build/signoff/dac4.sim.static/spec/static/tt_27/run.log
 
+Substrate bench
+---------------
+
+The reference documents place the P-type sources in their own n-well so that the substrate, which is VSS here, reaches the output current less than it would reach an N-type source. benches/substrate.sp measures that rule. dac4 runs at full scale (T0 to T14 high, TSP low) with IOUTP and IOUTN held at 0.7 V, and every supply, input and the reference current sit on the bench's ground, apart from VSS, which carries 1 V of AC. In the same deck an nfet_01v8 of the unit source's size (its sub-device W and L times the sub-device count, from build/dac4/unit_source.spice, which ``allcal build dac4`` writes) has its source, drain (0.7 V) and gate voltage on the bench's ground and only its body on VSS. The deck finds that gate voltage by secant steps on the log of the drain current until it carries 5 uA within 0.01 %. A diode-connected gate is not used, because it changes the nfet's figure at 100 MHz.
+
+The AC sweep runs from 1 kHz to 100 MHz at 10 points a decade. Each figure is the relative current change per volt of VSS, \|dI/dVss\| / I, with I = 75 uA for the block's IOUTP and the nfet's own drain current. The deck prints
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Meaning
+   * - ratio_min
+     - least ratio of the nfet's figure to the block's over the sweep, judged by the substrate row (at least 10)
+   * - ratio_min_hz
+     - frequency of ratio_min
+   * - nfet_rel_1k_per_v, block_rel_1k_per_v
+     - both figures at 1 kHz, in /V
+   * - nfet_rel_100meg_per_v, block_rel_100meg_per_v
+     - both figures at 100 MHz, in /V
+   * - gmbs_over_id
+     - the nfet's gmbs over its drain current at the bench's operating point, in /V
+   * - vgn_v, idn_ua, iout_ua
+     - the nfet's gate voltage and current, and I(IOUTP)
+
+Note that the extraction makes the n-well one node with VDD. The bench therefore sees the bias lines, the switch drivers and the wiring, but never coupling through the well junction. Without a capacitor on VBC the bias mirror, which VSS pulls on, moves the cascode gates of every cell, and the block fails the row at eight corners (MIM capacitor page, Size in dac4).
+
+From ``signoff run signoff/dac4.toml`` on the tree of commit 506bf19, with the VBC capacitor of 1.1 pF:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 12 14 14 17 17
+
+   * - Corner
+     - ratio_min
+     - at (MHz)
+     - nfet 1 kHz (/V)
+     - block 1 kHz (/V)
+     - nfet 100 MHz (/V)
+     - block 100 MHz (/V)
+   * - tt_m40
+     - 15.97
+     - 63
+     - 4.100
+     - 2.11e-4
+     - 13.98
+     - 0.848
+   * - tt_27
+     - 17.50
+     - 63
+     - 3.476
+     - 1.65e-4
+     - 13.98
+     - 0.768
+   * - tt_125
+     - 30.27
+     - 40
+     - 2.846
+     - 1.32e-4
+     - 14.28
+     - 0.427
+   * - ss_m40
+     - 15.04
+     - 63
+     - 4.086
+     - 2.16e-4
+     - 14.05
+     - 0.906
+   * - ss_27
+     - 16.55
+     - 63
+     - 3.464
+     - 1.67e-4
+     - 14.05
+     - 0.819
+   * - ss_125
+     - 20.93
+     - 50
+     - 2.837
+     - 1.33e-4
+     - 14.35
+     - 0.650
+   * - ff_m40
+     - 17.08
+     - 63
+     - 4.114
+     - 2.08e-4
+     - 13.91
+     - 0.787
+   * - ff_27
+     - 18.95
+     - 63
+     - 3.487
+     - 1.63e-4
+     - 13.90
+     - 0.702
+   * - ff_125
+     - 49.63
+     - 3.2
+     - 2.854
+     - 1.30e-4
+     - 14.20
+     - 0.184
+
+At 1 kHz the nfet's figure is its body effect alone: it agrees with gmbs over Id within 0.04 % at every corner. The block is about 20,000 times less sensitive there. Its figure rises with frequency and the least ratio falls between 40 and 63 MHz at every corner but ff_125.
+
+The tests in tests/test_substrate.py run the bench on the schematic of dac4 at tt and -40 C:
+
+- ``test_nfet_figure_is_its_body_effect`` compares the nfet's 1 kHz figure with gmbs over Id within 10 % (4.0948 against 4.0961 /V). A terminal swapped with the body, or a factor of 2, falls outside.
+- ``test_block_figure_at_1hz_against_two_operating_points`` runs the bench with its sweep started at 1 Hz and compares the block's figure with two operating points at VSS of -1 mV and +1 mV, within 10 % (1.8739e-5 against 1.8734e-5 /V).
+- ``test_block_figure_against_two_operating_points`` makes the same comparison with the 1 kHz figure, as first planned, and is a listed miss (an expected failure). The block's current change grows ten times a decade from about 100 Hz, so at 1 kHz it is already about 6 times its DC value (1.12e-4 against 1.87e-5 /V). The 1 Hz test above stands for the DC hand check.
+
+The deck computes ratio_min itself, so no post script is involved. ``test_ratio_min_is_the_least_printed`` checks that it is no larger than the ratios at either end of the sweep.
+
+To run the bench while you design::
+
+    signoff sim signoff/dac4.toml substrate --corner ss_m40
+
 Figures
 -------
 
-The table gives each row's figure at its worst corner from ``signoff run signoff/dac4.toml`` on the tree of commit de288a4, which ended in SIGNOFF PASS.
+The table gives each row's figure at its worst corner from ``signoff run signoff/dac4.toml`` on the tree of commit 506bf19, run by ``make verify``. It ended in SIGNOFF OPEN, because fs_tracking and supply_constant have no bench yet and stand on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -78,24 +200,36 @@ The table gives each row's figure at its worst corner from ``signoff run signoff
      - Where
    * - unit_sigma
      - at most 0.005
-     - 0.00471
+     - 0.00421
      - tt, -40 C, sigma/mean of 40 samples
    * - inl
      - at most 0.25 LSB
-     - 0.0234 LSB
+     - 0.0208 LSB
      - tt, -40 C, mean plus 3 sigma of 40 samples
    * - dnl
      - at most 0.25 LSB
-     - 0.0127 LSB
+     - 0.0126 LSB
      - tt, -40 C, mean plus 3 sigma of 40 samples
    * - full_scale
      - -2 to 2 %
-     - -0.00068 %
-     - ff, 125 C (-0.00039 to -0.00068 % over the nine corners)
+     - -0.00070 %
+     - ff, -40 C (-0.00041 to -0.00070 % over the nine corners)
    * - rout
      - at least 20 MOhm
-     - 376.7 MOhm
+     - 358.8 MOhm
      - ss, 125 C
+   * - rout_design
+     - at least 200 MOhm
+     - 358.8 MOhm
+     - ss, 125 C
+   * - substrate
+     - at least 10
+     - 15.04
+     - ss, -40 C, at 63 MHz
+   * - area
+     - at most 20000 um2
+     - 16312 um2
+     - the bounding box of dac4
 
 The 40 samples of the same run, read from each sample's log:
 
@@ -109,36 +243,36 @@ The 40 samples of the same run, read from each sample's log:
      - Least
      - Greatest
    * - irel
-     - 0.99899
-     - 0.00471
-     - 0.98827
-     - 1.00776
+     - 1.00078
+     - 0.00421
+     - 0.99135
+     - 1.01002
    * - inl_max_lsb
-     - 0.0109
-     - 0.0042
-     - 0.0035
-     - 0.0231
+     - 0.0100
+     - 0.0036
+     - 0.0043
+     - 0.0216
    * - dnl_max_lsb
-     - 0.0075
-     - 0.0017
-     - 0.0050
-     - 0.0116
+     - 0.0072
+     - 0.0018
+     - 0.0041
+     - 0.0124
    * - fs_err_pct
-     - 0.015
-     - 0.505
-     - -0.910
-     - 0.853
+     - -0.003
+     - 0.401
+     - -0.766
+     - 0.852
    * - lsb_ua
-     - 5.0008
-     - 0.0253
-     - 4.9545
+     - 4.9998
+     - 0.0201
+     - 4.9617
      - 5.0426
 
-The unit sigma of 0.471 % stands 6 % inside its row. A 40-sample sigma has a spread of about 11 %, so ``signoff sim signoff/dac4.toml unit --corner tt_m40 --samples 300`` (not a sign-off) was run on the build of the same tree. It gave 0.426 %, or about 0.41 % for one unit after the 3 % of the mean of 15 is taken out, against 0.3997 % from ``allcal size unit``. The 40 fixed seeds of the sign-off therefore fall on the high side. The full-scale error spreads by 0.51 % under mismatch, mostly from the mismatch of the reference source against the units, and the row is judged at the corners without mismatch, where it is below 0.001 %.
+The sign-off flow sizes the unit for 0.37 % (``make unit``: W = 23.56 um, L = 9.05 um in 4 sub-devices, 213.2 um2 of gate against 182.3 um2 at 0.4 %). ``allcal size unit`` predicts irel's sigma as 0.3818 %, and a chance of 0.4 % that a 40-sample estimate exceeds the row. The 40 fixed samples gave 0.421 %, 16 % inside the row. On the unit sized for 0.4 % (predicted irel 0.4128 %, a failing chance of 3.0 % at that sigma), the 40 fixed samples of the tree of commit de288a4 gave 0.471 %, and ``signoff sim signoff/dac4.toml unit --corner tt_m40 --samples 300`` gave 0.426 %, at which 5.8 % of 40-sample estimates would exceed the row. Every layout change renumbers the extracted devices and so redraws the samples, which is why the sign-off flow keeps this margin (review row N1). The full-scale error spreads by 0.40 % under mismatch, mostly from the mismatch of the reference source against the units, and the row is judged at the corners without mismatch, where it is below 0.001 %.
 
 Without mismatch every cell is the same, so the corner runs print an INL and DNL near 1e-10 LSB. Gradients across the array are not in the simulation at all. The Source array placement page scores them.
 
-At every corner the static bench prints lsb_ua between 4.99995 and 4.99998 uA, which is the unit current of 5 uA that the reference documents ask for. It tracks Iref because the reference branch is a copy of one unit.
+At every corner the static bench prints lsb_ua between 4.99994 and 4.99998 uA, which is the unit current of 5 uA that the reference documents ask for. It tracks Iref because the reference branch is a copy of one unit.
 
 Faults
 ------
@@ -154,9 +288,17 @@ signoff plants each fault in a copy of the project and its build, and the named 
      - Must fail
      - Figure under the fault
    * - wide_unit
-     - tests/faults/wide_unit.patch draws and netlists the four sub-devices of u7 1.5 times wider (W=8.16 um), then ``make array``
+     - tests/faults/wide_unit.patch draws and netlists the four sub-devices of u7 1.5 times wider, then ``make array``
      - spec:dnl
-     - 0.375 LSB (mean 0.361, sigma 0.0044)
+     - 0.391 LSB
+   * - cascode_bypass
+     - tests/faults/cascode_bypass.patch shorts the cascode of the switch tile in both views, so every cell loses it, then ``make array``
+     - spec:rout_design
+     - 14.40 MOhm at ff, 27 C (14.40 to 25.59 MOhm over the nine corners)
+   * - vbc_capacitor
+     - tests/faults/vbc_capacitor.patch draws and netlists dac4 without its VBC capacitor, then ``make array``
+     - spec:substrate
+     - 6.18 at ss, -40 C (6.18 to 11.98 over the nine corners, eight below 10)
    * - open_drain_lvs
      - tests/faults/open_drain.py removes the route of u5's drain bus in the top cell of the built GDS
      - lvs:dac4
@@ -174,10 +316,12 @@ signoff plants each fault in a copy of the project and its build, and the named 
      - ``allcal check guard-ring``
      - check guard-ring: FAIL, with ring_closed 1, device_outside_ring 112 and met1_not_closed 1
 
-These are from the same run on the tree of commit de288a4, and each fault was caught. The guard_ring_deleted figure comes from tests/test_guard_ring.py, and the fault was caught in the sign-off of CI on commit 8f13f8d (faults 6 of 6).
+These are from the same run on the tree of commit 506bf19, where each of the eight faults was caught. The guard_ring_deleted figure comes from tests/test_guard_ring.py.
 
 The wider sub-devices carry 1.43 units, not 1.5, because the current of the kit's pfet_01v8 does not scale exactly with W. A lone pair at VSG 1.26 V and VSD 0.6 V gives a ratio of 1.4306 at tt and 27 C. The DNL at code 8 is therefore 0.39 LSB on the schematic at tt and 27 C, against 1.5 / (15.5 / 15) - 1 = 0.452 LSB for an exact 1.5 (``test_wide_source_against_second_simulation`` in tests/test_static.py). The tiles of the patched array are all as tall as the wide one, so its grid and switching order differ from the design's. The patched layout passes DRC and LVS.
 
 The open-drain script traces the nets of the GDS with klayout.db before and after the cut. It fails unless all four sub-devices of u5 reached the cascode of u5 before and none of them does after, while every other cell still reaches its own. Cutting one sub-device's via instead would open only a quarter of the cell, a full-scale error of 1.7 %, inside the row (review row R8).
 
-The cascode-bypass fault is planted by tests/faults/cascode_bypass.patch but is not in the sign-off, because the rout row does not catch it. With every cascode of the switch tile shorted in both views, ``signoff sim signoff/dac4.toml rout`` gives 20.27 to 37.6 MOhm over the nine corners (20.27 MOhm at ff, 27 C), above the 20 MOhm of the row. The four L=8.38 um sub-devices of a cell give about 21 MOhm on their own at VSD 0.7 V, where one device of the whole width (W=21.76 um) gives 9.5 MOhm in a lone ngspice run at tt and 27 C. The "about 10 to 16 MOhm" of the plan was taken from one whole device. The fault stays on the pending list as ``allcal:fault:cascode-bypass``.
+The cascode-bypass fault is judged by the rout_design row, because the rout row alone does not catch bypassed cascodes. On the unit sized for 0.4 %, ``signoff sim signoff/dac4.toml rout`` on the patched build of the tree of commit de288a4 gave 20.27 to 37.6 MOhm over the nine corners (20.27 MOhm at ff, 27 C), above the 20 MOhm of the rout row. The four L=8.38 um sub-devices of a cell give about 21 MOhm on their own at VSD 0.7 V, where one device of the whole width (W=21.76 um) gives 9.5 MOhm in a lone ngspice run at tt and 27 C. On the unit sized for 0.37 % the bypassed cells reach only 14.40 MOhm at ff, 27 C, so the rout row would also fail there, but how far the sources alone reach depends on their size, and the rout_design row at 200 MOhm stands clear of both.
+
+Without the VBC capacitor the patched layout keeps the VBC line over the bias and passes DRC and LVS, so only the substrate row sees the fault.

@@ -1,13 +1,13 @@
 The dac4 block
 ==============
 
-dac4 is the top cell of the DAC core. The source array sits in the middle, the switch row lies below it, and the bias and the MIM capacitor share a strip above it. Each unit's source sub-devices in the array join on the cell's drain bus, which leaves the array as one pin and reaches the cell's cascode in the switch row through one connection. The reference branch is a source in the same array and a switch tile at the right end of the row, with both of its outputs on the IREF node. The gate line VBP of every source comes from that node.
+dac4 is the top cell of the DAC core. The source array sits in the middle, the switch row lies below it, and the bias and the VBP capacitor share a strip above it, with the VBC capacitor over the bias. Each unit's source sub-devices in the array join on the cell's drain bus, which leaves the array as one pin and reaches the cell's cascode in the switch row through one connection. The reference branch is a source in the same array and a switch tile at the right end of the row, with both of its outputs on the IREF node. The gate line VBP of every source comes from that node.
 
 To build the block from the sized unit, run::
 
     allcal build dac4 --unit build/unit/unit.json --scheme common-centroid
 
-It writes build/dac4/dac4.gds and dac4.spice beside placement.csv and the array alone (dac4_array.gds and .spice), and prints each step. dac4.spice is written from the device records of every cell, holds every subcircuit that dac4 uses and simulates on its own. To look at the block, run::
+It writes build/dac4/dac4.gds and dac4.spice beside placement.csv and the array alone (dac4_array.gds and .spice), and prints each step. It also writes unit_source.spice, the sub-device width, length and count of the unit source as ngspice parameters, which the substrate bench gives its nfet. dac4.spice is written from the device records of every cell, holds every subcircuit that dac4 uses and simulates on its own. To look at the block, run::
 
     klayout build/dac4/dac4.gds
 
@@ -54,7 +54,7 @@ Floorplan
 
 The switch tiles stand in one row of 17 abutting tiles, each under the column where its cell's drain leaves the array. From left to right the row holds u0, u8, spare, u1, u9, u2, u10, u3, u11, u4, u12, u5, u13, u6, u14, u7 and ref, so the inputs along the bottom edge come in that order. The drain exits are chosen by column in turn, with two exits in one column at least two tracks apart and ref in the last column.
 
-Allcal's channel router joins the 17 drain pins at the bottom of the array to the drain stubs at the top of the switch tiles. The channel is made as low as the router allows, which is 2 um with 3 met3 tracks at the sized unit. Every drain bus is one tree with exactly one connection into its cascode (review row R8). The Channel router page describes the router.
+Allcal's channel router joins the 17 drain pins at the bottom of the array to the drain stubs at the top of the switch tiles. The channel is made as low as the router allows, which is 3 um with 4 met3 tracks at the unit sized for 0.37 % (2 um with 3 tracks at 0.4 %). Every drain bus is one tree with exactly one connection into its cascode (review row R8). The Channel router page describes the router.
 
 The other nets of the block are drawn as fixed straps:
 
@@ -67,22 +67,22 @@ The other nets of the block are drawn as fixed straps:
    * - IOUTP, IOUTN
      - one met3 line each along the switch row, with a via stack on every unit tile's output column, out to the left edge
    * - VBC
-     - a met3 line along the row over every cascode gate, up the left side on met2 under the array's VDD feed, and across the top of the bias to its VBC pin
+     - a met3 line along the row over every cascode gate, up the left side on met2 under the array's VDD feed, and across the top of the bias to its VBC pin, with the top plate of the VBC capacitor joined to it by a met4 strap
    * - IREF and VBP
-     - the ref tile's two outputs joined on met3. IREF leaves on its own met3 line to the right edge. VBP leaves the same node on another met3 line, rises on met2 under the right VDD feed and runs on a met3 bus over the array, which takes the array's gate line, the bias and the MIM capacitor
+     - the ref tile's two outputs joined on met3. IREF leaves on its own met3 line to the right edge. VBP leaves the same node on another met3 line, rises on met2 under the right VDD feed and runs on a met3 bus over the array, which takes the array's gate line, the bias and the VBP capacitor
    * - VSS
      - the switch row's strap out to the left edge, and up the left side on met2 to the bias
    * - VDD
-     - the array's feed bar, a met3 drop on the right side to the switch row's strap, a met3 strap from the bias's top strap, and the MIM's met4 top plate down to the feed bar
+     - the array's feed bar, a met3 drop on the right side to the switch row's strap, a met3 strap from the bias's top strap, the bottom plate of the VBC capacitor joined to that strap, and the VBP capacitor's met4 top plate down to the feed bar
 
 The reference current flows only between the IREF pin and the ref tile. The VBP line leaves the node on a separate wire and carries no DC current, so the gate line of the sources is not shifted by Iref times its resistance (review row m6). On the extracted block the static bench's full-scale error is -0.00039 to -0.00068 % over the nine corners (the dac4 benches page).
 
-The MIM capacitor (cap_mim_m3_1, 30 x 24.64 um, about 1.5 pF) fills the strip beside the bias. Its bottom plate is part of the VBP bus and its top plate is on VDD. The MIM capacitor page gives the generator, its capacitance check and the supply rejection study on which this size rests.
+Two cap_mim_m3_1 capacitors decouple the bias lines to VDD. The VBP capacitor fills the strip beside the bias (30 x 25.48 um, 1.55 pF, at the unit sized for 0.37 %), with its bottom plate part of the VBP bus and its top plate on VDD. The VBC capacitor lies over the bias (1.1 pF from ``[vbc_capacitor] c_pf`` of the cell parameter file, 22.755 x 23.86 um), with its top plate on VBC and its bottom plate on VDD. Without it the bias mirror lets VSS onto the cascode gates and the block fails the substrate row. The MIM capacitor page gives the generator, its capacitance check, the supply rejection study and the study on the substrate bench that set the VBC size.
 
 Figures
 -------
 
-The block is 88.10 x 167.11 um of outline (14722 um2 as drawn, dac4.area_um2 = 14653.4 in signoff on the trees of commits b34dd61 and 1f62344), against 20000 um2 for the area row. The rout bench (benches/rout.sp) runs the capacitance-only extraction of dac4 with u0 on and every other cell and the spare on IOUTN at 0.7 V, draws 5 uA out of IREF with a bench current source, and steps IOUTP from 0.3 to 1.1 V in 0.05 V steps. At every corner the least Rout is at 1.1 V.
+With the unit sized for 0.37 % and the VBC capacitor, the block is 93.46 x 175.32 um of outline (dac4.area_um2 = 16312 in ``signoff run`` on the tree of commit 506bf19), against 20000 um2 for the area row. With the unit sized for 0.4 % and no VBC capacitor it was 88.10 x 167.11 um (14653.4 um2 on the trees of commits b34dd61 and 1f62344), and the figures below are from that block. On the tree of commit 506bf19 the least Rout is 358.8 MOhm at ss, 125 C (the dac4 benches page). The rout bench (benches/rout.sp) runs the capacitance-only extraction of dac4 with u0 on and every other cell and the spare on IOUTN at 0.7 V, draws 5 uA out of IREF with a bench current source, and steps IOUTP from 0.3 to 1.1 V in 0.05 V steps. At every corner the least Rout is at 1.1 V.
 
 .. list-table::
    :header-rows: 1

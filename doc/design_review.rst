@@ -200,8 +200,8 @@ This section holds the findings of the review of the landed dac4 block (source a
    * - B2
      - VBC has no decoupling and is pulled down from VSS by the bias mirror. With 1 V on VSS, VBC moves 0.24 V at 1 MHz, and the cell beats an nfet_01v8 source of equal size only 7.9 times at 100 MHz, against 10 times for the own n-well rule.
      - serious
-     - Decouple VBC to VDD with a second cap_mim_m3_1, sized by a study, and judge the substrate bench from 1 kHz to 100 MHz.
-     - Not built yet (pending rows ``allcal:bench:substrate`` and ``allcal:rule:own-nwell``).
+     - VBC is decoupled to VDD by a second cap_mim_m3_1 of 1.1 pF over the bias, the smallest value in steps of 0.05 pF that holds the substrate row at every corner with 1.5 times margin. The substrate bench (benches/substrate.sp) judges the least ratio from 1 kHz to 100 MHz at 10 points a decade against an nfet_01v8 whose gate is driven by a voltage source, and its page says that the well junction is not in the extraction.
+     - The substrate row in ``signoff run`` on the tree of commit 506bf19: at least 15.04 (ss, -40 C, 63 MHz) at all nine corners. The study on the MIM capacitor page (none, 0.25, 0.5, 1 to 1.5 and 2 pF, nine corners each, same tree): 6.18 without a capacitor, 14.52 at 1 pF. The vbc_capacitor fault (tests/faults/vbc_capacitor.patch) fails the row with 6.18 in the same run. tests/test_substrate.py checks the nfet's 1 kHz figure against gmbs over Id and the block's figure against two operating points of VSS (at 1 Hz, because at 1 kHz it is already 6 times its DC value, which stays a listed miss).
    * - B3
      - In an empty folder, ``allcal fit-mismatch --device pfet_01v8 --w 2,8,20 --l 1,4,10 --runs 40 --seed 7`` and ``allcal build dac4 --unit unit.json --scheme common-centroid`` stopped with ``params/dac4_cells.toml: parameter file not found``, because the default cell parameter file was looked up from the current folder.
      - serious
@@ -225,5 +225,46 @@ This section holds the findings of the review of the landed dac4 block (source a
    * - b7
      - With every cascode of the switch tile shorted in both views (tests/faults/cascode_bypass.patch), the rout bench still gives 20.27 to 37.6 MOhm over the nine corners, above the 20 MOhm of the rout row, so the cascode-bypass fault of the specification is not caught. The four L=8.38 um sub-devices of a cell give about 21 MOhm on their own, where one device of the whole width gives 9.5 MOhm, from which the plan's 10 to 16 MOhm without a cascode was taken.
      - minor
-     - None yet. The design is not weakened and the row is not changed, so the fault stays out of the sign-off and on the pending list.
-     - ``signoff sim signoff/dac4.toml rout`` on the patched build of the tree of commit de288a4, and a lone ngspice run of both source forms at tt, 27 C and VSD 0.7 V (the dac4 benches page). Pending row ``allcal:fault:cascode-bypass``.
+     - The locked specification gained the rout_design row (at least 200 MOhm), which judges the cascode-bypass fault.
+     - ``signoff sim signoff/dac4.toml rout`` on the patched build of the tree of commit de288a4, and a lone ngspice run of both source forms at tt, 27 C and VSD 0.7 V (the dac4 benches page). The cascode_bypass fault fails spec:rout_design with 14.40 MOhm (ff, 27 C) in ``signoff run`` on the tree of commit 506bf19, on the unit sized for 0.37 %.
+
+Review of the design-rule rows
+==============================
+
+This section holds the findings of the review of the rows added to the specification for the design rules of the reference documents and for the cascode's margin (rout_design, fs_tracking, supply_constant, substrate), their benches and faults, and the calibrated cell of the later phase. The reviewer ran ngspice on the capacitance-only extraction of dac4 and on schematic decks of the calibrated cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 27 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - N1
+     - The unit_sigma row failed on a clean design in about 6 % of redraws. 300 samples put irel's sigma at 0.426 % at tt -40 C, and 5.8 % of 40-sample estimates at that sigma exceed 0.5 %. Every layout change renumbers the extracted devices and redraws the fixed-seed samples.
+     - serious
+     - The sign-off flow (``make unit``) sizes the unit for 0.37 %. ``allcal size unit`` prints irel's predicted sigma (the unit's times the square root of 16/15) and the chance, from the chi-square distribution, that a 40-sample estimate exceeds the row. The command with 0.4 % still works.
+     - ``make unit`` on the tree of commit 506bf19: W = 23.56 um, L = 9.05 um, 213.2 um2 of gate (182.3 um2 at 0.4 %), irel 0.3818 % predicted with a failing chance of 0.4 % (0.4128 % and 3.0 % at 0.4 %). Tile pitch 10.28 x 7.82 um (9.61 x 7.37 um), block 16312 um2 (14653 um2). unit_sigma 0.00421 in ``signoff run`` on the same tree, and ``allcal check sigma`` passes at 0.37 % (measured 0.3747 % against 0.3697 %) in ``make verify``. ``test_fail_chance_against_a_draw`` and ``test_fail_chance_either_side_of_one_percent`` in tests/test_size.py compare the chance with 200,000 drawn sets of 40 samples. The 7,500-value unit sigma of mc-long is not built yet (pending row ``allcal:bench:mc-long``).
+   * - N2
+     - The calibrated cell as first drawn tied its sampling switch to the memory device's own drain, which left a held error of up to -1.43 % and a Rout near 9 MOhm.
+     - serious
+     - The memory devices feed a cascode of the dac4 size, and the switch joins the gate to the cascode's drain.
+     - Later phase, not built yet (pending row ``allcal:cell:calibrated-cell``).
+   * - n3
+     - A patch to the switch tile that switches one cell off would stop all 17 placements, because dac4 places one tile 17 times.
+     - minor
+     - The fault draws a variant switch tile at u0's site alone.
+     - Not built yet (pending row ``allcal:fault:single-switch``).
+   * - n4
+     - A row bounding the static bench's LSB at 4.9 to 5.1 uA would repeat the full-scale row, because Iref sets the LSB.
+     - minor
+     - The row is not added. The 5 uA rule is the sizing's input and the bias check's current, and lsb_ua stays printed.
+     - ``make unit`` sizes at ``--iunit 5u`` and ``allcal check bias`` runs its cells at 5 uA (with 2.5 and 7.5 uA) in ``make verify`` on the tree of commit 506bf19. The static bench printed lsb_ua of 4.99994 to 4.99998 uA at the nine corners in ``signoff run`` on the same tree (the dac4 benches page).
+   * - n5
+     - The noise sampled onto the calibrated cell's hold capacitor leaves about 0.054 % of random error per calibration, which a mismatch Monte Carlo cannot see.
+     - minor
+     - The hold capacitor is 1 pF and the cell gets a transient-noise row.
+     - Later phase, not built yet (pending row ``allcal:cell:calibrated-cell``).
+

@@ -84,11 +84,11 @@ The outline is the bottom plate. The device record holds the model sky130_fd_pr_
 
 Put the top plate on the bias line and the bottom plate on VDD. The met3 bottom plate couples to the substrate and to met3 nearby, which does no harm on VDD.
 
-The netlist template (allcal/templates/dac4_cells.spice.j2) writes every device with four nets, d, g, s and b. A cell that places a capacitor can therefore be drawn, but its schematic cannot be written yet. Once the template prints each device's nets in the order of its record, the capacitor above is written as::
+The netlist template (allcal/templates/dac4_cells.spice.j2) writes each device with the nets of its record, top plate first, so the capacitor above is written as::
 
     XC1 VBC VDD sky130_fd_pr__cap_mim_m3_1 W=25.67 L=25.67
 
-``test_template_writes_the_cap_line`` in tests/test_mim.py checks this line and is marked as an expected failure. It fails once the template prints the line, and the mark must then be removed.
+``test_template_writes_the_cap_line`` in tests/test_mim.py checks this line.
 
 Capacitance
 -----------
@@ -355,12 +355,155 @@ VBP already follows VDD closely, because the gates of the 68 source tiles, whose
 Size in dac4
 ------------
 
-The plan puts the capacitor between VBP and VDD, and dac4 draws it there: one capacitor of 30 x 24.64 um (about 1.5 pF by the hand formula above), which fills the strip beside the bias over the array, so it adds no area to the block. Its bottom plate is part of the VBP bus and its top plate is on VDD. By the table above it lowers the output current per volt of supply at 1 MHz by about 5 % (between the 1 pF and 2 pF rows), and VBP follows VDD within 0.8 % at 1 MHz with or without it.
+dac4 has two capacitors in the strip above the array, both drawn by ``cap_mim`` and netlisted from their device records, so LVS sees them.
 
-The study shows that the cascode gate line VBC, not VBP, lets the supply through. 4 pF between VBC and VDD, as three capacitors of 25.67 um with their top plates on VBC in about 2,080 um2, would lower the figure from 414 to 239 nA/V at 1 MHz and from 822 to 344 nA/V at 10 MHz on the extracted cells. Twice the capacitance takes another 2,180 um2 and lowers the figure by a further 21 % at 1 MHz and 7 % at 10 MHz. That capacitor is not part of dac4 yet. It is a change to the plan, and its footprint would count toward the area row of 20,000 um2 wherever it does not lie over other circuits.
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 16 48
 
-The study leaves out the following:
+   * - Line
+     - Size
+     - Plates
+     - Place
+   * - VBP
+     - one of 30 x 25.48 um, 1.55 pF
+     - top VDD, bottom VBP
+     - beside the bias, its bottom plate part of the gate bus
+   * - VBC
+     - one of 22.755 x 23.86 um, 1.10 pF
+     - top VBC, bottom VDD
+     - over the bias, its bottom plate joined to the bias VDD tie, its top plate up to the VBC line on met4
 
-- the routing of VBP and VBC between dac4_bias, the array and the capacitors, and the wiring and junctions of the source array beyond those of one dac4_unit
-- the other corners, since the figures are at tt and 27 C only
-- the resistance of the capacitor plates, because the kit's model in the combined library is a pure capacitance
+The sizes are those of the unit sized for 0.37 % (``make unit``). The VBC capacitance comes from the cell parameter file (``[vbc_capacitor] c_pf``, 1.1 pF in allcal/data/dac4_cells.toml). The top cell gives the capacitor the full capm height that the bias leaves between the gate bus below and the VBC line above, 1.34 um from each (capm.11 of Magic's tech file), and splits the value over the fewest equal capacitors of at most 30 um. The bias has no met3, so the capacitor lies over it and adds no area. A value above one capacitor's 1.45 pF at this height takes a second capacitor to the right of the first, and the VBP capacitor moves right to make room.
+
+VBC needs a capacitor of its own because the bias mirror pulls it down from VSS, so VSS reaches the cascode gates of every cell. The size was chosen by a study on the substrate bench (Benches page), with the VBC capacitance set through a copy of the cell parameter file. Each value was built from the same unit.json, extracted and run at the nine corners by::
+
+    allcal build dac4 --unit build/unit/unit.json --params PARAMS --scheme common-centroid --out build/study/VALUE
+    signoff sim CONFIG substrate
+
+where CONFIG includes signoff/dac4.limits.toml, lists dac4 from that folder with ``parasitics = "c"``, and has the substrate bench. The row without a capacitor was built with tests/faults/vbc_capacitor.patch applied to a copy of the package. The package in the runs was that of commit 506bf19, with the unit sized for 0.37 % (W = 23.56 um, L = 9.05 um in 4 sub-devices).
+
+Least ratio over 1 kHz to 100 MHz, with the frequency where it falls (MHz):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 10 10 10 10 10 10 10 10
+
+   * - VBC (pF)
+     - tt_m40
+     - tt_27
+     - tt_125
+     - ss_m40
+     - ss_27
+     - ss_125
+     - ff_m40
+     - ff_27
+     - ff_125
+   * - none
+     - 6.69 (40)
+     - 7.21 (40)
+     - 9.27 (32)
+     - 6.18 (40)
+     - 6.73 (40)
+     - 7.74 (32)
+     - 7.28 (50)
+     - 7.85 (40)
+     - 11.98 (32)
+   * - 0.25
+     - 9.39 (50)
+     - 10.28 (40)
+     - 14.27 (40)
+     - 8.90 (50)
+     - 9.83 (40)
+     - 11.69 (40)
+     - 9.97 (50)
+     - 10.94 (40)
+     - 19.15 (32)
+   * - 0.5
+     - 11.76 (50)
+     - 12.90 (50)
+     - 19.15 (40)
+     - 11.17 (50)
+     - 12.34 (50)
+     - 14.99 (40)
+     - 12.46 (50)
+     - 13.74 (50)
+     - 27.81 (32)
+   * - 1
+     - 15.39 (63)
+     - 16.91 (63)
+     - 28.48 (40)
+     - 14.52 (63)
+     - 16.02 (63)
+     - 20.13 (50)
+     - 16.43 (63)
+     - 18.24 (50)
+     - 47.92 (3.2)
+   * - 1.1
+     - 15.97 (63)
+     - 17.50 (63)
+     - 30.27 (40)
+     - 15.04 (63)
+     - 16.55 (63)
+     - 20.93 (50)
+     - 17.08 (63)
+     - 18.95 (63)
+     - 49.63 (3.2)
+   * - 1.15
+     - 16.25 (63)
+     - 17.78 (63)
+     - 31.13 (50)
+     - 15.29 (63)
+     - 16.80 (63)
+     - 21.31 (50)
+     - 17.40 (63)
+     - 19.28 (63)
+     - 50.48 (3.2)
+   * - 1.2
+     - 16.52 (63)
+     - 18.05 (63)
+     - 31.95 (50)
+     - 15.53 (63)
+     - 17.04 (63)
+     - 21.68 (50)
+     - 17.70 (63)
+     - 19.60 (63)
+     - 51.30 (2.5)
+   * - 1.25
+     - 16.78 (63)
+     - 18.32 (63)
+     - 32.75 (50)
+     - 15.76 (63)
+     - 17.27 (63)
+     - 22.03 (63)
+     - 18.00 (63)
+     - 19.91 (63)
+     - 52.06 (2.5)
+   * - 1.5
+     - 17.81 (79)
+     - 19.41 (79)
+     - 36.50 (63)
+     - 16.69 (79)
+     - 18.23 (79)
+     - 23.39 (79)
+     - 19.19 (79)
+     - 21.24 (79)
+     - 55.95 (2.5)
+   * - 2
+     - 19.19 (100)
+     - 20.66 (100)
+     - 40.44 (100)
+     - 17.88 (100)
+     - 19.29 (100)
+     - 24.65 (100)
+     - 20.83 (100)
+     - 22.82 (100)
+     - 63.78 (2.0)
+
+ss at -40 C is the worst corner at every value. Without a capacitor the row fails at eight corners, and the least ratio falls between 30 and 50 MHz. 1.1 pF is the smallest value, in steps of 0.05 pF, that holds the row at every corner with 1.5 times margin (15.04 at ss_m40, against 14.52 at 1 pF). The capacitor moves the least ratio up in frequency, and above 1.5 pF it falls at the 100 MHz end of the sweep.
+
+The block's area does not change with the VBC capacitor. ``signoff run CONFIG --only drc,lvs`` on the study builds gave 16306 um2 without it and 16312 um2 with 1.1 or 2 pF. The 6 um2 are the met4 strap and via3 pads above the VBC line. Both builds passed DRC and LVS. Before this issue, dac4 with the unit sized for 0.4 % and no VBC capacitor measured 14653 um2. The rise to 16306 um2 comes from the larger unit (tile pitch 9.61 x 7.37 um to 10.28 x 7.82 um).
+
+The VBP capacitor fills the rest of the strip beside the bias, so it also adds no area. By the supply-rejection tables above it lowers the output current per volt of supply at 1 MHz by about 5 %, and VBP follows VDD within 0.8 % at 1 MHz with or without it. Those tables also show a capacitor on VBC doing more for supply rejection than one on VBP.
+
+The study leaves out the resistance of the capacitor plates, because the kit's model in the combined library is a pure capacitance.

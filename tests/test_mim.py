@@ -9,7 +9,7 @@ import pytest
 from allcal import AllcalError, fit, netlist, spice
 from allcal.devices import cap_mim
 from allcal.geometry import Canvas
-from allcal.kit import LAYERS, RULES, pdk_root
+from allcal.kit import CAPACITORS, LAYERS, RULES, pdk_root
 
 # Kit model of cap_mim_m3_1 in the combined library, which Allcal and signoff simulate with
 #   libs.tech/combined/continuous/models_capacitors.spice: carea = sw_cap_mim_ca * (w + dw) * (l + dw)
@@ -98,6 +98,10 @@ def test_model_constants_are_the_kit_ones():
     print(f"      sw_cap_mim_ca {found['sw_cap_mim_ca']:g} F/um2, sw_cap_mim_dw {found['sw_cap_mim_dw']:g} m")
     assert found["sw_cap_mim_ca"] * 1e15 == pytest.approx(CA_FF_UM2, rel=1e-9)
     assert found["sw_cap_mim_dw"] * 1e6 == pytest.approx(DW_UM, rel=1e-9)
+
+    # Check the constants that the top cell sizes its VBC capacitor with
+    kit = CAPACITORS["cap_mim_m3_1"]
+    assert (kit["ca_ff_um2"], kit["dw_um"]) == (CA_FF_UM2, DW_UM)
 
 
 @pytest.mark.parametrize("w, l, hand, columns, rows", HAND)

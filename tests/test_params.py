@@ -160,3 +160,63 @@ def test_recorded_name_of_a_parameter_file(tmp_path):
     other = write_params(tmp_path, {})
     assert params.recorded(other) == other.as_posix()
     assert params.recorded("tests/cases/sized_params.toml") == "tests/cases/sized_params.toml"
+
+
+def write_block_params(folder, name, table):
+    """Write BASE with a [vbc_capacitor] table of the given lines; return its path."""
+    path = write_params(folder, {})
+    target = folder / f"vbc_{name}.toml"
+    target.write_text(path.read_text() + "\n[vbc_capacitor]\n" + table + "\n")
+    return target
+
+
+def test_vbc_capacitance_read_at_its_limits(tmp_path):
+    print("\ncheck: [vbc_capacitor] c_pf loads up to 20 pF, and a file without the table loads with none")
+    assert params.load(write_params(tmp_path, {})).vbc_pf is None
+    for value in ("0.001", "1.1", "20", "20.0"):
+        print(f"      c_pf = {value} loads")
+        assert params.load(write_block_params(tmp_path, value, f"c_pf = {value}")).vbc_pf == float(value)
+    assert params.load(params.DEFAULT).vbc_pf == 1.1
+
+
+@pytest.mark.parametrize("name, table, words", [
+    ("past", "c_pf = 20.001", ["c_pf must be", "20.001"]),
+    ("zero", "c_pf = 0", ["c_pf must be", "not 0"]),
+    ("negative", "c_pf = -1.1", ["c_pf must be", "-1.1"]),
+    ("text", "c_pf = \"1p\"", ["c_pf must be", "'1p'"]),
+    ("nan", "c_pf = nan", ["c_pf must be", "nan"]),
+    ("bool", "c_pf = true", ["c_pf must be", "True"]),
+    ("missing", "w_um = 10.0", ["unknown key w_um in [vbc_capacitor]"]),
+    ("empty", "", ["missing c_pf in [vbc_capacitor]"]),
+])
+def test_vbc_capacitance_refused(tmp_path, name, table, words):
+    print(f"\ncheck: [vbc_capacitor] {table or '(empty)'} is refused")
+    refused(write_block_params(tmp_path, name, table), words)
+
+
+def test_build_dac4_needs_the_vbc_capacitance(tmp_path):
+    print("\ncheck: build dac4 with a cell file that has no [vbc_capacitor] stops and names the table")
+    path = write_params(tmp_path, {})
+    out = tmp_path / "dac4"
+    run = subprocess.run([sys.executable, "-m", "allcal", "build", "dac4", "--unit", str(CASES / "dac4_unit.json"),
+                          "--params", str(path), "--out", str(out)], capture_output=True, text=True, cwd=ROOT)
+    print(f"      command line: exit {run.returncode}, {run.stderr.strip()}")
+    assert run.returncode == 2 and "Traceback" not in run.stderr
+    assert "[vbc_capacitor]" in run.stderr and str(path) in run.stderr
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("value, words", [
+    ("0.001", "below the 0.100 pF of the smallest capacitor drawn over the bias"),
+    ("5", "for the VBP capacitor, below the kit's 2 um"),
+])
+def test_build_dac4_refuses_a_vbc_capacitance_it_cannot_draw(tmp_path, value, words):
+    print(f"\ncheck: build dac4 with [vbc_capacitor] c_pf = {value} stops with one line and writes nothing")
+    path = write_block_params(tmp_path, value, f"c_pf = {value}")
+    out = tmp_path / "dac4"
+    run = subprocess.run([sys.executable, "-m", "allcal", "build", "dac4", "--unit", str(CASES / "dac4_unit.json"),
+                          "--params", str(path), "--out", str(out)], capture_output=True, text=True, cwd=ROOT)
+    print(f"      command line: exit {run.returncode}, {run.stderr.strip()}")
+    assert run.returncode == 2 and "Traceback" not in run.stderr
+    assert f"{path}: [vbc_capacitor] c_pf = {value}" in run.stderr and words in run.stderr
+    assert not out.exists()

@@ -75,7 +75,7 @@ To size the unit cell from a fit, run in the folder that holds fit.json:
 
     allcal size unit --iunit 5u --sigma-rel 0.4% --vov 0.25 --cascode
 
-It writes unit.json beside it (`--fit` and `--out` name other files). The sizing takes these steps:
+The sign-off flow (`make unit`) sizes dac4's unit for 0.37 % instead, so that the unit_sigma row keeps its margin when a layout change redraws its 40 Monte Carlo samples (the dac4 benches page). It writes unit.json beside it (`--fit` and `--out` name other files). The sizing takes these steps:
 
 1. The source W/L follows from the square law, W/L = 2 Iunit / (kp Vov^2), with kp at tt and 27 C at the source's L, interpolated between the fitted lengths.
 2. The gate area follows from the Pelgrom equation, sigma(dI/I) = sqrt((gm/Id A_VT)^2 + A_beta^2 - 2 rho (gm/Id) A_VT A_beta) / sqrt(W L), with the single-device constants and with gm/Id at tt and -40 C, taken from the fit's table at the sized current density (interpolated in log density). L and W/L are iterated together, because kp changes with L.
@@ -144,9 +144,9 @@ To build dac4 from the sized unit, run:
 
     allcal build dac4 --unit build/unit/unit.json --scheme common-centroid
 
-It plans the placement table from N of the unit file and the pitch of the source tile, draws the source array from the table, places it over the switch row with the bias and the MIM capacitor above it, routes the drain channel between them, and writes build/dac4/placement.csv, dac4.gds, dac4.spice and the array alone (dac4_array.gds and .spice) as one set. It prints each step, the grid, the tile pitch, each cell's centroid from the array centre, the gradient INL of the table and the outline of the array and of the block. `--scheme row` writes placement_row.csv and dac4_array_row, the array alone in row order for comparison, in the same folder (`--out`, build/dac4). A unit file that is missing, is not JSON or has an odd N, and a source too short to carry the 17 drain tracks over its tile, stop the command with one line, and the output folder is left as it was.
+It plans the placement table from N of the unit file and the pitch of the source tile, draws the source array from the table, places it over the switch row with the bias and the VBP capacitor above it and the VBC capacitor over the bias, routes the drain channel between them, and writes build/dac4/placement.csv, dac4.gds, dac4.spice, the array alone (dac4_array.gds and .spice) and unit_source.spice (the unit source's size as ngspice parameters, for the substrate bench) as one set. The VBC capacitance comes from `[vbc_capacitor] c_pf` of the cell parameter file (1.1 pF in the shipped file, set by the study on the MIM capacitor page). A parameter file without that table can draw the cells but not dac4, and a c_pf that is not above 0 and at most 20 pF, or too small to draw over the bias, stops the command with one line. It prints each step, the grid, the tile pitch, each cell's centroid from the array centre, the gradient INL of the table and the outline of the array and of the block. `--scheme row` writes placement_row.csv and dac4_array_row, the array alone in row order for comparison, in the same folder (`--out`, build/dac4). A unit file that is missing, is not JSON or has an odd N, and a source too short to carry the 17 drain tracks over its tile, stop the command with one line, and the output folder is left as it was.
 
-At the sized unit (N = 4) the grid is 14 rows by 8 columns with the dummy ring, the tile pitch is 9.61 by 7.37 um and the array is 87.80 by 123.34 um (10829.3 um2), from `make array` on the tree of commit 128d520. The Source array placement page gives the placement rule, and the Source array page gives the tracks, the guard ring, the VDD mesh and its measured drop. The dac4 block page gives the ports, the floorplan, the wiring and the block's figures, and the Channel router and MIM capacitor pages describe those two parts.
+At the unit sized for 0.37 % (N = 4) the grid is 14 rows by 8 columns with the dummy ring, the tile pitch is 10.28 by 7.82 um, the array is 93.16 by 129.64 um and dac4 is 93.46 by 175.32 um, from `make array` on the tree of commit 506bf19. At the unit sized for 0.4 % the tile pitch was 9.61 by 7.37 um and the array 87.80 by 123.34 um (10829.3 um2, tree of commit 128d520). The Source array placement page gives the placement rule, and the Source array page gives the tracks, the guard ring, the VDD mesh and its measured drop. The dac4 block page gives the ports, the floorplan, the wiring and the block's figures, and the Channel router and MIM capacitor pages describe those two parts.
 
 ## Checking the placement
 
@@ -217,17 +217,17 @@ Each reason for a failure is printed on its own line under the table. verify the
 | `verify dac4: OPEN` | 0 | the sign-off's result is OPEN, every own check's result is PASS and the open items can be named |
 | `verify dac4: FAIL` | 1 | any other case |
 
-CI on commit 95a7a68 (`.ci/run` on a fresh clone, 2 cores) ended its verify stage with this table, after 538 s:
+`make verify` on the tree of commit 506bf19 (8 cores) ended with this table, after 398 s:
 
 | step | result | exit | wall (s) | last line |
 |---|---|---|---|---|
-| signoff | OPEN | 0 | 430.5 | SIGNOFF OPEN dac4 (not signed off): 7 passed; open: spec; not applicable: goals |
-| placement | PASS | 0 | 0.8 | check placement: PASS |
-| guard-ring | PASS | 0 | 6.3 | check guard-ring: PASS |
-| sigma | PASS | 0 | 24.9 | check sigma: PASS (the ratio must lie within 0.75 to 1.25) in 24.4 s wall |
-| bias | PASS | 0 | 75.2 | check bias: PASS |
+| signoff | OPEN | 0 | 287.8 | SIGNOFF OPEN dac4 (not signed off): 7 passed; open: spec; not applicable: goals |
+| placement | PASS | 0 | 1.3 | check placement: PASS |
+| guard-ring | PASS | 0 | 7.0 | check guard-ring: PASS |
+| sigma | PASS | 0 | 41.3 | check sigma: PASS (the ratio must lie within 0.75 to 1.25) in 40.4 s wall |
+| bias | PASS | 0 | 60.3 | check bias: PASS |
 
-The open items were spec:fs_tracking, spec:supply_constant and spec:substrate, whose benches are not built yet, and the last line was `verify dac4: OPEN`.
+The open items were spec:fs_tracking and spec:supply_constant, whose benches are not built yet, and the last line was `verify dac4: OPEN`.
 
 Note that `verify dac4: OPEN` is no sign-off, just as `SIGNOFF OPEN` is none. When the sign-off ends OPEN, verify reads build/signoff/dac4/report.json, which signoff writes at the end of its run, and lists under the table every item that failed and stands on the pending list, with its check, its text and the reason of its pending row. A report that is missing, cannot be read, was written before the run started or names no such item ends verify with FAIL, because the open items cannot be named. verify judges nothing that signoff checks. It reads the sign-off's last line and report only to print them.
 
@@ -276,13 +276,14 @@ signoff/dac4.toml lists the central cells, the bias cell, the 2x2 arrays, the so
 
 Together they draw every source length of 0.15, 0.3, 1 and 7.2 um, every cascode width of 0.84, 2, 4 and 10 um and every N of 1, 2, 4 and 6, so that an open via or a spacing error at any of these sizes shows in lvs or drc. The dac4 cell names views/dac4.lef as its LEF, so the lef check judges the abstract against the layout, and three [[rebuilt]] entries compare views/dac4.sym, dac4.lef and dac4.v with the copies in build/views that `make views` writes before the sign-off. The configuration includes signoff/dac4.limits.toml, the specification of dac4, which is a copy of the locked limits and is never edited here.
 
-Three benches run on the extracted dac4, each biased by the block's own bias from 5 uA drawn out of IREF:
+Four benches run on the extracted dac4, each biased by the block's own bias from 5 uA drawn out of IREF:
 
 | bench | deck | rows |
 |---|---|---|
-| rout | benches/rout.sp, u0 on IOUTP, IOUTP stepped from 0.3 to 1.1 V | rout |
+| rout | benches/rout.sp, u0 on IOUTP, IOUTP stepped from 0.3 to 1.1 V | rout, rout_design |
 | unit | benches/unit.sp, u8 alone on IOUTP, both outputs at 0.7 V | unit_sigma |
 | static | benches/static.sp, every code from 0 to 15 in one process, then `allcal bench static` | inl, dnl, full_scale |
+| substrate | benches/substrate.sp, full scale with 1 V of AC on VSS from 1 kHz to 100 MHz, against an nfet_01v8 of the unit's size with only its body on VSS | substrate |
 
 The area row is judged on dac4. Rows with samples (unit_sigma, inl and dnl) take 40 Monte Carlo samples with fixed seeds at tt and -40 C, and the others hold at all nine corners. The dac4 benches page gives the definitions, the figures and the faults that these rows catch. To run a bench while you design, for example at another reference current:
 
@@ -298,9 +299,10 @@ The following commands and parts of the plan are not built yet. Each stands as a
 | command or part | state |
 |---|---|
 | `allcal build dac4` | built; the own router wires only the drain channel, and the other nets are fixed straps |
-| benches fstrack, settle, supply, substrate and mc-long | not built yet |
+| benches fstrack, settle, supply and mc-long | not built yet |
+| fault single_switch (one cell switched off instead of steered) | not built yet |
 
-The make target mc-long exits with a message that says so. The rows fs_tracking, supply_constant and substrate of the specification have no bench yet, so `signoff run` ends in SIGNOFF OPEN and `allcal verify dac4` in `verify dac4: OPEN`.
+The make target mc-long exits with a message that says so. The rows fs_tracking and supply_constant of the specification have no bench yet, so `signoff run` ends in SIGNOFF OPEN and `allcal verify dac4` in `verify dac4: OPEN`.
 
 ## Tests
 
@@ -321,12 +323,13 @@ The make target mc-long exits with a message that says so. The rows fs_tracking,
 - The verify tests run `allcal verify dac4` on a stand-in `signoff`, which the test writes into a folder first on PATH, and on stand-in own checks, to which the test points verify's table of check commands. A SIGNOFF PASS with every check passing must give PASS and exit 0. Each of the four checks failing in turn under SIGNOFF PASS, a check that crashes with a traceback, one that exits 2 and one that cannot be started must give FAIL and exit 1, and so must a sign-off whose last line is a progress line, `SIGNOFF PASSED`, SIGNOFF FAIL, ERROR or PARTIAL, or a verdict that disagrees with its exit code, and a sign-off that prints nothing. SIGNOFF OPEN with every check passing must give OPEN and exit 0 and name the open items of the stand-in report, and a report that is missing, garbled, stale, of another verdict or without an open item must give FAIL. A missing unit file, build folder, cells folder or configuration, a configuration that is not TOML and a `signoff` that is not on PATH must stop verify with one line and exit 2 before any run. SIGTERM and SIGINT during the sign-off must end the stand-in and its child, print one line and exit with 143 and 130, and a stand-in that ignores SIGTERM must be killed with its child after 10 s. The real `allcal check guard-ring` on an empty build folder must not pass.
 
 - The router tests route small channels of their own (two nets that cross, a pin off the track grid, met1 and met3 pins, side pins), refuse a constraint cycle, a channel too low and a one-pin net, and route the 17 drain nets of the dac4 channel. Every net must be one tree that reaches all its pins, with no two shapes of different nets closer than the layer's space, and the drawn channels must pass the kit's KLayout deck.
+- The substrate tests run benches/substrate.sp on the schematic of dac4 at tt and -40 C. The nfet's 1 kHz figure must match its gmbs over Id within 10 %, and the block's figure, with the sweep started at 1 Hz, must match two operating points with VSS at -1 mV and +1 mV within 10 %. The same comparison at 1 kHz is a listed miss (an expected failure, shown as XFAIL): the block's figure already rises with frequency there and is about 6 times its DC value. The parameter tests check `[vbc_capacitor] c_pf` at and just past its limits and refuse garbled values, and the top-cell tests check the VBC capacitor's shapes against a hand calculation and refuse a value too small or a height too low to draw.
 - The MIM tests draw capacitors of several sizes and compare the capacitance read back from the GDS, and one ngspice run of the kit's model, with a hand calculation from the kit's area and perimeter constants.
 - The bench tests feed the arithmetic of `allcal bench static` with code sets whose INL, DNL and full-scale error are worked out by hand (one cell 1.5 units wide, the largest error positive and negative in both orders, a current that falls), and with logs that miss a code, hold a value that does not parse or lack Iref, which must fail. They run the unit and static decks on a stand-in dac4 of ideal currents (tests/cases/dac4_standin.spice) and check irel and every code's current against the stand-in's values. One second simulation runs the static deck on the schematic of dac4 with the four sub-devices of u7 1.5 times wider and compares its DNL with the hand figure.
 - The guard ring tests build dac4 and run `allcal check guard-ring` on it, which must pass with one gate found for every tile of the placement table, and on five changed copies, each of which must fail with the rule counts given in the test: the ring deleted, a 0.5 um gap cut through the ring, a 0.5 um gap in its met1 alone, its met1 cut loose from VDD, one source tile moved outside it, and six licon or six mcon cuts left out (five licon cuts left out must still pass). They run the guard-ring fault script twice (the second run must refuse), and check that a missing layout, a file that is not GDS, a GDS without the array, a missing or broken deck, a bad cell name and a missing `klayout` stop the check with exit 2, and that a deck that reports no rule or leaves one out fails.
 - The open-drain tests run the fault script of tests/faults/open_drain.py on a built dac4 and require that it cuts one cell and leaves the others whole, that a second run on the cut layout fails, and that a missing file, a file that is not GDS and an unknown cell fail.
 - The views tests build dac4 and write its views. xschem netlists, in batch mode, a schematic of the test's own that places the symbol with a label on every pin, and the X line must name the nets in the subcircuit's port order and call dac4. The LEF's outline and origin must equal the layout's bounding box read back with klayout.db, and each pin must lie on its layer's metal and hold its label. iverilog compiles the Verilog model with tests/cases/dac4_views_tb.v, which steps every thermometer code with the spare low and high, sets T3 high with T2 low and one more pattern that is no code, and drops VDD. The counts must follow the number of high inputs and turn unknown without VDD. A second run into another folder must write the same bytes. A missing build folder, a netlist without the subcircuit, with a port too many or one too few, a layout without a port's label and a file that is not GDS must stop the command with one line and exit 2 and leave the output folder as it was.
 - The datasheet tests run `allcal datasheet dac4` on a sign-off report cut down from a real run (tests/cases/datasheet/, with four Monte Carlo samples) and a small layout drawn in the test. The specification table's figures, margins and places are checked against values worked out by hand in the test (rout 376.654 MOhm against at least 20 gives 356.654 MOhm or 1783 %), the worst line and the sample with the largest INL are picked from unequal values in both orders, and margins just past each limit must turn negative. A missing report, one that is not JSON, one without the spec check, a row that the report does not hold, a figure that does not parse, a missing log and 19 more bad inputs (25 in all) must stop the command with one line and exit 2 and write nothing.
-- The top-cell tests check, in the router's result for dac4, that each drain bus is one tree with exactly one connection into its cascode, that the switch row follows the array's drain exits with ref last, that every port is one label in the top cell, that the outline is under 20000 um2, and that the capacitance of the MIM capacitor read back from the GDS matches a hand calculation.
+- The top-cell tests check, in the router's result for dac4, that each drain bus is one tree with exactly one connection into its cascode, that the switch row follows the array's drain exits with ref last, that every port is one label in the top cell, that the outline is under 20000 um2, and that the capacitance of both MIM capacitors read back from the GDS matches a hand calculation, with the VBC capacitor inside the bias's outline.
 
 Inputs written for the tests are in tests/cases/.
