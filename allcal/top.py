@@ -78,7 +78,7 @@ def mim_shapes(c_pf, height):
 
 
 def draw_top(canvas, placement, sizes, name="dac4", report=print):
-    """Draw dac4: the source array over its switch row, the channel between them, the bias and the MIM capacitor."""
+    """Draw dac4: the source array over its switch row, the channel between them, the bias and its two MIM capacitors."""
     top = canvas.cell(name, ports=PORTS)
 
     # Blocks
@@ -239,7 +239,6 @@ def draw_top(canvas, placement, sizes, name="dac4", report=print):
     # VBC capacitors over the bias, the first plate joined to the bias VDD tie, the top plates up to the VBC line
     if sizes.vbc_pf is None:
         raise AllcalError("no VBC capacitance given: add [vbc_capacitor] c_pf to the cell parameter file")
-    tie = Rect(snap(tie_x - 0.25), snap(bar.y0 + 1.0), snap(tie_x + 0.25), snap(bias_vdd.cy + 0.3))
     vbc_y0 = snap(bus_y + LINE / 2 + R["capm_m3_space"])
     pad = R["via3_size"] / 2 + R["m3_via3_enclosure_one"]
     vbc_y1 = snap(line_y - pad - R["capm_m3_space"] - 0.05)
@@ -264,7 +263,7 @@ def draw_top(canvas, placement, sizes, name="dac4", report=print):
 
     # Draw the VBC line over the bias, out to the last strap
     horizontal(canvas, top, "met3", line_y, vbc_x - 0.2, max(riser_x, strap_x + 0.5) + 0.2, LINE)
-    canvas.box(top, "met3", Rect(tie.x0, plates[0].y0, plates[0].x0 + 0.1, plates[0].y1))
+    canvas.box(top, "met3", Rect(snap(tie_x - 0.25), plates[0].y0, plates[0].x0 + 0.1, plates[0].y1))
     for left, right in zip(plates, plates[1:]):
         canvas.box(top, "met3", Rect(left.x1 - 0.1, left.y0, right.x0 + 0.1, left.y1))
     spec = CAPACITORS["cap_mim_m3_1"]

@@ -254,7 +254,7 @@ Read the specification table first. Each row gives its limit, its worst figure o
 | build/unit/ | unit.json from `make unit`, and the corner runs under runs/ |
 | build/sigma/ | the Monte Carlo run of `make sigma` and of the sigma step of verify |
 | build/cells/ | CELL.gds and CELL.spice of every central cell, and of the size-sweep cells |
-| build/dac4/ | placement.csv, dac4.gds, dac4.spice, dac4_array.gds and dac4_array.spice, and the row scheme's placement_row.csv and dac4_array_row |
+| build/dac4/ | placement.csv, dac4.gds, dac4.spice, dac4_array.gds, dac4_array.spice and unit_source.spice (read by the substrate bench), and the row scheme's placement_row.csv and dac4_array_row |
 | build/check_bias/ | one ngspice run folder for each corner of `allcal check bias` |
 | build/check_guard_ring/ | the guard ring deck's report (guard_ring.lyrdb) and KLayout's log |
 | build/views/ | dac4.sym, dac4.lef and dac4.v from `make views`, and the datasheet with its pictures from `make datasheet` |
