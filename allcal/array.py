@@ -281,8 +281,6 @@ def build(unit_path, scheme, folder, params_path, report=print):
     files.check_folder(folder, names)
     unit = size.load_unit(unit_path)
     sizes = params.with_unit(params.load(params_path), unit)
-    if scheme == "common-centroid" and sizes.vbc_pf is None:
-        raise AllcalError(f"{params_path}: missing table [vbc_capacitor] with c_pf, the VBC capacitance of dac4")
     source = sizes.src
     report(f"allcal: source W={source.w} L={source.l} in {source.n_sub} sub-devices of W={source.w_sub}")
 

@@ -59,21 +59,27 @@ def horizontal(canvas, cell, layer, y, x0, x1, width):
     return canvas.box(cell, layer, Rect(snap(low), snap(y - width / 2), snap(high), snap(y + width / 2)))
 
 
+def mim_ff(w, l):
+    """Nominal capacitance in fF of one cap_mim_m3_1 of capm W by L, by the kit's model."""
+    spec = CAPACITORS["cap_mim_m3_1"]
+    return spec["ca_ff_um2"] * (w + spec["dw_um"]) * (l + spec["dw_um"])
+
+
 def mim_shapes(c_pf, height):
     """Split c_pf over the fewest equal cap_mim_m3_1 of capm height at most height; return W, L and count."""
     spec = CAPACITORS["cap_mim_m3_1"]
-    ca, dw = spec["ca_ff_um2"], spec["dw_um"]
     length = math.floor(min(height, spec["l_max"]) / GRID) * GRID
     if length < spec["l_min"]:
         raise AllcalError(f"the VBC capacitor has {height:.3f} um of height over the bias, below the kit's "
                           f"{spec['l_min']:g} um")
-    largest = ca * (spec["w_max"] + dw) * (length + dw)
-    count = math.ceil(c_pf * 1000 / largest - 1e-9)
-    width = snap(c_pf * 1000 / count / (ca * (length + dw)) - dw)
+    count = math.ceil(c_pf * 1000 / mim_ff(spec["w_max"], length) - 1e-9)
+
+    # Solve C = ca (W + dw)(L + dw) for W, as the capacitance is linear in W
+    per_um = mim_ff(1.0, length) - mim_ff(0.0, length)
+    width = snap(c_pf * 1000 / count / per_um - spec["dw_um"])
     if width < spec["w_min"]:
-        smallest = ca * (spec["w_min"] + dw) * (length + dw) / 1000
-        raise AllcalError(f"[vbc_capacitor] c_pf = {c_pf:g} is below the {smallest:.3f} pF of the smallest "
-                          f"capacitor drawn over the bias")
+        raise AllcalError(f"[vbc_capacitor] c_pf = {c_pf:g} is below the {mim_ff(spec['w_min'], length) / 1000:.3f} "
+                          f"pF of the smallest capacitor drawn over the bias")
     return width, round(length, 3), count
 
 
@@ -238,7 +244,8 @@ def draw_top(canvas, placement, sizes, name="dac4", report=print):
 
     # VBC capacitors over the bias, the first plate joined to the bias VDD tie, the top plates up to the VBC line
     if sizes.vbc_pf is None:
-        raise AllcalError("no VBC capacitance given: add [vbc_capacitor] c_pf to the cell parameter file")
+        raise AllcalError("[vbc_capacitor] with c_pf, the VBC capacitance of dac4, is missing from the cell "
+                          "parameter file")
     vbc_y0 = snap(bus_y + LINE / 2 + R["capm_m3_space"])
     pad = R["via3_size"] / 2 + R["m3_via3_enclosure_one"]
     vbc_y1 = snap(line_y - pad - R["capm_m3_space"] - 0.05)
@@ -266,8 +273,7 @@ def draw_top(canvas, placement, sizes, name="dac4", report=print):
     canvas.box(top, "met3", Rect(snap(tie_x - 0.25), plates[0].y0, plates[0].x0 + 0.1, plates[0].y1))
     for left, right in zip(plates, plates[1:]):
         canvas.box(top, "met3", Rect(left.x1 - 0.1, left.y0, right.x0 + 0.1, left.y1))
-    spec = CAPACITORS["cap_mim_m3_1"]
-    vbc_total = count * spec["ca_ff_um2"] * (vbc_w + spec["dw_um"]) * (vbc_l + spec["dw_um"]) / 1000
+    vbc_total = count * mim_ff(vbc_w, vbc_l) / 1000
     where = "over the bias" if vbc_x1 <= placed_bias.outline.x1 else "over the bias and beside it"
     report(f"allcal: VBC capacitor {count} x {vbc_w:g} x {vbc_l:g} um {where}, {vbc_total:.3f} pF nominal")
 
