@@ -132,6 +132,20 @@ def bench_static(args):
     return 0
 
 
+def bench_supply(args):
+    from allcal import supply
+
+    supply.post(args.log, echo=echo)
+    return 0
+
+
+def bench_fstrack(args):
+    from allcal import tracking
+
+    tracking.post(args.log, echo=echo)
+    return 0
+
+
 def datasheet_dac4(args):
     from allcal import datasheet
 
@@ -308,6 +322,13 @@ def parser():
     static_post = posts.add_parser("static", help="INL, DNL, full-scale error and LSB from the static bench's log")
     static_post.add_argument("--log", default=None, help="ngspice log of the static bench (default $SIGNOFF_DIR/run.log)")
     static_post.set_defaults(run=bench_static)
+    supply_post = posts.add_parser("supply", help="spread of the VDD current in LSB from the supply bench's log")
+    supply_post.add_argument("--log", default=None, help="ngspice log of the supply bench (default $SIGNOFF_DIR/run.log)")
+    supply_post.set_defaults(run=bench_supply)
+    fstrack_post = posts.add_parser("fstrack", help="full-scale error and LSB at each Iref from the tracking bench's log")
+    fstrack_post.add_argument("--log", default=None,
+                              help="ngspice log of the tracking bench (default $SIGNOFF_DIR/run.log)")
+    fstrack_post.set_defaults(run=bench_fstrack)
 
     verifier = commands.add_parser("verify", help="sign off once, then run the own checks on the same build")
     verifier.add_argument("target", choices=["dac4"], help="what to sign off")

@@ -69,6 +69,12 @@ def endpoint_inl(currents):
     return [(current - currents[0]) / lsb - code for code, current in enumerate(currents)], lsb
 
 
+def full_scale_error(full_scale, iref):
+    """Return the error of the full-scale current against 15 Iref, in percent."""
+    ideal = (CODES - 1) * iref
+    return (full_scale - ideal) / ideal * 100
+
+
 def figures(currents, iref):
     """Return INL and DNL against the end-point line, the full-scale error and the LSB.
 
@@ -80,13 +86,12 @@ def figures(currents, iref):
         raise AllcalError(f"{len(currents)} currents given, where the codes 0 to {CODES - 1} need {CODES}")
     inl, lsb = endpoint_inl(currents)
     dnl = [(currents[code] - currents[code - 1]) / lsb - 1 for code in range(1, CODES)]
-    full_scale = (CODES - 1) * iref
     inl_code = max(range(CODES), key=lambda code: abs(inl[code]))
     dnl_code = max(range(1, CODES), key=lambda code: abs(dnl[code - 1]))
     return {
         "inl_max_lsb": abs(inl[inl_code]),
         "dnl_max_lsb": abs(dnl[dnl_code - 1]),
-        "fs_err_pct": (currents[-1] - full_scale) / full_scale * 100,
+        "fs_err_pct": full_scale_error(currents[-1], iref),
         "lsb_ua": lsb,
         "inl": inl,
         "dnl": dnl,
@@ -95,8 +100,8 @@ def figures(currents, iref):
     }
 
 
-def post(log=None, echo=print):
-    """Print the static figures of one bench run, read from its log."""
+def run_log(log=None):
+    """Return the path and text of a bench run's log, run.log in $SIGNOFF_DIR unless one is named."""
     if log is None:
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
@@ -105,7 +110,13 @@ def post(log=None, echo=print):
     path = Path(log)
     if not path.is_file():
         raise AllcalError(f"{path}: no such log")
-    currents, iref = read_log(path.read_text(errors="replace"), str(path))
+    return path, path.read_text(errors="replace")
+
+
+def post(log=None, echo=print):
+    """Print the static figures of one bench run, read from its log."""
+    path, text = run_log(log)
+    currents, iref = read_log(text, str(path))
     result = figures(currents, iref)
     echo(f"* end-point line over codes 0 to 15, largest |INL| at code {result['inl_code']}, "
          f"largest |DNL| at code {result['dnl_code']}")
