@@ -3,7 +3,7 @@ The dac4 benches
 
 dac4 is measured against its specification by plain ngspice decks in benches/, run by ``signoff run`` on the capacitance-only extraction of the block. Every deck instantiates dac4 by name, feeds VDD and VDDD from the corner's supply, draws 5 uA out of IREF with a bench current source, and holds IOUTP and IOUTN with voltage sources, which are the only ammeters, because the extracted netlist has none inside a cell. Every operating point of a bench runs in one ngspice process, so that the model loading is paid once per run.
 
-Rows without samples (rout, rout_design, full_scale and substrate) must hold at each of the nine corners. Rows with samples (unit_sigma, inl and dnl) are judged on 40 Monte Carlo samples with fixed seeds at tt and -40 C, where gm/Id and therefore the unit sigma are highest.
+Rows without samples (rout, rout_design, full_scale, fs_tracking, supply_constant and substrate) must hold at each of the nine corners. Rows with samples (unit_sigma, inl and dnl) are judged on 40 Monte Carlo samples with fixed seeds at tt and -40 C, where gm/Id and therefore the unit sigma are highest.
 
 .. list-table::
    :header-rows: 1
@@ -24,6 +24,12 @@ Rows without samples (rout, rout_design, full_scale and substrate) must hold at 
    * - substrate
      - full scale with 1 V of AC on VSS from 1 kHz to 100 MHz, beside an nfet_01v8 source with only its body on VSS
      - substrate
+   * - supply
+     - codes 0 to 15 with IOUTP at 0.3 V and IOUTN at 1.1 V, then the same with the outputs the other way round, in one process, then ``allcal bench supply`` on its log
+     - supply_constant
+   * - fstrack
+     - codes 0 and 15 at Iref 2.5, 5 and 7.5 uA in one process, both outputs at 0.7 V, then ``allcal bench fstrack`` on its log
+     - fs_tracking
 
 Unit bench
 ----------
@@ -184,6 +190,178 @@ The deck computes ratio_min itself, so no post script is involved. ``test_ratio_
 To run the bench while you design::
 
     signoff sim signoff/dac4.toml substrate --corner ss_m40
+
+Supply bench
+------------
+
+Each cell steers its current to IOUTP or to IOUTN and never turns it off, so the current drawn from VDD must not change with the code. benches/supply.sp measures that rule. It starts at code 0 with IOUTP at 0.3 V and IOUTN at 1.1 V and raises T0 to T(k-1) for code k, as the static bench does, then sets every input low again, swaps the two output voltages and steps the 16 codes once more, so that one ngspice process holds all 32 operating points. TSP stays low. At each point the deck prints the VDD and VDDD currents and both output currents (idd_ua_low_code5 is the VDD current at code 5 with IOUTP low). The post command ``allcal bench supply`` reads that log and prints
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 50 26
+
+   * - Figure
+     - Definition
+     - Row
+   * - lsb_ua
+     - the mean over both settings of (I(IOUTP, 15) - I(IOUTP, 0)) / 15
+     -
+   * - idd_min_ua, idd_max_ua
+     - least and greatest VDD current over the 32 points, each with its code and setting on a comment line
+     -
+   * - idd_spread_lsb
+     - (idd_max_ua - idd_min_ua) / LSB
+     - supply_constant
+   * - iddd_spread_ua
+     - spread of the VDDD current over the 32 points, for information
+     -
+
+The command fails, and so voids the run, when any of the 128 currents is missing or printed twice, names a code outside 0 to 15 or a setting other than low and high, does not parse or is not finite, or when I(IOUTP) at code 15 is not above code 0 in either setting.
+
+A steered cell keeps its current within its output resistance: moving it from an output at 0.3 V to one at 1.1 V changes it by 0.8 V over Rout, about 2 nA at 360 MOhm, or 0.0004 LSB. The deck therefore sets reltol to 1e-8 and abstol to 1 fA, because the default reltol of 1e-3 would let each operating point stop 90 nA (0.018 LSB) from its solution. A cell that is switched off instead of steered moves the VDD current by a whole LSB.
+
+The figures from ``signoff run signoff/dac4.toml`` on the tree of commit dc45b36:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 18 16 16
+
+   * - Corner
+     - Least VDD (uA)
+     - Greatest VDD (uA)
+     - LSB (uA)
+     - Spread (LSB)
+   * - tt_m40
+     - 91.88886
+     - 91.89159
+     - 4.99993
+     - 0.00055
+   * - tt_27
+     - 91.77245
+     - 91.77688
+     - 4.99988
+     - 0.00089
+   * - tt_125
+     - 91.64527
+     - 91.65287
+     - 4.99976
+     - 0.00152
+   * - ss_m40
+     - 91.86569
+     - 91.86793
+     - 4.99994
+     - 0.00045
+   * - ss_27
+     - 91.75496
+     - 91.75874
+     - 4.99990
+     - 0.00076
+   * - ss_125
+     - 91.63253
+     - 91.63953
+     - 4.99977
+     - 0.00140
+   * - ff_m40
+     - 91.91176
+     - 91.91513
+     - 4.99991
+     - 0.00067
+   * - ff_27
+     - 91.78992
+     - 91.79508
+     - 4.99986
+     - 0.00103
+   * - ff_125
+     - 91.65824
+     - 91.66651
+     - 4.99975
+     - 0.00165
+
+At every corner the least VDD current is at code 0 with IOUTP at 0.3 V, where all 16 cells drive the output at 1.1 V, and the greatest is at code 0 with the outputs the other way round. The spread grows with temperature because Rout falls. The VDDD current, which the switch drivers draw only as leakage, spreads by at most 0.28 pA (ff_125).
+
+``test_vdd_change_against_sixteen_cells`` in tests/test_supply.py is the second simulation of this figure. On the schematic of dac4 at tt and -40 C it moves both outputs from 0.3 to 1.1 V at code 0 and compares the change of the VDD current with 16 times the change of u8's current on the unit bench's operating point with IOUTP at the same two voltages, within 30 %. It read -2.581 nA against 16 x -0.1742 = -2.787 nA. ``test_cell_switched_off_gives_its_share_of_a_lsb`` runs the deck on the stand-in dac4 of ideal currents with u0 stopped when it should steer to IOUTN, and the spread equals the hand figure of 5.00 uA over an LSB of 76.17 / 15 uA, 0.98464 LSB.
+
+To run the bench while you design::
+
+    signoff sim signoff/dac4.toml supply --corner ff_125
+
+Full-scale tracking bench
+-------------------------
+
+dac4's full scale must follow Iref over the whole range of the reference, 2.5 to 7.5 uA. benches/fstrack.sp holds both outputs at 0.7 V and, in one ngspice process, sets the reference source to 2.5, 5 and 7.5 uA in turn (alter), with every input low for code 0 and T0 to T14 high for code 15 at each current. It prints iref_ua_stepN, ioutp_ua_code0_stepN and ioutp_ua_code15_stepN for steps 1 to 3. The post command ``allcal bench fstrack`` prints, for each step in that order,
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Figure
+     - Definition
+     - Row
+   * - fs_err_pct
+     - (I(15) - 15 Iref) / (15 Iref), in percent, as on the static bench
+     - fs_tracking, all three values
+   * - lsb_ua
+     - (I(15) - I(0)) / 15
+     -
+
+The command fails when a step is missing, printed twice or beyond the third, a value does not parse or is not finite, or a step's Iref is not the one that the bench sets at that step, so that the three errors always stand in the order 2.5, 5 and 7.5 uA, in the log and in spec/values.csv.
+
+Note that the reference branch is a copy of a unit, a source and a cascode of the unit's sizes with the cascode's drain on VBP. Every unit source therefore copies the reference at the same gate and cascode voltages, and the ratio holds even where the bias loses a saturation margin at one end of the range. This row alone cannot see such a loss. ``allcal check bias`` watches the margins of the bias cell at 2.5, 5 and 7.5 uA over the corners (the Bias page).
+
+The errors from ``signoff run signoff/dac4.toml`` on the tree of commit dc45b36, in percent:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - Iref 2.5 uA
+     - Iref 5 uA
+     - Iref 7.5 uA
+   * - tt_m40
+     - -0.00046
+     - -0.00067
+     - -0.00099
+   * - tt_27
+     - -0.00026
+     - -0.00042
+     - -0.00065
+   * - tt_125
+     - -0.00043
+     - -0.00062
+     - -0.00070
+   * - ss_m40
+     - -0.00043
+     - -0.00065
+     - -0.00108
+   * - ss_27
+     - -0.00025
+     - -0.00041
+     - -0.00069
+   * - ss_125
+     - -0.00063
+     - -0.00054
+     - -0.00061
+   * - ff_m40
+     - -0.00049
+     - -0.00070
+     - -0.00098
+   * - ff_27
+     - -0.00027
+     - -0.00045
+     - -0.00066
+   * - ff_125
+     - -0.00016
+     - -0.00070
+     - -0.00092
+
+The worst is -0.00108 % at ss_m40 and 7.5 uA, against a bound of ±2 %. The LSB at the three currents was 2.49996 to 2.49999, 4.99994 to 4.99998 and 7.49991 to 7.49995 uA over the corners.
+
+``test_5ua_figure_against_the_static_bench`` in tests/test_tracking.py runs this deck and the static bench on the schematic of dac4 at ss and 125 C, and the 5 uA error must equal the static bench's fs_err_pct within 0.001 percentage points (-0.000179 against -0.000173 %). The arithmetic is checked by hand in ``test_figures_by_hand`` and on the stand-in dac4, whose full scale of 76.17 uA does not follow Iref, in ``test_deck_steps_iref_and_both_codes``.
+
+To run the bench while you design::
+
+    signoff sim signoff/dac4.toml fstrack --corner ss_m40
 
 Figures
 -------

@@ -56,7 +56,7 @@ This page holds the findings of the design review of the first plan, each with t
      - At Iref 7.5 uA a bias diode of W=3 L=8 would need VBC below VSS. Rout at 1.1 V drops to 11 MOhm at 125 C, and the IREF pin moves between 0.38 and 0.74 V.
      - minor
      - The bias keeps VBC at 0.2 V or more at ss, -40 C and 7.5 uA. The port table gives the full pin range.
-     - The rout bench on the extracted unit cell is run at Iref 5 uA in sign-off and was run at 2.5 and 7.5 uA during design. The fstrack bench is not built yet (pending row ``allcal:bench:fstrack``).
+     - The rout bench on the extracted unit cell is run at Iref 5 uA in sign-off and was run at 2.5 and 7.5 uA during design. The fstrack bench runs codes 0 and 15 at 2.5, 5 and 7.5 uA on the extracted dac4 in ``signoff run``, and on the tree of commit dc45b36 its worst full-scale error was -0.00108 % (ss, -40 C, 7.5 uA) against the fs_tracking row's ±2 %. ``allcal check bias`` holds the margins at the same three currents (the dac4 benches page, Full-scale tracking bench).
    * - m2
      - A W rounded to 5 nm and split in 4 leaves sub-devices off the 5 nm grid, which the kit's rule deck flags.
      - minor

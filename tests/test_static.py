@@ -2,8 +2,6 @@
 
 import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -129,12 +127,7 @@ def test_unreadable_log_fails(label, text, words):
         static.read_log(text)
 
 
-def allcal(*words, env=None):
-    return subprocess.run([sys.executable, "-m", "allcal", *words], capture_output=True, text=True, cwd=ROOT,
-                          env=env)
-
-
-def test_command_prints_the_figures(tmp_path):
+def test_command_prints_the_figures(tmp_path, allcal):
     print("\ncheck: allcal bench static reads run.log in SIGNOFF_DIR and prints name = value lines")
     steps = [5.0] * 15
     steps[7] = 7.5
@@ -154,16 +147,9 @@ def test_command_prints_the_figures(tmp_path):
     ("a log without code 3", ("--log", "{folder}/run.log"), log_of(from_steps([5.0] * 15), skip=(3,)),
      "no current for code 3"),
 ])
-def test_command_fails_on_bad_input(tmp_path, label, words, text, message):
-    print(f"\ncheck: allcal bench static with {label} exits 2 with one line")
-    if text is not None:
-        (tmp_path / "run.log").write_text(text)
-    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    run = allcal("bench", "static", *[word.format(folder=tmp_path) for word in words], env=env)
-    print(f"      {run.stderr.strip()}")
-    assert run.returncode == 2
-    assert message in run.stderr and len(run.stderr.strip().splitlines()) == 1
-    assert "dnl_max_lsb" not in run.stdout
+def test_command_fails_on_bad_input(refused_post, label, words, text, message):
+    print(f"\ncheck: {label}")
+    refused_post("static", words, text, message, "dnl_max_lsb")
 
 
 def standin_run(bench, folder):
@@ -269,12 +255,3 @@ echo "done"
     assert 1.35 < ratio < 1.5
     assert result["dnl_max_lsb"] == pytest.approx(hand_dnl(ratio), abs=0.01)
     assert result["dnl_max_lsb"] == pytest.approx(hand_dnl(1.5), abs=0.08)
-
-
-@pytest.fixture(scope="module")
-def built_dac4(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("dac4")
-    run = allcal("build", "dac4", "--unit", str(CASES / "dac4_unit.json"), "--out", str(folder))
-    print(f"\n      built dac4 into {folder}: exit {run.returncode}")
-    assert run.returncode == 0, run.stderr
-    return folder

@@ -1,8 +1,6 @@
 """Substrate bench tests."""
 
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -22,13 +20,8 @@ def printed(text, name):
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("dac4")
-    run = subprocess.run([sys.executable, "-m", "allcal", "build", "dac4", "--unit", str(CASES / "dac4_unit.json"),
-                          "--out", str(folder)], capture_output=True, text=True, cwd=ROOT)
-    print(f"\n      built dac4 into {folder}: exit {run.returncode}")
-    assert run.returncode == 0, run.stderr
-    return folder
+def built(built_dac4):
+    return built_dac4
 
 
 def schematic_deck(built, lines, temp):

@@ -2,8 +2,6 @@
 
 import os
 import re
-import subprocess
-import sys
 import tomllib
 from pathlib import Path
 
@@ -14,11 +12,6 @@ from allcal import AllcalError, fit, spice, supply
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
 BENCHES = ROOT / "benches"
-
-# Cell currents of the stand-in dac4 in uA, u0 to u14 (tests/cases/dac4_standin.spice)
-STANDIN = [5.00 + 0.01 * k for k in range(15)]
-STANDIN[8] = 5.20
-STANDIN_SPARE = 4.70
 
 
 def spec_max(row):
@@ -112,18 +105,13 @@ def test_unreadable_log_fails(label, text, words):
         supply.read_log(text)
 
 
-def allcal(*words, env=None):
-    return subprocess.run([sys.executable, "-m", "allcal", *words], capture_output=True, text=True, cwd=ROOT,
-                          env=env)
-
-
 def printed(text, name):
     found = re.findall(rf"^{name} = (\S+)$", text, re.M)
     assert len(found) == 1, f"{name} printed {len(found)} times"
     return float(found[0])
 
 
-def test_command_prints_the_figures(tmp_path):
+def test_command_prints_the_figures(tmp_path, allcal):
     print("\ncheck: allcal bench supply reads run.log in SIGNOFF_DIR and prints name = value lines")
     (tmp_path / "run.log").write_text(log_of(points_of({("low", 2): 92.25, ("high", 5): 91.75})))
     run = allcal("bench", "supply", env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
@@ -142,16 +130,9 @@ def test_command_prints_the_figures(tmp_path):
     ("a log without code 3", ("--log", "{folder}/run.log"), log_of(points_of(), skip=("ioutn_ua_low_code3",)),
      "no ioutn_ua_low_code3"),
 ])
-def test_command_fails_on_bad_input(tmp_path, label, words, text, message):
-    print(f"\ncheck: allcal bench supply with {label} exits 2 with one line")
-    if text is not None:
-        (tmp_path / "run.log").write_text(text)
-    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    run = allcal("bench", "supply", *[word.format(folder=tmp_path) for word in words], env=env)
-    print(f"      {run.stderr.strip()}")
-    assert run.returncode == 2
-    assert message in run.stderr and len(run.stderr.strip().splitlines()) == 1
-    assert "idd_spread_lsb" not in run.stdout
+def test_command_fails_on_bad_input(refused_post, label, words, text, message):
+    print(f"\ncheck: {label}")
+    refused_post("supply", words, text, message, "idd_spread_lsb")
 
 
 def standin_run(folder, netlist):
@@ -161,13 +142,14 @@ def standin_run(folder, netlist):
     return supply.read_log(spice.run("\n".join(deck) + "\n", folder))
 
 
-def test_deck_steps_every_code_in_both_settings(tmp_path):
+def test_deck_steps_every_code_in_both_settings(tmp_path, standin_currents):
     print("\ncheck: code k of the supply bench puts u0 to u(k-1) on IOUTP in both settings, at a constant VDD current")
+    cells, spare = standin_currents
     points = standin_run(tmp_path / "run", CASES / "dac4_standin.spice")
-    total = sum(STANDIN) + STANDIN_SPARE
+    total = sum(cells) + spare
     for side in supply.SIDES:
         for code in range(16):
-            on = sum(STANDIN[:code])
+            on = sum(cells[:code])
             assert points["ioutp", side, code] == pytest.approx(on, abs=1e-6), f"{side} code {code}"
             assert points["ioutn", side, code] == pytest.approx(total - on, abs=1e-6), f"{side} code {code}"
     result = supply.figures(points)
@@ -190,14 +172,6 @@ def test_cell_switched_off_gives_its_share_of_a_lsb(tmp_path):
     assert result["idd_spread_lsb"] == pytest.approx(hand, abs=1e-6)
     assert result["least"] == ("low", 0) and result["greatest"][1] >= 1
 
-
-@pytest.fixture(scope="module")
-def built_dac4(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("dac4")
-    run = allcal("build", "dac4", "--unit", str(CASES / "dac4_unit.json"), "--out", str(folder))
-    print(f"\n      built dac4 into {folder}: exit {run.returncode}")
-    assert run.returncode == 0, run.stderr
-    return folder
 
 
 def schematic_deck(built, bench, control):

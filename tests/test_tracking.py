@@ -2,8 +2,6 @@
 
 import os
 import re
-import subprocess
-import sys
 import tomllib
 from pathlib import Path
 
@@ -104,12 +102,7 @@ def test_unreadable_log_fails(label, text, words):
         tracking.read_log(text)
 
 
-def allcal(*words, env=None):
-    return subprocess.run([sys.executable, "-m", "allcal", *words], capture_output=True, text=True, cwd=ROOT,
-                          env=env)
-
-
-def test_command_prints_three_errors_in_order(tmp_path):
+def test_command_prints_three_errors_in_order(tmp_path, allcal):
     print("\ncheck: allcal bench fstrack prints fs_err_pct and lsb_ua once for each Iref, in the bench's order")
     steps = [(2.5, 0.0, 37.5 * 1.01), (5.0, 0.0, 75.0), (7.5, 0.0, 112.5 * 0.98)]
     (tmp_path / "run.log").write_text(log_of(steps))
@@ -128,16 +121,9 @@ def test_command_prints_three_errors_in_order(tmp_path):
     ("a log without the second Iref", ("--log", "{folder}/run.log"), log_of(ideal_steps(), skip=("iref_ua_step2",)),
      "no iref_ua_step2"),
 ])
-def test_command_fails_on_bad_input(tmp_path, label, words, text, message):
-    print(f"\ncheck: allcal bench fstrack with {label} exits 2 with one line")
-    if text is not None:
-        (tmp_path / "run.log").write_text(text)
-    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    run = allcal("bench", "fstrack", *[word.format(folder=tmp_path) for word in words], env=env)
-    print(f"      {run.stderr.strip()}")
-    assert run.returncode == 2
-    assert message in run.stderr and len(run.stderr.strip().splitlines()) == 1
-    assert "fs_err_pct" not in run.stdout
+def test_command_fails_on_bad_input(refused_post, label, words, text, message):
+    print(f"\ncheck: {label}")
+    refused_post("fstrack", words, text, message, "fs_err_pct")
 
 
 def test_deck_steps_iref_and_both_codes(tmp_path):
@@ -155,14 +141,6 @@ def test_deck_steps_iref_and_both_codes(tmp_path):
     errors = [tracking.figures(*step)["fs_err_pct"] for step in steps]
     assert errors == pytest.approx([(STANDIN_FULL / (15 * iref) - 1) * 100 for iref in tracking.CURRENTS], abs=1e-5)
 
-
-@pytest.fixture(scope="module")
-def built_dac4(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("dac4")
-    run = allcal("build", "dac4", "--unit", str(CASES / "dac4_unit.json"), "--out", str(folder))
-    print(f"\n      built dac4 into {folder}: exit {run.returncode}")
-    assert run.returncode == 0, run.stderr
-    return folder
 
 
 def schematic_run(built, bench, folder):

@@ -265,7 +265,7 @@ Nothing under build/ is committed. The committed copies of the symbol, LEF and V
 
 ## Sign-off setup
 
-signoff/dac4.toml lists the central cells, the bias cell, the 2x2 arrays, the source array in both schemes and dac4, the rout, unit and static benches, and the faults that the sign-off plants (the dac4 benches page). Every cell is extracted with parasitics = "rc", so wire resistance is extracted, except dac4 itself, which is extracted with capacitance only (parasitics = "c"). Nearly all of the resistors of dac4 are in its VDD mesh, and they make every bench start and operating point many times slower while the figures agree. The Extraction section of the dac4 block page gives the measured basis. The mesh drop is measured on the RC extraction of dac4_array instead. It also lists the unit and the src, mix and sw arrays of three more size sets, drawn by `make cells` from tests/cases/sweep1_params.toml to sweep3_params.toml with the prefixes sweep1 to sweep3:
+signoff/dac4.toml lists the central cells, the bias cell, the 2x2 arrays, the source array in both schemes and dac4, the rout, unit, static, substrate, supply and fstrack benches, and the faults that the sign-off plants (the dac4 benches page). Every cell is extracted with parasitics = "rc", so wire resistance is extracted, except dac4 itself, which is extracted with capacitance only (parasitics = "c"). Nearly all of the resistors of dac4 are in its VDD mesh, and they make every bench start and operating point many times slower while the figures agree. The Extraction section of the dac4 block page gives the measured basis. The mesh drop is measured on the RC extraction of dac4_array instead. It also lists the unit and the src, mix and sw arrays of three more size sets, drawn by `make cells` from tests/cases/sweep1_params.toml to sweep3_params.toml with the prefixes sweep1 to sweep3:
 
 | size set | source | cascode |
 |---|---|---|
@@ -276,7 +276,7 @@ signoff/dac4.toml lists the central cells, the bias cell, the 2x2 arrays, the so
 
 Together they draw every source length of 0.15, 0.3, 1 and 7.2 um, every cascode width of 0.84, 2, 4 and 10 um and every N of 1, 2, 4 and 6, so that an open via or a spacing error at any of these sizes shows in lvs or drc. The dac4 cell names views/dac4.lef as its LEF, so the lef check judges the abstract against the layout, and three [[rebuilt]] entries compare views/dac4.sym, dac4.lef and dac4.v with the copies in build/views that `make views` writes before the sign-off. The configuration includes signoff/dac4.limits.toml, the specification of dac4, which is a copy of the locked limits and is never edited here.
 
-Four benches run on the extracted dac4, each biased by the block's own bias from 5 uA drawn out of IREF:
+Six benches run on the extracted dac4, each biased by the block's own bias from the current drawn out of IREF (5 uA unless the bench steps it):
 
 | bench | deck | rows |
 |---|---|---|
@@ -284,6 +284,8 @@ Four benches run on the extracted dac4, each biased by the block's own bias from
 | unit | benches/unit.sp, u8 alone on IOUTP, both outputs at 0.7 V | unit_sigma |
 | static | benches/static.sp, every code from 0 to 15 in one process, then `allcal bench static` | inl, dnl, full_scale |
 | substrate | benches/substrate.sp, full scale with 1 V of AC on VSS from 1 kHz to 100 MHz, against an nfet_01v8 of the unit's size with only its body on VSS | substrate |
+| supply | benches/supply.sp, every code with IOUTP at 0.3 V and IOUTN at 1.1 V and then the other way round, in one process, then `allcal bench supply` | supply_constant |
+| fstrack | benches/fstrack.sp, codes 0 and 15 at Iref 2.5, 5 and 7.5 uA in one process, then `allcal bench fstrack` | fs_tracking |
 
 The area row is judged on dac4. Rows with samples (unit_sigma, inl and dnl) take 40 Monte Carlo samples with fixed seeds at tt and -40 C, and the others hold at all nine corners. The dac4 benches page gives the definitions, the figures and the faults that these rows catch. To run a bench while you design, for example at another reference current:
 
@@ -299,10 +301,12 @@ The following commands and parts of the plan are not built yet. Each stands as a
 | command or part | state |
 |---|---|
 | `allcal build dac4` | built; the own router wires only the drain channel, and the other nets are fixed straps |
-| benches fstrack, settle, supply and mc-long | not built yet |
-| fault single_switch (one cell switched off instead of steered) | not built yet |
+| benches settle and mc-long | not built yet |
+| fault spare_wide (the spare 1.5 times wider) | not caught yet: no bench steers the spare into a code |
+| calcell, the calibrated cell, with its benches and its faults s1_open, hold_capacitor and calcell_cascode | later phase, not built yet; its specification is locked in signoff/calcell.limits.toml |
+| the calibrated block, the NMOS sink bank and the PNP reference | later phase, not built yet |
 
-The make target mc-long exits with a message that says so. The rows fs_tracking and supply_constant of the specification have no bench yet, so `signoff run` ends in SIGNOFF OPEN and `allcal verify dac4` in `verify dac4: OPEN`.
+The make target mc-long exits with a message that says so. The stretch row settling has no bench yet, which signoff notes without failing. Note that a `SIGNOFF PASS` of dac4 is no release while these rows stand.
 
 ## Tests
 
@@ -325,6 +329,8 @@ The make target mc-long exits with a message that says so. The rows fs_tracking 
 - The router tests route small channels of their own (two nets that cross, a pin off the track grid, met1 and met3 pins, side pins), refuse a constraint cycle, a channel too low and a one-pin net, and route the 17 drain nets of the dac4 channel. Every net must be one tree that reaches all its pins, with no two shapes of different nets closer than the layer's space, and the drawn channels must pass the kit's KLayout deck.
 - The substrate tests run benches/substrate.sp on the schematic of dac4 at tt and -40 C. The nfet's 1 kHz figure must match its gmbs over Id within 10 %, and the block's figure, with the sweep started at 1 Hz, must match two operating points with VSS at -1 mV and +1 mV within 10 %. The same comparison at 1 kHz is a listed miss (an expected failure, shown as XFAIL): the block's figure already rises with frequency there and is about 6 times its DC value. The parameter tests check `[vbc_capacitor] c_pf` at and just past its limits and refuse garbled values, and the top-cell tests check the VBC capacitor's shapes against a hand calculation and refuse a value too small or a height too low to draw.
 - The MIM tests draw capacitors of several sizes and compare the capacitance read back from the GDS, and one ngspice run of the kit's model, with a hand calculation from the kit's area and perimeter constants.
+- The supply tests feed the arithmetic of `allcal bench supply` with point sets whose spread is worked out by hand: a spread 1.0001 and 0.9999 times the supply_constant row's limit, the least and greatest VDD current in both orders, unequal LSBs in the two output settings, and logs that miss a point, hold a value that does not parse, repeat a point or name an unknown code or setting, which must fail. They run the supply deck on the stand-in dac4, where every code's output currents must follow the stand-in and the VDD current must not move, and on a stand-in whose u0 stops instead of steering, where the spread must equal 5.00 uA over the stand-in's LSB. The second simulation moves both outputs of the schematic dac4 at code 0 from 0.3 to 1.1 V at tt and -40 C and compares the change of the VDD current with 16 times the change of u8's current on the unit bench's operating point, within 30 %.
+- The tracking tests check `allcal bench fstrack` with full-scale errors 1.0001 and 0.9999 times each bound of the fs_tracking row at every Iref, a hand figure, the static bench's formula, and logs that miss a step or an Iref, hold a value that does not parse, repeat a step, add a fourth or give the currents in another order, which must fail. They run the deck on the stand-in dac4 and check that it sets the three currents in order, and compare its 5 uA figure on the schematic of dac4 at ss and 125 C with the static bench's fs_err_pct within 0.001 percentage points.
 - The bench tests feed the arithmetic of `allcal bench static` with code sets whose INL, DNL and full-scale error are worked out by hand (one cell 1.5 units wide, the largest error positive and negative in both orders, a current that falls), and with logs that miss a code, hold a value that does not parse or lack Iref, which must fail. They run the unit and static decks on a stand-in dac4 of ideal currents (tests/cases/dac4_standin.spice) and check irel and every code's current against the stand-in's values. One second simulation runs the static deck on the schematic of dac4 with the four sub-devices of u7 1.5 times wider and compares its DNL with the hand figure.
 - The guard ring tests build dac4 and run `allcal check guard-ring` on it, which must pass with one gate found for every tile of the placement table, and on five changed copies, each of which must fail with the rule counts given in the test: the ring deleted, a 0.5 um gap cut through the ring, a 0.5 um gap in its met1 alone, its met1 cut loose from VDD, one source tile moved outside it, and six licon or six mcon cuts left out (five licon cuts left out must still pass). They run the guard-ring fault script twice (the second run must refuse), and check that a missing layout, a file that is not GDS, a GDS without the array, a missing or broken deck, a bad cell name and a missing `klayout` stop the check with exit 2, and that a deck that reports no rule or leaves one out fails.
 - The open-drain tests run the fault script of tests/faults/open_drain.py on a built dac4 and require that it cuts one cell and leaves the others whole, that a second run on the cut layout fails, and that a missing file, a file that is not GDS and an unknown cell fail.
