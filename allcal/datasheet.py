@@ -19,7 +19,7 @@ from matplotlib.figure import Figure
 from matplotlib.image import imread
 from matplotlib.patches import Rectangle
 
-from allcal import AllcalError, files, readback, static
+from allcal import AllcalError, files, readback, static, supply, tracking
 from allcal.kit import LABELS, LAYERS
 from allcal.views import PORT_TABLE
 
@@ -58,12 +58,24 @@ PICTURES = {
     "inl": "dac4_inl_dnl.png",
     "rout": "dac4_rout.png",
     "unit": "dac4_unit_current.png",
+    "tracking": "dac4_fs_tracking.png",
     "layout": "dac4_layout.png",
 }
 SHEET = "dac4_datasheet.md"
 
 # Relative tolerance when a report figure is matched to a line of values.csv
 MATCH = 1e-9
+
+# Relative tolerance when a figure worked out from a bench log is matched to values.csv. The post commands print
+# ten significant digits, so a rounding of up to 5e-10 must pass
+LOGGED = 1e-8
+
+# Line styles of the corner plots
+PROCESS_COLOURS = {"tt": "#1f77b4", "ss": "#d62728", "ff": "#2ca02c"}
+DASHES = ("-", "--", ":")
+
+# Limit lines are drawn only when they lie within this many times the largest figure
+LIMIT_VIEW = 10
 
 
 @dataclasses.dataclass(frozen=True)
@@ -312,6 +324,38 @@ def read_static_log(path):
     return result
 
 
+def read_tracking_log(path):
+    """Return Iref, the full-scale error in % and the LSB in uA at each step of a tracking bench log."""
+    steps = []
+    for iref, zero, full in tracking.read_log(text_of(path, "log"), str(path)):
+        try:
+            result = tracking.figures(iref, zero, full)
+        except AllcalError as error:
+            raise AllcalError(f"{path}: {error}") from None
+        steps.append({"iref_ua": iref, **result})
+    return steps
+
+
+def read_supply_log(path):
+    points = supply.read_log(text_of(path, "log"), str(path))
+    try:
+        return supply.figures(points)
+    except AllcalError as error:
+        raise AllcalError(f"{path}: {error}") from None
+
+
+def check_logged(values, name, corner, logged, log, values_path):
+    """Stop unless the lines of a row at one corner hold the figures of its log, in the same order."""
+    lines = [value for value in values if value.row == name and value.where == corner]
+    if len(lines) != len(logged):
+        raise AllcalError(f"{values_path}: {len(lines)} lines of row {name} at {corner}, "
+                          f"where {log} gives {len(logged)}")
+    for line, figure in zip(lines, logged):
+        if not math.isclose(line.value, figure, rel_tol=LOGGED):
+            raise AllcalError(f"{values_path}: line {line.line}: row {name} at {corner} holds {line.value:.10g}, "
+                              f"where {log} gives {figure:.10g}")
+
+
 def read_layout(path):
     """Return the outline, the boxes of the named parts and the edge of every port label of dac4, in um."""
     path = Path(path)
@@ -452,6 +496,21 @@ def worst_corner(line, corners, values_path):
     return corner
 
 
+def spec_row(rows, name, limits_path):
+    row = next((row for row in rows if row.name == name), None)
+    if row is None:
+        raise AllcalError(f"{limits_path}: no [[spec]] row {name}")
+    return row
+
+
+def limits_in_view(row, figures):
+    """Say whether the limits of a row fit a plot scaled to its figures."""
+    limits = [abs(limit) for limit in (row.low, row.high) if limit is not None]
+    if not limits:
+        return False
+    return max(limits) <= LIMIT_VIEW * max(abs(figure) for figure in figures)
+
+
 def largest(results, key):
     """Return the index of the first result with the greatest value under key."""
     best = 0
@@ -575,11 +634,9 @@ def draw_inl(results, marked, corner, path):
 def draw_rout(routs, rows, path):
     figure = canvas(7.5, 5)
     axes = figure.subplots()
-    styles = {"tt": "#1f77b4", "ss": "#d62728", "ff": "#2ca02c"}
-    dashes = ("-", "--", ":")
     for index, (corner, (points, _)) in enumerate(routs.items()):
-        colour = styles.get(corner.split("_")[0], None)
-        axes.plot([volts for volts, _ in points], [mohm for _, mohm in points], dashes[index % 3],
+        colour = PROCESS_COLOURS.get(corner.split("_")[0], None)
+        axes.plot([volts for volts, _ in points], [mohm for _, mohm in points], DASHES[index % 3],
                   color=colour, marker=".", markersize=4, label=corner)
     for row in rows:
         axes.axhline(row.low, color="black", linewidth=0.8, linestyle="-.")
@@ -606,6 +663,36 @@ def draw_unit(statics, path):
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=8)
     axes.ticklabel_format(axis="y", useOffset=False)
+    save(figure, path)
+
+
+def draw_tracking(trackings, row, path):
+    figure = canvas(7.5, 5)
+    axes = figure.subplots()
+    for index, (corner, steps) in enumerate(trackings.items()):
+        colour = PROCESS_COLOURS.get(corner.split("_")[0], None)
+        axes.plot([step["iref_ua"] for step in steps], [step["fs_err_pct"] for step in steps], DASHES[index % 3],
+                  color=colour, marker="o", markersize=4, label=corner)
+    axes.axhline(0, color="black", linewidth=0.5)
+
+    # Draw the limits, or name them when they would flatten the curves
+    errors = [step["fs_err_pct"] for steps in trackings.values() for step in steps]
+    if limits_in_view(row, errors):
+        for limit in (row.low, row.high):
+            if limit is not None:
+                axes.axhline(limit, color="black", linewidth=0.8, linestyle="-.")
+                axes.annotate(f"{row.name}: {number(limit)} %", (0.01, limit), xycoords=("axes fraction", "data"),
+                              textcoords="offset points", xytext=(0, 3), fontsize=8)
+    else:
+        axes.text(0.01, 0.02, f"{row.name} limit {limit_words(row)}, off this scale", transform=axes.transAxes,
+                  fontsize=8)
+    axes.set_xticks([step["iref_ua"] for step in next(iter(trackings.values()))])
+    axes.set_xlabel("Iref (uA)")
+    axes.set_ylabel("full-scale error (%)")
+    axes.ticklabel_format(axis="y", style="plain", useOffset=False)
+    axes.set_title("dac4 full-scale error against 15 x Iref, at each Iref of the tracking bench")
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=8, ncols=3)
     save(figure, path)
 
 
@@ -679,6 +766,24 @@ def make(report_path, limits_path, pending_path, layout_path, out, echo=print):
 
     echo(f"datasheet dac4: reading the rout logs of {len(corners)} corners in {folder / 'rout'}")
     routs = {corner: read_rout_log(folder / "rout" / corner / "run.log") for corner in corners}
+
+    # Tracking and supply benches, each log held to its row's lines in values.csv
+    tracking_row = spec_row(rows, "fs_tracking", limits_path)
+    supply_row = spec_row(rows, "supply_constant", limits_path)
+    echo(f"datasheet dac4: reading the fstrack logs of {len(corners)} corners in {folder / 'fstrack'}")
+    trackings = {}
+    for corner_name in corners:
+        log = folder / "fstrack" / corner_name / "run.log"
+        trackings[corner_name] = read_tracking_log(log)
+        check_logged(values, tracking_row.name, corner_name,
+                     [step["fs_err_pct"] for step in trackings[corner_name]], log, values_path)
+    echo(f"datasheet dac4: reading the supply logs of {len(corners)} corners in {folder / 'supply'}")
+    supplies = {}
+    for corner_name in corners:
+        log = folder / "supply" / corner_name / "run.log"
+        supplies[corner_name] = read_supply_log(log)
+        check_logged(values, supply_row.name, corner_name, [supplies[corner_name]["idd_spread_lsb"]], log,
+                     values_path)
     echo(f"datasheet dac4: reading {layout_path}")
     layout = read_layout(layout_path)
 
@@ -694,11 +799,14 @@ def make(report_path, limits_path, pending_path, layout_path, out, echo=print):
         draw_rout(routs, rout_rows, work / PICTURES["rout"])
         echo("datasheet dac4: drawing the unit current at each corner")
         draw_unit(statics, work / PICTURES["unit"])
+        echo("datasheet dac4: drawing the full-scale error against Iref")
+        draw_tracking(trackings, tracking_row, work / PICTURES["tracking"])
         echo("datasheet dac4: drawing the layout")
         draw_layout(layout, work / PICTURES["layout"], work)
 
         # Install the page and its pictures as one set
-        writers = {SHEET: sheet(report, lines, pending, statics, samples, marked, corner, routs, layout, run)}
+        benches = {"tracking": (trackings, tracking_row), "supply": (supplies, supply_row)}
+        writers = {SHEET: sheet(report, lines, pending, statics, samples, marked, corner, routs, benches, layout, run)}
         for name in PICTURES.values():
             writers[name] = lambda path, name=name: shutil.copyfile(work / name, path)
         files.write_set(out, writers)
@@ -707,7 +815,7 @@ def make(report_path, limits_path, pending_path, layout_path, out, echo=print):
     return out / SHEET
 
 
-def sheet(report, lines, pending, statics, samples, marked, corner, routs, layout, run):
+def sheet(report, lines, pending, statics, samples, marked, corner, routs, benches, layout, run):
     data = report.data
     parts = []
     add = parts.append
@@ -757,6 +865,9 @@ def sheet(report, lines, pending, statics, samples, marked, corner, routs, layou
                 number(value["inl_max_lsb"], 4), number(value["dnl_max_lsb"], 4)] for name, value in statics.items()]))
     add("\n" + run + "\n")
 
+    add(tracking_section(*benches["tracking"], run))
+    add(supply_section(*benches["supply"], run))
+
     add("## Output resistance\n")
     add("Rout of unit u0 on IOUTP, from a 1 Hz small-signal run at each output voltage, with every other cell "
         "on IOUTN at 0.7 V.\n")
@@ -784,5 +895,58 @@ def sheet(report, lines, pending, statics, samples, marked, corner, routs, layou
         add(table(["Item", "Reason"], [[plain_key(key), reason] for key, reason in pending]))
     else:
         add("The pending list is empty.\n")
+    add("\n" + run + "\n")
+    return "\n".join(parts)
+
+
+def tracking_section(trackings, row, run):
+    parts = ["## Full-scale tracking\n"]
+    add = parts.append
+    currents = [step["iref_ua"] for step in next(iter(trackings.values()))]
+    steps = [(corner, step) for corner, found in trackings.items() for step in found]
+    worst_name, worst = max(steps, key=lambda pair: abs(pair[1]["fs_err_pct"]))
+
+    if limits_in_view(row, [step["fs_err_pct"] for _, step in steps]):
+        scale = "and the limits are drawn as dash-dot lines"
+    else:
+        scale = "so the plot is scaled to the figures and the limits lie far off it"
+    add(f"The tracking bench sets Iref to {', '.join(number(current) for current in currents[:-1])} and "
+        f"{number(currents[-1])} uA in turn and measures I(IOUTP) at codes 0 and 15, with both outputs at 0.7 V. "
+        "The full-scale error is (I(15) - 15 Iref) / (15 Iref) and the LSB is (I(15) - I(0)) / 15, "
+        f"as in the static bench. The {row.name} row allows {limit_words(row)} at every Iref. "
+        f"The largest |error| is {number(worst['fs_err_pct'], 4)} % at {worst_name} with Iref "
+        f"{number(worst['iref_ua'])} uA, {scale}.\n")
+    add(f"![Full-scale error against Iref at each corner]({PICTURES['tracking']})\n")
+    header = (["Corner"] + [f"Error at {number(current)} uA (%)" for current in currents]
+              + [f"LSB at {number(current)} uA (uA)" for current in currents])
+    add(table(header, [[name] + [number(step["fs_err_pct"], 4) for step in found]
+                       + [number(step["lsb_ua"]) for step in found] for name, found in trackings.items()]))
+    add("\n" + run + "\n")
+    return "\n".join(parts)
+
+
+def supply_section(supplies, row, run):
+    parts = ["## Supply current\n"]
+    add = parts.append
+    worst_name = max(supplies, key=lambda name: supplies[name]["idd_spread_lsb"])
+    worst = supplies[worst_name]
+
+    def at(point):
+        side, code = point
+        return f"code {code}, {side}"
+
+    settings = ", then again ".join(f"with {words} ({side})" for side, words in supply.SIDES.items())
+    add(f"The supply bench steps dac4 through codes 0 to {static.CODES - 1} {settings}, and measures the VDD current "
+        f"at each of the {len(supply.SIDES) * static.CODES} points. "
+        "Every cell steers its current to one output or the other, so the VDD current should not "
+        "change with the code or the output setting. The spread is the greatest less the least VDD current, "
+        "also given in LSB, where the LSB is the mean step of I(IOUTP) over both settings. "
+        f"The {row.name} row allows {limit_words(row)}. The largest spread is "
+        f"{number(worst['idd_spread_lsb'], 4)} LSB ({number(worst['idd_spread_ua'], 4)} uA) at {worst_name}.\n")
+    add(table(["Corner", "Least VDD current (uA)", "Least at", "Greatest VDD current (uA)", "Greatest at",
+               "Spread (uA)", "Spread (LSB)"],
+              [[name, number(found["idd_min_ua"], 9), at(found["least"]), number(found["idd_max_ua"], 9),
+                at(found["greatest"]), number(found["idd_spread_ua"], 4), number(found["idd_spread_lsb"], 4)]
+               for name, found in supplies.items()]))
     add("\n" + run + "\n")
     return "\n".join(parts)

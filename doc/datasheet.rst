@@ -1,7 +1,7 @@
 The dac4 datasheet
 ==================
 
-The datasheet describes dac4 as its users see it: the ports, every row of the specification with its worst figure and margin, the static and output-resistance characteristics over the nine corners, and the layout. Nothing in it is typed by hand. Every figure is read from the sign-off report and the bench logs that ``signoff run`` leaves beside it, and the layout picture is drawn from the built GDS.
+The datasheet describes dac4 as its users see it: the ports, every row of the specification with its worst figure and margin, the static characteristics, full-scale tracking, supply current and output resistance over the nine corners, and the layout. Nothing in it is typed by hand. Every figure is read from the sign-off report and the bench logs that ``signoff run`` leaves beside it, and the layout picture is drawn from the built GDS.
 
 Making the datasheet
 --------------------
@@ -27,6 +27,8 @@ The sign-off takes several minutes and ends with SIGNOFF OPEN while rows stand o
      - Rout against the IOUTP voltage at each of the nine corners
    * - dac4_unit_current.png
      - the unit current (the LSB of the static bench) at each corner, with Iref
+   * - dac4_fs_tracking.png
+     - the full-scale error against Iref (2.5, 5 and 7.5 uA) at each of the nine corners
    * - dac4_layout.png
      - the layout drawn by KLayout, with the source array, the switch row, the bias and the MIM capacitor named
 
@@ -55,7 +57,7 @@ Every input has its own option, so you can make a datasheet from another run or 
      - build/views
      - the folder that receives the datasheet and its pictures
 
-The datasheet replaces only its own five files in that folder and leaves every other file there as it is.
+The datasheet replaces only its own six files in that folder and leaves every other file there as it is.
 
 Reading the datasheet
 ---------------------
@@ -88,6 +90,27 @@ The margin of a row with both limits is taken to the nearer one. For example, a 
 The INL and DNL picture shows every Monte Carlo sample at the worst corner of the inl row in grey, against the end-point line of each sample, and draws the sample with the largest \|INL\| in red. The text above the picture names that sample and the code at which its \|INL\| is largest. A row without samples would show the one nominal run at its worst corner instead.
 
 The Rout picture draws the 17 points that the rout bench prints from 0.3 to 1.1 V at each corner, on a log scale, with the minimum of every row that the rout bench's figure serves (rout and rout_design). The table under it gives the output current and the least Rout at each corner. The static table gives the LSB, Iref, full-scale error, largest \|INL\| and largest \|DNL\| of the nominal run at each corner. These runs have no mismatch, so their INL and DNL are near zero.
+
+The full-scale tracking section is read from the fstrack bench, which sets Iref to 2.5, 5 and 7.5 uA in turn and measures I(IOUTP) at codes 0 and 15 with both outputs at 0.7 V. The picture draws the full-scale error, (I(15) - 15 Iref) / (15 Iref), against Iref with one line per corner, coloured by process as in the Rout picture. The limits of the fs_tracking row (-2 to 2 % at every Iref) are drawn as dash-dot lines only when they lie within ten times the largest \|error\|. Otherwise the plot is scaled to the figures and the limit is written in its lower left corner, because lines at 2 % would press errors of about 0.001 % flat onto the axis. The text above the picture gives the limit and the largest \|error\| with its corner and Iref. The table under it gives the error and the LSB, (I(15) - I(0)) / 15, at each Iref and corner.
+
+The supply current section is read from the supply bench, which steps codes 0 to 15 with IOUTP at 0.3 V and IOUTN at 1.1 V (the low setting), then again with the outputs the other way round (the high setting), and measures the VDD current at each of the 32 points. Because every cell steers its current to one output or the other, the VDD current should stay constant. The table has one line per corner:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Column
+     - Contents
+   * - Least VDD current, Greatest VDD current
+     - the least and greatest of the 32 currents, in uA
+   * - Least at, Greatest at
+     - the code and setting of that current, for example code 0, low
+   * - Spread (uA)
+     - greatest less least
+   * - Spread (LSB)
+     - the spread over the LSB of the same run, which is the mean over both settings of (I(IOUTP) at code 15 - I(IOUTP) at code 0) / 15. The supply_constant row allows at most 0.05 LSB
+
+The figures of both sections are worked out again from each log with the functions of the post commands (``allcal bench fstrack`` and ``allcal bench supply``). At every corner they must agree with the lines of the fs_tracking or supply_constant row in spec/values.csv, in number, in order (Iref 2.5, 5 and 7.5 uA for fs_tracking) and in value within a relative 1e-8. The post commands print ten significant digits, so a rounding of up to 5e-10 passes and any other difference stops the command.
 
 The open items table lists every row of the pending list in plain words with its reason. A key such as dac4:spec:fs_tracking* reads as specification row fs_tracking, and allcal:bench:settle as bench settle.
 
@@ -143,7 +166,31 @@ The figures below are from ``signoff run signoff/dac4.toml`` on the tree of comm
      - the bounding box of dac4
      - 5346.62 um2 (26.73 %)
 
-The rows fs_tracking, supply_constant and substrate are open because their benches are not built, and the stretch row settling is not measured. Of the 40 samples at tt_m40, sample 2 has the largest \|INL\|, 0.02308 LSB at code 4. The LSB of the nominal runs lies between 4.999945 uA (ff_125) and 4.999979 uA (ss_27), against 5 uA of Iref.
+In that run the rows fs_tracking, supply_constant and substrate were open because their benches were not built yet, and the stretch row settling was not measured. Of the 40 samples at tt_m40, sample 2 has the largest \|INL\|, 0.02308 LSB at code 4. The LSB of the nominal runs lies between 4.999945 uA (ff_125) and 4.999979 uA (ss_27), against 5 uA of Iref.
+
+The fstrack and supply benches first ran in ``signoff run signoff/dac4.toml`` on the tree of commit dc45b36. Both rows were met at every corner, and the run ended in SIGNOFF FAIL only because the pending rows dac4:spec:fs_tracking* and dac4:spec:supply_constant* were left with nothing to fail under them. Commit 76c55de removes those two rows from signoff/pending. ``allcal datasheet dac4`` on the report of that run gives:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 20 20 24
+
+   * - Row
+     - Limit
+     - Figure
+     - Where
+     - Margin
+   * - fs_tracking
+     - -2 to 2 %
+     - -0.00107815 %
+     - ss_m40, at Iref 7.5 uA
+     - 1.99892 % (99.95 %)
+   * - supply_constant
+     - at most 0.05 LSB
+     - 0.00165338 LSB
+     - ff_125
+     - 0.0483466 LSB (96.69 %)
+
+The full-scale error of that run lies between -0.00016 % (ff_125 at 2.5 uA) and -0.00108 % (ss_m40 at 7.5 uA), and at every corner but ss_125 its magnitude grows with Iref. The LSB follows Iref to within 0.0015 % at every step. The VDD current is about 91.6 to 91.9 uA. At every corner its least value is at code 0 in the low setting and its greatest at code 0 in the high setting, and the spread lies between 0.00224 uA (0.00045 LSB, ss_m40) and 0.00827 uA (0.00165 LSB, ff_125).
 
 When the command stops
 ----------------------
@@ -157,6 +204,9 @@ The command stops with one line (``allcal: error: FILE: problem``) and exit 2, a
 - a figure that is not a finite number, in the report, in spec/values.csv or in a bench log
 - a report figure that matches no line of its row in spec/values.csv, or that is not the worst of those lines
 - a missing static log at any of the nine corners or any Monte Carlo sample, a missing rout log, or a log without its printed lines (every code, Iref, the Rout points and Iout)
+- a missing fstrack or supply log at any of the nine corners, or one that ``allcal bench fstrack`` or ``allcal bench supply`` would refuse (a line missing or printed twice, a value that does not parse, an Iref other than the step's, or an I(IOUTP) at code 15 that is not above code 0)
+- an fstrack or supply log whose figures differ from the fs_tracking or supply_constant lines of spec/values.csv at its corner, in number, order or value
+- a specification without the row inl, fs_tracking or supply_constant
 - a missing or unreadable specification, pending list or layout, a pending row without a reason, and a layout whose dac4 lacks the array, the bias, the MIM capacitor, the 17 switch tiles or a port label
 
 Everything is drawn in a temporary folder first and copied into ``--out`` only when every input has been read and every picture drawn.

@@ -19,10 +19,13 @@ ROOT = Path(__file__).parent.parent
 CASE = Path(__file__).parent / "cases" / "datasheet"
 
 # The case was cut from a sign-off run. Its logs keep only the printed lines, and its inl and dnl rows hold
-# mean -/+ 3 sigma of the largest |INL| and |DNL| of its four tt_m40 samples, worked out when it was cut
+# mean -/+ 3 sigma of the largest |INL| and |DNL| of its four tt_m40 samples, worked out when it was cut.
+# The fstrack and supply logs, their values.csv lines and their report items come from the later sign-off run
+# of the tree of commit dc45b36
 REPORT_TIME = datetime.datetime(2026, 1, 2, 3, 4, 5, tzinfo=datetime.timezone.utc)
 RUN_LINE = "*Run: sign-off report of 2026-01-02 03:04:05 UTC, made outside a git work tree, so no commit is named.*"
-PICTURES = ("dac4_inl_dnl.png", "dac4_rout.png", "dac4_unit_current.png", "dac4_layout.png")
+PICTURES = ("dac4_inl_dnl.png", "dac4_rout.png", "dac4_unit_current.png", "dac4_fs_tracking.png",
+            "dac4_layout.png")
 PNG = b"\x89PNG\r\n\x1a\n"
 
 # Pins of the tiny layout, each a layer and a box in um with its label at the centre
@@ -113,6 +116,16 @@ def by_first(rows):
     return {next(iter(row.values())): row for row in rows}
 
 
+def printed(path):
+    """Return every 'name = value' line of a case log as a float, read here apart from the package's readers."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            values[name.strip()] = float(value)
+    return values
+
+
 def snapshot(folder):
     return {str(path.relative_to(folder)): path.read_bytes() for path in sorted(folder.rglob("*")) if path.is_file()}
 
@@ -164,9 +177,22 @@ def test_specification_table_by_hand(made):
     assert rows["area"]["Margin"] == "5346.62 um2 (26.73 % of the limit)"
     assert rows["area"]["Monte Carlo"] == ""
 
+    # fs_tracking: -0.001078151111 lies nearer -2, so 2 - 0.001078151111 = 1.998921849 %, which is 99.946 % of 2
+    assert rows["fs_tracking"]["Figure"] == "-0.00107815 %"
+    assert rows["fs_tracking"]["Where"] == "ss_m40"
+    assert rows["fs_tracking"]["Margin"] == "1.99892 % (99.95 % of the limit)"
+    assert rows["fs_tracking"]["Status"] == "met"
+
+    # supply_constant: 0.05 - 0.001653375222 = 0.048346624778 LSB, which is 96.693 % of 0.05
+    assert rows["supply_constant"]["Figure"] == "0.00165338 LSB"
+    assert rows["supply_constant"]["Where"] == "ff_125"
+    assert rows["supply_constant"]["Margin"] == "0.0483466 LSB (96.69 % of the limit)"
+    assert rows["supply_constant"]["Status"] == "met"
+
     # Rows that no bench measured
-    assert rows["fs_tracking"]["Figure"] == "not measured"
-    assert rows["fs_tracking"]["Status"] == "open: not met yet: the tracking bench is not built"
+    assert rows["substrate"]["Figure"] == "not measured"
+    assert rows["substrate"]["Status"] == \
+        "open: not met yet: the substrate bench and the VBC capacitor are not built"
     assert rows["settling"]["Figure"] == "not measured"
     assert rows["settling"]["Status"] == "not measured: there is no [[bench]] named settle yet"
     assert rows["inl"]["Description"] == "3-sigma of max|INL| over codes"
@@ -200,14 +226,12 @@ def test_other_tables(made):
     assert parts["MIM capacitor"]["Cell"] == "dac4_mim"
 
     items = table_rows(text, "Open items")
-    assert [row["Item"] for row in items] == [
-        "specification row fs_tracking", "specification row supply_constant", "specification row substrate",
-        "bench settle", "fault cascode-bypass"]
-    assert items[3]["Reason"] == "not built yet: code-step settling into res_xhigh_po, stretch row"
+    assert [row["Item"] for row in items] == ["specification row substrate", "bench settle", "fault cascode-bypass"]
+    assert items[1]["Reason"] == "not built yet: code-step settling into res_xhigh_po, stretch row"
 
 
 def test_pictures_and_run_lines(made):
-    print("check: four PNG pictures by relative name, and the run line under every table and picture")
+    print("check: five PNG pictures by relative name, and the run line under every table and picture")
     project, done, text = made
     for name in PICTURES:
         assert (project / "views" / name).read_bytes().startswith(PNG)
@@ -225,8 +249,112 @@ def test_pictures_and_run_lines(made):
             after = lines[index + 1]
             assert after == RUN_LINE or (after.startswith("|") and line.startswith("![")), f"{line} then {after}"
             followed += 1
-    assert followed == 10
-    assert text.count(RUN_LINE) == 8
+    assert followed == 13
+    assert text.count(RUN_LINE) == 10
+
+
+def test_tracking_error_by_hand(made):
+    print("check: full-scale error and LSB of two corners against the logged currents")
+    project, _, text = made
+    rows = by_first(table_rows(text, "Full-scale tracking"))
+    assert list(rows) == ["tt_m40", "tt_27", "tt_125", "ss_m40", "ss_27", "ss_125", "ff_m40", "ff_27", "ff_125"]
+
+    # ss_m40 at 7.5 uA: (112.49878708 - 112.5) / 112.5 x 100 = -0.0010781511 %,
+    # and (112.49878708 - 0.0000176125) / 15 = 7.4999186 uA
+    logged = printed(project / "signoff" / "spec" / "fstrack" / "ss_m40" / "run.log")
+    iref, zero, full = (logged[f"{name}_step3"] for name in ("iref_ua", "ioutp_ua_code0", "ioutp_ua_code15"))
+    assert (iref, full) == (7.5, 112.49878708)
+    error = (full - 15 * iref) / (15 * iref) * 100
+    assert error == pytest.approx(-0.0010781511, rel=1e-7)
+    assert rows["ss_m40"]["Error at 7.5 uA (%)"] == "-0.001078"
+    assert float(rows["ss_m40"]["Error at 7.5 uA (%)"]) == pytest.approx(error, rel=5e-4)
+    assert float(rows["ss_m40"]["LSB at 7.5 uA (uA)"]) == pytest.approx((full - zero) / 15, rel=1e-6)
+
+    # tt_27 at 2.5 uA: (37.499903928 - 37.5) / 37.5 x 100 = -0.000256192 %
+    logged = printed(project / "signoff" / "spec" / "fstrack" / "tt_27" / "run.log")
+    full = logged["ioutp_ua_code15_step1"]
+    assert full == 37.499903928
+    assert rows["tt_27"]["Error at 2.5 uA (%)"] == "-0.0002562"
+    assert float(rows["tt_27"]["Error at 2.5 uA (%)"]) == pytest.approx((full - 37.5) / 37.5 * 100, rel=5e-4)
+
+    # The worst of the 27 figures is named in the text, and the limit is given in words
+    words = section(text, "Full-scale tracking")
+    assert "The largest |error| is -0.001078 % at ss_m40 with Iref 7.5 uA" in words
+    assert "allows -2 to 2 % at every Iref" in words
+
+
+def test_supply_spread_by_hand(made):
+    print("check: least and greatest VDD current and the spread at ff_125 against the logged currents")
+    project, _, text = made
+    rows = by_first(table_rows(text, "Supply current"))
+    assert len(rows) == 9
+
+    # Least 91.65824342741 uA (code 0, low) and greatest 91.66650989790 uA (code 0, high), 0.0082664705 uA apart.
+    # LSB = ((75.00052524278 - 0.00033025155) / 15 + (74.99276023243 - 0.00031505169) / 15) / 2 = 4.99975467 uA,
+    # so the spread is 0.0082664705 / 4.99975467 = 0.00165337522 LSB
+    logged = printed(project / "signoff" / "spec" / "supply" / "ff_125" / "run.log")
+    idd = {name: value for name, value in logged.items() if name.startswith("idd_ua_")}
+    assert len(idd) == 32
+    least, greatest = min(idd, key=idd.get), max(idd, key=idd.get)
+    assert (least, greatest) == ("idd_ua_low_code0", "idd_ua_high_code0")
+    lsb = sum((logged[f"ioutp_ua_{side}_code15"] - logged[f"ioutp_ua_{side}_code0"]) / 15
+              for side in ("low", "high")) / 2
+    spread = idd[greatest] - idd[least]
+    assert spread == pytest.approx(0.0082664705, rel=1e-7)
+    assert spread / lsb == pytest.approx(0.00165337522, rel=1e-7)
+
+    row = rows["ff_125"]
+    assert (row["Least VDD current (uA)"], row["Least at"]) == ("91.6582434", "code 0, low")
+    assert (row["Greatest VDD current (uA)"], row["Greatest at"]) == ("91.6665099", "code 0, high")
+    assert (row["Spread (uA)"], row["Spread (LSB)"]) == ("0.008266", "0.001653")
+    assert float(row["Spread (LSB)"]) == pytest.approx(spread / lsb, rel=5e-4)
+    assert "The largest spread is 0.001653 LSB (0.008266 uA) at ff_125" in section(text, "Supply current")
+
+
+@pytest.mark.parametrize("least, greatest", [(("high", 9), ("low", 6)), (("low", 6), ("high", 9))])
+def test_least_and_greatest_supply_points_in_either_setting(project, least, greatest):
+    print(f"\ncheck: VDD current least at code {least[1]} ({least[0]}) and greatest at code {greatest[1]} "
+          f"({greatest[0]}) at tt_m40")
+    log = project / "signoff" / "spec" / "supply" / "tt_m40" / "run.log"
+    logged = printed(log)
+    idd = {name: value for name, value in logged.items() if name.startswith("idd_ua_")}
+
+    # Move one point 1 nA under the least and another 2 nA over the greatest
+    low_value, high_value = min(idd.values()) - 0.001, max(idd.values()) + 0.002
+    text = log.read_text()
+    for (side, code), value in ((least, low_value), (greatest, high_value)):
+        name = f"idd_ua_{side}_code{code}"
+        assert f"{name} = {logged[name]:.12e}\n" in text
+        text = text.replace(f"{name} = {logged[name]:.12e}\n", f"{name} = {value:.12e}\n")
+    log.write_text(text)
+
+    # Give values.csv the new spread, so that the line still agrees with the log
+    lsb = sum((logged[f"ioutp_ua_{side}_code15"] - logged[f"ioutp_ua_{side}_code0"]) / 15
+              for side in ("low", "high")) / 2
+    spread = high_value - low_value
+    replace_in("signoff/spec/values.csv", "supply_constant,tt_m40,0.0005451406805",
+               f"supply_constant,tt_m40,{spread / lsb:.10g}")(project)
+
+    done = run(project)
+    assert done.returncode == 0, done.stderr
+    row = by_first(table_rows((project / "views" / "dac4_datasheet.md").read_text(), "Supply current"))["tt_m40"]
+    assert row["Least at"] == f"code {least[1]}, {least[0]}"
+    assert row["Greatest at"] == f"code {greatest[1]}, {greatest[0]}"
+    assert float(row["Least VDD current (uA)"]) == pytest.approx(low_value, rel=1e-9)
+    assert float(row["Greatest VDD current (uA)"]) == pytest.approx(high_value, rel=1e-9)
+    assert float(row["Spread (uA)"]) == pytest.approx(spread, rel=5e-4)
+
+
+@pytest.mark.parametrize("errors, shown", [
+    ([-0.001078, -0.00016], False),
+    ([-1.5, 0.3], True),
+    ([0.25, 0.1], True),
+    ([0.1, -0.05], False),
+])
+def test_tracking_limits_drawn_only_when_they_fit(errors, shown):
+    print(f"\ncheck: errors up to {max(abs(error) for error in errors)} % {'show' if shown else 'hide'} "
+          "the -2 to 2 % limits")
+    assert datasheet.limits_in_view(case_row("fs_tracking", -2, 2, "%"), errors) is shown
 
 
 def test_largest_inl_sample_marked_in_either_order(project):
@@ -423,6 +551,16 @@ def write(relative, text):
     return apply
 
 
+def drop_spec_row(name):
+    def apply(project):
+        path = project / "signoff" / "dac4.limits.toml"
+        blocks = path.read_text().split("[[spec]]\n")
+        kept = [block for block in blocks if not block.startswith(f'name = "{name}"\n')]
+        assert len(kept) == len(blocks) - 1
+        path.write_text("[[spec]]\n".join(kept))
+    return apply
+
+
 def fewer_switches(project):
     tiny_layout(project / "dac4.gds", switches=16)
 
@@ -434,6 +572,9 @@ def file_for_folder(project):
 
 STATIC = "signoff/spec/static"
 ROUT = "signoff/spec/rout"
+FSTRACK = "signoff/spec/fstrack"
+SUPPLY = "signoff/spec/supply"
+VALUES = "signoff/spec/values.csv"
 
 BAD_INPUTS = [
     ("missing report", remove("signoff/report.json"), "signoff/report.json: no such report"),
@@ -470,6 +611,41 @@ BAD_INPUTS = [
     ("missing static log at a corner", remove(f"{STATIC}/ff_125"), f"{STATIC}/ff_125/run.log: log not found"),
     ("missing Monte Carlo log", remove(f"{STATIC}/tt_m40_sample_3"), f"{STATIC}/tt_m40_sample_3/run.log: log not found"),
     ("missing rout log", remove(f"{ROUT}/tt_27/run.log"), f"{ROUT}/tt_27/run.log: log not found"),
+    ("missing fstrack log", remove(f"{FSTRACK}/ss_27/run.log"), f"{FSTRACK}/ss_27/run.log: log not found"),
+    ("missing supply log", remove(f"{SUPPLY}/tt_125"), f"{SUPPLY}/tt_125/run.log: log not found"),
+    ("fstrack log without a step's full scale",
+     replace_in(f"{FSTRACK}/ff_m40/run.log", "ioutp_ua_code15_step2 =", "ioutp_ua_code15_stepx ="),
+     f"{FSTRACK}/ff_m40/run.log: no ioutp_ua_code15_step2"),
+    ("fstrack log with Iref off its step",
+     replace_in(f"{FSTRACK}/tt_125/run.log", "iref_ua_step3 = 7.5", "iref_ua_step3 = 7.4"),
+     f"{FSTRACK}/tt_125/run.log: iref_ua_step3 = 7.4 uA, where step 3 sets 7.5 uA"),
+    ("supply log with a point printed twice",
+     replace_in(f"{SUPPLY}/ss_m40/run.log", "idd_ua_high_code4 =", "idd_ua_high_code5 ="),
+     f"{SUPPLY}/ss_m40/run.log: idd_ua_high_code5 is printed twice"),
+    ("supply log with a value that does not parse",
+     replace_in(f"{SUPPLY}/ff_27/run.log", "iddd_ua_low_code7 = 3.59", "iddd_ua_low_code7 = x3.59"),
+     f"{SUPPLY}/ff_27/run.log: iddd_ua_low_code7 = x3.59"),
+    ("supply log whose IOUTP falls",
+     replace_in(f"{SUPPLY}/ss_m40/run.log", "ioutp_ua_high_code15 = 7", "ioutp_ua_high_code15 = -7"),
+     f"{SUPPLY}/ss_m40/run.log: with IOUTP at 1.1 V and IOUTN at 0.3 V, I(IOUTP) at code 15 is not above code 0"),
+    ("fs_tracking line that disagrees with its log",
+     replace_in(VALUES, "fs_tracking,tt_27,-0.000654,", "fs_tracking,tt_27,-0.000655,"),
+     f"{VALUES}: line 39: row fs_tracking at tt_27 holds -0.000655, where {FSTRACK}/tt_27/run.log gives -0.000654"),
+    ("fs_tracking lines out of order",
+     replace_in(VALUES, "tt_m40,-0.0004567013333,%,layout\nfs_tracking,tt_m40,-0.0006670626667",
+                "tt_m40,-0.0006670626667,%,layout\nfs_tracking,tt_m40,-0.0004567013333"),
+     f"{VALUES}: line 34: row fs_tracking at tt_m40 holds -0.0006670626667, "
+     f"where {FSTRACK}/tt_m40/run.log gives -0.0004567013333"),
+    ("fs_tracking line missing at a corner",
+     replace_in(VALUES, "fs_tracking,ff_27,-0.0002737226667,%,layout\n", ""),
+     f"{VALUES}: 2 lines of row fs_tracking at ff_27, where {FSTRACK}/ff_27/run.log gives 3"),
+    ("supply_constant line that disagrees with its log",
+     replace_in(VALUES, "supply_constant,ss_125,0.001399940903", "supply_constant,ss_125,0.001399950903"),
+     f"{VALUES}: line 66: row supply_constant at ss_125 holds 0.001399950903, "
+     f"where {SUPPLY}/ss_125/run.log gives 0.001399940903"),
+    ("specification without the fs_tracking row",
+     drop_spec_row("fs_tracking"),
+     "signoff/dac4.limits.toml: no [[spec]] row fs_tracking"),
     ("missing specification", remove("signoff/dac4.limits.toml"), "signoff/dac4.limits.toml: specification not found"),
     ("missing pending list", remove("signoff/pending"), "signoff/pending: pending list not found"),
     ("missing layout", remove("dac4.gds"), "dac4.gds: no such layout"),
