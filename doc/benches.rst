@@ -366,7 +366,7 @@ To run the bench while you design::
 Figures
 -------
 
-The table gives each row's figure at its worst corner from ``signoff run signoff/dac4.toml`` on the tree of commit 506bf19, run by ``make verify``. It ended in SIGNOFF OPEN, because fs_tracking and supply_constant have no bench yet and stand on the pending list.
+The table gives each row's figure at its worst corner from ``signoff run signoff/dac4.toml`` on the tree of commit 780ac02, run by ``make verify``. It ended in SIGNOFF PASS. The rows that the run on 506bf19 also measured gave the same figures there.
 
 .. list-table::
    :header-rows: 1
@@ -400,6 +400,14 @@ The table gives each row's figure at its worst corner from ``signoff run signoff
      - at least 200 MOhm
      - 358.8 MOhm
      - ss, 125 C
+   * - fs_tracking
+     - -2 to 2 % at each Iref
+     - -0.00108 %
+     - ss, -40 C, Iref 7.5 uA (-0.00016 to -0.00108 % over the 27 values)
+   * - supply_constant
+     - at most 0.05 LSB
+     - 0.00165 LSB
+     - ff, 125 C (0.00045 to 0.00165 LSB over the nine corners)
    * - substrate
      - at least 10
      - 15.04
@@ -409,7 +417,7 @@ The table gives each row's figure at its worst corner from ``signoff run signoff
      - 16312 um2
      - the bounding box of dac4
 
-The 40 samples of the same run, read from each sample's log:
+The 40 samples of the run on 506bf19, read from each sample's log:
 
 .. list-table::
    :header-rows: 1
@@ -477,6 +485,10 @@ signoff plants each fault in a copy of the project and its build, and the named 
      - tests/faults/vbc_capacitor.patch draws and netlists dac4 without its VBC capacitor, then ``make array``
      - spec:substrate
      - 6.18 at ss, -40 C (6.18 to 11.98 over the nine corners, eight below 10)
+   * - single_switch
+     - tests/faults/single_switch.patch draws and netlists a switch tile of its own at u0's site, whose IOUTN switch has its gate on VDDD, so that u0 stops instead of steering to IOUTN, then ``make array``
+     - spec:supply_constant
+     - 1.00076 LSB at tt, 27 C (0.9686 to 1.0008 LSB over the nine corners)
    * - open_drain_lvs
      - tests/faults/open_drain.py removes the route of u5's drain bus in the top cell of the built GDS
      - lvs:dac4
@@ -494,9 +506,11 @@ signoff plants each fault in a copy of the project and its build, and the named 
      - ``allcal check guard-ring``
      - check guard-ring: FAIL, with ring_closed 1, device_outside_ring 112 and met1_not_closed 1
 
-These are from the same run on the tree of commit 506bf19, where each of the eight faults was caught. The guard_ring_deleted figure comes from tests/test_guard_ring.py.
+These are from ``make verify`` on the tree of commit 780ac02, where each of the nine faults was caught, and the eight older faults gave the same figures as in the run on 506bf19. The guard_ring_deleted figure comes from tests/test_guard_ring.py.
 
 The wider sub-devices carry 1.43 units, not 1.5, because the current of the kit's pfet_01v8 does not scale exactly with W. A lone pair at VSG 1.26 V and VSD 0.6 V gives a ratio of 1.4306 at tt and 27 C. The DNL at code 8 is therefore 0.39 LSB on the schematic at tt and 27 C, against 1.5 / (15.5 / 15) - 1 = 0.452 LSB for an exact 1.5 (``test_wide_source_against_second_simulation`` in tests/test_static.py). The tiles of the patched array are all as tall as the wide one, so its grid and switching order differ from the design's. The patched layout passes DRC and LVS.
+
+dac4 places one switch tile 17 times, so a patch to that tile would stop every cell at once and would only show that 15 LSB trips a 0.05 LSB row (review row n3). The single_switch patch therefore draws a second tile, dac4_sw_stop, and places it at u0 alone. Its met2 gate line lands on the VDDD rail in place of the driver's TBB output, so the layout and the netlist agree and the patched dac4 passes DRC and LVS (``signoff run signoff/dac4.toml --only drc,lvs`` on the patched tree of commit 2ea9e5f). With T0 high u0 steers to IOUTP as before. With T0 low both of its switches are off, so at code 0 of each output setting the VDD current is one unit lower than at every other code. At ff_125 the stopped cell still leaks about 0.17 uA, which gives the least figure.
 
 The open-drain script traces the nets of the GDS with klayout.db before and after the cut. It fails unless all four sub-devices of u5 reached the cascode of u5 before and none of them does after, while every other cell still reaches its own. Cutting one sub-device's via instead would open only a quarter of the cell, a full-scale error of 1.7 %, inside the row (review row R8).
 

@@ -11,7 +11,7 @@ The datasheet is made from a finished sign-off run, so you run the sign-off firs
     signoff run signoff/dac4.toml
     allcal datasheet dac4
 
-The sign-off takes several minutes and ends with SIGNOFF OPEN while rows stand on the pending list. ``make datasheet`` runs the second command, and ``make check`` runs it after ``allcal verify dac4``, which holds the sign-off. The datasheet takes a few seconds. It prints each file it reads and each picture it draws, and ends with the files it wrote:
+The sign-off takes several minutes. It ends with SIGNOFF OPEN while a row of dac4 stands on the pending list, and with SIGNOFF PASS once none does. ``make datasheet`` runs the second command, and ``make check`` runs it after ``allcal verify dac4``, which holds the sign-off. The datasheet takes a few seconds. It prints each file it reads and each picture it draws, and ends with the files it wrote:
 
 .. list-table::
    :header-rows: 1

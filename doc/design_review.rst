@@ -256,7 +256,7 @@ This section holds the findings of the review of the rows added to the specifica
      - A patch to the switch tile that switches one cell off would stop all 17 placements, because dac4 places one tile 17 times.
      - minor
      - The fault draws a variant switch tile at u0's site alone.
-     - Not built yet (pending row ``allcal:fault:single-switch``).
+     - tests/faults/single_switch.patch draws and netlists dac4_sw_stop, whose IOUTN switch has its gate on VDDD, at u0 alone, and the fault single_switch must fail spec:supply_constant. In ``make verify`` on the tree of commit 780ac02 it was caught at 1.00076 LSB (tt, 27 C), with 0.9686 to 1.0008 LSB over the nine corners against 0.00045 to 0.00165 LSB on the clean design. The patched dac4 passed DRC and LVS in ``signoff run --only drc,lvs`` on the patched tree of commit 2ea9e5f. The supply bench on a stand-in dac4 whose u0 stops instead of steering gives the hand figure of 0.98464 LSB (``test_cell_switched_off_gives_its_share_of_a_lsb`` in tests/test_supply.py).
    * - n4
      - A row bounding the static bench's LSB at 4.9 to 5.1 uA would repeat the full-scale row, because Iref sets the LSB.
      - minor

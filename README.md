@@ -217,17 +217,17 @@ Each reason for a failure is printed on its own line under the table. verify the
 | `verify dac4: OPEN` | 0 | the sign-off's result is OPEN, every own check's result is PASS and the open items can be named |
 | `verify dac4: FAIL` | 1 | any other case |
 
-`make verify` on the tree of commit 506bf19 (8 cores) ended with this table, after 398 s:
+`make verify` on the tree of commit 780ac02 (8 cores) ended with this table, after 225.5 s:
 
 | step | result | exit | wall (s) | last line |
 |---|---|---|---|---|
-| signoff | OPEN | 0 | 287.8 | SIGNOFF OPEN dac4 (not signed off): 7 passed; open: spec; not applicable: goals |
-| placement | PASS | 0 | 1.3 | check placement: PASS |
-| guard-ring | PASS | 0 | 7.0 | check guard-ring: PASS |
-| sigma | PASS | 0 | 41.3 | check sigma: PASS (the ratio must lie within 0.75 to 1.25) in 40.4 s wall |
-| bias | PASS | 0 | 60.3 | check bias: PASS |
+| signoff | PASS | 0 | 156.4 | SIGNOFF PASS dac4: 8 passed; not applicable: goals |
+| placement | PASS | 0 | 0.7 | check placement: PASS |
+| guard-ring | PASS | 0 | 4.6 | check guard-ring: PASS |
+| sigma | PASS | 0 | 32.9 | check sigma: PASS (the ratio must lie within 0.75 to 1.25) in 32.4 s wall |
+| bias | PASS | 0 | 30.9 | check bias: PASS |
 
-The open items were spec:fs_tracking and spec:supply_constant, whose benches are not built yet, and the last line was `verify dac4: OPEN`.
+The last line was `verify dac4: PASS`. dac4 is signed off, but no release is made while signoff/pending holds a row.
 
 Note that `verify dac4: OPEN` is no sign-off, just as `SIGNOFF OPEN` is none. When the sign-off ends OPEN, verify reads build/signoff/dac4/report.json, which signoff writes at the end of its run, and lists under the table every item that failed and stands on the pending list, with its check, its text and the reason of its pending row. A report that is missing, cannot be read, was written before the run started or names no such item ends verify with FAIL, because the open items cannot be named. verify judges nothing that signoff checks. It reads the sign-off's last line and report only to print them.
 
@@ -242,9 +242,9 @@ The datasheet is made from a finished sign-off, on the tree that was signed off.
     allcal verify dac4
     allcal datasheet dac4
 
-or `make verify datasheet`. The datasheet reads build/signoff/dac4/report.json, the values and bench logs that `signoff` leaves in build/signoff/dac4/spec/, the specification (signoff/dac4.limits.toml), the pending list and build/dac4/dac4.gds, and writes build/views/dac4_datasheet.md with four pictures beside it (INL and DNL against code over the Monte Carlo samples at the inl row's worst corner, Rout against output voltage at the nine corners, the unit current at the nine corners, and the layout with its blocks named). Open the markdown file in any viewer that shows images.
+or `make verify datasheet`. The datasheet reads build/signoff/dac4/report.json, the values and bench logs that `signoff` leaves in build/signoff/dac4/spec/, the specification (signoff/dac4.limits.toml), the pending list and build/dac4/dac4.gds, and writes build/views/dac4_datasheet.md with five pictures beside it (INL and DNL against code over the Monte Carlo samples at the inl row's worst corner, Rout against output voltage at the nine corners, the unit current at the nine corners, the full-scale error against Iref at the nine corners, and the layout with its blocks named). Open the markdown file in any viewer that shows images.
 
-Read the specification table first. Each row gives its limit, its worst figure over the corners or its Monte Carlo statistic, where that figure was found, the margin to the nearer limit and its status (met, open with the reason of its pending row, or not measured for a stretch row). The open items of the pending list follow in plain words. Under every table and picture stands the run that made it, as the time at which report.json was written (in UTC, because the report holds no date) and the commit of the tree, with a note when the tree had uncommitted changes. A report that is missing, is not a sign-off report or has no spec check, a row that the report does not hold, a figure that does not parse and a missing bench log stop the command with one line and exit 2, and nothing is written. The datasheet is not committed. The Datasheet page gives every column, picture and option.
+Read the specification table first. Each row gives its limit, its worst figure over the corners or its Monte Carlo statistic, where that figure was found, the margin to the nearer limit and its status (met, open with the reason of its pending row, or not measured for a stretch row). The open items of the pending list follow in plain words. Under every table and picture stands the run that made it, as the time at which report.json was written (in UTC, because the report holds no date) and the commit of the tree, with a note when the tree had uncommitted changes. A report that is missing, is not a sign-off report or has no spec check, a row that the report does not hold, a figure that does not parse and a missing bench log stop the command with one line and exit 2, and nothing is written. The fstrack and supply figures are worked out again from their logs and must agree with values.csv. The datasheet is not committed. The Datasheet page gives every column, picture and option.
 
 ## Where results land
 
@@ -335,7 +335,7 @@ The make target mc-long exits with a message that says so. The stretch row settl
 - The guard ring tests build dac4 and run `allcal check guard-ring` on it, which must pass with one gate found for every tile of the placement table, and on five changed copies, each of which must fail with the rule counts given in the test: the ring deleted, a 0.5 um gap cut through the ring, a 0.5 um gap in its met1 alone, its met1 cut loose from VDD, one source tile moved outside it, and six licon or six mcon cuts left out (five licon cuts left out must still pass). They run the guard-ring fault script twice (the second run must refuse), and check that a missing layout, a file that is not GDS, a GDS without the array, a missing or broken deck, a bad cell name and a missing `klayout` stop the check with exit 2, and that a deck that reports no rule or leaves one out fails.
 - The open-drain tests run the fault script of tests/faults/open_drain.py on a built dac4 and require that it cuts one cell and leaves the others whole, that a second run on the cut layout fails, and that a missing file, a file that is not GDS and an unknown cell fail.
 - The views tests build dac4 and write its views. xschem netlists, in batch mode, a schematic of the test's own that places the symbol with a label on every pin, and the X line must name the nets in the subcircuit's port order and call dac4. The LEF's outline and origin must equal the layout's bounding box read back with klayout.db, and each pin must lie on its layer's metal and hold its label. iverilog compiles the Verilog model with tests/cases/dac4_views_tb.v, which steps every thermometer code with the spare low and high, sets T3 high with T2 low and one more pattern that is no code, and drops VDD. The counts must follow the number of high inputs and turn unknown without VDD. A second run into another folder must write the same bytes. A missing build folder, a netlist without the subcircuit, with a port too many or one too few, a layout without a port's label and a file that is not GDS must stop the command with one line and exit 2 and leave the output folder as it was.
-- The datasheet tests run `allcal datasheet dac4` on a sign-off report cut down from a real run (tests/cases/datasheet/, with four Monte Carlo samples) and a small layout drawn in the test. The specification table's figures, margins and places are checked against values worked out by hand in the test (rout 376.654 MOhm against at least 20 gives 356.654 MOhm or 1783 %), the worst line and the sample with the largest INL are picked from unequal values in both orders, and margins just past each limit must turn negative. A missing report, one that is not JSON, one without the spec check, a row that the report does not hold, a figure that does not parse, a missing log and 19 more bad inputs (25 in all) must stop the command with one line and exit 2 and write nothing.
+- The datasheet tests run `allcal datasheet dac4` on a sign-off report cut down from a real run (tests/cases/datasheet/, with four Monte Carlo samples) and a small layout drawn in the test. The specification table's figures, margins and places are checked against values worked out by hand in the test (rout 376.654 MOhm against at least 20 gives 356.654 MOhm or 1783 %), the worst line and the sample with the largest INL are picked from unequal values in both orders, and margins just past each limit must turn negative. A missing report, one that is not JSON, one without the spec check, a row that the report does not hold, a figure that does not parse, a missing log, a missing fstrack or supply log, a log that the bench's reader refuses, a values.csv line that disagrees with its log and 28 more bad inputs (37 in all) must stop the command with one line and exit 2 and write nothing. The full-scale error at two corners and Irefs and the supply spread at ff_125 are checked against hand figures from the logged currents, and the least and greatest VDD current are picked in both orders.
 - The top-cell tests check, in the router's result for dac4, that each drain bus is one tree with exactly one connection into its cascode, that the switch row follows the array's drain exits with ref last, that every port is one label in the top cell, that the outline is under 20000 um2, and that the capacitance of both MIM capacitors read back from the GDS matches a hand calculation, with the VBC capacitor inside the bias's outline.
 
 Inputs written for the tests are in tests/cases/.
