@@ -108,6 +108,8 @@ def run_log(log=None):
             raise AllcalError("no log named and SIGNOFF_DIR is not set; give --log")
         log = Path(folder) / "run.log"
     path = Path(log)
+    if path.is_dir():
+        raise AllcalError(f"{path}: a folder, not a log")
     if not path.is_file():
         raise AllcalError(f"{path}: no such log")
     return path, path.read_text(errors="replace")

@@ -127,6 +127,7 @@ def test_command_prints_the_figures(tmp_path, allcal):
 @pytest.mark.parametrize("label, words, text, message", [
     ("no log and no SIGNOFF_DIR", (), None, "SIGNOFF_DIR is not set"),
     ("a log that does not exist", ("--log", "nosuch.log"), None, "no such log"),
+    ("a folder named as the log", ("--log", "{folder}"), None, "a folder, not a log"),
     ("a log without code 3", ("--log", "{folder}/run.log"), log_of(points_of(), skip=("ioutn_ua_low_code3",)),
      "no ioutn_ua_low_code3"),
 ])
