@@ -326,14 +326,9 @@ def read_static_log(path):
 
 def read_tracking_log(path):
     """Return Iref, the full-scale error in % and the LSB in uA at each step of a tracking bench log."""
-    steps = []
-    for iref, zero, full in tracking.read_log(text_of(path, "log"), str(path)):
-        try:
-            result = tracking.figures(iref, zero, full)
-        except AllcalError as error:
-            raise AllcalError(f"{path}: {error}") from None
-        steps.append({"iref_ua": iref, **result})
-    return steps
+    # The reader holds every Iref to its step, so the figures cannot refuse them
+    return [{"iref_ua": iref, **tracking.figures(iref, zero, full)}
+            for iref, zero, full in tracking.read_log(text_of(path, "log"), str(path))]
 
 
 def read_supply_log(path):

@@ -8,6 +8,8 @@ from pathlib import Path
 
 import pytest
 
+from allcal import fit
+
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
 
@@ -54,3 +56,14 @@ def standin_currents():
     found = dict(re.findall(r"^BP(\w+) VDD IOUTP I=([\d.]+)u\*", text, re.M))
     assert sorted(found) == sorted([str(k) for k in range(15)] + ["S"]), sorted(found)
     return [float(found[str(k)]) for k in range(15)], float(found["S"])
+
+
+@pytest.fixture(scope="session")
+def under_title():
+    """Return a function that puts the supply, the dac4 netlist and, for a corner, the kit under a deck's title line."""
+    def put(lines, netlist, corner=None, temp=None, extra=()):
+        lines = list(lines)
+        header = [f".lib \"{fit.library().as_posix()}\" {corner}", f".temp {temp}"] if corner else []
+        header += [".param vdd=1.8", f".include \"{Path(netlist).as_posix()}\"", *extra]
+        return "\n".join(lines[:1] + header + lines[1:]) + "\n"
+    return put

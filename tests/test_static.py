@@ -152,11 +152,10 @@ def test_command_fails_on_bad_input(refused_post, label, words, text, message):
     refused_post("static", words, text, message, "dnl_max_lsb")
 
 
-def standin_run(bench, folder):
+def standin_run(under_title, bench, folder):
     """Run a bench deck on the stand-in dac4 of ideal currents, as signoff would with vdd = 1.8 V."""
-    deck = (BENCHES / f"{bench}.sp").read_text().splitlines()
-    deck[1:1] = [".param vdd=1.8", f".include \"{(CASES / 'dac4_standin.spice').as_posix()}\""]
-    return spice.run("\n".join(deck) + "\n", folder)
+    deck = under_title((BENCHES / f"{bench}.sp").read_text().splitlines(), CASES / "dac4_standin.spice")
+    return spice.run(deck, folder)
 
 
 def printed(text, name):
@@ -165,9 +164,9 @@ def printed(text, name):
     return float(found[0])
 
 
-def test_unit_bench_divides_by_the_other_fifteen(tmp_path):
+def test_unit_bench_divides_by_the_other_fifteen(tmp_path, under_title):
     print("\ncheck: the unit bench's irel is u8 over the mean of the other 14 units and the spare")
-    text = standin_run("unit", tmp_path / "unit")
+    text = standin_run(under_title, "unit", tmp_path / "unit")
     others = sum(STANDIN) - STANDIN[8] + STANDIN_SPARE
     hand = STANDIN[8] / (others / 15)
     with_itself = STANDIN[8] / ((others + STANDIN[8]) / 16)
@@ -179,9 +178,9 @@ def test_unit_bench_divides_by_the_other_fifteen(tmp_path):
     assert abs(irel - with_itself) > 1e-3
 
 
-def test_static_bench_steps_the_thermometer_code(tmp_path):
+def test_static_bench_steps_the_thermometer_code(tmp_path, under_title):
     print("\ncheck: code k of the static bench puts u0 to u(k-1) on IOUTP, and the figures follow")
-    text = standin_run("static", tmp_path / "static")
+    text = standin_run(under_title, "static", tmp_path / "static")
     currents, iref = static.read_log(text)
     expected = [sum(STANDIN[:code]) for code in range(16)]
     for code in range(16):
@@ -204,7 +203,7 @@ def hand_dnl(ratio):
     return ratio / ((14 + ratio) / 15) - 1
 
 
-def test_wide_source_against_second_simulation(tmp_path, built_dac4):
+def test_wide_source_against_second_simulation(tmp_path, built_dac4, under_title):
     print("\ncheck: the static bench on the schematic of dac4 with u7 1.5 times wider against the hand figure")
     netlist = (built_dac4 / "dac4.spice").read_text()
     library = fit.library().as_posix()
@@ -222,9 +221,8 @@ def test_wide_source_against_second_simulation(tmp_path, built_dac4):
     wide = tmp_path / "dac4_wide.spice"
     wide.write_text("\n".join(lines) + "\n")
 
-    deck = (BENCHES / "static.sp").read_text().splitlines()
-    deck[1:1] = [f".lib \"{library}\" tt", ".temp 27", ".param vdd=1.8", f".include \"{wide.as_posix()}\""]
-    currents, iref = static.read_log(spice.run("\n".join(deck) + "\n", tmp_path / "run"))
+    deck = under_title((BENCHES / "static.sp").read_text().splitlines(), wide, "tt", 27)
+    currents, iref = static.read_log(spice.run(deck, tmp_path / "run"))
     result = static.figures(currents, iref)
     worst = result["dnl_code"]
 

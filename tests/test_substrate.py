@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from allcal import fit, spice
+from allcal import spice
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -24,16 +24,14 @@ def built(built_dac4):
     return built_dac4
 
 
-def schematic_deck(built, lines, temp):
-    """Put the kit, the corner and the schematic of dac4 under a deck's title line."""
-    library = fit.library().as_posix()
-    header = [f".lib \"{library}\" tt", f".temp {temp}", ".param vdd=1.8",
-              f".include \"{(built / 'dac4.spice').as_posix()}\""]
-    return "\n".join(lines[:1] + header + lines[1:]) + "\n"
+@pytest.fixture(scope="module")
+def schematic_deck(under_title):
+    """Return a function that puts the kit at tt, a temperature and the schematic of dac4 under a deck's title."""
+    return lambda built, lines, temp: under_title(lines, built / "dac4.spice", "tt", temp)
 
 
 @pytest.fixture(scope="module")
-def bench_run(built, tmp_path_factory):
+def bench_run(built, schematic_deck, tmp_path_factory):
     """Run the substrate bench on the schematic of dac4 at tt and -40 C."""
     text = BENCH.read_text()
     assert text.count(INCLUDE) == 1
@@ -66,7 +64,7 @@ def test_ratio_min_is_the_least_printed(bench_run):
     assert printed(bench_run, "iout_ua") == pytest.approx(75.0, rel=0.02)
 
 
-def steps_deck(built):
+def steps_deck(built, schematic_deck):
     """The bench's circuit without the nfet, with VSS stepped to -1 mV and +1 mV."""
     lines = BENCH.read_text().splitlines()
     keep = [line for line in lines[:lines.index(".control")]
@@ -91,9 +89,9 @@ echo "done"
 
 
 @pytest.fixture(scope="module")
-def stepped(built, tmp_path_factory):
+def stepped(built, schematic_deck, tmp_path_factory):
     """Relative change of I(IOUTP) per volt of VSS from two operating points."""
-    text = spice.run(steps_deck(built), tmp_path_factory.mktemp("steps"))
+    text = spice.run(steps_deck(built, schematic_deck), tmp_path_factory.mktemp("steps"))
     low, high = (phase["iout_ua"] for phase in spice.values(text))
     figure = abs(high - low) / 2e-3 / 75.0
     print(f"\n      I(IOUTP) {low:.12f} uA at -1 mV and {high:.12f} uA at +1 mV: {figure:.4e} /V")
@@ -109,7 +107,7 @@ def test_block_figure_against_two_operating_points(bench_run, stepped):
     assert figure == pytest.approx(stepped, rel=0.10)
 
 
-def test_block_figure_at_1hz_against_two_operating_points(built, stepped, tmp_path):
+def test_block_figure_at_1hz_against_two_operating_points(built, stepped, schematic_deck, tmp_path):
     print("\ncheck: the bench's block figure with its sweep started at 1 Hz against the two operating points")
     text = BENCH.read_text().replace(INCLUDE, f".include \"{(built / 'unit_source.spice').as_posix()}\"")
     assert text.count("ac dec 10 1k 100meg") == 1

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from allcal import AllcalError, fit, spice, supply
+from allcal import AllcalError, spice, supply
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -136,17 +136,16 @@ def test_command_fails_on_bad_input(refused_post, label, words, text, message):
     refused_post("supply", words, text, message, "idd_spread_lsb")
 
 
-def standin_run(folder, netlist):
+def standin_run(under_title, folder, netlist):
     """Run the supply deck on a stand-in dac4 of ideal currents, as signoff would with vdd = 1.8 V."""
-    deck = (BENCHES / "supply.sp").read_text().splitlines()
-    deck[1:1] = [".param vdd=1.8", f".include \"{netlist.as_posix()}\""]
-    return supply.read_log(spice.run("\n".join(deck) + "\n", folder))
+    deck = under_title((BENCHES / "supply.sp").read_text().splitlines(), netlist)
+    return supply.read_log(spice.run(deck, folder))
 
 
-def test_deck_steps_every_code_in_both_settings(tmp_path, standin_currents):
+def test_deck_steps_every_code_in_both_settings(tmp_path, standin_currents, under_title):
     print("\ncheck: code k of the supply bench puts u0 to u(k-1) on IOUTP in both settings, at a constant VDD current")
     cells, spare = standin_currents
-    points = standin_run(tmp_path / "run", CASES / "dac4_standin.spice")
+    points = standin_run(under_title, tmp_path / "run", CASES / "dac4_standin.spice")
     total = sum(cells) + spare
     for side in supply.SIDES:
         for code in range(16):
@@ -159,13 +158,13 @@ def test_deck_steps_every_code_in_both_settings(tmp_path, standin_currents):
     assert result["idd_spread_lsb"] < 1e-6
 
 
-def test_cell_switched_off_gives_its_share_of_a_lsb(tmp_path):
+def test_cell_switched_off_gives_its_share_of_a_lsb(tmp_path, under_title):
     print("\ncheck: a stand-in whose u0 stops instead of steering to IOUTN gives 5 uA of spread, 0.9846 LSB")
     text = (CASES / "dac4_standin.spice").read_text()
     assert text.count("BN0 VDD IOUTN") == 1
     stopped = tmp_path / "dac4_stopped.spice"
     stopped.write_text(re.sub(r"^BN0 .*$", "BN0 VDD IOUTN I=0", text, flags=re.M))
-    result = supply.figures(standin_run(tmp_path / "run", stopped))
+    result = supply.figures(standin_run(under_title, tmp_path / "run", stopped))
 
     # u0 carries 5.00 uA and the LSB is the stand-in's full scale of 76.17 uA over 15 codes
     hand = 5.00 / (76.17 / 15)
@@ -175,20 +174,18 @@ def test_cell_switched_off_gives_its_share_of_a_lsb(tmp_path):
 
 
 
-def schematic_deck(built, bench, control):
+def schematic_deck(under_title, built, bench, control):
     """A bench's circuit on the schematic of dac4 at tt and -40 C, with its control block replaced."""
     lines = (BENCHES / f"{bench}.sp").read_text().splitlines()
-    circuit = [line for line in lines[1:lines.index(".control")] if not line.startswith(".options")]
-    header = [f".lib \"{fit.library().as_posix()}\" tt", ".temp -40", ".param vdd=1.8",
-              f".include \"{(built / 'dac4.spice').as_posix()}\"",
-              ".options klu reltol=1e-9 abstol=1e-16 vntol=1e-12"]
-    return "\n".join(lines[:1] + header + circuit) + "\n" + control + "\n.end\n"
+    circuit = [line for line in lines[:lines.index(".control")] if not line.startswith(".options")]
+    return under_title(circuit, built / "dac4.spice", "tt", -40,
+                       [".options klu reltol=1e-9 abstol=1e-16 vntol=1e-12"]) + control + "\n.end\n"
 
 
-def test_vdd_change_against_sixteen_cells(built_dac4, tmp_path):
+def test_vdd_change_against_sixteen_cells(built_dac4, tmp_path, under_title):
     print("\ncheck: code 0 with both outputs at 1.1 V against 0.3 V moves the VDD current by 16 times one cell's "
           "change on the unit bench, within 30 %")
-    both = schematic_deck(built_dac4, "supply", """.control
+    both = schematic_deck(under_title, built_dac4, "supply", """.control
 set numdgt=15
 alter voutp dc = 1.1
 alter voutn dc = 1.1
@@ -207,7 +204,7 @@ echo "done"
     high, low = (phase["idd_ua"] for phase in spice.values(spice.run(both, tmp_path / "supply")))
 
     # u8 alone on IOUTP, stepped between the same two voltages
-    one = schematic_deck(built_dac4, "unit", """.control
+    one = schematic_deck(under_title, built_dac4, "unit", """.control
 set numdgt=15
 alter voutp dc = 1.1
 op

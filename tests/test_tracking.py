@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from allcal import AllcalError, fit, spice, static, tracking
+from allcal import AllcalError, spice, static, tracking
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -126,11 +126,10 @@ def test_command_fails_on_bad_input(refused_post, label, words, text, message):
     refused_post("fstrack", words, text, message, "fs_err_pct")
 
 
-def test_deck_steps_iref_and_both_codes(tmp_path):
+def test_deck_steps_iref_and_both_codes(tmp_path, under_title):
     print("\ncheck: the tracking deck sets 2.5, 5 and 7.5 uA in turn and reads codes 0 and 15 at each")
-    deck = (BENCHES / "fstrack.sp").read_text().splitlines()
-    deck[1:1] = [".param vdd=1.8", f".include \"{(CASES / 'dac4_standin.spice').as_posix()}\""]
-    steps = tracking.read_log(spice.run("\n".join(deck) + "\n", tmp_path / "run"))
+    deck = under_title((BENCHES / "fstrack.sp").read_text().splitlines(), CASES / "dac4_standin.spice")
+    steps = tracking.read_log(spice.run(deck, tmp_path / "run"))
     for (iref, zero, full), current in zip(steps, tracking.CURRENTS):
         print(f"      Iref {iref:g} uA: I(0) {zero:.6g} uA, I(15) {full:.6f} uA")
         assert iref == pytest.approx(current, abs=1e-9)
@@ -143,17 +142,15 @@ def test_deck_steps_iref_and_both_codes(tmp_path):
 
 
 
-def schematic_run(built, bench, folder):
-    deck = (BENCHES / f"{bench}.sp").read_text().splitlines()
-    deck[1:1] = [f".lib \"{fit.library().as_posix()}\" ss", ".temp 125", ".param vdd=1.8",
-                 f".include \"{(built / 'dac4.spice').as_posix()}\""]
-    return spice.run("\n".join(deck) + "\n", folder)
+def schematic_run(under_title, built, bench, folder):
+    deck = under_title((BENCHES / f"{bench}.sp").read_text().splitlines(), built / "dac4.spice", "ss", 125)
+    return spice.run(deck, folder)
 
 
-def test_5ua_figure_against_the_static_bench(built_dac4, tmp_path):
+def test_5ua_figure_against_the_static_bench(built_dac4, tmp_path, under_title):
     print("\ncheck: the tracking bench's 5 uA error against the static bench's at ss and 125 C, within 0.001 points")
-    steps = tracking.read_log(schematic_run(built_dac4, "fstrack", tmp_path / "fstrack"))
-    currents, iref = static.read_log(schematic_run(built_dac4, "static", tmp_path / "static"))
+    steps = tracking.read_log(schematic_run(under_title, built_dac4, "fstrack", tmp_path / "fstrack"))
+    currents, iref = static.read_log(schematic_run(under_title, built_dac4, "static", tmp_path / "static"))
     tracked = tracking.figures(*steps[1])["fs_err_pct"]
     alone = static.figures(currents, iref)["fs_err_pct"]
     print(f"      tracking {tracked:+.6f} %, static {alone:+.6f} %; at 2.5 and 7.5 uA "
