@@ -12,7 +12,7 @@ all: dac4
 
 # Install the Python packages that the flow imports
 install:
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy jinja2 klayout matplotlib pytest
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy scipy jinja2 klayout matplotlib pytest
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check --no-deps -e .
 
 SWEEPS = 1 2 3
@@ -87,17 +87,19 @@ check:
 	done
 
 # Run the unit and static benches at 500 samples at tt and -40, 27 and 125 C on the built dac4 (make build first),
-# record the wall time, the cores and the commit, and write the statistics to doc/mc_long.rst
+# record the wall time, the cores and the commit, and write the statistics to doc/mc_long.rst (MC_PAGE)
 MC_SAMPLES ?= 500
 MC_JOBS ?= $(shell nproc)
 MC_OUT ?= build/mc_long
+MC_PAGE ?= doc/mc_long.rst
 mc-long:
+	@[ -f build/dac4/dac4.gds ] && [ -f build/dac4/dac4.spice ] || { echo "make mc-long: build/dac4 holds no dac4; run make build first" >&2; exit 1; }
 	@start=$$(date +%s); commit=$$(git describe --always --dirty 2>/dev/null || echo unknown); \
 	echo "make mc-long: $(MC_SAMPLES) samples at tt_m40, tt_27 and tt_125 on $(MC_JOBS) cores, commit $$commit"; \
 	$(SIGNOFF) sim signoff/dac4.toml unit static --corner tt_m40,tt_27,tt_125 --samples $(MC_SAMPLES) -j $(MC_JOBS) --out $(MC_OUT) \
 	  || { echo "make mc-long: signoff sim failed; see $(MC_OUT)" >&2; exit 1; }; \
 	printf 'wall_s = %s\ncores = %s\ncommit = "%s"\nsamples = %s\n' "$$(( $$(date +%s) - start ))" "$(MC_JOBS)" "$$commit" "$(MC_SAMPLES)" > $(MC_OUT)/run.toml
-	$(PYTHON) -m allcal report mc-long --runs $(MC_OUT) --out doc/mc_long.rst
+	$(PYTHON) -m allcal report mc-long --runs $(MC_OUT) --out $(MC_PAGE)
 
 clean:
 	rm -rf build

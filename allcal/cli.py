@@ -146,6 +146,16 @@ def bench_fstrack(args):
     return 0
 
 
+def report_mc_long(args):
+    from allcal import mc_long
+
+    corners = [corner.strip() for corner in args.corners.split(",") if corner.strip()]
+    if not corners:
+        raise AllcalError("--corners: give one corner or more, such as tt_m40,tt_27,tt_125")
+    mc_long.report(args.runs, args.limits, args.unit, args.out, corners, echo=echo)
+    return 0
+
+
 def datasheet_dac4(args):
     from allcal import datasheet
 
@@ -329,6 +339,20 @@ def parser():
     fstrack_post.add_argument("--log", default=None,
                               help="ngspice log of the tracking bench (default $SIGNOFF_DIR/run.log)")
     fstrack_post.set_defaults(run=bench_fstrack)
+
+    reporter = commands.add_parser("report", help="write a report page from the runs of a make target")
+    reports = reporter.add_subparsers(dest="report", required=True)
+    mc_parser = reports.add_parser("mc-long", help="statistics of make mc-long's 500 samples, with intervals")
+    mc_parser.add_argument("--runs", default="build/mc_long",
+                           help="signoff sim's output folder with make mc-long's run.toml (default build/mc_long)")
+    mc_parser.add_argument("--limits", default="signoff/dac4.limits.toml",
+                           help="specification (default signoff/dac4.limits.toml)")
+    mc_parser.add_argument("--unit", default="build/unit/unit.json",
+                           help="unit file of allcal size unit, for the predicted sigma (default build/unit/unit.json)")
+    mc_parser.add_argument("--corners", default=",".join(("tt_m40", "tt_27", "tt_125")),
+                           help="corners, with commas between them (default tt_m40,tt_27,tt_125)")
+    mc_parser.add_argument("--out", default="doc/mc_long.rst", help="page to write (default doc/mc_long.rst)")
+    mc_parser.set_defaults(run=report_mc_long)
 
     verifier = commands.add_parser("verify", help="sign off once, then run the own checks on the same build")
     verifier.add_argument("target", choices=["dac4"], help="what to sign off")

@@ -424,10 +424,12 @@ def margin(value, low, high):
 
 
 def stretch_note(report, name):
+    """Return the state of a stretch row from the spec check's notes (not measured, met or missed) and the note's
+    text after it, or None when no note names the row."""
     for note in report.notes:
-        found = re.match(rf"stretch row {re.escape(name)}, not measured(?::\s*(.*))?$", note)
+        found = re.match(rf"stretch row {re.escape(name)}, (not measured|met|missed)(?::\s*(.*))?$", note)
         if found:
-            return found.group(1) or ""
+            return found.group(1), found.group(2) or ""
     return None
 
 
@@ -438,27 +440,34 @@ def spec_lines(rows, report, values, values_path):
         lines.append(line)
         item = report.items.get(row.name)
 
-        # Stretch rows that no bench measured are held by the notes alone
+        # Stretch rows gate nothing and stand in the notes alone, measured or not
+        measured = True
         if item is None:
-            reason = stretch_note(report, row.name) if row.stretch else None
-            if reason is None:
+            state = stretch_note(report, row.name) if row.stretch else None
+            if state is None:
                 raise AllcalError(f"{report.path}: no spec row {row.name}")
-            line.status = f"not measured: {reason}" if reason else "not measured"
-            continue
-
-        if item["status"] == "pass":
+            kind, text = state
+            if kind == "not measured":
+                line.status = f"not measured: {text}" if text else "not measured"
+                continue
+            line.status = f"{kind} (stretch row, gates nothing)"
+        elif item["status"] == "pass":
             line.status = "met"
         elif item.get("pending"):
             line.status = f"open: {item['pending']}"
+            measured = False
         elif item["status"] == "fail":
             line.status = f"failed: {item['text']}"
+            measured = False
         else:
             line.status = f"{item['status']}: {item['text']}"
+            measured = False
 
         line.figure = report_figure(report, row.name)
         if line.figure is None:
-            if item["status"] == "pass":
-                raise AllcalError(f"{report.path}: row {row.name} is met but there is no figure spec.{row.name}")
+            if measured:
+                raise AllcalError(f"{report.path}: row {row.name} is {line.status.split(' ')[0]} but there is no "
+                                  f"figure spec.{row.name}")
             continue
 
         # Find the report's figure among the row's lines, and hold it to be the worst of them

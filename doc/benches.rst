@@ -30,6 +30,9 @@ Rows without samples (rout, rout_design, full_scale, fs_tracking, supply_constan
    * - fstrack
      - codes 0 and 15 at Iref 2.5, 5 and 7.5 uA in one process, both outputs at 0.7 V, then ``allcal bench fstrack`` on its log
      - fs_tracking
+   * - settle
+     - code steps 0 to 15 and 15 to 0 into the kit's res_xhigh_po and cap_mim_m3_1, sized at each corner for 10 kOhm and 1 pF
+     - settling (stretch)
 
 Unit bench
 ----------
@@ -362,6 +365,165 @@ The worst is -0.00108 % at ss_m40 and 7.5 uA, against a bound of ±2 %. The LSB 
 To run the bench while you design::
 
     signoff sim signoff/dac4.toml fstrack --corner ss_m40
+
+Settling bench
+--------------
+
+The specification asks that the output settle within 50 ns to 0.5 LSB into 10 kOhm and 1 pF. This is a stretch row: signoff prints it and it gates nothing. benches/settle.sp loads IOUTP with the kit's res_xhigh_po (W = 1.41 um, its body on ground) to ground in parallel with a cap_mim_m3_1 to ground, and IOUTN with the same pair. TSP stays low, and T0 to T14 step together from bench pulse sources with 100 ps edges: up from code 0 to 15 at 10 ns and back down at 160 ns.
+
+**The load at each corner.** The kit's resistor and capacitor move with the corner. At ss and -40 C the first size reads 11.42 kOhm and 1.123 pF, which alone would take the settling to about 52 ns (review row m4). The deck therefore sizes its load in the same run. A replica resistor of the same size carries 0.75 V, the full-scale output, and a replica capacitor carries 1 V of AC at 1 MHz. The deck scales the resistor's length by 10 kOhm over its reading and the capacitor's side by the square root of 1 pF over its reading (alterparam, then reset), until both read within 0.1 %. It takes at most eight passes. In the run below six corners read within 0.1 % after one resize and three after two. The deck prints r_load_kohm and c_load_pf, and prints no settling figure unless both are within 1 %.
+
+**The figure.** The deck reads IOUTP at 159.9 ns and at 309.9 ns as the final values of the two edges. t_rise_ns and t_fall_ns run from the midpoint of each input edge (10.05 and 160.05 ns) to the last time that IOUTP crosses 25 mV from its final value, which is 0.5 LSB (2.5 uA) through 10 kOhm. t_settle_ns is the slower of the two. The deck also prints no figure unless full scale ends between 0.7 and 0.8 V (75 uA through 10 kOhm) and code 0 ends within 25 mV of ground, so that a block that does not work cannot print a plausible time.
+
+**Start.** The resistor model's voltage term turns its body resistance negative near 50 V across it. From a cold start the operating point of the extracted block landed there, with IOUTP at -1520 V at tt and 27 C, and the deck printed 149.6 ns. A ``.nodeset`` of IOUTP at 0 V and IOUTN at 0.8 V starts every operating point near the true one.
+
+**Time step.** The transient runs with at most 10 ps between points. The rising edge on the extraction at tt and 27 C, with the deck that ``signoff sim signoff/dac4.toml settle --corner tt_27`` wrote run again with ``ngspice -b`` at each step on the tree of commit 7d42600:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Largest step
+     - t_rise_ns
+     - t_fall_ns
+     - Change from the step twice as long
+   * - 20 ps
+     - 35.7441
+     - 35.4973
+     -
+   * - 10 ps
+     - 35.7432
+     - 35.4990
+     - 0.0008 ns
+   * - 5 ps
+     - 35.7429
+     - 35.4994
+     - 0.0003 ns
+   * - 2.5 ps
+     - 35.7431
+     - 35.4995
+     - 0.0002 ns
+
+Halving the chosen 10 ps moves the figure by 0.0003 ns, far inside the 0.1 ns that the plan allows. A run takes about 45 s at one corner.
+
+The figures of ``signoff sim signoff/dac4.toml settle`` on the tree of commit 7d42600, on the extraction of dac4:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 17 17 17 17 16
+
+   * - Corner
+     - r_load_kohm
+     - c_load_pf
+     - t_rise_ns
+     - t_fall_ns
+     - t_settle_ns
+   * - tt_m40
+     - 9.9998
+     - 0.99999
+     - 35.717
+     - 35.496
+     - 35.717
+   * - tt_27
+     - 9.9998
+     - 0.99999
+     - 35.743
+     - 35.499
+     - 35.743
+   * - tt_125
+     - 10.000
+     - 0.99999
+     - 36.219
+     - 35.548
+     - 36.219
+   * - ss_m40
+     - 10.000
+     - 1.0000
+     - 35.699
+     - 35.538
+     - 35.699
+   * - ss_27
+     - 10.000
+     - 1.0000
+     - 35.720
+     - 35.539
+     - 35.720
+   * - ss_125
+     - 10.000
+     - 1.0000
+     - 35.872
+     - 35.556
+     - 35.872
+   * - ff_m40
+     - 9.9953
+     - 0.9997
+     - 35.721
+     - 35.428
+     - 35.721
+   * - ff_27
+     - 9.9948
+     - 0.9997
+     - 35.764
+     - 35.433
+     - 35.764
+   * - ff_125
+     - 9.9985
+     - 0.9997
+     - 36.741
+     - 35.537
+     - 36.741
+
+The settling row is met at every corner. The worst is 36.74 ns at ff and 125 C, 13.3 ns inside the 50 ns of the row.
+
+**Hand check.** An RC load settles a full-scale step to 1/30 of its size in ln(30) time constants, 34.0 ns for 10 kOhm and 1 pF. The same deck at tt and 27 C with an ideal 10 kOhm and 1 pF in place of the kit's three resistors and three capacitors (the substitution of ``ideal_load`` in tests/test_settle.py, applied to the deck that signoff wrote, run with ``ngspice -b``) gave 35.78 ns on the rising edge and 35.44 ns on the falling edge, 5.2 % above 34.0 ns. The kit's load gave 35.74 ns there, 0.1 % from the ideal one. The 1.8 ns above the hand figure is the block's own output capacitance, about 33 to 43 fF in the table below, which adds 3 to 4 % to the 1 pF.
+
+**The slower edge.** The rising edge is the slower one at every corner, by 0.16 ns at ss and -40 C up to 1.20 ns at ff and 125 C. On the way up the 15 cells that switched to IOUTP hang on it through their switches. While IOUTP is low each switch is saturated and shields its cell's inner node, the cascode's drain, from IOUTP. Near the top of the swing the switch enters triode and the inner node follows IOUTP, so the last part of the rise also charges the 15 inner nodes. On the way down those cells have moved to IOUTN, and IOUTP sees only the drains of switches that are off. benches/cout.sp reads the capacitance into IOUTP at 10 MHz with every input low (code 0) and with T0 to T14 high (code 15). It is run through a configuration that includes signoff/dac4.limits.toml and lists dac4 with parasitics "c" and this bench, by ``signoff sim CONFIG cout --corner tt_27,ff_125`` on the tree of commit 7d42600, in fF:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Corner
+     - code 0, 0.05 V
+     - code 0, 0.375 V
+     - code 0, 0.7 V
+     - code 15, 0.05 V
+     - code 15, 0.375 V
+     - code 15, 0.7 V
+   * - tt_27
+     - 32.2
+     - 33.0
+     - 33.9
+     - 38.5
+     - 39.9
+     - 43.2
+   * - ff_125
+     - 31.6
+     - 32.3
+     - 33.2
+     - 40.1
+     - 42.6
+     - 115.7
+
+An operating point of the same netlists with T0 to T14 high (a run of its own, not committed) puts u0's inner node at 0.883, 0.919 and 0.957 V at tt and 27 C with IOUTP at 0.05, 0.375 and 0.7 V: the switch stays saturated over the whole swing, and the capacitance grows by 11 fF only. At ff and 125 C the switch's threshold is lower, and the inner node sits at 0.648, 0.694 and 0.780 V. At 0.7 V the switch has only 80 mV across it and is in triode, and the capacitance at code 15 reaches 116 fF. That is why the hot fast corner settles slowest.
+
+``test_block_against_an_ideal_load`` in tests/test_settle.py repeats the hand check on the schematic of dac4 at tt and 27 C: 34.52 ns with the ideal load and 34.49 ns with the kit's, each within 10 % of its reference. ``test_standin_against_the_rc_formula`` runs the deck on a stand-in dac4 of ideal current steps into the ideal load, where both edges must give 10 ns times ln(0.7617 V / 25 mV) = 34.167 ns within 0.05 ns. ``test_load_sized_at_the_high_resistor_and_capacitor_corner`` runs it at the kit's hh section and -40 C, where the load must be resized to 10 kOhm and 1 pF within 0.1 % and the stand-in must settle as the formula gives for the load that the deck read. ``test_no_figure_past_the_end_value_guards`` puts the stand-in's end values just inside and just past each guard (0.7 V, 0.8 V and 25 mV), and ``test_output_capacitance_study_reads_a_known_capacitor`` runs benches/cout.sp on the stand-in with 25 fF on IOUTP.
+
+To run the bench while you design::
+
+    signoff sim signoff/dac4.toml settle --corner ff_125
+
+The 500-sample Monte Carlo
+--------------------------
+
+The sign-off judges unit_sigma, inl and dnl on 40 samples. ``make mc-long`` runs the unit and static benches on 500 samples at tt and -40, 27 and 125 C on what is built, with ``signoff sim ... --samples 500`` over all cores, and writes the statistics to the page The 500-sample Monte Carlo. For each corner and figure the page gives the mean, the sigma with its 95 % chi-square interval, the statistic that the row judges from all 500 samples, how many samples lie outside the row's bounds, and how many of the disjoint sets of 40 samples would fail the row. It also gives the unit sigma from every cell: the 15 steps of each sample's static run about that sample's own mean step, 7,500 values a corner, against the sizing's prediction. The report writer is ``python3 -m allcal report mc-long``. Build first (``make build``), then run::
+
+    make mc-long                  # all cores
+    make mc-long MC_JOBS=4        # fewer cores
+
+The run on the tree of commit 7d42600 took 796 s on 6 cores. Samples 1 to 40 of that run are the sign-off's own 40: the first set of 40 gives irel's sigma/mean as 0.004208, the figure of the unit_sigma row in the sign-off on the same build. The other 460 samples are new draws. Over all 500 samples irel's sigma/mean is 0.3727 % at tt and -40 C, and the unit sigma from every cell is 0.3652 % (95 % interval 0.3593 to 0.3714 %) against the sizing's 0.3697 %. The 12 sets of 40 give 0.314 to 0.421 %, so the sign-off's 40 samples are the highest of the 12 and none fails the row.
+
+``tests/test_mc_long.py`` checks the report writer on three committed sample logs in tests/cases/mc_long (written by make_logs.py there): the mean, sigma and interval against a hand calculation with chi-square quantiles from a printed table, the unit sigma from every cell against the sum of squares worked out by hand, a sample outside the inl, dnl and full_scale rows counted, each bound just past and just inside, the least and greatest samples in both orders, sets of 40 in both orders, and eight missing or garbled inputs, each of which must stop the report and leave the old page.
 
 Figures
 -------

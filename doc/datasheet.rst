@@ -83,7 +83,7 @@ The specification table has one line for every [[spec]] row of the specification
    * - Monte Carlo
      - the statistic and sample count of a row measured on mismatch samples
    * - Status
-     - met, open with the reason of its pending row, or not measured for a stretch row that no bench measured
+     - met, open with the reason of its pending row, or for a stretch row met or missed (it gates nothing), or not measured where no bench measured it
 
 The margin of a row with both limits is taken to the nearer one. For example, a full-scale error of -0.00068 % against -2 to 2 % has a margin of 1.99932 %, which is 99.97 % of the -2 % limit.
 
@@ -199,7 +199,7 @@ The command stops with one line (``allcal: error: FILE: problem``) and exit 2, a
 
 - a report that is missing, is not JSON or lacks the keys of a sign-off report (version, name, top, verdict, release, not_run, figures and checks)
 - a report without the spec check, or a spec item without its name, status or text
-- a [[spec]] row that the report does not hold. A stretch row is held when the spec check's notes name it as not measured
+- a [[spec]] row that the report does not hold. A stretch row is held when the spec check's notes name it as met, missed or not measured
 - a row that the report marks as met without its figure
 - a figure that is not a finite number, in the report, in spec/values.csv or in a bench log
 - a report figure that matches no line of its row in spec/values.csv, or that is not the worst of those lines

@@ -71,7 +71,7 @@ This page holds the findings of the design review of the first plan, each with t
      - At ss and -40 C the kit's res_xhigh_po and cap_mim_m3_1 alone take a nominal 10 kOhm and 1 pF load to 52 ns of settling.
      - minor
      - The settle bench sizes its load for 10 kOhm and 1 pF at each corner and prints both values.
-     - The settle bench, with the ideal 34.0 ns as the hand check. Not built yet (pending row ``allcal:bench:settle``).
+     - benches/settle.sp in ``signoff run`` on the tree of commit 7d42600 (run by ``signoff sim signoff/dac4.toml settle``): the load read 9.9948 to 10.0000 kOhm and 0.9997 to 1.0000 pF at the nine corners, and the settling row was met at every corner, 35.70 to 36.74 ns (ff, 125 C) against 50 ns. At tt and 27 C an ideal 10 kOhm and 1 pF in place of the kit's devices gave 35.78 ns on the same extraction, 5.2 % above the hand figure of 34.0 ns, and the kit's load 35.74 ns. ``test_block_against_an_ideal_load`` and ``test_load_sized_at_the_high_resistor_and_capacitor_corner`` in tests/test_settle.py hold both comparisons and the sizing at the kit's high resistor and capacitor corner (the dac4 benches page, Settling bench).
    * - m5
      - With the default "c" extraction the sign-off sees no wire resistance, so the drop in the VDD mesh never reaches a row.
      - minor
@@ -246,7 +246,7 @@ This section holds the findings of the review of the rows added to the specifica
      - The unit_sigma row failed on a clean design in about 6 % of redraws. 300 samples put irel's sigma at 0.426 % at tt -40 C, and 5.8 % of 40-sample estimates at that sigma exceed 0.5 %. Every layout change renumbers the extracted devices and redraws the fixed-seed samples.
      - serious
      - The sign-off flow (``make unit``) sizes the unit for 0.37 %. ``allcal size unit`` prints irel's predicted sigma (the unit's times the square root of 16/15) and the chance, from the chi-square distribution, that a 40-sample estimate exceeds the row. The command with 0.4 % still works.
-     - ``make unit`` on the tree of commit 506bf19: W = 23.56 um, L = 9.05 um, 213.2 um2 of gate (182.3 um2 at 0.4 %), irel 0.3818 % predicted with a failing chance of 0.4 % (0.4128 % and 3.0 % at 0.4 %). Tile pitch 10.28 x 7.82 um (9.61 x 7.37 um), block 16312 um2 (14653 um2). unit_sigma 0.00421 in ``signoff run`` on the same tree, and ``allcal check sigma`` passes at 0.37 % (measured 0.3747 % against 0.3697 %) in ``make verify``. ``test_fail_chance_against_a_draw`` and ``test_fail_chance_either_side_of_one_percent`` in tests/test_size.py compare the chance with 200,000 drawn sets of 40 samples. The 7,500-value unit sigma of mc-long is not built yet (pending row ``allcal:bench:mc-long``).
+     - ``make unit`` on the tree of commit 506bf19: W = 23.56 um, L = 9.05 um, 213.2 um2 of gate (182.3 um2 at 0.4 %), irel 0.3818 % predicted with a failing chance of 0.4 % (0.4128 % and 3.0 % at 0.4 %). Tile pitch 10.28 x 7.82 um (9.61 x 7.37 um), block 16312 um2 (14653 um2). unit_sigma 0.00421 in ``signoff run`` on the same tree, and ``allcal check sigma`` passes at 0.37 % (measured 0.3747 % against 0.3697 %) in ``make verify``. ``test_fail_chance_against_a_draw`` and ``test_fail_chance_either_side_of_one_percent`` in tests/test_size.py compare the chance with 200,000 drawn sets of 40 samples. ``make mc-long`` on the tree of commit 7d42600 (the page The 500-sample Monte Carlo) gave the unit sigma from 7,500 cells as 0.3652 % at tt and -40 C (95 % interval 0.3593 to 0.3714 %) against the sizing's 0.3697 %, and irel's sigma/mean as 0.3727 % over 500 samples. None of the 12 disjoint sets of 40 samples fails the row; their figures lie between 0.314 % and 0.421 %, and the highest is the first set, which holds the sign-off's own 40 samples.
    * - N2
      - The calibrated cell as first drawn tied its sampling switch to the memory device's own drain, which left a held error of up to -1.43 % and a Rout near 9 MOhm.
      - serious

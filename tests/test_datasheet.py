@@ -665,3 +665,38 @@ def test_bad_input_stops_and_writes_nothing(project, label, spoil, words):
     assert len(lines) == 1, done.stderr
     assert lines[0].startswith(f"allcal: error: {words}"), lines[0]
     assert snapshot(project) == before
+
+
+# A stretch row that its bench measured: settling at the nine corners, with the worst at ff_125 or made to miss
+SETTLING = {"tt_m40": 35.71692, "tt_27": 35.74323, "tt_125": 36.21924, "ss_m40": 35.69906, "ss_27": 35.72006,
+            "ss_125": 35.87187, "ff_m40": 35.72094, "ff_27": 35.76444, "ff_125": 36.74132}
+
+
+@pytest.mark.parametrize("state, worst, margin, status", [
+    # 50 - 36.74132 = 13.25868 ns, which is 26.517 % of 50
+    ("met", 36.74132, "13.2587 ns (26.52 % of the limit)", "met (stretch row, gates nothing)"),
+    # 50 - 50.01 = -0.01 ns, which is -0.02 % of 50
+    ("missed", 50.01, "-0.01 ns (-0.02 % of the limit)", "missed (stretch row, gates nothing)"),
+])
+def test_measured_stretch_row(project, state, worst, margin, status):
+    print(f"\ncheck: a settling row {state} at {worst} ns at ff_125 stands with its figure, corner and margin, and "
+          "says that it gates nothing")
+    figures = dict(SETTLING, ff_125=worst)
+    note = f"stretch row settling, {state}: {worst} ns (at most 50) at ff_125; 9 values from 35.699 to {worst}"
+
+    def change(report):
+        spec = report["checks"]["spec"]
+        spec["notes"] = [note if line.startswith("stretch row settling") else line for line in spec["notes"]]
+        report["figures"]["spec.settling"] = worst
+
+    edit_report(change)(project)
+    values = project / VALUES
+    values.write_text(values.read_text() + "".join(f"settling,{corner},{value},ns,layout\n"
+                                                   for corner, value in figures.items()))
+    done = run(project)
+    assert done.returncode == 0, done.stderr
+    rows = by_first(table_rows((project / "views" / "dac4_datasheet.md").read_text(), "Specification"))
+    assert rows["settling"]["Figure"] == f"{worst:g} ns"
+    assert rows["settling"]["Where"] == "ff_125"
+    assert rows["settling"]["Margin"] == margin
+    assert rows["settling"]["Status"] == status

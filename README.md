@@ -21,7 +21,7 @@ The source and cascode sizes come from `allcal size unit` (build/unit/unit.json)
 
 | tool | used for |
 |---|---|
-| Python 3.11 with numpy, jinja2, klayout, matplotlib and pytest | Allcal itself and its tests (`make install` fetches what is missing) |
+| Python 3.11 with numpy, scipy, jinja2, klayout, matplotlib and pytest | Allcal itself and its tests (`make install` fetches what is missing) |
 | ngspice 45, Magic 8.3, netgen, KLayout | simulation, extraction, DRC and LVS, called by `signoff` |
 | xschem and Icarus Verilog (iverilog, vvp) | the tests of the symbol and of the Verilog model (.ci/run installs them when they are missing) |
 | `signoff` | the project's sign-off, which must be on your PATH |
@@ -244,7 +244,18 @@ The datasheet is made from a finished sign-off, on the tree that was signed off.
 
 or `make verify datasheet`. The datasheet reads build/signoff/dac4/report.json, the values and bench logs that `signoff` leaves in build/signoff/dac4/spec/, the specification (signoff/dac4.limits.toml), the pending list and build/dac4/dac4.gds, and writes build/views/dac4_datasheet.md with five pictures beside it (INL and DNL against code over the Monte Carlo samples at the inl row's worst corner, Rout against output voltage at the nine corners, the unit current at the nine corners, the full-scale error against Iref at the nine corners, and the layout with its blocks named). Open the markdown file in any viewer that shows images.
 
-Read the specification table first. Each row gives its limit, its worst figure over the corners or its Monte Carlo statistic, where that figure was found, the margin to the nearer limit and its status (met, open with the reason of its pending row, or not measured for a stretch row). The open items of the pending list follow in plain words. Under every table and picture stands the run that made it, as the time at which report.json was written (in UTC, because the report holds no date) and the commit of the tree, with a note when the tree had uncommitted changes. A report that is missing, is not a sign-off report or has no spec check, a row that the report does not hold, a figure that does not parse and a missing bench log stop the command with one line and exit 2, and nothing is written. The fstrack and supply figures are worked out again from their logs and must agree with values.csv. The datasheet is not committed. The Datasheet page gives every column, picture and option.
+Read the specification table first. Each row gives its limit, its worst figure over the corners or its Monte Carlo statistic, where that figure was found, the margin to the nearer limit and its status (met, open with the reason of its pending row, or for a stretch row met, missed or not measured, saying that it gates nothing). The open items of the pending list follow in plain words. Under every table and picture stands the run that made it, as the time at which report.json was written (in UTC, because the report holds no date) and the commit of the tree, with a note when the tree had uncommitted changes. A report that is missing, is not a sign-off report or has no spec check, a row that the report does not hold, a figure that does not parse and a missing bench log stop the command with one line and exit 2, and nothing is written. The fstrack and supply figures are worked out again from their logs and must agree with values.csv. The datasheet is not committed. The Datasheet page gives every column, picture and option.
+
+## Running the 500-sample Monte Carlo
+
+The sign-off judges the Monte Carlo rows on 40 samples, whose sigma estimate spreads by about 11 %. To see the figures on 500 samples, build dac4 first and then run, from the project's root:
+
+    make build
+    make mc-long
+
+`make mc-long` runs `signoff sim signoff/dac4.toml unit static --corner tt_m40,tt_27,tt_125 --samples 500` over all cores into build/mc_long/, records the wall time, the cores and the commit in build/mc_long/run.toml, and then runs `allcal report mc-long`, which writes doc/mc_long.rst. Set `MC_JOBS=4` to use fewer cores. For a shorter run that leaves the committed page alone, set `MC_SAMPLES=100 MC_PAGE=build/mc_100.rst`. The run took 796 s on 6 cores on the tree of commit 7d42600.
+
+The page gives, for each corner and figure, the mean, the sigma with its 95 % interval, the statistic that the row judges, the samples outside the row's bounds and the sets of 40 samples that would fail the row, and then the unit sigma from all 7,500 cells of each corner against the sizing's prediction. It is generated: commit it with the run that made it, and do not edit it. A missing or garbled log stops the report with one line naming it, and the old page stays. `allcal report mc-long --help` gives the options for other folders and corners.
 
 ## Where results land
 
@@ -260,12 +271,13 @@ Read the specification table first. Each row gives its limit, its worst figure o
 | build/views/ | dac4.sym, dac4.lef and dac4.v from `make views`, and the datasheet with its pictures from `make datasheet` |
 | build/signoff/dac4/ | the sign-off report (report.json), the extracted netlists and each tool's log |
 | build/signoff/dac4/spec/ | table.md and values.csv, and the deck and log of every bench run, written by `signoff` |
+| build/mc_long/ | the 500-sample runs of `make mc-long`, each sample's deck and log under spec/, and run.toml with the wall time, cores and commit |
 
 Nothing under build/ is committed. The committed copies of the symbol, LEF and Verilog are in views/.
 
 ## Sign-off setup
 
-signoff/dac4.toml lists the central cells, the bias cell, the 2x2 arrays, the source array in both schemes and dac4, the rout, unit, static, substrate, supply and fstrack benches, and the faults that the sign-off plants (the dac4 benches page). Every cell is extracted with parasitics = "rc", so wire resistance is extracted, except dac4 itself, which is extracted with capacitance only (parasitics = "c"). Nearly all of the resistors of dac4 are in its VDD mesh, and they make every bench start and operating point many times slower while the figures agree. The Extraction section of the dac4 block page gives the measured basis. The mesh drop is measured on the RC extraction of dac4_array instead. It also lists the unit and the src, mix and sw arrays of three more size sets, drawn by `make cells` from tests/cases/sweep1_params.toml to sweep3_params.toml with the prefixes sweep1 to sweep3:
+signoff/dac4.toml lists the central cells, the bias cell, the 2x2 arrays, the source array in both schemes and dac4, the rout, unit, static, substrate, supply, fstrack and settle benches, and the faults that the sign-off plants (the dac4 benches page). Every cell is extracted with parasitics = "rc", so wire resistance is extracted, except dac4 itself, which is extracted with capacitance only (parasitics = "c"). Nearly all of the resistors of dac4 are in its VDD mesh, and they make every bench start and operating point many times slower while the figures agree. The Extraction section of the dac4 block page gives the measured basis. The mesh drop is measured on the RC extraction of dac4_array instead. It also lists the unit and the src, mix and sw arrays of three more size sets, drawn by `make cells` from tests/cases/sweep1_params.toml to sweep3_params.toml with the prefixes sweep1 to sweep3:
 
 | size set | source | cascode |
 |---|---|---|
@@ -286,6 +298,7 @@ Six benches run on the extracted dac4, each biased by the block's own bias from 
 | substrate | benches/substrate.sp, full scale with 1 V of AC on VSS from 1 kHz to 100 MHz, against an nfet_01v8 of the unit's size with only its body on VSS | substrate |
 | supply | benches/supply.sp, every code with IOUTP at 0.3 V and IOUTN at 1.1 V and then the other way round, in one process, then `allcal bench supply` | supply_constant |
 | fstrack | benches/fstrack.sp, codes 0 and 15 at Iref 2.5, 5 and 7.5 uA in one process, then `allcal bench fstrack` | fs_tracking |
+| settle | benches/settle.sp, code 0 to 15 and back into the kit's res_xhigh_po and cap_mim_m3_1, sized at each corner for 10 kOhm and 1 pF | settling (stretch) |
 
 The area row is judged on dac4. Rows with samples (unit_sigma, inl and dnl) take 40 Monte Carlo samples with fixed seeds at tt and -40 C, and the others hold at all nine corners. The dac4 benches page gives the definitions, the figures and the faults that these rows catch. To run a bench while you design, for example at another reference current:
 
@@ -301,12 +314,11 @@ The following commands and parts of the plan are not built yet. Each stands as a
 | command or part | state |
 |---|---|
 | `allcal build dac4` | built; the own router wires only the drain channel, and the other nets are fixed straps |
-| benches settle and mc-long | not built yet |
 | fault spare_wide (the spare 1.5 times wider) | not caught yet: no bench steers the spare into a code |
 | calcell, the calibrated cell, with its benches and its faults s1_open, hold_capacitor and calcell_cascode | later phase, not built yet; its specification is locked in signoff/calcell.limits.toml |
 | the calibrated block, the NMOS sink bank and the PNP reference | later phase, not built yet |
 
-The make target mc-long exits with a message that says so. The stretch row settling has no bench yet, which signoff notes without failing. Note that a `SIGNOFF PASS` of dac4 is no release while these rows stand.
+Note that a `SIGNOFF PASS` of dac4 is no release while these rows stand.
 
 ## Tests
 
@@ -330,6 +342,8 @@ The make target mc-long exits with a message that says so. The stretch row settl
 - The substrate tests run benches/substrate.sp on the schematic of dac4 at tt and -40 C. The nfet's 1 kHz figure must match its gmbs over Id within 10 %, and the block's figure, with the sweep started at 1 Hz, must match two operating points with VSS at -1 mV and +1 mV within 10 %. The same comparison at 1 kHz is a listed miss (an expected failure, shown as XFAIL): the block's figure already rises with frequency there and is about 6 times its DC value. The parameter tests check `[vbc_capacitor] c_pf` at and just past its limits and refuse garbled values, and the top-cell tests check the VBC capacitor's shapes against a hand calculation and refuse a value too small or a height too low to draw.
 - The MIM tests draw capacitors of several sizes and compare the capacitance read back from the GDS, and one ngspice run of the kit's model, with a hand calculation from the kit's area and perimeter constants.
 - The supply tests feed the arithmetic of `allcal bench supply` with point sets whose spread is worked out by hand: a spread 1.0001 and 0.9999 times the supply_constant row's limit, the least and greatest VDD current in both orders, unequal LSBs in the two output settings, and logs that miss a point, hold a value that does not parse, repeat a point or name an unknown code or setting, which must fail. They run the supply deck on the stand-in dac4, where every code's output currents must follow the stand-in and the VDD current must not move, and on a stand-in whose u0 stops instead of steering, where the spread must equal 5.00 uA over the stand-in's LSB. The second simulation moves both outputs of the schematic dac4 at code 0 from 0.3 to 1.1 V at tt and -40 C and compares the change of the VDD current with 16 times the change of u8's current on the unit bench's operating point, within 30 %.
+- The settling tests run benches/settle.sp on the stand-in dac4 into an ideal 10 kOhm and 1 pF, where both edges must match the RC formula within 0.05 ns, and at the kit's hh section and -40 C, where the deck must resize the kit's resistor and capacitor from about 11.4 kOhm and 1.12 pF to 10 kOhm and 1 pF within 0.1 %. The stand-in's end values are put just inside and just past each guard of the deck, which must then print its figure or none. The second simulation runs the schematic of dac4 at tt and 27 C into an ideal load, within 10 % of ln(30) x 10 ns = 34.0 ns, and into the kit's load, within 10 % of the ideal figure. The output capacitance study deck must read 25 fF placed on the stand-in's IOUTP.
+- The Monte Carlo report tests run `allcal report mc-long` on three committed sample logs (tests/cases/mc_long/, written by make_logs.py there). The mean, sigma and 95 % interval and the unit sigma from every cell are checked against hand calculations, a sample outside the inl, dnl and full_scale rows is counted, each bound is tried just past and just inside, the least and greatest values and the sets of 40 in both orders, and eight missing or garbled inputs must stop the report and leave the old page.
 - The tracking tests check `allcal bench fstrack` with full-scale errors 1.0001 and 0.9999 times each bound of the fs_tracking row at every Iref, a hand figure, the static bench's formula, and logs that miss a step or an Iref, hold a value that does not parse, repeat a step, add a fourth or give the currents in another order, which must fail. They run the deck on the stand-in dac4 and check that it sets the three currents in order, and compare its 5 uA figure on the schematic of dac4 at ss and 125 C with the static bench's fs_err_pct within 0.001 percentage points.
 - The bench tests feed the arithmetic of `allcal bench static` with code sets whose INL, DNL and full-scale error are worked out by hand (one cell 1.5 units wide, the largest error positive and negative in both orders, a current that falls), and with logs that miss a code, hold a value that does not parse or lack Iref, which must fail. They run the unit and static decks on a stand-in dac4 of ideal currents (tests/cases/dac4_standin.spice) and check irel and every code's current against the stand-in's values. One second simulation runs the static deck on the schematic of dac4 with the four sub-devices of u7 1.5 times wider and compares its DNL with the hand figure.
 - The guard ring tests build dac4 and run `allcal check guard-ring` on it, which must pass with one gate found for every tile of the placement table, and on five changed copies, each of which must fail with the rule counts given in the test: the ring deleted, a 0.5 um gap cut through the ring, a 0.5 um gap in its met1 alone, its met1 cut loose from VDD, one source tile moved outside it, and six licon or six mcon cuts left out (five licon cuts left out must still pass). They run the guard-ring fault script twice (the second run must refuse), and check that a missing layout, a file that is not GDS, a GDS without the array, a missing or broken deck, a bad cell name and a missing `klayout` stop the check with exit 2, and that a deck that reports no rule or leaves one out fails.
