@@ -26,15 +26,20 @@ def rows():
     return mc_long.read_rows(LIMITS)
 
 
-def copy_cases(tmp_path):
+@pytest.fixture
+def runs(tmp_path):
+    """Copy the case into a scratch folder and name its logs run.log, as signoff does; the case keeps them as
+    run.txt, because logs are not committed."""
     folder = tmp_path / "runs"
     shutil.copytree(CASES, folder)
+    for log in folder.rglob("run.txt"):
+        log.rename(log.with_name("run.log"))
     return folder
 
 
-def test_figures_of_the_sample_logs_by_hand():
+def test_figures_of_the_sample_logs_by_hand(runs):
     print("\ncheck: irel 0.996, 1.000, 1.007 give a mean of 1.001 and a sigma of sqrt(62e-6 / 2)")
-    values, steps = mc_long.corner_samples(CASES, "tt_m40", 3)
+    values, steps = mc_long.corner_samples(runs, "tt_m40", 3)
     figure = mc_long.describe(values["irel"])
     sigma = math.sqrt(62e-6 / 2)
     assert figure["n"] == 3
@@ -52,10 +57,10 @@ def test_figures_of_the_sample_logs_by_hand():
     assert steps.shape == (3, 15)
 
 
-def test_unit_sigma_from_every_cell_by_hand():
+def test_unit_sigma_from_every_cell_by_hand(runs):
     print("\ncheck: the 45 steps deviate by 2 x 0.06^2 + 2 x 0.02^2 + 2 x 0.3^2 = 0.188 squared, over 3 x 14 "
           "degrees of freedom")
-    _, steps = mc_long.corner_samples(CASES, "tt_m40", 3)
+    _, steps = mc_long.corner_samples(runs, "tt_m40", 3)
     pooled = mc_long.unit_sigma(steps)
     sigma = math.sqrt(0.188 / 42)
     assert pooled["cells"] == 45
@@ -69,17 +74,17 @@ def test_unit_sigma_from_every_cell_by_hand():
     assert pooled["sigma"] == pytest.approx(math.sqrt(np.mean(deviations ** 2) * 15 / 14), rel=1e-12)
 
 
-def test_unit_sigma_drops_each_samples_common_error():
+def test_unit_sigma_drops_each_samples_common_error(runs):
     print("\ncheck: scaling one sample's steps by 1.1 leaves the unit sigma as it was")
-    _, steps = mc_long.corner_samples(CASES, "tt_m40", 3)
+    _, steps = mc_long.corner_samples(runs, "tt_m40", 3)
     scaled = steps.copy()
     scaled[1] *= 1.1
     assert mc_long.unit_sigma(scaled)["sigma"] == pytest.approx(mc_long.unit_sigma(steps)["sigma"], rel=1e-12)
 
 
-def test_samples_outside_a_limit_are_counted():
+def test_samples_outside_a_limit_are_counted(runs):
     table = rows()
-    values, _ = mc_long.corner_samples(CASES, "tt_m40", 3)
+    values, _ = mc_long.corner_samples(runs, "tt_m40", 3)
     print("\ncheck: sample 3 lies outside the inl and dnl rows, sample 2 outside the full_scale row")
     for name in ("inl_max_lsb", "dnl_max_lsb", "fs_err_pct"):
         result = mc_long.judged(values[name], table[name])
@@ -145,8 +150,7 @@ def test_sets_of_the_rows_sample_count():
     ("no run record", "the record of the run not found"),
     ("garbled run record", "samples = 'three' is not a int"),
 ])
-def test_a_missing_or_garbled_log_fails(tmp_path, damage, says):
-    runs = copy_cases(tmp_path)
+def test_a_missing_or_garbled_log_fails(tmp_path, runs, damage, says):
     unit2 = runs / "spec" / "unit" / "tt_m40_sample_2" / "run.log"
     static3 = runs / "spec" / "static" / "tt_m40_sample_3" / "run.log"
     if damage == "missing unit":
@@ -173,10 +177,10 @@ def test_a_missing_or_garbled_log_fails(tmp_path, damage, says):
     assert out.read_text() == "old page\n"
 
 
-def test_command_writes_the_page(tmp_path):
+def test_command_writes_the_page(tmp_path, runs):
     out = tmp_path / "mc_long.rst"
     print("\ncheck: allcal report mc-long on the sample logs writes the page with the hand figures")
-    done = subprocess.run([sys.executable, "-m", "allcal", "report", "mc-long", "--runs", str(CASES), "--corners",
+    done = subprocess.run([sys.executable, "-m", "allcal", "report", "mc-long", "--runs", str(runs), "--corners",
                            "tt_m40", "--unit", str(UNIT), "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
     print(done.stdout + done.stderr)
     assert done.returncode == 0
@@ -188,9 +192,9 @@ def test_command_writes_the_page(tmp_path):
     assert "1 of 3 samples" in page
 
 
-def test_command_refuses_a_folder_as_the_page(tmp_path):
+def test_command_refuses_a_folder_as_the_page(tmp_path, runs):
     print("\ncheck: an --out that is a folder is refused with one line")
-    done = subprocess.run([sys.executable, "-m", "allcal", "report", "mc-long", "--runs", str(CASES), "--corners",
+    done = subprocess.run([sys.executable, "-m", "allcal", "report", "mc-long", "--runs", str(runs), "--corners",
                            "tt_m40", "--unit", str(UNIT), "--out", str(tmp_path)], cwd=ROOT, capture_output=True,
                           text=True)
     print(done.stderr)

@@ -1,7 +1,8 @@
 """Sample logs of make mc-long for the report tests.
 
 Writes run.toml and, for three samples at tt_m40, the unit bench's irel and the static bench's currents, in the
-form that ngspice prints them. Run it from this folder with python3 make_logs.py; the logs are committed beside it.
+form that ngspice prints them. Run it from this folder with python3 make_logs.py; the logs are committed beside it as
+run.txt, because logs are not committed, and the tests copy them into a scratch folder as run.log.
 Sample 3 carries 1.5 uA more at code 7 alone, so its INL and DNL lie outside the rows' 0.25 LSB; sample 2 has
 Iref 4.9 uA, so its full-scale error, +2.04 %, lies outside the row's 2 %.
 """
@@ -30,11 +31,11 @@ def write(path, lines):
 
 write(HERE / "run.toml", ["wall_s = 125", "cores = 2", 'commit = "case"', "samples = 3"])
 for sample, (irel, steps, iref) in enumerate(zip(IREL, STEPS, IREF), start=1):
-    write(HERE / "spec" / "unit" / f"tt_m40_sample_{sample}" / "run.log",
+    write(HERE / "spec" / "unit" / f"tt_m40_sample_{sample}" / "run.txt",
           ["Circuit: dac4 unit bench", "ioutp_ua = 5.0000000000e+00", f"irel = {irel:.10e}"])
     current = 0.0
     lines = ["Circuit: dac4 static bench", f"iref_ua = {iref:.10e}", f"ioutp_ua_code0 = {current:.10e}"]
     for code, step in enumerate(steps, start=1):
         current += step
         lines.append(f"ioutp_ua_code{code} = {current:.10e}")
-    write(HERE / "spec" / "static" / f"tt_m40_sample_{sample}" / "run.log", lines)
+    write(HERE / "spec" / "static" / f"tt_m40_sample_{sample}" / "run.txt", lines)
