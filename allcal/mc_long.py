@@ -23,6 +23,9 @@ FIGURES = (
     ("lsb_ua", "static", "uA"),
 )
 
+# The figures that a row of the specification judges; lsb_ua has none
+JUDGED = ("irel", "inl_max_lsb", "dnl_max_lsb", "fs_err_pct")
+
 IREL_LINE = re.compile(r"^\s*irel\s*=\s*(\S+)\s*$")
 RUN_KEYS = {"wall_s": (int, float), "cores": (int,), "commit": (str,), "samples": (int,)}
 
@@ -137,6 +140,9 @@ def read_rows(path):
         bench, _, figure = spec.get("figure", "").partition(".")
         if bench in ("unit", "static") and figure not in rows and not spec.get("stretch"):
             rows[figure] = spec
+    missing = [name for name in JUDGED if name not in rows]
+    if missing:
+        raise AllcalError(f"{path}: no [[spec]] row judges {', '.join(missing)}")
     return rows
 
 

@@ -54,7 +54,7 @@ xcm cm 0 sky130_fd_pr__cap_mim_m3_1 w={cw} l={cw}
 set numdgt=10
 
 * size the load: scale the resistor's length and the capacitor's side until both read within 0.1 %,
-* at most eight passes; a load that does not get within 1 % prints no settling figure, which fails the run
+* at most eight passes; a load that does not get within 1 % prints no settling figure, so the row has no value
 set length = 6.7
 set side = 22.2
 let pass = 0

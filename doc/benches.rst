@@ -377,7 +377,7 @@ The specification asks that the output settle within 50 ns to 0.5 LSB into 10 kO
 
 **Start.** The resistor model's voltage term turns its body resistance negative near 50 V across it. From a cold start the operating point of the extracted block landed there, with IOUTP at -1520 V at tt and 27 C, and the deck printed 149.6 ns. A ``.nodeset`` of IOUTP at 0 V and IOUTN at 0.8 V starts every operating point near the true one.
 
-**Time step.** The transient runs with at most 10 ps between points. The rising edge on the extraction at tt and 27 C, with the deck that ``signoff sim signoff/dac4.toml settle --corner tt_27`` wrote run again with ``ngspice -b`` at each step on the tree of commit 7d42600:
+**Time step.** The transient runs with at most 10 ps between points. The edges on the extraction at tt and 27 C, with the deck that ``signoff sim signoff/dac4.toml settle --corner tt_27`` wrote from benches/settle.sp as it stands in commit 9166cf0, run again with ``ngspice -b`` at each step. Every run on this page used the dac4 in build/dac4 that ``make verify`` signed off on the tree of commit 9166cf0:
 
 .. list-table::
    :header-rows: 1
@@ -404,9 +404,9 @@ The specification asks that the output settle within 50 ns to 0.5 LSB into 10 kO
      - 35.4995
      - 0.0002 ns
 
-Halving the chosen 10 ps moves the figure by 0.0003 ns, far inside the 0.1 ns that the plan allows. A run takes about 45 s at one corner.
+Halving the chosen 10 ps moves the figure by 0.0003 ns, far inside the 0.1 ns that the plan allows. ``signoff sim signoff/dac4.toml settle --corner tt_27`` took 54 s of wall time on one core, its extraction of dac4 included.
 
-The figures of ``signoff sim signoff/dac4.toml settle`` on the tree of commit 7d42600, on the extraction of dac4:
+The figures of ``signoff run signoff/dac4.toml`` in ``make verify`` on the tree of commit 9166cf0, which ended in SIGNOFF PASS, on the extraction of dac4:
 
 .. list-table::
    :header-rows: 1
@@ -477,7 +477,7 @@ The settling row is met at every corner. The worst is 36.74 ns at ff and 125 C, 
 
 **Hand check.** An RC load settles a full-scale step to 1/30 of its size in ln(30) time constants, 34.0 ns for 10 kOhm and 1 pF. The same deck at tt and 27 C with an ideal 10 kOhm and 1 pF in place of the kit's three resistors and three capacitors (the substitution of ``ideal_load`` in tests/test_settle.py, applied to the deck that signoff wrote, run with ``ngspice -b``) gave 35.78 ns on the rising edge and 35.44 ns on the falling edge, 5.2 % above 34.0 ns. The kit's load gave 35.74 ns there, 0.1 % from the ideal one. The 1.8 ns above the hand figure is the block's own output capacitance, about 33 to 43 fF in the table below, which adds 3 to 4 % to the 1 pF.
 
-**The slower edge.** The rising edge is the slower one at every corner, by 0.16 ns at ss and -40 C up to 1.20 ns at ff and 125 C. On the way up the 15 cells that switched to IOUTP hang on it through their switches. While IOUTP is low each switch is saturated and shields its cell's inner node, the cascode's drain, from IOUTP. Near the top of the swing the switch enters triode and the inner node follows IOUTP, so the last part of the rise also charges the 15 inner nodes. On the way down those cells have moved to IOUTN, and IOUTP sees only the drains of switches that are off. benches/cout.sp reads the capacitance into IOUTP at 10 MHz with every input low (code 0) and with T0 to T14 high (code 15). It is run through a configuration that includes signoff/dac4.limits.toml and lists dac4 with parasitics "c" and this bench, by ``signoff sim CONFIG cout --corner tt_27,ff_125`` on the tree of commit 7d42600, in fF:
+**The slower edge.** The rising edge is the slower one at every corner, by 0.16 ns at ss and -40 C up to 1.20 ns at ff and 125 C. On the way up the 15 cells that switched to IOUTP hang on it through their switches. While IOUTP is low each switch is saturated and shields its cell's inner node, the cascode's drain, from IOUTP. Near the top of the swing the switch enters triode and the inner node follows IOUTP, so the last part of the rise also charges the 15 inner nodes. On the way down those cells have moved to IOUTN, and IOUTP sees only the drains of switches that are off. benches/cout.sp reads the capacitance into IOUTP at 10 MHz with every input low (code 0) and with T0 to T14 high (code 15). It is run through a configuration that includes signoff/dac4.limits.toml and lists dac4 with parasitics "c" and this bench, by ``signoff sim CONFIG cout --corner tt_27,ff_125`` with benches/cout.sp as it stands in commit 9166cf0, in fF:
 
 .. list-table::
    :header-rows: 1
@@ -523,12 +523,12 @@ The sign-off judges unit_sigma, inl and dnl on 40 samples. ``make mc-long`` runs
 
 The run on the tree of commit 7d42600 took 796 s on 6 cores. Samples 1 to 40 of that run are the sign-off's own 40: the first set of 40 gives irel's sigma/mean as 0.004208, the figure of the unit_sigma row in the sign-off on the same build. The other 460 samples are new draws. Over all 500 samples irel's sigma/mean is 0.3727 % at tt and -40 C, and the unit sigma from every cell is 0.3652 % (95 % interval 0.3593 to 0.3714 %) against the sizing's 0.3697 %. The 12 sets of 40 give 0.314 to 0.421 %, so the sign-off's 40 samples are the highest of the 12 and none fails the row.
 
-``tests/test_mc_long.py`` checks the report writer on three committed sample logs in tests/cases/mc_long (written by make_logs.py there): the mean, sigma and interval against a hand calculation with chi-square quantiles from a printed table, the unit sigma from every cell against the sum of squares worked out by hand, a sample outside the inl, dnl and full_scale rows counted, each bound just past and just inside, the least and greatest samples in both orders, sets of 40 in both orders, and eight missing or garbled inputs, each of which must stop the report and leave the old page.
+``tests/test_mc_long.py`` checks the report writer on three committed sample logs in tests/cases/mc_long (written by make_logs.py there): the mean, sigma and interval against a hand calculation with chi-square quantiles from a printed table, the unit sigma from every cell against the sum of squares worked out by hand, a sample outside the inl, dnl and full_scale rows counted, each bound just past and just inside, the least and greatest samples in both orders, sets of 40 in both orders, and nine missing or garbled inputs, each of which must stop the report and leave the old page.
 
 Figures
 -------
 
-The table gives each row's figure at its worst corner from ``signoff run signoff/dac4.toml`` on the tree of commit 780ac02, run by ``make verify``. It ended in SIGNOFF PASS. The rows that the run on 506bf19 also measured gave the same figures there.
+The table gives each row's figure at its worst corner from ``signoff run signoff/dac4.toml`` on the tree of commit 9166cf0, run by ``make verify``. It ended in SIGNOFF PASS. The rows that the runs on 780ac02 and 506bf19 also measured gave the same figures there; the settling row was first measured on 9166cf0.
 
 .. list-table::
    :header-rows: 1
@@ -578,6 +578,10 @@ The table gives each row's figure at its worst corner from ``signoff run signoff
      - at most 20000 um2
      - 16312 um2
      - the bounding box of dac4
+   * - settling (stretch)
+     - at most 50 ns
+     - 36.74 ns
+     - ff, 125 C (35.70 to 36.74 ns over the nine corners)
 
 The 40 samples of the run on 506bf19, read from each sample's log:
 

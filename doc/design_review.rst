@@ -71,7 +71,7 @@ This page holds the findings of the design review of the first plan, each with t
      - At ss and -40 C the kit's res_xhigh_po and cap_mim_m3_1 alone take a nominal 10 kOhm and 1 pF load to 52 ns of settling.
      - minor
      - The settle bench sizes its load for 10 kOhm and 1 pF at each corner and prints both values.
-     - benches/settle.sp in ``signoff run`` on the tree of commit 7d42600 (run by ``signoff sim signoff/dac4.toml settle``): the load read 9.9948 to 10.0000 kOhm and 0.9997 to 1.0000 pF at the nine corners, and the settling row was met at every corner, 35.70 to 36.74 ns (ff, 125 C) against 50 ns. At tt and 27 C an ideal 10 kOhm and 1 pF in place of the kit's devices gave 35.78 ns on the same extraction, 5.2 % above the hand figure of 34.0 ns, and the kit's load 35.74 ns. ``test_block_against_an_ideal_load`` and ``test_load_sized_at_the_high_resistor_and_capacitor_corner`` in tests/test_settle.py hold both comparisons and the sizing at the kit's high resistor and capacitor corner (the dac4 benches page, Settling bench).
+     - benches/settle.sp in ``signoff run`` (``make verify``) on the tree of commit 9166cf0, which ended in SIGNOFF PASS: the load read 9.9948 to 10.0000 kOhm and 0.9997 to 1.0000 pF at the nine corners, and the settling row was met at every corner, 35.70 to 36.74 ns (ff, 125 C) against 50 ns. At tt and 27 C an ideal 10 kOhm and 1 pF in place of the kit's devices gave 35.78 ns on the same extraction, 5.2 % above the hand figure of 34.0 ns, and the kit's load 35.74 ns. ``test_block_against_an_ideal_load`` and ``test_load_sized_at_the_high_resistor_and_capacitor_corner`` in tests/test_settle.py hold both comparisons and the sizing at the kit's high resistor and capacitor corner (the dac4 benches page, Settling bench).
    * - m5
      - With the default "c" extraction the sign-off sees no wire resistance, so the drop in the VDD mesh never reaches a row.
      - minor

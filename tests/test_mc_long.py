@@ -149,6 +149,7 @@ def test_sets_of_the_rows_sample_count():
     ("nul", "holds a NUL byte"),
     ("no run record", "the record of the run not found"),
     ("garbled run record", "samples = 'three' is not a int"),
+    ("no unit_sigma row", "no [[spec]] row judges irel"),
 ])
 def test_a_missing_or_garbled_log_fails(tmp_path, runs, damage, says):
     unit2 = runs / "spec" / "unit" / "tt_m40_sample_2" / "run.log"
@@ -169,11 +170,15 @@ def test_a_missing_or_garbled_log_fails(tmp_path, runs, damage, says):
         (runs / "run.toml").unlink()
     elif damage == "garbled run record":
         (runs / "run.toml").write_text((runs / "run.toml").read_text().replace("samples = 3", 'samples = "three"'))
+    limits = LIMITS
+    if damage == "no unit_sigma row":
+        limits = tmp_path / "dac4.limits.toml"
+        limits.write_text(LIMITS.read_text().replace('figure = "unit.irel"', 'figure = "unit.ioutp_ua"'))
     out = tmp_path / "mc_long.rst"
     out.write_text("old page\n")
     print(f"\ncheck: {damage} stops the report with '{says}' and leaves the old page")
     with pytest.raises(AllcalError, match=re.escape(says)):
-        mc_long.report(runs, LIMITS, UNIT, out, corners=["tt_m40"], echo=print)
+        mc_long.report(runs, limits, UNIT, out, corners=["tt_m40"], echo=print)
     assert out.read_text() == "old page\n"
 
 

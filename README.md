@@ -343,7 +343,7 @@ Note that a `SIGNOFF PASS` of dac4 is no release while these rows stand.
 - The MIM tests draw capacitors of several sizes and compare the capacitance read back from the GDS, and one ngspice run of the kit's model, with a hand calculation from the kit's area and perimeter constants.
 - The supply tests feed the arithmetic of `allcal bench supply` with point sets whose spread is worked out by hand: a spread 1.0001 and 0.9999 times the supply_constant row's limit, the least and greatest VDD current in both orders, unequal LSBs in the two output settings, and logs that miss a point, hold a value that does not parse, repeat a point or name an unknown code or setting, which must fail. They run the supply deck on the stand-in dac4, where every code's output currents must follow the stand-in and the VDD current must not move, and on a stand-in whose u0 stops instead of steering, where the spread must equal 5.00 uA over the stand-in's LSB. The second simulation moves both outputs of the schematic dac4 at code 0 from 0.3 to 1.1 V at tt and -40 C and compares the change of the VDD current with 16 times the change of u8's current on the unit bench's operating point, within 30 %.
 - The settling tests run benches/settle.sp on the stand-in dac4 into an ideal 10 kOhm and 1 pF, where both edges must match the RC formula within 0.05 ns, and at the kit's hh section and -40 C, where the deck must resize the kit's resistor and capacitor from about 11.4 kOhm and 1.12 pF to 10 kOhm and 1 pF within 0.1 %. The stand-in's end values are put just inside and just past each guard of the deck, which must then print its figure or none. The second simulation runs the schematic of dac4 at tt and 27 C into an ideal load, within 10 % of ln(30) x 10 ns = 34.0 ns, and into the kit's load, within 10 % of the ideal figure. The output capacitance study deck must read 25 fF placed on the stand-in's IOUTP.
-- The Monte Carlo report tests run `allcal report mc-long` on three committed sample logs (tests/cases/mc_long/, written by make_logs.py there). The mean, sigma and 95 % interval and the unit sigma from every cell are checked against hand calculations, a sample outside the inl, dnl and full_scale rows is counted, each bound is tried just past and just inside, the least and greatest values and the sets of 40 in both orders, and eight missing or garbled inputs must stop the report and leave the old page.
+- The Monte Carlo report tests run `allcal report mc-long` on three committed sample logs (tests/cases/mc_long/, written by make_logs.py there). The mean, sigma and 95 % interval and the unit sigma from every cell are checked against hand calculations, a sample outside the inl, dnl and full_scale rows is counted, each bound is tried just past and just inside, the least and greatest values and the sets of 40 in both orders, and nine missing or garbled inputs must stop the report and leave the old page.
 - The tracking tests check `allcal bench fstrack` with full-scale errors 1.0001 and 0.9999 times each bound of the fs_tracking row at every Iref, a hand figure, the static bench's formula, and logs that miss a step or an Iref, hold a value that does not parse, repeat a step, add a fourth or give the currents in another order, which must fail. They run the deck on the stand-in dac4 and check that it sets the three currents in order, and compare its 5 uA figure on the schematic of dac4 at ss and 125 C with the static bench's fs_err_pct within 0.001 percentage points.
 - The bench tests feed the arithmetic of `allcal bench static` with code sets whose INL, DNL and full-scale error are worked out by hand (one cell 1.5 units wide, the largest error positive and negative in both orders, a current that falls), and with logs that miss a code, hold a value that does not parse or lack Iref, which must fail. They run the unit and static decks on a stand-in dac4 of ideal currents (tests/cases/dac4_standin.spice) and check irel and every code's current against the stand-in's values. One second simulation runs the static deck on the schematic of dac4 with the four sub-devices of u7 1.5 times wider and compares its DNL with the hand figure.
 - The guard ring tests build dac4 and run `allcal check guard-ring` on it, which must pass with one gate found for every tile of the placement table, and on five changed copies, each of which must fail with the rule counts given in the test: the ring deleted, a 0.5 um gap cut through the ring, a 0.5 um gap in its met1 alone, its met1 cut loose from VDD, one source tile moved outside it, and six licon or six mcon cuts left out (five licon cuts left out must still pass). They run the guard-ring fault script twice (the second run must refuse), and check that a missing layout, a file that is not GDS, a GDS without the array, a missing or broken deck, a bad cell name and a missing `klayout` stop the check with exit 2, and that a deck that reports no rule or leaves one out fails.
