@@ -149,7 +149,10 @@ def bench_fstrack(args):
 def report_mc_long(args):
     from allcal import mc_long
 
-    corners = [corner.strip() for corner in args.corners.split(",") if corner.strip()]
+    if args.corners is None:
+        corners = mc_long.CORNERS
+    else:
+        corners = [corner.strip() for corner in args.corners.split(",") if corner.strip()]
     if not corners:
         raise AllcalError("--corners: give one corner or more, such as tt_m40,tt_27,tt_125")
     mc_long.report(args.runs, args.limits, args.unit, args.out, corners, echo=echo)
@@ -349,7 +352,7 @@ def parser():
                            help="specification (default signoff/dac4.limits.toml)")
     mc_parser.add_argument("--unit", default="build/unit/unit.json",
                            help="unit file of allcal size unit, for the predicted sigma (default build/unit/unit.json)")
-    mc_parser.add_argument("--corners", default=",".join(("tt_m40", "tt_27", "tt_125")),
+    mc_parser.add_argument("--corners", default=None,
                            help="corners, with commas between them (default tt_m40,tt_27,tt_125)")
     mc_parser.add_argument("--out", default="doc/mc_long.rst", help="page to write (default doc/mc_long.rst)")
     mc_parser.set_defaults(run=report_mc_long)

@@ -441,7 +441,6 @@ def spec_lines(rows, report, values, values_path):
         item = report.items.get(row.name)
 
         # Stretch rows gate nothing and stand in the notes alone, measured or not
-        measured = True
         if item is None:
             state = stretch_note(report, row.name) if row.stretch else None
             if state is None:
@@ -455,17 +454,15 @@ def spec_lines(rows, report, values, values_path):
             line.status = "met"
         elif item.get("pending"):
             line.status = f"open: {item['pending']}"
-            measured = False
         elif item["status"] == "fail":
             line.status = f"failed: {item['text']}"
-            measured = False
         else:
             line.status = f"{item['status']}: {item['text']}"
-            measured = False
 
         line.figure = report_figure(report, row.name)
         if line.figure is None:
-            if measured:
+            # A met row, or a measured stretch row, must have its figure
+            if item is None or item["status"] == "pass":
                 raise AllcalError(f"{report.path}: row {row.name} is {line.status.split(' ')[0]} but there is no "
                                   f"figure spec.{row.name}")
             continue

@@ -1,6 +1,5 @@
 """The report of make mc-long: the unit and static benches at 500 samples, with confidence intervals."""
 
-import json
 import math
 import re
 import tomllib
@@ -9,7 +8,7 @@ from pathlib import Path
 import numpy as np
 from scipy.stats import chi2
 
-from allcal import AllcalError, files, static
+from allcal import AllcalError, files, size, static
 
 CORNERS = ("tt_m40", "tt_27", "tt_125")
 CONFIDENCE = 0.95
@@ -231,26 +230,12 @@ def table(header, rows):
     return "\n".join(lines) + "\n"
 
 
-def predicted(unit_path, corner):
-    """Return the sizing's unit sigma in % at a corner, or None where the sizing gives none."""
-    raw = files.read_input(unit_path, "the unit file of allcal size unit", "; give --unit")
-    try:
-        unit = json.loads(raw.decode("utf-8"))
-        value = unit["sigma_pct"].get(corner)
-    except (UnicodeDecodeError, ValueError, KeyError, AttributeError) as error:
-        raise AllcalError(f"{unit_path}: no sigma_pct table ({error})") from None
-    if value is None:
-        return None
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise AllcalError(f"{unit_path}: sigma_pct {corner} = {value!r} is not a positive number")
-    return float(value)
-
-
 def report(runs, limits, unit_path, out, corners=CORNERS, echo=print):
     """Read every sample of make mc-long's run and write the report page."""
     out = files.output_file(out, "mc_long.rst")
     run = read_run(runs)
     rows = read_rows(limits)
+    predictions = size.load_unit(unit_path)["sigma_pct"]
     samples = run["samples"]
     echo(f"report mc-long: {samples} samples at {', '.join(corners)} from {runs}, commit {run['commit']}")
     sections, cells = [], []
@@ -274,7 +259,7 @@ def report(runs, limits, unit_path, out, corners=CORNERS, echo=print):
         sections.append((corner, lines))
         pooled = unit_sigma(steps)
         irel = values["irel"]
-        cells.append((corner, pooled, predicted(unit_path, corner), float(np.std(irel, ddof=1) / np.mean(irel))))
+        cells.append((corner, pooled, predictions.get(corner), float(np.std(irel, ddof=1) / np.mean(irel))))
         echo(f"report mc-long: {corner} unit sigma from {pooled['cells']} cells: {pooled['sigma'] * 100:.4f} %")
     text = page(run, runs, corners, sections, cells, unit_path)
     files.write_file(out, text)
