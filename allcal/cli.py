@@ -9,7 +9,7 @@ from allcal import AllcalError, __version__
 
 
 def build_cells(args):
-    from allcal import cells, params
+    from allcal import build, params
 
     start = time.monotonic()
     if not re.fullmatch(r"[A-Za-z][A-Za-z0-9]*", args.prefix):
@@ -17,14 +17,14 @@ def build_cells(args):
     print(f"allcal: reading {args.params}", flush=True)
     sizes = params.load(args.params)
     if args.unit:
-        from allcal import size
+        from allcal.sizing import size
 
         print(f"allcal: source and cascode from {args.unit}", flush=True)
         sizes = params.with_unit(sizes, size.load_unit(args.unit))
     print(f"allcal: source W={sizes.src.w} L={sizes.src.l} in {sizes.src.n_sub} sub-devices of W={sizes.src.w_sub}",
           flush=True)
     print(f"allcal: drawing the {args.prefix} cells into {args.out}", flush=True)
-    written = cells.build(sizes, args.out, args.prefix)
+    written = build.cell_set(sizes, args.out, args.prefix)
     for name, (gds, spice) in written.items():
         print(f"allcal: {name:<16} {gds}  {spice}", flush=True)
     print(f"allcal: cells built in {time.monotonic() - start:.1f} s", flush=True)
@@ -33,7 +33,7 @@ def build_cells(args):
 
 def stoppable(run):
     """Call run with SIGTERM and SIGINT ending its ngspice children; return its exit code or 128 plus the signal."""
-    from allcal import fit
+    from allcal.sizing import fit
 
     try:
         with fit.stop_on_signals():
@@ -48,7 +48,8 @@ def echo(line):
 
 
 def fit_mismatch(args):
-    from allcal import fit, params
+    from allcal import params
+    from allcal.sizing import fit
 
     def run():
         fit.fit_mismatch(
@@ -62,7 +63,7 @@ def fit_mismatch(args):
 
 
 def size_unit(args):
-    from allcal import fit, size
+    from allcal.sizing import fit, size
 
     # Options, each refused with one line before any run
     if not args.cascode:
@@ -87,7 +88,7 @@ def size_unit(args):
 
 
 def check_sigma(args):
-    from allcal import sigma
+    from allcal.checks import sigma
 
     def run():
         passed, _ = sigma.check_sigma(args.unit, args.runs, args.seed, args.work, echo=echo)
@@ -97,7 +98,7 @@ def check_sigma(args):
 
 
 def check_bias(args):
-    from allcal import bias
+    from allcal.checks import bias
 
     return stoppable(lambda: bias.check(args.cells, args.prefix, args.work, args.jobs, echo=echo))
 
@@ -105,20 +106,21 @@ def check_bias(args):
 def check_placement(args):
     from pathlib import Path
 
-    from allcal import fit, placement_check
+    from allcal.checks import placement
+    from allcal.sizing import fit
 
     folder = Path(args.build)
     centroid = Path(args.layout) if args.layout else folder / "dac4.gds"
     row = Path(args.row_layout) if args.row_layout else folder / "dac4_array_row.gds"
-    passed = placement_check.check(centroid, row, args.unit, args.corner, fit.parse_number(args.linear, "--linear"),
-                                   fit.parse_number(args.quadratic, "--quadratic"), echo=echo)
+    passed = placement.check(centroid, row, args.unit, args.corner, fit.parse_number(args.linear, "--linear"),
+                             fit.parse_number(args.quadratic, "--quadratic"), echo=echo)
     return 0 if passed else 1
 
 
 def check_guard_ring(args):
     from pathlib import Path
 
-    from allcal import guard_ring
+    from allcal.checks import guard_ring
 
     layout = Path(args.layout) if args.layout else Path(args.build) / "dac4.gds"
     deck = Path(args.deck) if args.deck else guard_ring.DECK
@@ -126,28 +128,28 @@ def check_guard_ring(args):
 
 
 def bench_static(args):
-    from allcal import static
+    from allcal.checks import static
 
     static.post(args.log, echo=echo)
     return 0
 
 
 def bench_supply(args):
-    from allcal import supply
+    from allcal.checks import supply
 
     supply.post(args.log, echo=echo)
     return 0
 
 
 def bench_fstrack(args):
-    from allcal import tracking
+    from allcal.checks import tracking
 
     tracking.post(args.log, echo=echo)
     return 0
 
 
 def report_mc_long(args):
-    from allcal import mc_long
+    from allcal.checks import mc_long
 
     if args.corners is None:
         corners = mc_long.CORNERS
@@ -160,28 +162,29 @@ def report_mc_long(args):
 
 
 def datasheet_dac4(args):
-    from allcal import datasheet
+    from allcal.views import datasheet
 
     datasheet.make(args.report, args.limits, args.pending, args.layout, args.out, echo=echo)
     return 0
 
 
 def build_dac4(args):
-    from allcal import array, placement
+    from allcal import build
+    from allcal.layout import placement
 
     start = time.monotonic()
     unit = args.unit or "unit.json"
     out = args.out or "build/dac4"
     print(f"allcal: reading {unit} and {args.params}", flush=True)
-    plan, drawn, written = array.build(unit, args.scheme, out, args.params, report=echo)
+    plan, drawn, written = build.dac4(unit, args.scheme, out, args.params, report=echo)
     centre_x, centre_y = plan.centre()
     outline = drawn["array"].outline
     print(f"allcal: grid {plan.rows} rows x {plan.cols} columns with the dummy ring, "
           f"tile pitch {plan.pitch_x:g} x {plan.pitch_y:g} um", flush=True)
-    print(f"allcal: {array.ARRAY_NAMES[args.scheme]} is {outline.width:.2f} x {outline.height:.2f} um, "
+    print(f"allcal: {build.ARRAY_NAMES[args.scheme]} is {outline.width:.2f} x {outline.height:.2f} um, "
           f"{outline.width * outline.height:.1f} um2", flush=True)
     print("allcal: cell centroids from the array centre (um):", flush=True)
-    for cell in array.CELLS:
+    for cell in placement.CELLS:
         # Round before printing, so that a centroid a rounding error below the centre shows as +0.000
         x, y = plan.centroid(cell)
         dx, dy = round(x - centre_x, 3) + 0.0, round(y - centre_y, 3) + 0.0
@@ -199,7 +202,7 @@ def build_dac4(args):
     return 0
 
 
-def build(args):
+def build_target(args):
     from allcal import params
 
     args.params = args.params or str(params.DEFAULT)
@@ -215,16 +218,16 @@ def build(args):
 
 
 def verify_dac4(args):
-    from allcal import verify
+    from allcal.checks import verify
 
     return verify.verify(args.config, args.build, args.unit, args.cells, echo=echo)
 
 
 def views_dac4(args):
-    from allcal import views
+    from allcal.views import dac4
 
     start = time.monotonic()
-    views.write(args.build, args.out, echo=echo)
+    dac4.write(args.build, args.out, echo=echo)
     print(f"allcal: views written in {time.monotonic() - start:.1f} s", flush=True)
     return 0
 
@@ -244,7 +247,7 @@ def parser():
                          help="placement of the source array (dac4 only, default common-centroid)")
     builder.add_argument("--out", default=None, help="output folder (default build/cells or build/dac4)")
     builder.add_argument("--prefix", default="dac4", help="first part of every cell name")
-    builder.set_defaults(run=build)
+    builder.set_defaults(run=build_target)
 
     fitter = commands.add_parser("fit-mismatch", help="fit the kit's mismatch constants into fit.json")
     fitter.add_argument("--device", required=True, help="device to fit (pfet_01v8 or nfet_01v8)")

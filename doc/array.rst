@@ -50,7 +50,7 @@ VDD mesh
 
 VDD reaches the sources through met1 and met3 straps along every row and a met2 strap down every column. A 4 um met3 bar above the array carries VDD from the VDD pin at its middle to two 4 um met3 feeds at the left and right, which join every row's met3 strap. The met1 straps of the rows also join the guard ring on both sides, and the met2 straps join its top and bottom.
 
-The supply drop is measured on the netlist that ``signoff extract`` writes for dac4_array. allcal.mesh runs an operating point at tt and 27 C with VDD at 1.8 V, every drain 0.4 V below VDD and VBP 1.2599 V below VDD (the unit's tt 27 C gate drive), and prints the drop from the VDD port to the source of every active sub-device. The network is linear, so each drop is scaled to 85 uA (all 17 cells on). The worst drop across the mesh is taken as the worst source drop less the least, because every tile has the same path from its straps to its source, and that part drops out of every difference between cells.
+The supply drop is measured on the netlist that ``signoff extract`` writes for dac4_array. allcal.checks.mesh runs an operating point at tt and 27 C with VDD at 1.8 V, every drain 0.4 V below VDD and VBP 1.2599 V below VDD (the unit's tt 27 C gate drive), and prints the drop from the VDD port to the source of every active sub-device. The network is linear, so each drop is scaled to 85 uA (all 17 cells on). The worst drop across the mesh is taken as the worst source drop less the least, because every tile has the same path from its straps to its source, and that part drops out of every difference between cells.
 
 .. list-table::
    :header-rows: 1

@@ -1,11 +1,11 @@
 MIM capacitor
 =============
 
-``cap_mim`` in allcal/devices.py draws one sky130_fd_pr__cap_mim_m3_1, the kit's metal-insulator-metal capacitor between met3 and capm. Like ``mos`` and ``inverter``, it draws a primitive cell without ports, and the cell that places it maps the capacitor's two nets onto its own. The call returns the drawn cell with its pins and one device record, so the layout and the schematic of the capacitor come from the same W and L.
+``cap_mim`` in allcal/layout/devices.py draws one sky130_fd_pr__cap_mim_m3_1, the kit's metal-insulator-metal capacitor between met3 and capm. Like ``mos`` and ``inverter``, it draws a primitive cell without ports, and the cell that places it maps the capacitor's two nets onto its own. The call returns the drawn cell with its pins and one device record, so the layout and the schematic of the capacitor come from the same W and L.
 
 To draw a capacitor and place it in a cell, for example between VBC and VDD::
 
-    from allcal.devices import cap_mim
+    from allcal.layout.devices import cap_mim
 
     cap = cap_mim(canvas, "dac4_mim", 25.67, 25.67)
     canvas.place(cell, cap, x, y, nets={"top": "VBC", "bottom": "VDD"}, name="XC1")

@@ -3,7 +3,7 @@ Source array placement
 
 The source transistor of each dac4 cell is split into N equal sub-devices (tiles), with N even. The 15 unit cells u0 to u14, the spare cell and the reference branch ref make 17 cells, so the array holds 17 N source tiles. Code n turns on u0 to u(n-1). The tiles are placed on an inner grid of R x C positions, and positions that no cell needs are filled with dummy tiles. One full ring of dummy tiles surrounds the inner grid, so the whole array is (R + 2) x (C + 2) tiles.
 
-allcal.placement works out which cell goes on each position and writes the result as a placement table, which the array layout reads. Two schemes are provided. The common-centroid scheme is the one to use for the DAC. The row scheme exists as a reference against which the gradient figures of the common-centroid scheme are judged.
+allcal.layout.placement works out which cell goes on each position and writes the result as a placement table, which the array layout reads. Two schemes are provided. The common-centroid scheme is the one to use for the DAC. The row scheme exists as a reference against which the gradient figures of the common-centroid scheme are judged.
 
 Grid
 ----

@@ -1,11 +1,11 @@
 Channel router
 ==============
 
-allcal.router joins pins across an empty rectangular channel. Every net gets one horizontal met3 trunk on a track, and one vertical met2 branch from each of its pins on the top or bottom edge to that trunk. A via2 joins each branch to the trunk, and a via1 lands a branch on a met1 pin. In dac4 the channel lies between the source array and the row of switch tiles, and the router joins each drain bus (D_u0 to D_u14, D_spare and D_ref) to the drain of its own switch tile.
+allcal.layout.router joins pins across an empty rectangular channel. Every net gets one horizontal met3 trunk on a track, and one vertical met2 branch from each of its pins on the top or bottom edge to that trunk. A via2 joins each branch to the trunk, and a via1 lands a branch on a met1 pin. In dac4 the channel lies between the source array and the row of switch tiles, and the router joins each drain bus (D_u0 to D_u14, D_spare and D_ref) to the drain of its own switch tile.
 
 You give the channel as a Rect in um and the pins as a list of Pin records, and draw the result into a cell of your own::
 
-    from allcal import router
+    from allcal.layout import router
 
     result = router.route(channel, pins, name="drains")
     router.draw(canvas, cell, result)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from allcal import fit
+from allcal.sizing import fit
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"

@@ -10,8 +10,10 @@ from pathlib import Path
 
 import pytest
 
-from allcal import AllcalError, array, mesh, placement, readback
-from allcal.placement import CELLS, DUMMY
+from allcal import AllcalError, build
+from allcal.checks import mesh, readback
+from allcal.layout import array, placement
+from allcal.layout.placement import CELLS, DUMMY
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -53,7 +55,7 @@ def unit_source():
 @pytest.mark.parametrize("scheme", placement.SCHEMES)
 def test_layout_agrees_with_table(built, scheme):
     print(f"\ncheck: every source device of the {scheme} array read back from its GDS against the table")
-    name, table = array.ARRAY_NAMES[scheme], array.TABLE_NAMES[scheme]
+    name, table = build.ARRAY_NAMES[scheme], build.TABLE_NAMES[scheme]
     w_sub, l, n_sub = unit_source()
     pitch_x, pitch_y = array.tile_pitch(array_source())
     plan = placement.read_csv(built / table, pitch_x, pitch_y)

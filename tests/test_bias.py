@@ -9,9 +9,12 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from allcal import AllcalError, bias, cells, fit, params, spice
-from allcal.geometry import Canvas
+from allcal import AllcalError, build, params, spice
+from allcal.checks import bias as bias_check
 from allcal.kit import LABELS, LAYERS
+from allcal.layout import bias, cells
+from allcal.layout.geometry import Canvas
+from allcal.sizing import fit
 from test_cells import drawn_gates, recorded_gates
 from test_fit import fake_tools
 
@@ -112,7 +115,7 @@ def test_ports_are_labelled_on_metal(tmp_path):
 def test_bias_in_every_size_set(tmp_path):
     print("\ncheck: build cells writes the bias cell of every size set with a netlist of five devices")
     for name in ("dac4", "sweep1"):
-        written = cells.build(params.load(SIZE_SETS[name]), tmp_path, name)
+        written = build.cell_set(params.load(SIZE_SETS[name]), tmp_path, name)
         text = written[f"{name}_bias"][1].read_text()
         devices = [line for line in text.splitlines() if line.startswith("X")]
         print(f"      {name}_bias: {len(devices)} devices")
@@ -126,7 +129,7 @@ def stub(margin=0.12, sink=0.08, cascode=0.05, spread=0.0, values=None, drop=(),
     """Write the output of one corner's run as ngspice prints it, with chosen figures."""
     values = values or {}
     lines = ["Circuit: allcal check bias stub", "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"]
-    for label in bias.phase_labels():
+    for label in bias_check.phase_labels():
         lines.append(f"phase {label}")
         if label.endswith("starts"):
             found = {"vbc_op": 0.3, "vbp_op": 0.5, "vbc_high": 0.3 + spread, "vbc_low": 0.3, "vbp_high": 0.5,
@@ -149,17 +152,17 @@ def stub(margin=0.12, sink=0.08, cascode=0.05, spread=0.0, values=None, drop=(),
 
 
 def every_corner(**figures):
-    return {corner: bias.read_corner(stub(**figures), f"{corner}/run.log") for corner, _, _ in bias.CORNERS}
+    return {corner: bias_check.read_corner(stub(**figures), f"{corner}/run.log") for corner, _, _ in bias_check.CORNERS}
 
 
 def test_clean_run_passes():
     print(f"\ncheck: a run with every figure inside its limit passes, with "
-          f"{len(bias.CORNERS) * len(bias.CURRENTS) * len(bias.OUTPUTS)} rows")
-    verdict = bias.judge(every_corner())
-    for line in bias.report(verdict)[-6:]:
+          f"{len(bias_check.CORNERS) * len(bias_check.CURRENTS) * len(bias_check.OUTPUTS)} rows")
+    verdict = bias_check.judge(every_corner())
+    for line in bias_check.report(verdict)[-6:]:
         print(f"      {line}")
     assert verdict.passed
-    assert len(verdict.rows) == len(bias.CORNERS) * len(bias.CURRENTS) * len(bias.OUTPUTS)
+    assert len(verdict.rows) == len(bias_check.CORNERS) * len(bias_check.CURRENTS) * len(bias_check.OUTPUTS)
 
 
 @pytest.mark.parametrize("figures, passes, words", [
@@ -179,9 +182,9 @@ def test_limits_just_past_and_just_inside(figures, passes, words):
     results = every_corner(**figures)
     if spread:
         text = stub(values={"5u starts": {"vbc_high": 0.3 + spread, "vbc_high_late": 0.3 + spread}})
-        results["ss_125"] = bias.read_corner(text, "ss_125/run.log")
-    verdict = bias.judge(results)
-    print(f"      {bias.report(verdict)[-1]}")
+        results["ss_125"] = bias_check.read_corner(text, "ss_125/run.log")
+    verdict = bias_check.judge(results)
+    print(f"      {bias_check.report(verdict)[-1]}")
     assert verdict.passed == passes
     if words:
         assert any(words in failure for failure in verdict.failures), verdict.failures
@@ -192,12 +195,12 @@ def test_least_margins_in_either_order(order):
     print(f"\ncheck: the least margins and their places are found with the lower values {order}")
     low = stub(values={"7.5u 1.1": {"source_vsd": 0.311, "sink_vds": 0.091}})
     high = stub(values={"2.5u 0.7": {"source_vsd": 0.312, "sink_vds": 0.093}})
-    corners = [corner for corner, _, _ in bias.CORNERS]
+    corners = [corner for corner, _, _ in bias_check.CORNERS]
     texts = {corner: high for corner in corners}
     chosen = corners[0] if order == "low first" else corners[-1]
     texts[chosen] = low
-    verdict = bias.judge({corner: bias.read_corner(text, corner) for corner, text in texts.items()})
-    for line in bias.report(verdict)[-6:-1]:
+    verdict = bias_check.judge({corner: bias_check.read_corner(text, corner) for corner, text in texts.items()})
+    for line in bias_check.report(verdict)[-6:-1]:
         print(f"      {line}")
     assert verdict.least_source["margin"] == pytest.approx(0.111)
     assert (verdict.least_source["corner"], verdict.least_source["iref"], verdict.least_source["vout"]) == \
@@ -208,10 +211,10 @@ def test_least_margins_in_either_order(order):
 
 
 def test_outputs_span_the_port_range():
-    print(f"\ncheck: IOUTP is stepped over the output range of the port table, {bias.OUTPUTS}")
-    assert bias.OUTPUTS[0] == 0.3 and bias.OUTPUTS[-1] == 1.1
-    assert all(round(high - low, 6) == 0.1 for low, high in zip(bias.OUTPUTS, bias.OUTPUTS[1:]))
-    assert bias.HOLD in bias.OUTPUTS
+    print(f"\ncheck: IOUTP is stepped over the output range of the port table, {bias_check.OUTPUTS}")
+    assert bias_check.OUTPUTS[0] == 0.3 and bias_check.OUTPUTS[-1] == 1.1
+    assert all(round(high - low, 6) == 0.1 for low, high in zip(bias_check.OUTPUTS, bias_check.OUTPUTS[1:]))
+    assert bias_check.HOLD in bias_check.OUTPUTS
 
 
 @pytest.mark.parametrize("label, key, value, passes, words", [
@@ -223,9 +226,9 @@ def test_outputs_span_the_port_range():
 def test_limit_inside_the_output_range(label, key, value, passes, words):
     print(f"\ncheck: {key} = {value} at {label} alone {'passes' if passes else 'fails'}")
     results = every_corner()
-    results["tt_m40"] = bias.read_corner(stub(values={label: {key: value}}), "tt_m40/run.log")
-    verdict = bias.judge(results)
-    print(f"      {bias.report(verdict)[-1]}")
+    results["tt_m40"] = bias_check.read_corner(stub(values={label: {key: value}}), "tt_m40/run.log")
+    verdict = bias_check.judge(results)
+    print(f"      {bias_check.report(verdict)[-1]}")
     assert verdict.passed == passes
     if words:
         assert any(failure.startswith("tt_m40 ") and words in failure for failure in verdict.failures), \
@@ -237,12 +240,12 @@ def test_least_cascode_margin_in_either_order(order):
     print(f"\ncheck: the least cascode margin and its place are found with the lower value {order}")
     low = stub(values={"5u 0.4": {"cascode_vsd": 0.181}})
     high = stub(values={"2.5u 1.1": {"cascode_vsd": 0.182}})
-    corners = [corner for corner, _, _ in bias.CORNERS]
+    corners = [corner for corner, _, _ in bias_check.CORNERS]
     texts = {corner: high for corner in corners}
     chosen = corners[0] if order == "low first" else corners[-1]
     texts[chosen] = low
-    verdict = bias.judge({corner: bias.read_corner(text, corner) for corner, text in texts.items()})
-    print(f"      {[line for line in bias.report(verdict) if line.startswith('least cascode')][0]}")
+    verdict = bias_check.judge({corner: bias_check.read_corner(text, corner) for corner, text in texts.items()})
+    print(f"      {[line for line in bias_check.report(verdict) if line.startswith('least cascode')][0]}")
     assert verdict.least_cascode["cascode"] == pytest.approx(0.031)
     assert (verdict.least_cascode["corner"], verdict.least_cascode["iref"], verdict.least_cascode["vout"]) == \
         (chosen, "5u", 0.4)
@@ -259,14 +262,14 @@ def test_least_cascode_margin_in_either_order(order):
 def test_unreadable_run_fails(case, text, words):
     print(f"\ncheck: a run with a {case} is refused")
     with pytest.raises(AllcalError, match=re.escape(words)):
-        bias.read_corner(text, "tt_27/run.log")
+        bias_check.read_corner(text, "tt_27/run.log")
 
 
 def test_missing_corner_fails():
     print("\ncheck: a corner without results fails the verdict")
     results = every_corner()
     del results["ff_m40"]
-    verdict = bias.judge(results)
+    verdict = bias_check.judge(results)
     print(f"      {verdict.failures}")
     assert not verdict.passed and "ff_m40: no result" in verdict.failures
 
@@ -274,9 +277,9 @@ def test_missing_corner_fails():
 def test_start_that_did_not_hold_fails():
     print("\ncheck: a start whose VBC was not held at VDD fails, and so does one that had not settled")
     results = every_corner()
-    results["tt_m40"] = bias.read_corner(stub(values={"2.5u starts": {"vbc_high_start": 0.9}}), "tt_m40")
-    results["tt_125"] = bias.read_corner(stub(values={"5u starts": {"vbc_low_late": 0.3002}}), "tt_125")
-    verdict = bias.judge(results)
+    results["tt_m40"] = bias_check.read_corner(stub(values={"2.5u starts": {"vbc_high_start": 0.9}}), "tt_m40")
+    results["tt_125"] = bias_check.read_corner(stub(values={"5u starts": {"vbc_low_late": 0.3002}}), "tt_125")
+    verdict = bias_check.judge(results)
     for failure in verdict.failures:
         print(f"      {failure}")
     assert any("did not hold VBC" in failure for failure in verdict.failures)
@@ -309,7 +312,7 @@ def test_bad_option_fails(tmp_path, words, message):
 def sized_cells(tmp_path_factory):
     folder = tmp_path_factory.mktemp("sized_cells")
     print(f"\n      building the cells of {SIZE_SETS['sized'].name} into {folder}")
-    cells.build(params.load(SIZE_SETS["sized"]), folder)
+    build.cell_set(params.load(SIZE_SETS["sized"]), folder)
     return folder
 
 
@@ -351,13 +354,13 @@ def test_check_on_the_sized_cells(sized_check):
     spread = re.search(r"widest spread ([\d.]+) mV", run.stdout)
     assert least and float(least.group(1)) >= 100
     assert spread and float(spread.group(1)) <= 1
-    assert sorted(path.name for path in work.iterdir() if path.is_dir()) == sorted(corner for corner, _, _ in bias.CORNERS)
+    assert sorted(path.name for path in work.iterdir() if path.is_dir()) == sorted(corner for corner, _, _ in bias_check.CORNERS)
 
 
 def test_voltages_against_second_simulation(tmp_path, sized_cells, sized_check):
     print("\ncheck: source and cascode Vsd, VBC and VBP of the check at tt 27 C against a deck of its own")
     _, work = sized_check
-    points = bias.read_corner((work / "tt_27" / "run.log").read_text(), "tt_27/run.log")["points"]
+    points = bias_check.read_corner((work / "tt_27" / "run.log").read_text(), "tt_27/run.log")["points"]
     deck = f"""second simulation of the bias point, one reference branch, the bias cell and one unit
 .lib "{fit.library().as_posix()}" tt
 .temp 27
@@ -374,14 +377,14 @@ voutp outp 0 0.3
 voutn outn 0 0.7
 .control
 """
-    for current in bias.CURRENTS:
+    for current in bias_check.CURRENTS:
         deck += f"alterparam iref={current}\nreset\n"
         for output in (0.3, 1.1):
             deck += (f"alter voutp dc={output}\nop\necho \"phase {current} {output}\"\n"
                      "print v(xdut.d) v(xdut.xsw.x) v(vbc) v(vbp)\ndestroy $curplot\n")
     deck += "echo \"done\"\n.endc\n.end\n"
     found = iter(spice.values(spice.run(deck, tmp_path / "second")))
-    for current in bias.CURRENTS:
+    for current in bias_check.CURRENTS:
         for output in (0.3, 1.1):
             second = next(found)
             point = next(row for row in points if row["iref"] == current and row["vout"] == output)

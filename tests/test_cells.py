@@ -13,9 +13,10 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from allcal import AllcalError, cells, files, netlist, params, spice
-from allcal.geometry import Canvas
+from allcal import AllcalError, build, files, params, spice
 from allcal.kit import LAYERS
+from allcal.layout import cells, netlist
+from allcal.layout.geometry import Canvas
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -60,7 +61,7 @@ def recorded_gates(drawn):
 
 def draw_set(name, folder):
     canvas = Canvas()
-    drawn = cells.draw(canvas, params.load(SIZE_SETS[name]), name)
+    drawn = build.draw_cell_set(canvas, params.load(SIZE_SETS[name]), name)
     for cell in drawn.values():
         canvas.write(cell, folder / f"{cell.name}.gds")
     return drawn
@@ -132,7 +133,7 @@ def test_signoff_lists_every_sweep_cell():
     for size_set in SIZE_SETS:
         for kind in ("unit", "src_2x2", "mix_2x2", "sw_2x2"):
             assert f"{size_set}_{kind}" in listed
-    for kind in cells.KINDS:
+    for kind in build.KINDS:
         assert f"dac4_{kind}" in listed
     joined = {entry["name"]: entry["joined"] for entry in config.get("cell", []) if "joined" in entry}
     for name in listed:
@@ -146,10 +147,10 @@ def test_signoff_lists_every_sweep_cell():
 def test_sweep_sizes_draw(tmp_path, size_set):
     print(f"\ncheck: {size_set} ({SIZE_SETS[size_set].name}) draws every cell")
     sizes = params.load(SIZE_SETS[size_set])
-    written = cells.build(sizes, tmp_path, size_set)
+    written = build.cell_set(sizes, tmp_path, size_set)
     print(f"      source L={sizes.src.l} in {sizes.src.n_sub}, cascode W={sizes.cas.w} in {sizes.cas.fingers}: "
           f"{len(written)} cells")
-    assert len(written) == len(cells.KINDS)
+    assert len(written) == len(build.KINDS)
 
 
 def test_too_wide_sub_device_is_refused(tmp_path):
@@ -195,7 +196,7 @@ def test_cell_file_refuses_unknown_subcircuit():
 
 def test_files_hold_what_they_use(tmp_path):
     print("\ncheck: every written .spice file defines every subcircuit that it places")
-    cells.build(params.load(SIZE_SETS["dac4"]), tmp_path)
+    build.cell_set(params.load(SIZE_SETS["dac4"]), tmp_path)
     for path in sorted(tmp_path.glob("*.spice")):
         _, blocks = netlist.split_subckts(path.read_text())
         for block in blocks.values():
@@ -208,9 +209,9 @@ def test_files_hold_what_they_use(tmp_path):
 
 def test_files_simulate_alone(tmp_path):
     print("\ncheck: each written .spice file simulates alone in ngspice with the kit's models")
-    from allcal import fit
+    from allcal.sizing import fit
 
-    cells.build(params.load(SIZE_SETS["dac4"]), tmp_path / "cells")
+    build.cell_set(params.load(SIZE_SETS["dac4"]), tmp_path / "cells")
     library = fit.library().as_posix()
     jobs = []
     for path in sorted((tmp_path / "cells").glob("*.spice")):
@@ -249,12 +250,12 @@ def test_folder_where_a_file_goes_fails_at_once(tmp_path):
     print("\ncheck: a folder in place of one output file is refused before drawing")
     (tmp_path / "dac4_sw.spice").mkdir()
     with pytest.raises(AllcalError, match="a folder stands where the output file must go"):
-        cells.build(params.load(SIZE_SETS["dac4"]), tmp_path)
+        build.cell_set(params.load(SIZE_SETS["dac4"]), tmp_path)
     assert not list(tmp_path.glob("*.gds"))
 
 
 def old_set(folder):
-    cells.build(params.load(SIZE_SETS["dac4"]), folder)
+    build.cell_set(params.load(SIZE_SETS["dac4"]), folder)
     return {path.name: path.read_bytes() for path in folder.iterdir()}
 
 
@@ -270,7 +271,7 @@ def test_failure_while_writing_keeps_old_set(tmp_path, monkeypatch):
 
     monkeypatch.setattr(Path, "write_text", failing)
     with pytest.raises(AllcalError, match="old files are as they were"):
-        cells.build(params.load(SIZE_SETS["sweep2"]), tmp_path)
+        build.cell_set(params.load(SIZE_SETS["sweep2"]), tmp_path)
     after = {path.name: path.read_bytes() for path in tmp_path.iterdir()}
     print(f"      {len(after)} files, {sum(after[name] == before[name] for name in before)} unchanged")
     assert after == before
@@ -290,7 +291,7 @@ def test_failed_move_puts_old_set_back(tmp_path, monkeypatch):
 
     monkeypatch.setattr(files.os, "replace", failing)
     with pytest.raises(AllcalError, match="old files are as they were"):
-        cells.build(params.load(SIZE_SETS["sweep2"]), tmp_path, "dac4")
+        build.cell_set(params.load(SIZE_SETS["sweep2"]), tmp_path, "dac4")
     after = {path.name: path.read_bytes() for path in tmp_path.iterdir()}
     assert after == before
 

@@ -12,8 +12,9 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from allcal import AllcalError, cli, datasheet
+from allcal import AllcalError, cli
 from allcal.kit import LABELS, LAYERS
+from allcal.views import datasheet
 
 ROOT = Path(__file__).parent.parent
 CASE = Path(__file__).parent / "cases" / "datasheet"

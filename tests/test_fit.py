@@ -14,7 +14,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from allcal import AllcalError, fit, params, spice
+from allcal import AllcalError, params, spice
+from allcal.sizing import fit
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"

@@ -8,10 +8,10 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from allcal import AllcalError, cells, params
-from allcal.devices import guard_ring, inverter, mos
-from allcal.geometry import Canvas, Rect, dbu
+from allcal import AllcalError, build, params
 from allcal.kit import LAYERS, snap_length, snap_width
+from allcal.layout.devices import guard_ring, inverter, mos
+from allcal.layout.geometry import Canvas, Rect, dbu
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
@@ -73,7 +73,7 @@ def test_uneven_width_snaps_to_grid(tmp_path):
     assert sizes.src.w_sub * 3 == pytest.approx(sizes.src.w)
     assert round(sizes.src.l * 100, 6) == int(round(sizes.src.l * 100))
 
-    cells.build(sizes, tmp_path)
+    build.cell_set(sizes, tmp_path)
     off_grid = []
     for path in tmp_path.glob("*.gds"):
         layout = kdb.Layout()
@@ -193,7 +193,7 @@ def test_build_cells_writes_every_view(tmp_path):
                          capture_output=True, text=True, cwd=ROOT)
     print(run.stdout)
     assert run.returncode == 0, run.stderr
-    for kind in cells.KINDS:
+    for kind in build.KINDS:
         assert (tmp_path / f"dac4_{kind}.gds").is_file()
         assert f".subckt dac4_{kind} " in (tmp_path / f"dac4_{kind}.spice").read_text()
 

@@ -10,7 +10,8 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from allcal import AllcalError, guard_ring
+from allcal import AllcalError
+from allcal.checks import guard_ring
 from allcal.kit import LABELS, LAYERS
 from test_array import allcal, built  # noqa: F401
 

@@ -10,7 +10,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from allcal import AllcalError, mc_long
+from allcal import AllcalError
+from allcal.checks import mc_long
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "mc_long"

@@ -6,10 +6,12 @@ import re
 import klayout.db as kdb
 import pytest
 
-from allcal import AllcalError, fit, netlist, spice
-from allcal.devices import cap_mim
-from allcal.geometry import Canvas
+from allcal import AllcalError, spice
 from allcal.kit import CAPACITORS, LAYERS, RULES, pdk_root
+from allcal.layout import netlist
+from allcal.layout.devices import cap_mim
+from allcal.layout.geometry import Canvas
+from allcal.sizing import fit
 
 # Kit model of cap_mim_m3_1 in the combined library, which Allcal and signoff simulate with
 #   libs.tech/combined/continuous/models_capacitors.spice: carea = sw_cap_mim_ca * (w + dw) * (l + dw)

@@ -9,8 +9,9 @@ from pathlib import Path
 
 import pytest
 
-from allcal import AllcalError, placement
-from allcal.placement import CELLS, DUMMY, Placement, Tile
+from allcal import AllcalError
+from allcal.layout import placement
+from allcal.layout.placement import CELLS, DUMMY, Placement, Tile
 
 ROOT = Path(__file__).parent.parent
 
@@ -102,7 +103,7 @@ def test_csv_round_trip(tmp_path, scheme):
 
 def test_repeat_runs_give_the_same_csv():
     print("\ncheck: two runs of plan in fresh processes give byte-identical tables")
-    script = ("from allcal import placement; import sys; "
+    script = ("from allcal.layout import placement; import sys; "
               "sys.stdout.write(placement.to_csv(placement.plan(4, 'common-centroid', 9.61, 7.37)))")
     outputs = []
     for seed in ("1", "2"):

@@ -6,11 +6,14 @@ from pathlib import Path
 
 import pytest
 
-from allcal import AllcalError, array, fit, placement, readback, spice, static
-from allcal import placement_check as check
+from allcal import AllcalError, build, spice
+from allcal.checks import readback, static
+from allcal.checks import placement as check
+from allcal.checks.readback import Found
+from allcal.layout import array, placement
+from allcal.layout.placement import CELLS, DUMMY, Placement, Tile
 from allcal.params import SourceSize
-from allcal.placement import CELLS, DUMMY, Placement, Tile
-from allcal.readback import Found
+from allcal.sizing import fit
 from test_array import allcal, built, unit_copy  # noqa: F401
 
 ROOT = Path(__file__).parent.parent
@@ -311,9 +314,9 @@ def test_layout_figures_agree_with_the_table(built):
     printed = {("common-centroid", "linear"): 0.0, ("common-centroid", "quadratic"): 0.0926,
                ("row", "linear"): 3.139, ("row", "quadratic"): 1.204}
     for (scheme, kind), figure_printed in printed.items():
-        name = array.ARRAY_NAMES[scheme]
+        name = build.ARRAY_NAMES[scheme]
         layout = check.read_layout(built / ("dac4.gds" if scheme == "common-centroid" else f"{name}.gds"), name)
-        table = placement.read_csv(built / array.TABLE_NAMES[scheme], PITCH_X, PITCH_Y)
+        table = placement.read_csv(built / build.TABLE_NAMES[scheme], PITCH_X, PITCH_Y)
         figure = placement.gradient_inl(table, kind)
         scale = GM_ID * 1e-3 * (h / 100 if kind == "linear" else (h / 100) ** 2)
         value = max(check.gradient_inl(layout, check.Gradient(kind, angle, layout.centre, 1e-3, ""), GM_ID)
@@ -347,7 +350,7 @@ def with_gate_offsets(netlist, shifts):
 def test_inl_against_second_simulation(built, tmp_path, scheme, kind, size):
     print(f"\ncheck: the static bench at tt -40 C on the schematic of dac4 with the {scheme} array and gate offsets "
           f"from a {kind} gradient, against the check's INL")
-    name = array.ARRAY_NAMES[scheme]
+    name = build.ARRAY_NAMES[scheme]
     gds = built / ("dac4.gds" if scheme == "common-centroid" else f"{name}.gds")
     layout = check.read_layout(gds, name)
     netlist = (built / "dac4.spice").read_text()

@@ -11,9 +11,10 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from allcal import AllcalError, router
-from allcal.geometry import Canvas, Pin, Rect, snap
+from allcal import AllcalError
 from allcal.kit import RULES as R
+from allcal.layout import router
+from allcal.layout.geometry import Canvas, Pin, Rect, snap
 
 # Drain pins of the dac4 channel
 NETS = [f"D_u{k}" for k in range(15)] + ["D_spare", "D_ref"]

@@ -12,7 +12,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from allcal import AllcalError, fit, params, sigma, size, spice
+from allcal import AllcalError, params, spice
+from allcal.checks import sigma
+from allcal.sizing import fit, size
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"

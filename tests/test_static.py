@@ -6,7 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from allcal import AllcalError, fit, spice, static
+from allcal import AllcalError, spice
+from allcal.checks import static
+from allcal.sizing import fit
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"

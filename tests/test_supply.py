@@ -7,7 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from allcal import AllcalError, spice, supply
+from allcal import AllcalError, spice
+from allcal.checks import supply
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"

@@ -6,10 +6,11 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from allcal import AllcalError, array, params, placement, router, top
-from allcal.geometry import Canvas, Pin
+from allcal import AllcalError, params
 from allcal.kit import LABELS
-from allcal.placement import CELLS
+from allcal.layout import array, placement, router, top
+from allcal.layout.geometry import Canvas, Pin
+from allcal.layout.placement import CELLS
 
 ROOT = Path(__file__).parent.parent
 UNIT = Path(__file__).parent / "cases" / "dac4_unit.json"
@@ -18,7 +19,7 @@ UNIT = Path(__file__).parent / "cases" / "dac4_unit.json"
 @pytest.fixture(scope="module")
 def block(tmp_path_factory):
     """Draw dac4 from the committed unit and write its GDS."""
-    from allcal import size
+    from allcal.sizing import size
 
     sizes = params.with_unit(params.load(params.DEFAULT), size.load_unit(UNIT))
     pitch = array.tile_pitch(sizes.src)

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from allcal import AllcalError, spice, static, tracking
+from allcal import AllcalError, spice
+from allcal.checks import static, tracking
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"

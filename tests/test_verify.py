@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from allcal import verify
+from allcal.checks import verify
 
 ROOT = Path(__file__).parent.parent
 NAMES = [name for name, _ in verify.CHECKS]

@@ -9,8 +9,9 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from allcal import AllcalError, views
+from allcal import AllcalError
 from allcal.kit import LABELS, LAYERS
+from allcal.views import dac4, lef, ports
 from test_array import allcal, built  # noqa: F401
 
 CASES = Path(__file__).parent / "cases"
@@ -49,10 +50,10 @@ def pins_of(symbol):
 
 def test_symbol_pins_follow_the_subcircuit(written, built):
     print("\ncheck: the symbol's pins in the subcircuit's order, each on its side")
-    ports = views.subcircuit_ports(built / "dac4.spice")
-    assert ports == PORTS
+    names = ports.subcircuit_ports(built / "dac4.spice")
+    assert names == PORTS
     pins = pins_of((written / "dac4.sym").read_text())
-    assert [pin[0] for pin in pins] == ports
+    assert [pin[0] for pin in pins] == names
     for name, direction, x, y in pins:
         side = SIDES.get(name, "left")
         print(f"      {name:<6} {direction:<6} at ({x:g}, {y:g}), {side}")
@@ -182,8 +183,8 @@ def test_non_manhattan_metal_is_refused():
     print("\ncheck: a slanted piece of metal cannot go into the LEF")
     triangle = kdb.Region(kdb.Polygon([kdb.Point(0, 0), kdb.Point(1000, 0), kdb.Point(0, 1000)]))
     with pytest.raises(AllcalError, match="not a rectangle"):
-        views.rectangles_um(triangle, 0.001)
-    assert views.rectangles_um(kdb.Region(kdb.Box(-1500, 0, 250, 1000)), 0.001) == [("-1.5", "0", "0.25", "1")]
+        lef.rectangles_um(triangle, 0.001)
+    assert lef.rectangles_um(kdb.Region(kdb.Box(-1500, 0, 250, 1000)), 0.001) == [("-1.5", "0", "0.25", "1")]
 
 
 # Verilog
@@ -220,7 +221,7 @@ def test_views_rebuild_byte_for_byte(built, written, tmp_path):
     print("\ncheck: a second run into another folder writes the same bytes")
     other = tmp_path / "somewhere" / "else"
     assert show(allcal("views", "dac4", "--build", str(built), "--out", str(other))).returncode == 0
-    for view in views.VIEWS:
+    for view in dac4.VIEWS:
         assert (other / view).read_bytes() == (written / view).read_bytes(), view
         assert str(tmp_path) not in (other / view).read_text()
 

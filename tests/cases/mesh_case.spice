@@ -1,4 +1,4 @@
-* Supply-drop test case for allcal.mesh, in the form of a Magic extraction
+* Supply-drop test case for allcal.checks.mesh, in the form of a Magic extraction
 * Every source hangs 1 mOhm below one common node, which is 1 Ohm below VDD; u5 has 10 Ohm instead.
 * One dummy has its drain on VDD and must be left out.
 .subckt meshcase VDD VBP D_u0 D_u1 D_u2 D_u3 D_u4 D_u5 D_u6 D_u7 D_u8 D_u9 D_u10 D_u11 D_u12 D_u13 D_u14 D_spare D_ref

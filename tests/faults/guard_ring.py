@@ -12,7 +12,7 @@ import klayout.db as kdb
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from allcal import AllcalError
-from allcal.guard_ring import read_layout
+from allcal.checks.guard_ring import read_layout
 from allcal.kit import LAYERS
 
 TOP = "dac4"

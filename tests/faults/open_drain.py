@@ -11,9 +11,9 @@ import klayout.db as kdb
 # Put this tree's allcal ahead of an installed one, because the sign-off runs the script in a copy of the project
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
+from allcal.checks.readback import DRAWN, GDS_HEADER, pfets_and_stack
 from allcal.kit import LABELS, LAYERS
-from allcal.placement import CELLS
-from allcal.readback import DRAWN, GDS_HEADER, pfets_and_stack
+from allcal.layout.placement import CELLS
 
 TOP = "dac4"
 ARRAY = "dac4_array"
@@ -124,7 +124,7 @@ class Trace:
         self.exit_point = {cell: points[0] for cell, points in exits.items()}
         self.exit_net = {cell: self.probe("met2", point) for cell, point in self.exit_point.items()}
 
-        # Pair the switch tiles with the cells in the order of the drain exits, ref last, as allcal.top places them
+        # Pair the switch tiles with the cells in the order of the drain exits, ref last, as allcal.layout.top places them
         order = sorted(CELLS, key=lambda cell: self.exit_point[cell].x)
         if order[-1] != "ref":
             raise Refused(f"{path}: the drain of ref does not leave {ARRAY} at its right end")

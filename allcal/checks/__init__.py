@@ -1,0 +1,1 @@
+"""Own checks and bench post scripts."""

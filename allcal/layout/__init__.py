@@ -1,0 +1,1 @@
+"""Drawing of the cells, the array and the top cell, and their netlists."""

@@ -1,0 +1,1 @@
+"""Sizing of the unit cell from the kit's fitted mismatch."""

@@ -1,0 +1,1 @@
+"""Views of a built block for its users."""

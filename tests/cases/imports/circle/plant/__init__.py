@@ -1,0 +1,1 @@
+"""Planted package with a circle of two modules."""

@@ -1,0 +1,7 @@
+"""First module of the planted circle."""
+
+from plant.layout import second
+
+
+def width():
+    return second.DEFAULT

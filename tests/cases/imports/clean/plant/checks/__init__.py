@@ -1,0 +1,1 @@
+"""Checks room of the planted package."""

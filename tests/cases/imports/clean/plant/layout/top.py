@@ -1,0 +1,7 @@
+"""Top cell of the planted package."""
+
+from . import cells
+
+
+def draw(width):
+    return cells.tile(width)

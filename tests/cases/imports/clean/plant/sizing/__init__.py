@@ -1,0 +1,1 @@
+"""Sizing room of the planted package."""

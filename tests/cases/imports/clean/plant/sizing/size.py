@@ -1,0 +1,7 @@
+"""Sizing of the planted package."""
+
+from ..kit import GRID
+
+
+def width():
+    return 400 * GRID

@@ -1,0 +1,1 @@
+"""Planted package with a file that does not parse."""

@@ -1,0 +1,1 @@
+"""Planted package whose kit imports a view."""

@@ -1,0 +1,5 @@
+"""Kit of the planted package."""
+
+from plant.views import symbol
+
+PITCH = symbol.PITCH

@@ -1,0 +1,3 @@
+"""Symbol of the planted package."""
+
+PITCH = 20

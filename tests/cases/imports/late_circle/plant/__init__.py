@@ -1,0 +1,1 @@
+"""Planted package with a circle closed inside a function."""

@@ -1,0 +1,1 @@
+"""Planted package whose layout imports a check."""

@@ -1,0 +1,3 @@
+"""Sigma check of the planted package."""
+
+LIMIT = 0.005

@@ -1,0 +1,3 @@
+"""Kit of the planted package."""
+
+GRID = 0.005

@@ -1,0 +1,3 @@
+"""Build flow of the planted package."""
+
+NAME = "dac4"

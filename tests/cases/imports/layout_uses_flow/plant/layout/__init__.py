@@ -1,0 +1,1 @@
+"""Layout room of the planted package."""

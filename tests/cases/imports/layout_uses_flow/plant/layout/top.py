@@ -1,0 +1,7 @@
+"""Top cell of the planted package."""
+
+import plant.build
+
+
+def name():
+    return plant.build.NAME

@@ -1,0 +1,1 @@
+"""Planted package that imports a module it does not hold."""

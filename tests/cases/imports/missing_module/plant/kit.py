@@ -1,0 +1,5 @@
+"""Kit of the planted package."""
+
+from plant import rules
+
+GRID = rules.GRID

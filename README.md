@@ -275,6 +275,20 @@ The page gives, for each corner and figure, the mean, the sigma with its 95 % in
 
 Nothing under build/ is committed. The committed copies of the symbol, LEF and Verilog are in views/.
 
+## Finding your way in the package
+
+The package is grouped by the steps of the flow. Imports run one way: the command line calls the build flow and the checks, the build flow calls the layout and the sizing, and every part may use the kit, the ngspice runner, the parameter files and the output folders, which use no other part of Allcal.
+
+| folder | modules |
+|---|---|
+| allcal/ | cli.py (the command line), build.py (`allcal build cells` and `allcal build dac4`, which call the layout modules in order), kit.py (rule values and layers), spice.py (the ngspice runner), params.py (cell parameter files), files.py (output folders written as one set) |
+| allcal/sizing/ | fit.py (`allcal fit-mismatch`) and size.py (`allcal size unit`) |
+| allcal/layout/ | geometry.py (drawing primitives), devices.py (the MOSFET, inverter, tap, via, guard ring and MIM capacitor generators), cells.py (the tiles and central cells), bias.py (the bias cell), placement.py (placement tables), array.py (the source array), router.py (the drain channel), top.py (the top cell dac4 and its VBC capacitor), netlist.py (netlists written from the device records) |
+| allcal/checks/ | sigma.py, bias.py, placement.py with readback.py, guard_ring.py and verify.py (`allcal check ...` and `allcal verify dac4`), static.py, supply.py and tracking.py (`allcal bench ...`), mc_long.py (`allcal report mc-long`), mesh.py (the supply drop across the array's mesh) |
+| allcal/views/ | ports.py (the port table), symbol.py, lef.py and verilog.py, dac4.py (`allcal views dac4`), datasheet.py (`allcal datasheet dac4`) |
+
+tests/test_imports.py reads every import of the package and fails on a circle of imports or an import against this order.
+
 ## Sign-off setup
 
 signoff/dac4.toml lists the central cells, the bias cell, the 2x2 arrays, the source array in both schemes and dac4, the rout, unit, static, substrate, supply, fstrack and settle benches, and the faults that the sign-off plants (the dac4 benches page). Every cell is extracted with parasitics = "rc", so wire resistance is extracted, except dac4 itself, which is extracted with capacitance only (parasitics = "c"). Nearly all of the resistors of dac4 are in its VDD mesh, and they make every bench start and operating point many times slower while the figures agree. The Extraction section of the dac4 block page gives the measured basis. The mesh drop is measured on the RC extraction of dac4_array instead. It also lists the unit and the src, mix and sw arrays of three more size sets, drawn by `make cells` from tests/cases/sweep1_params.toml to sweep3_params.toml with the prefixes sweep1 to sweep3:
